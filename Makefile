@@ -8,7 +8,7 @@ FRAME_LOG := build/signoff/caplux.sim.frame/spec/frame/tt/run.log
 
 include sim/Makefile.inc
 
-.PHONY: all generated test sim check clean
+.PHONY: all generated test sim check crossings clean
 
 all: $(COSIM_VVP) generated
 
@@ -16,9 +16,10 @@ all: $(COSIM_VVP) generated
 # must equal what the scripts write now.
 generated:
 	@mkdir -p build/generated/rig
-	$(PYTHON) scripts/make_column.py build/generated/column.spice
+	$(PYTHON) scripts/make_column.py build/generated
 	$(PYTHON) scripts/make_rig.py build/generated/rig
 	diff -u cells/column.spice build/generated/column.spice
+	diff -u cells/shifter_bank.spice build/generated/shifter_bank.spice
 	diff -u benches/rig/column.inc build/generated/rig/column.inc
 	diff -u benches/rig/sequencer.inc build/generated/rig/sequencer.inc
 
@@ -32,6 +33,11 @@ $(VENV)/bin/python:
 sim: all $(VENV)/bin/python
 	signoff sim signoff/caplux.toml frame --corner tt
 	$(VENV)/bin/python scripts/plot_frame.py $(FRAME_LOG) build/transfer_tt.png "caplux frame, tt, schematic"
+
+# The crossings of the specification's ranges, once, outside CI (sim/crossings.toml is not in
+# signoff/). The table lands in build/signoff/crossings/spec/table.md; doc/crossings.md keeps it.
+crossings: all
+	signoff run sim/crossings.toml --only spec -v
 
 # Every configuration is signed off; SIGNOFF OPEN (exit 0) leaves the open items in signoff/pending.
 check: all test

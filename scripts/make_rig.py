@@ -24,9 +24,12 @@ def wrap(words, first):
 
 
 def column():
-    ports = (["vdd", "0", "vddl", "vdd", "vref", "ibias_sink", "ibias_sample", "ibias_buffer", "iref", "out"]
-             + [f"pd{row}" for row in ROWS] + [f"ls_rst_n{row}" for row in ROWS] + [f"ls_sel_n{row}" for row in ROWS]
-             + [f"ls_cal_en{row}" for row in ROWS] + ["ls_shs", "ls_shr", "ls_cal_lo", "ls_cal_hi", "ls_cal_pre", "ls_park_n"])
+    logic = ([f"rst_n{row}" for row in ROWS] + [f"sel_n{row}" for row in ROWS] + [f"cal_en{row}" for row in ROWS]
+             + ["shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n"])
+    lines = logic[:48] + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park_n"]
+    bank = ["vdd", "vddl", "0"] + [f"ls_{name}" for name in logic] + [f"hv_{name}" for name in lines]
+    ports = (["vdd", "0", "vdd", "vref", "ibias_sink", "ibias_sample", "ibias_buffer", "iref", "out"]
+             + [f"pd{row}" for row in ROWS] + [f"hv_{name}" for name in lines])
     return f"""* caplux column with its supplies and biases (written by scripts/make_rig.py; edit the script, not this file)
 
 * supplies and biases; every bias hangs on vdd, so it counts in the column's power
@@ -41,7 +44,11 @@ ibuffer vdd ibias_buffer 2u
 iref vdd iref 3.16n
 cload out 0 2p
 
-* column under test, its logic inputs named ls_*
+* level shifters, logic inputs named ls_*, outputs at vdd level named hv_*
+.include $ROOT/cells/shifter_bank.spice
+{wrap(bank, "xbank")} shifter_bank
+
+* column under test
 .include $ROOT/cells/column.spice
 {wrap(ports, "xcolumn")} column
 """

@@ -29,7 +29,7 @@ The row select is a PMOS in the follower's drain. An NMOS select in the source w
 
 ## Blocks and ports
 
-Each block is one hand-written subcircuit in cells/. The column top (cells/column.spice) holds the 16 pixels and the dummy row, the four column blocks, the 54 level shifters and the estimated wire loads. Benches include it; it is not a listed cell.
+Each block is one hand-written subcircuit in cells/. The column top (cells/column.spice) holds the 16 pixels and the dummy row, the four column blocks and the estimated wire loads, and takes its control lines at vdd level. The 54 level shifters sit in a bank of their own (cells/shifter_bank.spice), which every bench places between the sequencer and the column: in an array the row lines and the column controls are shared by every column, so their shifters belong to the periphery. Benches include both; neither is a listed cell.
 
 | cell | ports | content and first-cut sizing intent |
 |---|---|---|
@@ -44,7 +44,7 @@ The bench supplies vdd, vddl, vlog, vref = vdd/2, the bias currents (from source
 
 ## Control lines
 
-The sequencer is standard-cell logic on 1.8 V (sky130hd), while every switch of the column needs its gate at vdd. Each control line therefore passes through a level shifter at the column. The benches drive the level shifters' inputs from the sequencer through bridges at the logic level (5 ns edges, series resistance), so a line that the logic cannot switch fails in the benches as it would in silicon. The logic supply vddl follows the analog corner (1.8 V at tt, scaled with vdd, so 1.64 V at ss_cold and 1.96 V at ff_hot). shs_n and shr_n are the level shifters' complementary outputs, so each transmission gate gets both phases from one cross-coupled pair.
+The sequencer is standard-cell logic on 1.8 V (sky130hd), while every switch of the column needs its gate at vdd. Each control line therefore passes through a level shifter in the bank between the sequencer and the column. The benches drive the level shifters' inputs from the sequencer through bridges at the logic level (5 ns edges, series resistance), so a line that the logic cannot switch fails in the benches as it would in silicon. The logic supply vddl follows the analog corner (1.8 V at tt, scaled with vdd, so 1.64 V at ss_cold and 1.96 V at ff_hot). shs_n and shr_n are the level shifters' complementary outputs, so each transmission gate gets both phases from one cross-coupled pair.
 
 | line | active | drives |
 |---|---|---|
@@ -129,6 +129,6 @@ signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml
 | cal | row 15 read at 3.16 nA and 31.6 nA of photocurrent, then in its log low and log high slots with no photocurrent; prints the ratio of the two differences | the project's own row cal_ratio (0.9 to 1.1) | 13.6 min |
 | inject | a 12-cycle linear injection into one pixel with cal held beforehand; pd's fall over 4 us against its fall over 2 us | the project's own row inject_linearity (1.8 to 2.2) | 0.5 min |
 
-The decks drive the sequencer through ngspice's d_cosim with Icarus. d_cosim can't take back an analog step, so its outputs are delayed by 1 us, more than the 0.9 us longest step that the decks allow; every control edge then lands exactly 1 us after its clock edge, and the bench's sample times count from there. A 2 MHz clock on the analog timeline, or ngspice's default longest step (the print step), multiplies the run time by 3 to 25, so the clock is an XSPICE event source and the decks set the longest step.
+The decks drive the sequencer through ngspice's d_cosim with Icarus. d_cosim can't take back an analog step, so its outputs are delayed by 450 ns, more than the 440 ns longest step that the decks allow and less than one clock period; every control edge then lands exactly 450 ns after its clock edge, and the bench's sample times count from there. A 2 MHz clock on the analog timeline, or ngspice's default longest step (the print step), multiplies the run time by 3 to 25, so the clock is an XSPICE event source and the decks set the longest step.
 
 The model bench, the sequencer's own bench and flow, and the layout follow in later work, as in the specification's verification paragraph.
