@@ -4,13 +4,24 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
+# the kit's layout scripts need the klayout module, which $(PYTHON_EXE) has
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 FRAME_LOG := build/signoff/caplux.sim.frame/spec/frame/tt/run.log
 
 include sim/Makefile.inc
 
-.PHONY: all generated test sim check crossings clean
+.PHONY: all generated gds figures test sim check crossings clean
 
-all: $(COSIM_VVP) generated
+all: $(COSIM_VVP) generated gds
+
+# Every drawn cell, from scripts/draw_layout.py, which takes each device's size from cells/*.spice.
+# It runs every time (under a second), so a patched netlist is always drawn as it stands.
+gds:
+	$(KLAYOUT_PYTHON) scripts/draw_layout.py build/gds
+
+# Pictures of the drawn slice for the documents, from the GDS (which is never committed).
+figures: gds
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds doc/figures
 
 # The column top and the benches' shared parts are written by scripts; the committed copies
 # must equal what the scripts write now.
@@ -22,9 +33,11 @@ generated:
 	diff -u cells/shifter_bank.spice build/generated/shifter_bank.spice
 	diff -u benches/rig/column.inc build/generated/rig/column.inc
 	diff -u benches/rig/sequencer.inc build/generated/rig/sequencer.inc
+	diff -u benches/rig/cal_slots.inc build/generated/rig/cal_slots.inc
 
 test:
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	$(PYTHON) -m unittest tests.test_measure tests.test_rig
+	$(KLAYOUT_PYTHON) -m unittest tests.test_layout
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
@@ -32,7 +45,7 @@ $(VENV)/bin/python:
 
 sim: all $(VENV)/bin/python
 	signoff sim signoff/caplux.toml frame --corner tt
-	$(VENV)/bin/python scripts/plot_frame.py $(FRAME_LOG) build/transfer_tt.png "caplux frame, tt, schematic"
+	$(VENV)/bin/python scripts/plot_frame.py $(FRAME_LOG) build/transfer_tt.png "caplux frame, tt, extracted layout"
 
 # The crossings of the specification's ranges, once, outside CI (sim/crossings.toml is not in
 # signoff/). The table lands in build/signoff/crossings/spec/table.md; doc/crossings.md keeps it.

@@ -95,6 +95,7 @@ meas tran m_four find v(pd0) at=26.5u
 meas tran m_cal_before find v(xcolumn.cal) at=19.9u
 meas tran m_cal_during find v(xcolumn.cal) at=26.5u
 echo "record inject start=$&m_start two=$&m_two four=$&m_four cal_before=$&m_cal_before cal_during=$&m_cal_during"
+rusage time
 .endc
 
 .end

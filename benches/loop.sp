@@ -73,6 +73,7 @@ let loop_imag = imag(loop)
 set wr_singlescale
 wrdata loop.dat loop_real loop_imag
 echo "quiescent_current_ua = $quiescent_current_ua"
+rusage time
 .endc
 
 .end

@@ -93,6 +93,7 @@ meas tran m_final find v(out) at=40u
 echo "record step start=$&m_start final=$&m_final"
 set wr_singlescale
 wrdata settle.dat v(out)
+rusage time
 .endc
 
 .end

@@ -25,7 +25,7 @@ xmdrive out first_out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=8 ad=4.64
 
 * compensation
 xnull first_out miller vss sky130_fd_pr__res_high_po w=0.69 l=27 $ 13 kOhm, about (1 + 2 pF/Cc)/gm of xmdrive, so the zero lands on the output pole
-xmiller miller out sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF puts the loop crossing near 2.7 MHz at a feedback factor of 1/2, bottom plate on out
+xmiller miller out sky130_fd_pr__cap_mim_m3_1 w=14 l=41.2 $ 1.15 pF puts the loop crossing near 2.7 MHz at a feedback factor of 1/2, bottom plate on out
 .ends buffer_amplifier
 
 * difference network

@@ -32,66 +32,4 @@ Xsink vdd col ibias_sink vss column_sink
 Xsample vdd vss col shs shs_n shr shr_n ibias_sample vs vr sampling_pair
 Xbuffer vdd vss vs vr vref ibias_buffer out buffer
 Xcal vdd vss cal iref cal_lo cal_hi cal_pre calibration_source
-
-* estimated wire loads, replaced by the extracted column layout
-Ccol col vss 150f
-Cpark park_n vss 20f
-Ccal cal vss 100f
-Crst_n0 rst_n0 vss 20f
-Crst_n1 rst_n1 vss 20f
-Crst_n2 rst_n2 vss 20f
-Crst_n3 rst_n3 vss 20f
-Crst_n4 rst_n4 vss 20f
-Crst_n5 rst_n5 vss 20f
-Crst_n6 rst_n6 vss 20f
-Crst_n7 rst_n7 vss 20f
-Crst_n8 rst_n8 vss 20f
-Crst_n9 rst_n9 vss 20f
-Crst_n10 rst_n10 vss 20f
-Crst_n11 rst_n11 vss 20f
-Crst_n12 rst_n12 vss 20f
-Crst_n13 rst_n13 vss 20f
-Crst_n14 rst_n14 vss 20f
-Crst_n15 rst_n15 vss 20f
-Csel_n0 sel_n0 vss 20f
-Csel_n1 sel_n1 vss 20f
-Csel_n2 sel_n2 vss 20f
-Csel_n3 sel_n3 vss 20f
-Csel_n4 sel_n4 vss 20f
-Csel_n5 sel_n5 vss 20f
-Csel_n6 sel_n6 vss 20f
-Csel_n7 sel_n7 vss 20f
-Csel_n8 sel_n8 vss 20f
-Csel_n9 sel_n9 vss 20f
-Csel_n10 sel_n10 vss 20f
-Csel_n11 sel_n11 vss 20f
-Csel_n12 sel_n12 vss 20f
-Csel_n13 sel_n13 vss 20f
-Csel_n14 sel_n14 vss 20f
-Csel_n15 sel_n15 vss 20f
-Ccal_en0 cal_en0 vss 20f
-Ccal_en1 cal_en1 vss 20f
-Ccal_en2 cal_en2 vss 20f
-Ccal_en3 cal_en3 vss 20f
-Ccal_en4 cal_en4 vss 20f
-Ccal_en5 cal_en5 vss 20f
-Ccal_en6 cal_en6 vss 20f
-Ccal_en7 cal_en7 vss 20f
-Ccal_en8 cal_en8 vss 20f
-Ccal_en9 cal_en9 vss 20f
-Ccal_en10 cal_en10 vss 20f
-Ccal_en11 cal_en11 vss 20f
-Ccal_en12 cal_en12 vss 20f
-Ccal_en13 cal_en13 vss 20f
-Ccal_en14 cal_en14 vss 20f
-Ccal_en15 cal_en15 vss 20f
-Cshs shs vss 10f
-Cshs_n shs_n vss 10f
-Cshr shr vss 10f
-Cshr_n shr_n vss 10f
-Ccal_lo cal_lo vss 10f
-Ccal_hi cal_hi vss 10f
-Ccal_pre cal_pre vss 10f
-Cvs vs vss 20f
-Cvr vr vss 20f
 .ends

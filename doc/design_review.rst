@@ -172,3 +172,91 @@ Third review
      - low
      - Followers of 20/0.5.
      - frame bench at ss_cold (headroom of vr printed)
+
+Fourth review: layout, model bench and verification budget
+----------------------------------------------------------
+
+A fresh reviewer read the specification and the plan's sections on the layout, the model bench and
+the verification budget, together with the landed column, and worked each case by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Once the buffer is drawn, the benches simulate the extraction of its GDS. The buffer fault
+       edited only the netlist (Miller capacitor 24 to 2.4 um), the copy kept the old GDS, and
+       phase_margin stayed at 78 to 84 degrees, so the fault would not be caught. The
+       calibration-source fault would fail the same way.
+     - high
+     - The layout script takes every device's size from the cell's SPICE file, and each circuit
+       fault's entry rebuilds the layout in its copy (build = "make gds"). The Miller capacitor is
+       now 14 x 41.2 um and the fault enters w=1.4.
+     - the buffer fault, caught by phase_margin on the extracted buffer in the CI run; the
+       calibration-source fault comes with the model bench
+   * - D2
+     - Each ngspice run uses one core, so CI's wall time is set by the longest run and by the
+       configurations signed off one after another. The cal bench (13.6 min a corner on the
+       schematic) and nine analog configurations in series would have taken CI to about 51 min.
+     - medium
+     - One analog configuration lists every drawn cell; the cal bench replays only its slots as
+       sources (0.3 min a corner extracted); an extracted frame run was timed before anything was
+       built on the drawn column (2.1 min at tt).
+     - the CI wall time and the longest run in the closing note of the layout work
+   * - D3
+     - The shortened model slot was sized by C n phi_t / I (1.5 us at 1 nA), but a read from reset
+       first discharges pd linearly to the log level, about 46 us at 1 nA and ss_cold, and the
+       model bench would still agree with itself.
+     - medium
+     - Each slot is sized as C (vdd + kick - V_log) / I plus four time constants at the slowest
+       corner, and the bench checks a 1 nA read in a shortened slot against a full frame.
+     - the model bench (later work)
+   * - D4
+     - With the column drawn and listed, the offset bench runs on the extracted column while row 3
+       asks for the schematic under mismatch, and the estimated wire loads are gone.
+     - low
+     - Row 3 is judged on the extracted column under mismatch, which keeps the device mismatch and
+       adds the layout's parasitics; the README keeps the schematic figure from the run on dd12305.
+     - offset bench on the extracted column (README)
+
+Review of the landed column
+---------------------------
+
+Read at the review of the first landing: every cell, the column top, the rig, the benches, the
+sequencer and the measurement script, with a frame's waveforms plotted at tt and two frames run with
+test pixels among rows that were all dark or all at 1 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - what was seen
+     - severity
+     - what follows
+     - covered by
+   * - L1
+     - A bright row's read pulls every unselected pd down by about 180 mV through MSF's gate
+       capacitance and back when the column returns. At tt a 30 pA pixel reads 8.2 mV lower among
+       rows at 1 uA than among dark rows, 1 nA 0.13 mV.
+     - low
+     - Inside the binding rows (1 to 100 nA). Measured on the extracted column and given in the
+       datasheet as row-to-row crosstalk.
+     - a crosstalk run on the extracted column (later work, with the datasheet)
+   * - L2
+     - The reset release kicks a dark pd about 40 to 80 mV above vdd, so the dark output sits about
+       32 mV below vref.
+     - low
+     - The model carries the kick as a term of its own, and the model bench's slot sizing counts it.
+     - the model bench (later work)
+   * - L3
+     - The architecture gave the d_cosim output delay as 1 us and the longest step as 0.9 us, while
+       the rig uses 450 ns and 440 ns.
+     - low
+     - The architecture now gives 450 ns and 440 ns.
+     - reading doc/architecture.md

@@ -9,14 +9,6 @@ ROWS = 16
 ROW_LINES = ("rst_n", "sel_n", "cal_en")
 SHARED_LINES = ("shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n")
 
-# Estimated wire loads, in fF, until the column's own layout is extracted.
-ROW_LINE_FF = 20
-COLUMN_LINE_FF = 150
-CAL_LINE_FF = 100
-LOCAL_LINE_FF = 10
-BUFFER_INPUT_FF = 20
-
-
 def control_lines():
     """The column's control inputs at vdd level, in port order."""
     names = [f"{line}{row}" for line in ROW_LINES for row in range(ROWS)]
@@ -61,17 +53,6 @@ def column():
     lines.append("Xbuffer vdd vss vs vr vref ibias_buffer out buffer")
     lines.append("Xcal vdd vss cal iref cal_lo cal_hi cal_pre calibration_source")
 
-    lines += ["", "* estimated wire loads, replaced by the extracted column layout"]
-    lines.append(f"Ccol col vss {COLUMN_LINE_FF}f")
-    lines.append(f"Cpark park_n vss {ROW_LINE_FF}f")
-    lines.append(f"Ccal cal vss {CAL_LINE_FF}f")
-    for line in ROW_LINES:
-        for row in range(ROWS):
-            lines.append(f"C{line}{row} {line}{row} vss {ROW_LINE_FF}f")
-    for line in ("shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre"):
-        lines.append(f"C{line} {line} vss {LOCAL_LINE_FF}f")
-    lines.append(f"Cvs vs vss {BUFFER_INPUT_FF}f")
-    lines.append(f"Cvr vr vss {BUFFER_INPUT_FF}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

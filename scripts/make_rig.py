@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Write the benches' shared parts: benches/rig/column.inc (the column with its supplies and biases)
-and benches/rig/sequencer.inc (the sequencer in d_cosim, driving the column's logic inputs)."""
+"""Write the benches' shared parts: benches/rig/column.inc (the column with its supplies and biases),
+benches/rig/sequencer.inc (the sequencer in d_cosim, driving the column's logic inputs) and
+benches/rig/cal_slots.inc (the cal bench's slots replayed as sources)."""
 
 import sys
 from pathlib import Path
@@ -87,7 +88,89 @@ astatic [mode2 mode1 mode0 reset] [d_mode2 d_mode1 d_mode0 d_reset] logic_in
     return body + "".join(f"rdrive_{name} {name} ls_{name} 1k\n" for name in driven)
 
 
+# slot replay
+
+# mode: (read start, end of the injection), in cycles of the slot
+MODES = {"image": (0, 0), "log_low": (84, 94), "log_high": (84, 94), "linear_4": (20, 8), "linear_12": (20, 16)}
+CYCLE_US = 0.5
+DELAY_US = 0.45
+EDGE_US = 0.005
+
+
+def slot_lines(mode, cycle):
+    """The levels that the sequencer gives its lines in one cycle of a row's slot (1 = high)."""
+    read_start, inject_end = MODES[mode]
+    reading = cycle >= read_start
+    phase = cycle - read_start
+    select = reading and phase < 27
+    return {
+        "rst_n": int(not ((reading and 11 <= phase < 26) or (mode != "image" and cycle < 4))),
+        "sel_n": int(not select),
+        "park_n": int(select),
+        "cal_en": int(cycle < inject_end),
+        "shs": int(reading and phase < 10),
+        "shr": int(reading and 11 <= phase < 21),
+        "cal_pre": int(not (2 <= cycle < inject_end)),
+    }
+
+
+IDLE = {"rst_n": 1, "sel_n": 1, "park_n": 0, "cal_en": 0, "shs": 0, "shr": 0, "cal_pre": 1}
+
+
+def replay(row, slots, selects):
+    """PWL sources for every logic input: one row's slots (mode, start in us, counted from the clock
+    edge) and the current select (time in us, cal_lo, cal_hi), with the sequencer's 450 ns delay."""
+    waves = {name: [(0.0, IDLE[name])] for name in IDLE}
+    for mode, start in slots:
+        for cycle in range(126):
+            time = start + cycle * CYCLE_US + DELAY_US
+            for name, level in slot_lines(mode, cycle).items():
+                if level != waves[name][-1][1]:
+                    waves[name].append((time, level))
+        time = start + 126 * CYCLE_US + DELAY_US
+        for name, level in IDLE.items():
+            if level != waves[name][-1][1]:
+                waves[name].append((time, level))
+    waves["cal_lo"] = [(0.0, selects[0][1])]
+    waves["cal_hi"] = [(0.0, selects[0][2])]
+    for time, low, high in selects[1:]:
+        for name, level in (("cal_lo", low), ("cal_hi", high)):
+            if level != waves[name][-1][1]:
+                waves[name].append((time + DELAY_US, level))
+
+    lines = []
+    for name, wave in waves.items():
+        target = name if name in ("shs", "shr", "cal_pre", "park_n", "cal_lo", "cal_hi") else f"{name}{row}"
+        points = [f"0 {{vddl*{wave[0][1]}}}"]
+        for (time, level), (_, before) in zip(wave[1:], wave):
+            points.append(f"{time:g}u {{vddl*{before}}} {time + EDGE_US:g}u {{vddl*{level}}}")
+        lines.append(wrap(points, f"vreplay_{target} replay_{target} 0 pwl"))
+        lines.append(f"rreplay_{target} replay_{target} ls_{target} 1k")
+    for name in ("rst_n", "sel_n", "cal_en"):
+        for other in ROWS:
+            if other != row:
+                lines.append(f"rhold_{name}{other} hold_{'high' if IDLE[name] else 'low'} ls_{name}{other} 1k")
+    lines.append("vhold_high hold_high 0 {vddl}")
+    lines.append("vhold_low hold_low 0 0")
+    return "\n".join(lines) + "\n"
+
+
+# The cal bench: row 15 reset, read at 3.16 nA and at 31.6 nA, then its log low and log high
+# slots. A log pixel reaches its level within about 16 us of a release at 3.16 nA, so the image
+# reads come two slots after the reset rather than a frame.
+CAL_SLOTS = (("image", 5.0), ("image", 131.0), ("image", 257.0), ("log_low", 383.0), ("log_high", 509.0))
+CAL_SELECTS = ((0.0, 1, 0), (460.0, 0, 1))
+
+
+def cal_slots():
+    head = ("* caplux cal bench's slots replayed as sources (written by scripts/make_rig.py; edit the script, not this file)\n"
+            "* row 15: " + ", ".join(f"{mode} at {start:g} us" for mode, start in CAL_SLOTS)
+            + "; cal_hi from 460 us\n")
+    return head + replay(15, CAL_SLOTS, CAL_SELECTS)
+
+
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches/rig")
     (folder / "column.inc").write_text(column())
     (folder / "sequencer.inc").write_text(sequencer())
+    (folder / "cal_slots.inc").write_text(cal_slots())

@@ -1,0 +1,25 @@
+caplux reset: a pixel's reset level with 1 uA of photocurrent against none, column sink as its load
+
+vsupply vdd 0 {vdd}
+isink vdd ibias 1u
+xsink vdd col ibias 0 column_sink
+xpixel vdd 0 vdd pd col cal rst_n sel_n cal_en pixel
+
+* reset and select on, injection off, through the drivers' resistance
+vlow low 0 0
+rrst low rst_n 1k
+rsel low sel_n 1k
+rcal_en low cal_en 1k
+vcal cal 0 {vdd / 2}
+ipd pd 0 0
+
+.control
+op
+set dark_run = $curplot
+alter ipd dc = 1u
+op
+let sag_mv = ({$dark_run}.v(pd) - v(pd)) * 1e3
+echo "reset_sag_mv = $&sag_mv"
+.endc
+
+.end

@@ -29,7 +29,7 @@ The row select is a PMOS in the follower's drain. An NMOS select in the source w
 
 ## Blocks and ports
 
-Each block is one hand-written subcircuit in cells/. The column top (cells/column.spice) holds the 16 pixels and the dummy row, the four column blocks and the estimated wire loads, and takes its control lines at vdd level. The 54 level shifters sit in a bank of their own (cells/shifter_bank.spice), which every bench places between the sequencer and the column: in an array the row lines and the column controls are shared by every column, so their shifters belong to the periphery. Benches include both; neither is a listed cell.
+Each block is one hand-written subcircuit in cells/. The column top (cells/column.spice) holds the 16 pixels and the dummy row and the four column blocks, and takes its control lines at vdd level; it is drawn, so its wiring comes from the extraction. The 54 level shifters sit in a bank of their own (cells/shifter_bank.spice), which every bench places between the sequencer and the column: in an array the row lines and the column controls are shared by every column, so their shifters belong to the periphery. Benches include both. The column is a listed cell with its layout; the bank is not, and its level shifters are the drawn level_shifter cell.
 
 | cell | ports | content and first-cut sizing intent |
 |---|---|---|
@@ -114,21 +114,63 @@ Settling at ss_cold from a dark row to a 1 uA row takes about 2 us against 4 us 
 
 Calibration charge: with cal held at the working level by MPRE, MCAL conducts from the moment reset releases, and the cal line moves only by the few tens of millivolts between MCAL's level with its drain at vdd and with its drain at the log level of pd. The 3.16 nA injection then discharges only C at pd (about 30 fC to the log level, against 126 fC in 40 us), and a 4-cycle linear injection moves pd by 6.3 fC over C, about 180 mV.
 
+## Layout
+
+scripts/draw_layout.py draws every cell with klayout.db into build/gds/: a few functions for the kit's devices (5 V nfet and pfet, res_high_po, cap_mim_m3_1, diode_pw2nd_05v5, taps, contacts and vias), then each leaf cell with its wires placed by hand, then the column. Every device takes its size from the cell's SPICE file, so a changed netlist is drawn as it stands; this is what lets a planted fault in a netlist move the extracted figures. The GDS is rebuilt by `make gds` and never committed.
+
+The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn to that width so that slices abut into an array. From the top down it holds the 17 pixels (16 rows and the dummy row, which doubles as the array's end dummy), the calibration source, the column sink, the sampling pair and the buffer, with the output at the bottom edge.
+
+![the drawn column, lying on its side with the pixels at the left](figures/column_layout.png)
+
+| cell | size (um) | what the layout gives it |
+|---|---|---|
+| pixel | 16 x 12 | one cell for all 17 rows; row lines on met3 across the top, the 2.5 um MIM over the diode, the pfets in one n-well strip that runs through every row |
+| calibration_source | 16 x 88.6 | the 12 mirror units in one upright line, common centroid (reference and ilo at the centre, five ihi units each side) with a dummy at each end and one iref gate line |
+| column_sink | 16 x 46.2 | master cascode between the output cascodes in one row, mirror units in two rows below |
+| sampling_pair | 16 x 89.7 | the two branches mirrored about the centre line, hold MIMs side by side under one vss plate with a met4 shield between their top plates |
+| buffer_amplifier | 16 x 87.5 | input pair as a common-centroid quad (A B B A), matched loads, Miller MIM beside the output stage |
+| buffer_network | 16 x 220.9 | the four resistors as two mirrored segments each, in ten columns with a dummy at each end |
+| column | 16 x 748.4 | the blocks stacked with 3 um gaps, the tracks carried straight across |
+
+The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col at 6.2 to 6.6, cal at 9.4 to 9.8, vdd at 14.8 to 15.6, and vs and vr at 4.0 and 11.6 between the sampling pair and the buffer). Each row's rst_n, sel_n and cal_en cross the slice on met3, and the shared controls (shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre and vref) on met1, each from edge to edge. met3 and met4 are kept for the MIMs elsewhere. A MIM keeps 1.34 um from any other met3, which sets the pixel's height: its capacitor sits 1.2 um above the row lines of the pixel below. Hold and Miller capacitors stay 0.8 um inside the slice for the same rule against a neighbouring slice.
+
+![one pixel: the row lines across the top, the follower and the switch in the middle, the reset and select pfets in the well at the right](figures/pixel_layout.png)
+
+The hold capacitors are 6.3 x 38.63 um, the area of the first 15.6 um squares, so that two fit side by side; the larger perimeter adds 0.9% at tt and 1.6% at ss_cold. The Miller capacitor is 14 x 41.2 um in place of 24 x 24. The diode is a 2.83 um square, 8 um2 with the schematic's perimeter.
+
+Extraction is capacitance only, coupling included. The pixel's wiring adds about 7 fF at pd against about 35 fF of C, and the summing nodes of the buffer carry 3.8 and 4.6 fF. Magic also reports about 0.09 fF/um2 between a MIM's two plates on top of the kit's MIM device (28.5 fF on each 0.5 pF hold, 50 fF on the Miller capacitor); it is the same on both hold nodes.
+
+In an array the row lines and the column controls are shared, so the level shifters are not part of the slice. The level_shifter cell is drawn on its own (10.8 x 10.1 um) and the bank in the benches holds only its instances.
+
 ## Verification
 
-signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml and lists the six leaf cells. The CPU times are ngspice's analysis time with eight runs sharing eight cores.
+signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml and lists every drawn cell with its layout; the column is listed too, so every column bench simulates the extracted column, and a block instantiated alone (the buffer's two halves in the loop bench) simulates its own extraction. signoff/caplux_layout.toml (kind analog) lists the same cells for DRC in both decks, LVS and extraction, with one short row on each block alone. The CPU times are ngspice's analysis time on the extracted layout in one CI run, with the runs sharing eight cores.
 
 | bench | what it runs | rows | CPU per run (tt) |
 |---|---|---|---|
-| frame | whole column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame; also prints the headroom of vr below vdd at the reset sample and the lowest column level | function_typical, function_corners, monotonic, power | 7.3 min |
-| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps, the log slope for each half decade from 1 to 100 nA, and the slope at pd, col, vs and out | log_slope | 6.8 min |
-| offset | one frame, all pixels at 100 nA (a log pixel needs no priming frame), sigma over the 16 outputs, 5 mismatch samples | offset_sigma | 3.7 min a sample |
-| settle | the column with sources on its logic inputs: a dark row just out of reset, then a row at 1 uA, SHS closed | settling | 0.6 min |
-| loop | buffer in its difference configuration with 2 pF, loop gain by a Tian probe | phase_margin | under 0.1 min |
-| dark | row 0 read after a full 1 ms in the dark at 27 C and at 85 C, the sequencer's slot replayed as sources because d_cosim can't start twice in one deck | dark_shift (stretch) | 1.8 min |
-| cal | row 15 read at 3.16 nA and 31.6 nA of photocurrent, then in its log low and log high slots with no photocurrent; prints the ratio of the two differences | the project's own row cal_ratio (0.9 to 1.1) | 13.6 min |
-| inject | a 12-cycle linear injection into one pixel with cal held beforehand; pd's fall over 4 us against its fall over 2 us | the project's own row inject_linearity (1.8 to 2.2) | 0.5 min |
+| frame | whole column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame; also prints the headroom of vr below vdd at the reset sample and the lowest column level | function_typical, function_corners, monotonic, power | 2.1 min |
+| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps, the log slope for each half decade from 1 to 100 nA, and the slope at pd, col, vs and out | log_slope | 2.0 min |
+| offset | one frame, all pixels at 100 nA (a log pixel needs no priming frame), sigma over the 16 outputs, 5 mismatch samples | offset_sigma | 1.0 min a sample |
+| settle | the column with sources on its logic inputs: a dark row just out of reset, then a row at 1 uA, SHS closed | settling | seconds |
+| loop | buffer in its difference configuration with 2 pF, loop gain by a Tian probe | phase_margin | seconds |
+| dark | row 0 read after a full 1 ms in the dark at 27 C and at 85 C, the sequencer's slot replayed as sources because d_cosim can't start twice in one deck | dark_shift (stretch) | 0.7 min |
+| cal | row 15 reset, read at 3.16 nA and at 31.6 nA, then through its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | the project's own row cal_ratio (0.9 to 1.1) | 0.3 min |
+| inject | a 12-cycle linear injection into one pixel with cal held beforehand; pd's fall over 4 us against its fall over 2 us | the project's own row inject_linearity (1.8 to 2.2) | seconds |
+
+The cal bench used to read its pixel in four whole frames (13.6 minutes a corner on the schematic). A pixel at 3.16 nA reaches its log level within about 16 us of a release at ss_cold, so its image reads now follow the reset by two slots, and each log slot holds its own injection and read. scripts/make_rig.py writes the slots as PWL sources (benches/rig/cal_slots.inc) from the sequencer's slot table, with the 450 ns output delay of the co-simulated sequencer.
+
+The drawn blocks' own rows, in caplux_layout.toml at tt, ss_cold and ff_hot:
+
+| bench | block | row | limit |
+|---|---|---|---|
+| reset | pixel, with the column sink as its load | fall of the reset level with 1 uA of light | at most 3 mV |
+| shifter | level_shifter, driving a pixel's reset gate | delay of each edge; settled swing over vdd | at most 10 ns; at least 99% |
+| sink | column_sink | current at 1.5 V; lowest column level within 1% of it (ss_cold) | 2.9 to 3.1 uA; at most 0.25 V |
+| ratio | calibration_source | high over low current into a held cal line | 9.5 to 10.5 |
+| pair | sampling_pair | vr less vs, both branches sampling one level | within 2 mV |
+| loop | buffer | phase margin | at least 55 deg |
+| settle | column | settling after row select | at most 4 us |
 
 The decks drive the sequencer through ngspice's d_cosim with Icarus. d_cosim can't take back an analog step, so its outputs are delayed by 450 ns, more than the 440 ns longest step that the decks allow and less than one clock period; every control edge then lands exactly 450 ns after its clock edge, and the bench's sample times count from there. A 2 MHz clock on the analog timeline, or ngspice's default longest step (the print step), multiplies the run time by 3 to 25, so the clock is an XSPICE event source and the decks set the longest step.
 
-The model bench, the sequencer's own bench and flow, and the layout follow in later work, as in the specification's verification paragraph.
+The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and the rest) were run once outside CI; doc/crossings.md has the results. The model bench and the sequencer's own bench and flow follow in later work, as in the specification's verification paragraph.

@@ -14,6 +14,20 @@ Each entry is a failure that was met while building the column, with its cause a
 
 **Buffer loop could not be broken from a bench.** The feedback resistor sits inside the buffer cell on the same node as the Miller capacitor. Fix: the cell is two subcircuits (amplifier and resistor network), and the loop bench breaks the loop between them with a Tian probe.
 
+## Layout
+
+**Pixel capacitor against the row lines below.** A stack of three pixels failed KLayout's capm.2b and Magic's capm.11: the MIM sat 0.85 um above the met3 row lines of the pixel below, and the rules want 1.2 um from its bottom plate and 1.34 um from the capm. Fix: the capacitor moved up to 1.2 um above the pixel's own bottom edge, and the met3 island that takes its top plate down to pd moved above it by the same rule.
+
+**Row line pitch.** With met3 row lines 0.3 um wide at 0.6 um pitch, the 0.38 um met3 pads of the gate vias overhung their line and came 0.26 um from the next one (m3.2). Fix: 0.7 um pitch.
+
+**Slivers between devices.** Implants and poly-contact masks drawn device by device left gaps under their spacing rule: npc between facing gate bars in the level shifter, psdm between two pfets, nsdm between cascode diffusions in the sink, and rpm and psdm between resistor columns. Fix: one merged implant or mask box over each group.
+
+**Contacts on a half grid.** A tap strip centred on a half-grid point rounded its contact row unevenly and put two contacts 0.165 um apart (licon.2, mcon.2). Fix: tap strips end on a 0.01 um grid. A capacitor length whose half is off the 5 nm grid did the same to its via3 rows (via3.2); the hold capacitors are 38.63 um long for that reason.
+
+**MIMs at the slice edge.** A capacitor close to the side of the slice breaks capm.11 against the bottom plate of a neighbouring slice. Fix: the hold and Miller capacitors keep 0.8 um inside the slice, which a three-slice test array passed.
+
+**Estimated wire loads in the drawn column.** LVS of the column refused the schematic's estimated wire capacitors as ideal elements that can't be drawn. Fix: they left cells/column.spice once the column was drawn; the extraction now carries the wiring.
+
 ## Benches and tools
 
 **d_cosim time reversal.** The first frame run printed 19 "time reversal in Icarus Shim VPI" errors, each at an edge on which the sequencer changed an output. d_cosim cannot take back an analog step: an output found after a step was accepted was sent back into it, ngspice cut the step short, and the logic was then ahead of the analog time. Fix: the sequencer's outputs are delayed by 450 ns, more than the 440 ns longest step that the decks allow, so every output lands in a step that is yet to come.
