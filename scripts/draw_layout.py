@@ -715,6 +715,15 @@ def high_voltage(sheet, y1, y2):
     sheet.box("hvi", 0.40, y1, PITCH - 0.40, y2)
 
 
+def close_block(sheet, top):
+    """Through tracks (vss, col, vdd), hvi and the boundary of a block whose top is rounded up from top."""
+    height = frame_height(top)
+    tracks(sheet, height, [VSS_TRACK, COL_TRACK, VDD_TRACK])
+    high_voltage(sheet, 0.30, height - 0.30)
+    outline(sheet, height)
+    return height
+
+
 
 CAL = "calibration_source"
 TAP_HEIGHT = 0.42
@@ -869,12 +878,9 @@ def draw_calibration_source(layout):
     control_line(sheet, pre_line + LINE / 2, "cal_pre")
 
     # frame: tracks, cal down to the steering row, hvi
-    height = frame_height(pre_line + LINE + 0.50)
-    tracks(sheet, height, [VSS_TRACK, COL_TRACK, VDD_TRACK])
+    height = close_block(sheet, pre_line + LINE + 0.50)
     sheet.box("met2", CAL_TRACK[0], row_middle - HALF_PAD, CAL_TRACK[1], height)
     sheet.label("met2", midpoint(CAL_TRACK), height - 0.4, "cal")
-    high_voltage(sheet, 0.30, height - 0.30)
-    outline(sheet, height)
     return sheet
 
 
@@ -962,11 +968,8 @@ def draw_column_sink(layout):
     supply_tap(sheet, "p", 0.60, cascode_y, 1.02, top_tap - 0.65, VSS_TRACK)
     supply_tap(sheet, "p", 0.68, top_tap, last.diff[2], top_tap + TAP_HEIGHT, VSS_TRACK)
 
-    height = frame_height(top_tap + TAP_HEIGHT + 0.50)
-    tracks(sheet, height, [VSS_TRACK, COL_TRACK, VDD_TRACK])
+    height = close_block(sheet, top_tap + TAP_HEIGHT + 0.50)
     sheet.label("met2", midpoint(COL_TRACK), height - 0.4, "col")
-    high_voltage(sheet, 0.30, height - 0.30)
-    outline(sheet, height)
     return sheet
 
 

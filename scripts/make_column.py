@@ -5,6 +5,8 @@ cells/shifter_bank.spice (a level shifter on every control line of the column)."
 import sys
 from pathlib import Path
 
+import make_rig
+
 ROWS = 16
 ROW_LINES = ("rst_n", "sel_n", "cal_en")
 SHARED_LINES = ("shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n")
@@ -27,13 +29,7 @@ def logic_lines():
 
 
 def wrap(words, first):
-    lines, current = [], first
-    for word in words:
-        if len(current) + len(word) + 1 > 100:
-            lines.append(current)
-            current = "+"
-        current += " " + word
-    return lines + [current]
+    return make_rig.wrap(words, first).split("\n")
 
 
 def column():

@@ -48,11 +48,11 @@ Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (sign
 | level_shifter | 109 um2 | delay, rising and falling | at most 10 ns | 1.2 and 1.5, 2.1 and 2.4, 1.0 and 0.7 |
 | column | 16 x 748 um, 11975 um2 | settling | at most 4 us | 0.67 to 0.72 |
 
-Run: `.ci/run` on commit RUN_COMMIT in a fresh clone with an empty HOME, 2026-12-20, verdict SIGNOFF OPEN (every failure stands in signoff/pending). The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md.
+Run: `.ci/run` on commit 8eec470 in a fresh clone with an empty HOME, 2026-12-20, verdict SIGNOFF OPEN (every failure stands in signoff/pending). The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md.
 
 ![the drawn column, lying on its side with the pixels at the left and the buffer at the right](doc/figures/column_layout.png)
 
-![transfer curve at tt](doc/figures/transfer_tt.png)
+![transfer curve at tt on the extracted column, from the frame run of the CI run on 8eec470](doc/figures/transfer_tt.png)
 
 ## Commands
 
@@ -83,14 +83,14 @@ cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels,
 
 | bench | what it runs | rows | CPU a run (tt) |
 |---|---|---|---|
-| frame | the column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame | function_typical, function_corners, monotonic, power | FRAME_CPU |
-| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps; the slope over each half decade from 1 to 100 nA and the gain of each stage | log_slope | SLOPE_CPU |
-| offset | one frame, 16 pixels at 100 nA, five mismatch samples | offset_sigma | OFFSET_CPU |
-| settle | a dark row just out of reset, then a row at 1 uA, the signal branch tracking | settling | SETTLE_CPU |
-| loop | the buffer with 2 pF, loop broken by a Tian probe | phase_margin | LOOP_CPU |
-| dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, replaying the sequencer's slot as sources | dark_shift (stretch) | DARK_CPU |
-| cal | row 15 reset, read at 3.16 nA and 31.6 nA of light, then in its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | cal_ratio (0.9 to 1.1) | CAL_CPU |
-| inject | a 12-cycle linear injection into one pixel | inject_linearity (1.8 to 2.2) | INJECT_CPU |
+| frame | the column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame | function_typical, function_corners, monotonic, power | 2.7 min |
+| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps; the slope over each half decade from 1 to 100 nA and the gain of each stage | log_slope | 2.6 min |
+| offset | one frame, 16 pixels at 100 nA, five mismatch samples | offset_sigma | 1.1 to 1.5 min a sample |
+| settle | a dark row just out of reset, then a row at 1 uA, the signal branch tracking | settling | 0.2 min (ss_cold) |
+| loop | the buffer with 2 pF, loop broken by a Tian probe | phase_margin | under 0.01 min |
+| dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, replaying the sequencer's slot as sources | dark_shift (stretch) | 0.6 min |
+| cal | row 15 reset, read at 3.16 nA and 31.6 nA of light, then in its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | cal_ratio (0.9 to 1.1) | 0.3 min |
+| inject | a 12-cycle linear injection into one pixel | inject_linearity (1.8 to 2.2) | 0.2 min |
 | reset, sink, ratio, pair, shifter | one block alone on its extracted layout (signoff/caplux_layout.toml) | the blocks' own rows above | under a second each |
 
-CPU times are ngspice's analysis time on the extracted layout in the CI run named above, with the runs sharing eight cores; the whole `make check` took CI_MINUTES minutes. The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay and tests/test_layout.py those of the layout script. Two planted faults run in CI: tests/faults/buffer_miller_tenth.patch (a Miller capacitor a tenth of its size, drawn as such) must fail phase_margin on the extracted buffer, and tests/faults/layout_column_gap.patch (the column track left out of one gap of the slice) must fail the column's LVS.
+CPU times are ngspice's analysis time on the extracted layout in the CI run named above, with the runs sharing eight cores; the whole `make check` took 3.3 minutes. The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay and tests/test_layout.py those of the layout script. Two planted faults run in CI: tests/faults/buffer_miller_tenth.patch (a Miller capacitor a tenth of its size, drawn as such) must fail phase_margin on the extracted buffer, and tests/faults/layout_column_gap.patch (the column track left out of one gap of the slice) must fail the column's LVS.
