@@ -34,6 +34,7 @@ generated:
 	diff -u benches/rig/column.inc build/generated/rig/column.inc
 	diff -u benches/rig/sequencer.inc build/generated/rig/sequencer.inc
 	diff -u benches/rig/cal_slots.inc build/generated/rig/cal_slots.inc
+	diff -u benches/rig/dark_slots.inc build/generated/rig/dark_slots.inc
 
 test:
 	$(PYTHON) -m unittest tests.test_measure tests.test_rig

@@ -3,71 +3,10 @@ caplux dark: the dark output of the column at 27 C and at 85 C
 .include $ROOT/benches/rig/column.inc
 
 * d_cosim can't be started twice in one deck, so the two temperatures replay the sequencer's image
-* slot for row 0 as sources, with its edges (cycles of 500 ns, 5 ns edges): reset from cycle 11 to
-* 26 of a slot at 0 us, then the next read of the row 2000 cycles after the release (13 us), in a
-* slot at 1008 us. Every other row stays deselected, and the dummy row holds the column between.
-vidle_high idle_high 0 {vddl}
-vidle_low idle_low 0 0
-vrst0 rst_n0 0 pwl 0 {vddl} 5.5u {vddl} 5.505u 0 13u 0 13.005u {vddl}
-+ 1013.5u {vddl} 1013.505u 0 1021u 0 1021.005u {vddl}
-vsel0 sel_n0 0 pwl 0 {vddl} 1008u {vddl} 1008.005u 0 1021.5u 0 1021.505u {vddl}
-vpark park_n 0 pwl 0 0 1008u 0 1008.005u {vddl} 1021.5u {vddl} 1021.505u 0
-vshs shs 0 pwl 0 0 1008u 0 1008.005u {vddl} 1013u {vddl} 1013.005u 0
-vshr shr 0 pwl 0 0 1013.5u 0 1013.505u {vddl} 1018.5u {vddl} 1018.505u 0
-rrst0 rst_n0 ls_rst_n0 1k
-rsel0 sel_n0 ls_sel_n0 1k
-rpark park_n ls_park_n 1k
-rshs shs ls_shs 1k
-rshr shr ls_shr 1k
-rcal_lo idle_high ls_cal_lo 1k
-rcal_pre idle_high ls_cal_pre 1k
-rcal_hi idle_low ls_cal_hi 1k
-rrst1 idle_high ls_rst_n1 1k
-rrst2 idle_high ls_rst_n2 1k
-rrst3 idle_high ls_rst_n3 1k
-rrst4 idle_high ls_rst_n4 1k
-rrst5 idle_high ls_rst_n5 1k
-rrst6 idle_high ls_rst_n6 1k
-rrst7 idle_high ls_rst_n7 1k
-rrst8 idle_high ls_rst_n8 1k
-rrst9 idle_high ls_rst_n9 1k
-rrst10 idle_high ls_rst_n10 1k
-rrst11 idle_high ls_rst_n11 1k
-rrst12 idle_high ls_rst_n12 1k
-rrst13 idle_high ls_rst_n13 1k
-rrst14 idle_high ls_rst_n14 1k
-rrst15 idle_high ls_rst_n15 1k
-rsel1 idle_high ls_sel_n1 1k
-rsel2 idle_high ls_sel_n2 1k
-rsel3 idle_high ls_sel_n3 1k
-rsel4 idle_high ls_sel_n4 1k
-rsel5 idle_high ls_sel_n5 1k
-rsel6 idle_high ls_sel_n6 1k
-rsel7 idle_high ls_sel_n7 1k
-rsel8 idle_high ls_sel_n8 1k
-rsel9 idle_high ls_sel_n9 1k
-rsel10 idle_high ls_sel_n10 1k
-rsel11 idle_high ls_sel_n11 1k
-rsel12 idle_high ls_sel_n12 1k
-rsel13 idle_high ls_sel_n13 1k
-rsel14 idle_high ls_sel_n14 1k
-rsel15 idle_high ls_sel_n15 1k
-rcal_en0 idle_low ls_cal_en0 1k
-rcal_en1 idle_low ls_cal_en1 1k
-rcal_en2 idle_low ls_cal_en2 1k
-rcal_en3 idle_low ls_cal_en3 1k
-rcal_en4 idle_low ls_cal_en4 1k
-rcal_en5 idle_low ls_cal_en5 1k
-rcal_en6 idle_low ls_cal_en6 1k
-rcal_en7 idle_low ls_cal_en7 1k
-rcal_en8 idle_low ls_cal_en8 1k
-rcal_en9 idle_low ls_cal_en9 1k
-rcal_en10 idle_low ls_cal_en10 1k
-rcal_en11 idle_low ls_cal_en11 1k
-rcal_en12 idle_low ls_cal_en12 1k
-rcal_en13 idle_low ls_cal_en13 1k
-rcal_en14 idle_low ls_cal_en14 1k
-rcal_en15 idle_low ls_cal_en15 1k
+* slots for row 0 as sources: a reset at 0 us, then the next read of the row 2000 cycles after the
+* release, in the slot at 1008 us. Every other row stays deselected, and the dummy row holds the
+* column between.
+.include $ROOT/benches/rig/dark_slots.inc
 
 * no light
 ipd0 pd0 0 0
@@ -93,7 +32,7 @@ foreach temperature 27 85
   option temp = $temperature
   tran 10n 1072u 0 0.44u
   meas tran m_out find v(out) at=1070u
-  meas tran m_pd find v(pd0) at=1012.9u
+  meas tran m_pd find v(pd0) at=1013.35u
   echo "record dark temp=$temperature out=$&m_out pd=$&m_pd"
 end
 rusage time

@@ -484,10 +484,16 @@ def implant(sheet, kind, devices):
     sheet.box("nsdm" if kind == "n" else "psdm", x1, y1, x2, y2)
 
 
-def port(sheet, layer, x, y, name):
-    """Label a port and remember where it is, so the parent cell can label it too."""
-    sheet.label(layer, x, y, name)
-    sheet.ports[name] = (layer, x, y)
+def labels(sheet):
+    """Port labels of a drawn cell: {name: [(metal, x, y), ...]}."""
+    found = {}
+    for metal in ("met1", "met2", "met3", "met4"):
+        layer = sheet.layout.layer(*LAYERS[metal + ".label"])
+        for shape in sheet.cell.shapes(layer).each():
+            if shape.is_text():
+                text = shape.dtext
+                found.setdefault(text.string, []).append((metal, text.x, text.y))
+    return found
 
 
 # pixel
@@ -1329,7 +1335,6 @@ def network_exits():
 
 def draw_buffer_network(layout):
     sheet = Sheet(layout, "buffer_network")
-    sheet.ports = {}
     sizes = network_sizes()
     left, pitch, width = network_grid()
     count = len(NETWORK_COLUMNS)
@@ -1390,17 +1395,17 @@ def draw_buffer_network(layout):
         track(sheet, span, head_y - PAD / 2, top)
         sheet.box("met2", min(x - PAD / 2, span[0]), head_y - PAD / 2,
                   max(x + PAD / 2, span[1]), head_y + PAD / 2)
-        port(sheet, "met2", sum(span) / 2, top - 0.2, net)
+        sheet.label("met2", sum(span) / 2, top - 0.2, net)
 
     # out, inp and inm leave at the bottom edge on met2
     for net, x in network_exits().items():
         via1(sheet, x, head_y)
         vwire(sheet, "met2", x, 0.0, head_y, 0.4)
-        port(sheet, "met2", x, 0.2, net)
+        sheet.label("met2", x, 0.2, net)
 
     track(sheet, VSS_TRACK, 0.0, top)
-    port(sheet, "met2", sum(VSS_TRACK) / 2, top - 0.2, "vss")
-    port(sheet, "met1", 0.3, VREF_Y, "vref")
+    sheet.label("met2", sum(VSS_TRACK) / 2, top - 0.2, "vss")
+    sheet.label("met1", 0.3, VREF_Y, "vref")
     sheet.height = top
     return sheet
 
@@ -1422,7 +1427,6 @@ def nfet_hvi(sheet, x1, y1, x2, y2):
 
 def draw_buffer_amplifier(layout):
     sheet = Sheet(layout, "buffer_amplifier")
-    sheet.ports = {}
     size = {name: device("buffer_amplifier", name) for name in
             ("xmmaster", "xmtail", "xmsink", "xminm", "xminp", "xmload_m", "xmload_o", "xmdrive",
              "xnull", "xmiller")}
@@ -1472,7 +1476,7 @@ def draw_buffer_amplifier(layout):
     reach(sheet, sink_high.gate, IBIAS_RISER)
     via1(sheet, IBIAS_RISER, upper_y)
     vwire(sheet, "met2", IBIAS_RISER, bar_y, upper_y)
-    port(sheet, "met1", 0.15, bar_y, "ibias")
+    sheet.label("met1", 0.15, bar_y, "ibias")
 
     # tail drain over to the tail track
     tail_y = middle(tail.diff)[1]
@@ -1621,10 +1625,10 @@ def draw_buffer_amplifier(layout):
     track(sheet, VSS_TRACK, 0.0, top)
     track(sheet, VDD_TRACK, 0.0, top)
     for net, x in (("inp", exits["inp"]), ("inm", exits["inm"])):
-        port(sheet, "met2", x, top - 0.2, net)
-    port(sheet, "met2", sum(OUT_TRACK) / 2, 0.2, "out")
-    port(sheet, "met2", sum(VSS_TRACK) / 2, 0.2, "vss")
-    port(sheet, "met2", sum(VDD_TRACK) / 2, 0.2, "vdd")
+        sheet.label("met2", x, top - 0.2, net)
+    sheet.label("met2", sum(OUT_TRACK) / 2, 0.2, "out")
+    sheet.label("met2", sum(VSS_TRACK) / 2, 0.2, "vss")
+    sheet.label("met2", sum(VDD_TRACK) / 2, 0.2, "vdd")
     sheet.height = top
     return sheet
 
@@ -1647,7 +1651,7 @@ def draw_buffer(layout, amplifier=None, network=None):
     for child, offset, names in ((amplifier, 0.0, ("ibias", "out", "vdd")),
                                  (network, amplifier.height, ("vss", "vs", "vr", "vref"))):
         for name in names:
-            layer, x, y = child.ports[name]
+            layer, x, y = labels(child)[name][0]
             sheet.box(layer, x - 0.15, offset + y - 0.15, x + 0.15, offset + y + 0.15)
             sheet.label(layer, x, offset + y, name)
     sheet.height = top
@@ -1658,18 +1662,6 @@ def draw_buffer(layout, amplifier=None, network=None):
 
 ROWS = 16
 BLOCK_GAP = 3.0
-
-
-def labels(sheet):
-    """Port labels of a drawn cell: {name: [(metal, x, y), ...]}."""
-    found = {}
-    for metal in ("met1", "met2", "met3", "met4"):
-        layer = sheet.layout.layer(*LAYERS[metal + ".label"])
-        for shape in sheet.cell.shapes(layer).each():
-            if shape.is_text():
-                text = shape.dtext
-                found.setdefault(text.string, []).append((metal, text.x, text.y))
-    return found
 
 
 def draw_column(layout):

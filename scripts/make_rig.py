@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the benches' shared parts: benches/rig/column.inc (the column with its supplies and biases),
 benches/rig/sequencer.inc (the sequencer in d_cosim, driving the column's logic inputs) and
-benches/rig/cal_slots.inc (the cal bench's slots replayed as sources)."""
+benches/rig/cal_slots.inc and dark_slots.inc (the cal and dark benches' slots replayed as sources)."""
 
 import sys
 from pathlib import Path
@@ -143,7 +143,7 @@ def replay(row, slots, selects):
         target = name if name in ("shs", "shr", "cal_pre", "park_n", "cal_lo", "cal_hi") else f"{name}{row}"
         points = [f"0 {{vddl*{wave[0][1]}}}"]
         for (time, level), (_, before) in zip(wave[1:], wave):
-            points.append(f"{time:g}u {{vddl*{before}}} {time + EDGE_US:g}u {{vddl*{level}}}")
+            points.append(f"{time:.3f}u {{vddl*{before}}} {time + EDGE_US:.3f}u {{vddl*{level}}}")
         lines.append(wrap(points, f"vreplay_{target} replay_{target} 0 pwl"))
         lines.append(f"rreplay_{target} replay_{target} ls_{target} 1k")
     for name in ("rst_n", "sel_n", "cal_en"):
@@ -162,6 +162,17 @@ CAL_SLOTS = (("image", 5.0), ("image", 131.0), ("image", 257.0), ("log_low", 383
 CAL_SELECTS = ((0.0, 1, 0), (460.0, 0, 1))
 
 
+# The dark bench: row 0 reset in an image slot, then read in the image slot one frame later, so
+# that it integrates exactly 2000 cycles in the dark, as in a frame.
+DARK_SLOTS = (("image", 0.0), ("image", 1008.0))
+
+
+def dark_slots():
+    head = ("* caplux dark bench's slots replayed as sources (written by scripts/make_rig.py; edit the script, not this file)\n"
+            "* row 0: image slots at 0 us and 1008 us\n")
+    return head + replay(0, DARK_SLOTS, ((0.0, 1, 0),))
+
+
 def cal_slots():
     head = ("* caplux cal bench's slots replayed as sources (written by scripts/make_rig.py; edit the script, not this file)\n"
             "* row 15: " + ", ".join(f"{mode} at {start:g} us" for mode, start in CAL_SLOTS)
@@ -174,3 +185,4 @@ if __name__ == "__main__":
     (folder / "column.inc").write_text(column())
     (folder / "sequencer.inc").write_text(sequencer())
     (folder / "cal_slots.inc").write_text(cal_slots())
+    (folder / "dark_slots.inc").write_text(dark_slots())

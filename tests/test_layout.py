@@ -31,6 +31,13 @@ def shapes(sheet, name):
     return found
 
 
+def drawn(layout_object, name):
+    """A Sheet over a cell that draw_column made."""
+    sheet = layout.Sheet.__new__(layout.Sheet)
+    sheet.layout, sheet.cell, sheet.name = layout_object, layout_object.cell(name), name
+    return sheet
+
+
 class Netlist(unittest.TestCase):
     def read(self, text):
         path = Path(tempfile.mkdtemp(prefix="caplux_layout_")) / "sample.spice"
@@ -74,10 +81,8 @@ class Slice(unittest.TestCase):
     def setUpClass(cls):
         cls.drawn = layout.new_layout()
         cls.column = layout.draw_column(cls.drawn)
-        cls.blocks = {name: layout.Sheet.__new__(layout.Sheet) for name in
+        cls.blocks = {name: drawn(cls.drawn, name) for name in
                       ("pixel", "calibration_source", "column_sink", "sampling_pair", "buffer")}
-        for name, sheet in cls.blocks.items():
-            sheet.layout, sheet.cell, sheet.name = cls.drawn, cls.drawn.cell(name), name
 
     def test_every_block_is_one_pitch_wide(self):
         for name, sheet in self.blocks.items():
@@ -99,9 +104,7 @@ class Slice(unittest.TestCase):
 
     def test_miller_capacitor_follows_the_netlist(self):
         size = layout.device("buffer_amplifier", "xmiller")
-        amplifier = layout.Sheet.__new__(layout.Sheet)
-        amplifier.layout, amplifier.cell = self.drawn, self.drawn.cell("buffer_amplifier")
-        plates = shapes(amplifier, "capm")
+        plates = shapes(drawn(self.drawn, "buffer_amplifier"), "capm")
         self.assertEqual(len(plates), 1)
         x1, y1, x2, y2 = plates[0]
         self.assertAlmostEqual(x2 - x1, size["w"], places=3)

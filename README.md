@@ -16,20 +16,20 @@ caplux is a linear-logarithmic pixel column slice in SKY130, built from the 5 V 
 
 Every row below runs on the extracted layout: scripts/draw_layout.py draws each cell and the column slice, signoff extracts them (capacitance with coupling) and every bench simulates the extraction. The schematic column, with estimated wire loads, is the CI run on dd12305, before the layout. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low); gmin = 1e-15 in every run. A row that the specification sets elsewhere stands in signoff/pending until its part is built.
 
-| row | limit | schematic (dd12305) | extracted layout | corner |
+| row | limit | schematic, CI run on dd12305 | extracted layout, CI run on 8eec470 | corner |
 |---|---|---|---|---|
 | function_typical: rising steps over one frame | at least 15 | 15 | 15 | tt |
 | function_corners | at least 15 | 15, 15, 15 | 15, 15, 15 | tt, ss_cold, ff_hot |
 | monotonic: least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 52.3, 41.2, 59.7 | tt, ss_cold, ff_hot |
 | log_slope: each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 67.0 to 69.2 | tt |
 | offset_sigma at 100 nA, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.26 to 2.03 | tt |
-| calibrated_error | at most 0.1 decade | not built yet | not built yet | model |
+| calibrated_error (on the model) | at most 0.1 decade | not built yet | not built yet | tt, ss_cold, ff_hot |
 | settling, dark to 1 uA, to 1 mV | at most 4 us | 0.68 | 0.72 | ss_cold |
 | phase_margin, difference configuration with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.1, 84.0, 78.4 | tt, ss_cold, ff_hot |
 | power | at most 200 uW | 141.1 | 140.7 | tt |
-| model_agreement | at most 10 mV | not built yet | not built yet | model |
-| sequencer_bench, sequencer_routing, sequencer_setup, sequencer_hold | 0 errors, 0 violations, slack at least 0 | not built yet | not built yet | RTL, sky130hd |
-| transition_sigma (stretch) | at most 0.1 decade | not built yet | not built yet | model |
+| model_agreement (model against transistors) | at most 10 mV | not built yet | not built yet | tt, ss_cold, ff_hot |
+| sequencer_bench, sequencer_routing, sequencer_setup, sequencer_hold (RTL in Icarus, sky130hd flow) | 0 errors, 0 violations, slack at least 0 | not built yet | not built yet | the flow's slow and fast corners |
+| transition_sigma (stretch, on the model) | at most 0.1 decade | not built yet | not built yet | tt, ss_cold, ff_hot |
 | dark_shift (stretch), 27 C to 85 C | at most 20 mV | 212, unmet | 167, unmet | tt |
 | cal_ratio (the project's own): log high less log low over 31.6 nA less 3.16 nA of light | 0.9 to 1.1 | 0.9993, 0.9996, 0.9980 | 0.9932, 0.9968, 0.9898 | tt, ss_cold, ff_hot |
 | inject_linearity (the project's own): pd's fall over 4 us over its fall over 2 us of a linear injection | 1.8 to 2.2 | 2.019, 2.010, 2.024 | 2.101, 2.095, 2.106 | tt, ss_cold, ff_hot |
@@ -38,7 +38,7 @@ Row 3 (offset_sigma) asks for the schematic under mismatch. With the column draw
 
 Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (signoff/caplux_layout.toml), which also holds one short row on each block alone:
 
-| cell | area | row on the block alone | limit | extracted, tt / ss_cold / ff_hot |
+| cell | area (layout) | row on the block alone | limit | extracted layout, CI run on 8eec470, tt / ss_cold / ff_hot |
 |---|---|---|---|---|
 | pixel | 16 x 12 um, 192 um2 | reset level's fall at 1 uA of light | at most 3 mV | 1.75, 1.67, 1.77 |
 | calibration_source | 1418 um2 | high current over low current | 9.5 to 10.5 | 9.99, 9.99, 9.99 |
@@ -88,7 +88,7 @@ cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels,
 | offset | one frame, 16 pixels at 100 nA, five mismatch samples | offset_sigma | 1.1 to 1.5 min a sample |
 | settle | a dark row just out of reset, then a row at 1 uA, the signal branch tracking | settling | 0.2 min (ss_cold) |
 | loop | the buffer with 2 pF, loop broken by a Tian probe | phase_margin | under 0.01 min |
-| dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, replaying the sequencer's slot as sources | dark_shift (stretch) | 0.6 min |
+| dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, its two slots replayed as sources with the sequencer's timing | dark_shift (stretch) | 0.6 min |
 | cal | row 15 reset, read at 3.16 nA and 31.6 nA of light, then in its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | cal_ratio (0.9 to 1.1) | 0.3 min |
 | inject | a 12-cycle linear injection into one pixel | inject_linearity (1.8 to 2.2) | 0.2 min |
 | reset, sink, ratio, pair, shifter | one block alone on its extracted layout (signoff/caplux_layout.toml) | the blocks' own rows above | under a second each |

@@ -26,6 +26,8 @@ Each entry is a failure that was met while building the column, with its cause a
 
 **MIMs at the slice edge.** A capacitor close to the side of the slice breaks capm.11 against the bottom plate of a neighbouring slice. Fix: the hold and Miller capacitors keep 0.8 um inside the slice, which a three-slice test array passed.
 
+**Devices pushed out of the thick-oxide marker.** While sizes in the calibration source and the sink were varied, a longer mirror unit moved its diffusion outside the hvi box, and the extraction called it a 1.8 V device; only LVS saw it. Fix: the mirror rows moved left to keep room, and hvi covers each block from 0.4 um inside either side.
+
 **Estimated wire loads in the drawn column.** LVS of the column refused the schematic's estimated wire capacitors as ideal elements that can't be drawn. Fix: they left cells/column.spice once the column was drawn; the extraction now carries the wiring.
 
 ## Benches and tools
@@ -45,5 +47,11 @@ Each entry is a failure that was met while building the column, with its cause a
 **Icarus and unique case.** iverilog printed "vvp.tgt sorry: Case unique/unique0 qualities are ignored". Fix: a plain case with a default.
 
 **Icarus $isunknown on a wide concatenation.** In one testbench, $isunknown on the 58-bit concatenation of the outputs returned 1 from about 11 ms on, while each output alone returned 0. It could not be reproduced in a small module. The reset test must check each output on its own, or use the reduction `(^{...}) === 1'bx`.
+
+**Dark bench's reset slot.** The hand-written replay in the dark bench reset row 0 without selecting or sampling it, while the sequencer keeps the row selected past the release of reset. Selecting it at the release alone moved dark_shift from 167 to 186 mV on the extracted column. Fix: the dark bench's slots are written by scripts/make_rig.py from the sequencer's slot table, as the cal bench's are (199 mV at tt).
+
+**Measures across two operating points.** The first reset and ratio benches kept a vector from one `op` and read it after the next, and ngspice reported the vector missing, because each `op` opens a new plot. Fix: the first plot's name is kept and its vector read as plot.vector.
+
+**A block row that signoff could not read.** The level shifter's first swing figure was the drop of its output below vdd in mV, about 0.006 mV, which signoff took for a figure missing its unit prefix, and at ss_cold it came out at -0.001 mV, which meets a lone maximum only by being negative. Fix: the bench prints the settled swing as a percentage of vdd, at least 99.
 
 **Settle bench's dark row.** The first settle bench selected a dark row that had not been reset since the operating point, so its pd sat at the log level of its leakage and the step was 0.4 V instead of 1.1 V. Fix: the bench resets the dark row 4 us before selecting it, as the sequencer would have done a frame earlier.
