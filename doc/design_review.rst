@@ -197,7 +197,7 @@ the verification budget, together with the landed column, and worked each case b
      - The layout script takes every device's size from the cell's SPICE file, and each circuit
        fault's entry rebuilds the layout in its copy (build = "make gds"). The Miller capacitor is
        now 14 x 41.2 um and the fault enters w=1.4.
-     - the buffer fault, caught by phase_margin on the extracted buffer in the CI run on 8eec470
+     - the buffer fault, caught by phase_margin on the extracted buffer in the CI run on df6ddb7
        (8.6 to 11.5 degrees); the calibration-source fault comes with the model bench
    * - D2
      - Each ngspice run uses one core, so CI's wall time is set by the longest run and by the
@@ -205,9 +205,9 @@ the verification budget, together with the landed column, and worked each case b
        schematic) and nine analog configurations in series would have taken CI to about 51 min.
      - medium
      - One analog configuration lists every drawn cell; the cal bench replays only its slots as
-       sources (0.3 min a corner extracted); an extracted frame run was timed before anything was
+       sources (under 0.4 min a corner extracted); an extracted frame run was timed before anything was
        built on the drawn column (2.1 min at tt, alone on the machine).
-     - CI run on 8eec470: 3.3 minutes on 8 cores, longest run the extracted frame bench (2.7 min)
+     - CI run on df6ddb7: 3.7 minutes on 8 cores, longest run the extracted frame bench at ss_cold (2.9 min)
    * - D3
      - The shortened model slot was sized by C n phi_t / I (1.5 us at 1 nA), but a read from reset
        first discharges pd linearly to the log level, about 46 us at 1 nA and ss_cold, and the

@@ -16,7 +16,7 @@ caplux is a linear-logarithmic pixel column slice in SKY130, built from the 5 V 
 
 Every row below runs on the extracted layout: scripts/draw_layout.py draws each cell and the column slice, signoff extracts them (capacitance with coupling) and every bench simulates the extraction. The schematic column, with estimated wire loads, is the CI run on dd12305, before the layout. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low); gmin = 1e-15 in every run. A row that the specification sets elsewhere stands in signoff/pending until its part is built.
 
-| row | limit | schematic, CI run on dd12305 | extracted layout, CI run on 8eec470 | corner |
+| row | limit | schematic, CI run on dd12305 | extracted layout, CI run on df6ddb7 | corner |
 |---|---|---|---|---|
 | function_typical: rising steps over one frame | at least 15 | 15 | 15 | tt |
 | function_corners | at least 15 | 15, 15, 15 | 15, 15, 15 | tt, ss_cold, ff_hot |
@@ -30,7 +30,7 @@ Every row below runs on the extracted layout: scripts/draw_layout.py draws each 
 | model_agreement (model against transistors) | at most 10 mV | not built yet | not built yet | tt, ss_cold, ff_hot |
 | sequencer_bench, sequencer_routing, sequencer_setup, sequencer_hold (RTL in Icarus, sky130hd flow) | 0 errors, 0 violations, slack at least 0 | not built yet | not built yet | the flow's slow and fast corners |
 | transition_sigma (stretch, on the model) | at most 0.1 decade | not built yet | not built yet | tt, ss_cold, ff_hot |
-| dark_shift (stretch), 27 C to 85 C | at most 20 mV | 212, unmet | 167, unmet | tt |
+| dark_shift (stretch), 27 C to 85 C | at most 20 mV | 212, unmet | 199, unmet | tt |
 | cal_ratio (the project's own): log high less log low over 31.6 nA less 3.16 nA of light | 0.9 to 1.1 | 0.9993, 0.9996, 0.9980 | 0.9932, 0.9968, 0.9898 | tt, ss_cold, ff_hot |
 | inject_linearity (the project's own): pd's fall over 4 us over its fall over 2 us of a linear injection | 1.8 to 2.2 | 2.019, 2.010, 2.024 | 2.101, 2.095, 2.106 | tt, ss_cold, ff_hot |
 
@@ -38,7 +38,7 @@ Row 3 (offset_sigma) asks for the schematic under mismatch. With the column draw
 
 Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (signoff/caplux_layout.toml), which also holds one short row on each block alone:
 
-| cell | area (layout) | row on the block alone | limit | extracted layout, CI run on 8eec470, tt / ss_cold / ff_hot |
+| cell | area (layout) | row on the block alone | limit | extracted layout, CI run on df6ddb7, tt / ss_cold / ff_hot |
 |---|---|---|---|---|
 | pixel | 16 x 12 um, 192 um2 | reset level's fall at 1 uA of light | at most 3 mV | 1.75, 1.67, 1.77 |
 | calibration_source | 1418 um2 | high current over low current | 9.5 to 10.5 | 9.99, 9.99, 9.99 |
@@ -48,11 +48,11 @@ Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (sign
 | level_shifter | 109 um2 | delay, rising and falling | at most 10 ns | 1.2 and 1.5, 2.1 and 2.4, 1.0 and 0.7 |
 | column | 16 x 748 um, 11975 um2 | settling | at most 4 us | 0.67 to 0.72 |
 
-Run: `.ci/run` on commit 8eec470 in a fresh clone with an empty HOME, 2026-12-20, verdict SIGNOFF OPEN (every failure stands in signoff/pending). The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md.
+Run: `.ci/run` on commit df6ddb7 in a fresh clone with an empty HOME, 2026-12-20, verdict SIGNOFF OPEN (every failure stands in signoff/pending). The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md.
 
 ![the drawn column, lying on its side with the pixels at the left and the buffer at the right](doc/figures/column_layout.png)
 
-![transfer curve at tt on the extracted column, from the frame run of the CI run on 8eec470](doc/figures/transfer_tt.png)
+![transfer curve at tt on the extracted column, from the frame run of the CI run on df6ddb7](doc/figures/transfer_tt.png)
 
 ## Commands
 
@@ -83,14 +83,14 @@ cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels,
 
 | bench | what it runs | rows | CPU a run (tt) |
 |---|---|---|---|
-| frame | the column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame | function_typical, function_corners, monotonic, power | 2.7 min |
+| frame | the column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame | function_typical, function_corners, monotonic, power | 2.4 min |
 | slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps; the slope over each half decade from 1 to 100 nA and the gain of each stage | log_slope | 2.6 min |
-| offset | one frame, 16 pixels at 100 nA, five mismatch samples | offset_sigma | 1.1 to 1.5 min a sample |
-| settle | a dark row just out of reset, then a row at 1 uA, the signal branch tracking | settling | 0.2 min (ss_cold) |
+| offset | one frame, 16 pixels at 100 nA, five mismatch samples | offset_sigma | 1.2 to 1.4 min a sample |
+| settle | a dark row just out of reset, then a row at 1 uA, the signal branch tracking | settling | 0.3 min (ss_cold) |
 | loop | the buffer with 2 pF, loop broken by a Tian probe | phase_margin | under 0.01 min |
-| dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, its two slots replayed as sources with the sequencer's timing | dark_shift (stretch) | 0.6 min |
-| cal | row 15 reset, read at 3.16 nA and 31.6 nA of light, then in its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | cal_ratio (0.9 to 1.1) | 0.3 min |
+| dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, its two slots replayed as sources with the sequencer's timing | dark_shift (stretch) | 0.8 min |
+| cal | row 15 reset, read at 3.16 nA and 31.6 nA of light, then in its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | cal_ratio (0.9 to 1.1) | 0.4 min |
 | inject | a 12-cycle linear injection into one pixel | inject_linearity (1.8 to 2.2) | 0.2 min |
 | reset, sink, ratio, pair, shifter | one block alone on its extracted layout (signoff/caplux_layout.toml) | the blocks' own rows above | under a second each |
 
-CPU times are ngspice's analysis time on the extracted layout in the CI run named above, with the runs sharing eight cores; the whole `make check` took 3.3 minutes. The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay and tests/test_layout.py those of the layout script. Two planted faults run in CI: tests/faults/buffer_miller_tenth.patch (a Miller capacitor a tenth of its size, drawn as such) must fail phase_margin on the extracted buffer, and tests/faults/layout_column_gap.patch (the column track left out of one gap of the slice) must fail the column's LVS.
+CPU times are ngspice's analysis time on the extracted layout in the CI run named above, with the runs sharing eight cores; the whole `.ci/run` took 3.7 minutes, and the longest single run was the frame bench at ss_cold (2.9 min). The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay and tests/test_layout.py those of the layout script. Two planted faults run in CI: tests/faults/buffer_miller_tenth.patch (a Miller capacitor a tenth of its size, drawn as such) must fail phase_margin on the extracted buffer, and tests/faults/layout_column_gap.patch (the column track left out of one gap of the slice) must fail the column's LVS.
