@@ -9,8 +9,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 FRAME_LOG := build/signoff/caplux.sim.frame/spec/frame/tt/run.log
 
 include sim/Makefile.inc
+include sim/sequencer.mk
+include sim/datasheet.mk
 
-.PHONY: all generated gds figures test sim check crossings clean
+.PHONY: all generated gds figures model-figures test sim check crossings clean
 
 all: $(COSIM_VVP) generated gds
 
@@ -22,6 +24,13 @@ gds:
 # Pictures of the drawn slice for the documents, from the GDS (which is never committed).
 figures: gds
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds doc/figures
+
+# The model against the transistors and the calibrated error per pixel, from the model bench's
+# first mismatch sample at each corner in the last `make check` (build/signoff/caplux).
+MODEL_RUNS := $(foreach corner,tt ss_cold ff_hot,build/signoff/caplux/spec/model/$(corner)_sample_1)
+model-figures: $(VENV)/bin/python
+	@for run in $(MODEL_RUNS); do test -f $$run/agreement.csv || { echo "no model bench run in $$run; run make check first" >&2; exit 1; }; done
+	$(VENV)/bin/python scripts/plot_model.py doc/figures $(MODEL_RUNS)
 
 # The column top and the benches' shared parts are written by scripts; the committed copies
 # must equal what the scripts write now.
@@ -37,7 +46,7 @@ generated:
 	diff -u benches/rig/dark_slots.inc build/generated/rig/dark_slots.inc
 
 test:
-	$(PYTHON) -m unittest tests.test_measure tests.test_rig
+	$(PYTHON) -m unittest tests.test_measure tests.test_rig tests.test_calibration tests.test_characterise tests.test_model tests.test_model_bench
 	$(KLAYOUT_PYTHON) -m unittest tests.test_layout
 
 $(VENV)/bin/python:

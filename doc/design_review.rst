@@ -34,15 +34,17 @@ First review
        pd within a microsecond, so both injections read alike and the log gain fit collapses.
      - high
      - Injection starts at the release of reset and is held until SHS falls (sequencer, log modes).
-     - cal bench (row cal_ratio) on transistors; the sequencer's own self-checking bench comes later
+     - cal bench (row cal_ratio) on transistors; the sequencer's bench (row sequencer_bench), which
+       checks that cal_en and the select are held until SHS falls, and its planted slip
+       (tests/faults/sequencer_log_injection_short.patch) in the CI run on CIRUN
    * - R3
      - The cal line floated between injections and idle mirror drains fell to 0 V, so closing MCAL
        shared charge with pd and a 4-cycle injection moved pd anywhere from 119 mV to twice 181 mV.
      - medium
      - Replica loads hold each idle branch at its working level; the line is held by MPRE (see C1);
        the conversion gain comes from two injection lengths.
-     - inject bench (row inject_linearity) and cal bench; the four measurements on transistors come
-       with the model bench (later)
+     - inject bench (row inject_linearity) and cal bench; the model bench runs the four
+       measurements on the extracted column and calibrates its own reads (CI run on CIRUN)
    * - R4
      - The diode leaks about 150 times more at 85 C than at 30 C, and ngspice's default gmin adds
        about 10 pA at pd, so a dark pixel at ff_hot started halfway to the transition.
@@ -72,14 +74,15 @@ First review
        deck.
      - high
      - One ngspice session per sample on the column netlist.
-     - model bench (later)
+     - model bench (rows model_agreement, calibrated_error), CI run on CIRUN
    * - R9
      - A calibration-source error shared by all pixels cancels against the column mean, so the
        planned fault could not fail calibrated_error.
      - medium
      - The planted slip must collapse the 1:10 ratio or break one pixel's path, and is shown to fail
        the row first.
-     - calibration-source fault with the model bench (later)
+     - tests/faults/calibration_source_short_unit.patch (the ilo unit at l=1, ratio 1.01 on the
+       extracted source), which fails calibrated_error in the CI run on CIRUN
 
 Second review
 -------------
@@ -116,14 +119,15 @@ Second review
      - medium
      - Convert deviations with the model's true mean log slope, and fail the bench when the mean
        measured gain is more than 10% from it.
-     - model bench (later); the rule stands in its pending row
+     - model bench (rows calibrated_error and calibration_gain), CI run on CIRUN
    * - C4
      - Only the leaf cells were to be drawn and listed, so a broken assembly (swapped vs and vr,
        shorted row lines) would pass DRC, LVS and the extracted rows.
      - medium
      - The column is to be listed as a drawn cell of its own, and log_slope and settling run on its
        extracted netlist.
-     - layout (later); the rule stands in its pending row
+     - the column is listed with its layout, and its LVS and the layout fault run in CI (run on
+       df6ddb7)
 
 Third review
 ------------
@@ -152,7 +156,8 @@ Third review
        written from the prose would split the injection with MPRE (about 45 to 55).
      - medium
      - One statement of when cal_pre is low.
-     - cal bench (row cal_ratio); the sequencer's own bench (later)
+     - cal bench (row cal_ratio); the sequencer's bench checks that cal_pre is low only while an
+       injection runs (row sequencer_bench, CI run on CIRUN)
    * - N3
      - The plan's 3 to 6 minutes of CPU a frame run held only with the clock off the analog timeline
        and a set longest step.
@@ -198,7 +203,8 @@ the verification budget, together with the landed column, and worked each case b
        fault's entry rebuilds the layout in its copy (build = "make gds"). The Miller capacitor is
        now 14 x 41.2 um and the fault enters w=1.4.
      - the buffer fault, caught by phase_margin on the extracted buffer in the CI run on df6ddb7
-       (8.6 to 11.5 degrees); the calibration-source fault comes with the model bench
+       (8.6 to 11.5 degrees); the calibration-source fault, rebuilt the same way, fails
+       calibrated_error in the CI run on CIRUN
    * - D2
      - Each ngspice run uses one core, so CI's wall time is set by the longest run and by the
        configurations signed off one after another. The cal bench (13.6 min a corner on the
@@ -215,7 +221,9 @@ the verification budget, together with the landed column, and worked each case b
      - medium
      - Each slot is sized as C (vdd + kick - V_log) / I plus four time constants at the slowest
        corner, and the bench checks a 1 nA read in a shortened slot against a full frame.
-     - the model bench (later work)
+     - the model bench's slot check (project row slot_check, at most 1 mV at tt and ss_cold). Its
+       first run at ss_cold read 6.7 mV apart, because the extracted pd holds 46.5 fF and not
+       35 fF; every wait is now 70 fC over the current plus 2 us (72 us at 1 nA), CI run on CIRUN
    * - D4
      - With the column drawn and listed, the offset bench runs on the extracted column while row 3
        asks for the schematic under mismatch, and the estimated wire loads are gone.
@@ -247,13 +255,15 @@ test pixels among rows that were all dark or all at 1 uA.
      - low
      - Inside the binding rows (1 to 100 nA). Measured on the extracted column and given in the
        datasheet as row-to-row crosstalk.
-     - a crosstalk run on the extracted column (later work, with the datasheet)
+     - make crosstalk on the extracted column (doc/characterisation.md): among rows at 1 uA a 30 pA
+       pixel reads 1.1 mV higher, 100 pA 3.6 mV lower (0.045 decade) and 1 nA 0.2 mV lower
    * - L2
      - The reset release kicks a dark pd about 40 to 80 mV above vdd, so the dark output sits about
        32 mV below vref.
      - low
      - The model carries the kick as a term of its own, and the model bench's slot sizing counts it.
-     - the model bench (later work)
+     - the model's pixel starts each integration at vdd plus its own kick, fitted from a release in
+       the dark; model bench (row model_agreement), CI run on CIRUN
    * - L3
      - The architecture gave the d_cosim output delay as 1 us and the longest step as 0.9 us, while
        the rig uses 450 ns and 440 ns.

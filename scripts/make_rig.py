@@ -97,9 +97,10 @@ DELAY_US = 0.45
 EDGE_US = 0.005
 
 
-def slot_lines(mode, cycle):
-    """The levels that the sequencer gives its lines in one cycle of a row's slot (1 = high)."""
-    read_start, inject_end = MODES[mode]
+def slot_lines(mode, cycle, timing=None):
+    """The levels that the sequencer gives its lines in one cycle of a row's slot (1 = high).
+    timing (read start, end of the injection) shortens a slot; the sequencer's own is MODES."""
+    read_start, inject_end = timing or MODES[mode]
     reading = cycle >= read_start
     phase = cycle - read_start
     select = reading and phase < 27

@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+"""Datasheet tables from the characterisation runs that sim/datasheet.mk keeps under build/characterisation."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+HOLD_FARAD = 0.5e-12
+PD_FARAD = 35e-15
+
+
+# run folders
+
+def read(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+
+
+def runs(folder, bench):
+    """The run folders of one bench in a signoff sim output folder, by name (tt, tt_temp_85.0, ...)."""
+    found = {path.parent.name: path.parent for path in sorted(Path(folder).glob(f"spec/{bench}/*/run.log"))}
+    if not found:
+        raise MeasureError(f"{folder} holds no run of {bench}")
+    return found
+
+
+def temperature(text):
+    """The one temperature at which ngspice ran every analysis of a log."""
+    found = set(re.findall(r"^Doing analysis at TEMP = (\S+)", text, re.M))
+    if len(found) != 1:
+        raise MeasureError(f"expected one analysis temperature, found {sorted(found) or 'none'}")
+    return float(found.pop())
+
+
+def analysis_seconds(text):
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"expected one analysis time, found {len(found)}")
+    return float(found[0])
+
+
+# transfer curve
+
+def interpolate(currents, values, current):
+    """values at current, linear in log10 of the current between the two recorded points around it."""
+    if len(currents) != len(values) or len(currents) < 2:
+        raise MeasureError("need two or more points of equal count")
+    if any(not 0 < low < high for low, high in zip(currents, currents[1:])):
+        raise MeasureError("currents must be positive and ascending")
+    if not currents[0] <= current <= currents[-1]:
+        raise MeasureError(f"{current:g} A lies outside {currents[0]:g} to {currents[-1]:g} A")
+    for (low, value_low), (high, value_high) in zip(zip(currents, values), zip(currents[1:], values[1:])):
+        if low <= current <= high:
+            share = math.log10(current / low) / math.log10(high / low)
+            return value_low + share * (value_high - value_low)
+
+
+def local_slope(currents, values, current, half_width):
+    """Slope in V/decade over current times 10**(+-half_width), each end interpolated."""
+    low = interpolate(currents, values, current * 10 ** -half_width)
+    high = interpolate(currents, values, current * 10 ** half_width)
+    return (high - low) / (2 * half_width)
+
+
+def transfer(text):
+    pixels = measure.rows_in_order(measure.records(text, "pixel"), 16)
+    return measure.column(pixels, "iph"), measure.column(pixels, "out")
+
+
+# crosstalk
+
+def background(pixels):
+    """The photocurrent that most of the 16 rows share, and the rows that differ from it."""
+    pixels = measure.rows_in_order(pixels, 16)
+    currents = measure.column(pixels, "iph", "pixel record")
+    common = max(set(currents), key=currents.count)
+    if currents.count(common) <= len(currents) // 2:
+        raise MeasureError("no photocurrent is shared by most rows")
+    tests = {int(entry["row"]): entry for entry in pixels if entry["iph"] != common}
+    if not tests:
+        raise MeasureError("every row has the background's photocurrent")
+    return common, tests
+
+
+def crosstalk(dark_text, bright_text):
+    """Each test pixel read among dark rows and among bright rows, ascending by its photocurrent."""
+    dark_level, dark = background(measure.records(dark_text, "pixel"))
+    bright_level, bright = background(measure.records(bright_text, "pixel"))
+    if not dark_level < bright_level:
+        raise MeasureError(f"the dark run's rows ({dark_level:g} A) are not darker than the bright run's ({bright_level:g} A)")
+    if sorted(dark) != sorted(bright) or any(dark[row]["iph"] != bright[row]["iph"] for row in dark):
+        raise MeasureError("the two runs test different rows or photocurrents")
+    found = []
+    for row in sorted(dark, key=lambda row: dark[row]["iph"]):
+        found.append({
+            "row": row,
+            "iph": dark[row]["iph"],
+            "out_dark": dark[row]["out"],
+            "difference": bright[row]["out"] - dark[row]["out"],
+            "pd_difference": bright[row]["pd"] - dark[row]["pd"],
+        })
+    return dark_level, bright_level, found
+
+
+# noise
+
+def switch_devices(netlist, hold):
+    """MOS instances of the column whose drain and source join col and the hold node, as (name, model)."""
+    devices, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "column"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx" and len(words) > 5 and "fet" in words[5]:
+            if {words[1], words[3]} == {"col", hold}:
+                devices.append((words[0].lower(), words[5].lower()))
+    if not devices:
+        raise MeasureError(f"no switch joins col and {hold} in the column's netlist")
+    return devices
+
+
+def noise_summary(text):
+    """Integrated output noise (V2) and each MOS's own share, from ngspice's 'print all' of a noise run."""
+    totals = re.findall(r"^onoise_total = (\S+)$", text, re.M)
+    if len(totals) != 1:
+        raise MeasureError(f"expected one onoise_total, found {len(totals)}")
+    shares = {}
+    for name, value in re.findall(r"^onoise_total\.m\.(\S+?\.m[a-z0-9_]+) = (\S+)$", text, re.M):
+        try:
+            shares[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"noise share {name} = {value!r} is no number") from None
+    total = float(totals[0])
+    if not math.isfinite(total) or total <= 0:
+        raise MeasureError(f"onoise_total is {totals[0]}")
+    if not shares:
+        raise MeasureError("the noise run lists no device's share")
+    return total, shares
+
+
+def resistor_share(text):
+    """The resistors' part of a noise run's integral (V2): each resistor's parts, summed."""
+    found = [float(value) for name, value in re.findall(r"^onoise_total_r\.(\S+) = (\S+)$", text, re.M)
+             if not name.endswith(("_thermal", "_1overf"))]
+    if any(not math.isfinite(value) for value in found):
+        raise MeasureError("a resistor's noise share is no number")
+    return sum(found)
+
+
+def terminals(netlist, name):
+    """Drain, gate and source of one MOS instance of the column's netlist."""
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].lower() == name:
+            return words[1:4]
+    raise MeasureError(f"{name} is not in the column's netlist")
+
+
+def sampled(total, shares, switches):
+    """The noise on a node less the sampling switch's own share, with every other share that the kit's
+    models made negative put back to zero, and the count of those."""
+    keys = {f"xcolumn.{name}.m{model}" for name, model in switches}
+    for key in keys:
+        if key not in shares:
+            raise MeasureError(f"the noise run lists no share for {key}")
+    for key, value in shares.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"noise share {key} is {value}")
+    negative = [value for key, value in shares.items() if value < 0 and key not in keys]
+    left = total - sum(shares[key] for key in keys) - sum(negative)
+    if left <= 0:
+        raise MeasureError("the switch's share is the whole of the noise")
+    return left, len(negative)
+
+
+def noise_runs(folder):
+    """Each static state of a noise run by (state, photocurrent): its integrated noise on the node with the
+    sampling switch's share taken out, the count of shares put back to zero, and its densities."""
+    folder = Path(folder)
+    text = read(folder / "run.log")
+    netlist = read(folder / "cells.spice")
+    switches = {"signal": switch_devices(netlist, "xsample_hold_s"),
+                "reset": switch_devices(netlist, "xsample_hold_r"), "chain": []}
+    states = {}
+    for state, devices in switches.items():
+        levels = measure.column(measure.records(text, state), "iph", f"{state} record")
+        densities = measure.records(text, f"{state}_density")
+        files = {}
+        for path in folder.glob(f"noise_{state}_*.txt"):
+            try:
+                files[float(path.stem.rpartition("_")[2])] = path
+            except ValueError:
+                raise MeasureError(f"{path.name} names no photocurrent") from None
+        if sorted(levels) != sorted(files):
+            raise MeasureError(f"the {state} records and noise files name different photocurrents")
+        for level in levels:
+            text_of_level = read(files[level])
+            total, shares = noise_summary(text_of_level)
+            left, zeroed = sampled(total, shares, devices)
+            spots = [(entry["f"], entry["v2_per_hz"]) for entry in densities if entry["iph"] == level]
+            if sorted(frequency for frequency, _ in spots) != [1e4, 1e6]:
+                raise MeasureError(f"the {state} state at {level:g} A needs one density at 10 kHz and one at 1 MHz")
+            largest = max(shares, key=shares.get)
+            states[state, level] = {"v2": left, "zeroed": zeroed, "density": dict(spots), "resistors": resistor_share(text_of_level),
+                                    "largest": (largest, shares[largest], terminals(netlist, largest.split(".")[1]))}
+    return states, temperature(text)
+
+
+def kt_over_c(celsius, farad):
+    return BOLTZMANN * (celsius + 273.15) / farad
+
+
+def slope_run_at(folder, celsius):
+    """The slope run at one temperature among those of a slope sweep."""
+    for path in runs(folder, "slope").values():
+        if temperature(read(path / "run.log")) == celsius:
+            return path
+    raise MeasureError(f"{folder} holds no slope run at {celsius:g} C")
+
+
+def noise_estimate(states, celsius, gains, slopes):
+    """Output-referred noise of one read at each photocurrent, from the static states, the hold capacitors'
+    kT/C and the chain's gains, and the same input-referred in decades with the local log slope (V/decade)."""
+    hold_to_out = gains["gain_sample"] * gains["gain_buffer"]
+    hold_kt = kt_over_c(celsius, HOLD_FARAD)
+    found = []
+    for level in sorted({level for _, level in states}):
+        try:
+            signal, reset, chain = (states[name, level]["v2"] for name in ("signal", "reset", "chain"))
+        except KeyError:
+            raise MeasureError(f"a state at {level:g} A is missing") from None
+        if level not in slopes or slopes[level] <= 0:
+            raise MeasureError(f"no rising log slope at {level:g} A")
+        total = hold_to_out ** 2 * (signal + reset + 2 * hold_kt) + chain
+        found.append({
+            "iph": level,
+            "signal": hold_to_out * math.sqrt(signal),
+            "reset": hold_to_out * math.sqrt(reset),
+            "holds": hold_to_out * math.sqrt(2 * hold_kt),
+            "chain": math.sqrt(chain),
+            "total": math.sqrt(total),
+            "slope": slopes[level],
+            "decades": math.sqrt(total) / slopes[level],
+        })
+    return found
+
+
+# command line
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def figures(bench, folder):
+    """name = number lines for signoff, from one run of one of this file's benches."""
+    text = read(Path(folder) / "run.log")
+    if bench in ("crosstalk_dark", "crosstalk_bright"):
+        _, tests = background(measure.records(text, "pixel"))
+        return {"test_out_v": [tests[row]["out"] for row in sorted(tests, key=lambda row: tests[row]["iph"])]}
+    if bench == "dark_temperature":
+        entry = measure.one(measure.records(text, "dark"), "dark")
+        return {"dark_out_v": entry["out"], "dark_pd_v": entry["pd"]}
+    if bench == "noise":
+        states, _ = noise_runs(folder)
+        return {f"{state}_uv": [1e6 * math.sqrt(states[key]["v2"]) for key in sorted(states) if key[0] == state]
+                for state in ("signal", "reset", "chain")}
+    raise MeasureError(f"no figures for bench {bench}")
+
+
+def crosstalk_report(crosstalk_folder, frame_folder):
+    dark = read(Path(crosstalk_folder) / "spec/crosstalk_dark/tt/run.log")
+    bright = read(Path(crosstalk_folder) / "spec/crosstalk_bright/tt/run.log")
+    dark_level, bright_level, found = crosstalk(dark, bright)
+    currents, outputs = transfer(read(Path(frame_folder) / "spec/frame/tt/run.log"))
+    rows = []
+    for entry in found:
+        slope = local_slope(currents, outputs, entry["iph"], 0.2)
+        rows.append([f"{entry['row']}", f"{entry['iph']:.3g}", f"{entry['out_dark']:.4f}", f"{1e3 * entry['difference']:.2f}",
+                     f"{1e3 * entry['pd_difference']:.2f}", f"{1e3 * slope:.1f}", f"{entry['difference'] / slope:.4f}"])
+    header = ["row", "photocurrent (A)", "out among dark rows (V)", "bright less dark, out (mV)",
+              "bright less dark, pd (mV)", "local slope (mV/decade)", "bright less dark (decade)"]
+    return f"rows around the test pixels: {dark_level:g} A against {bright_level:g} A\n\n" + table(header, rows)
+
+
+def dark_report(folder):
+    found = {}
+    for path in runs(folder, "dark_temperature").values():
+        text = read(path / "run.log")
+        celsius = temperature(text)
+        if celsius in found:
+            raise MeasureError(f"two dark runs at {celsius:g} C")
+        found[celsius] = measure.one(measure.records(text, "dark"), "dark")
+    if 27.0 not in found:
+        raise MeasureError("no dark run at 27 C")
+    rows = [[f"{celsius:g}", f"{entry['out']:.4f}", f"{entry['pd']:.4f}", f"{1e3 * (entry['out'] - found[27.0]['out']):+.1f}"]
+            for celsius, entry in sorted(found.items())]
+    return table(["temperature (C)", "dark out (V)", "pd at the read (V)", "out less out at 27 C (mV)"], rows)
+
+
+def noise_report(noise_folder, slope_folder):
+    found = runs(noise_folder, "noise")
+    if len(found) != 1:
+        raise MeasureError(f"expected one noise run, found {sorted(found)}")
+    states, celsius = noise_runs(*found.values())
+    slope_folder = slope_run_at(slope_folder, celsius)
+    gains = measure.slope(slope_folder)
+    currents, outputs = transfer(read(slope_folder / "run.log"))
+    levels = sorted({level for _, level in states})
+    slopes = {level: local_slope(currents, outputs, level, 1 / 6) for level in levels}
+    found = noise_estimate(states, celsius, gains, slopes)
+    header = ["at out"] + [f"{level:.3g} A" for level in levels]
+    rows = [["signal sample, pixel side (uV)"] + [f"{1e6 * entry['signal']:.0f}" for entry in found],
+            ["reset sample, pixel side (uV)"] + [f"{1e6 * entry['reset']:.0f}" for entry in found],
+            ["kT/C of both hold capacitors (uV)"] + [f"{1e6 * entry['holds']:.0f}" for entry in found],
+            ["followers and buffer, 1 kHz to 1 GHz (uV)"] + [f"{1e6 * entry['chain']:.0f}" for entry in found],
+            ["total (uV)"] + [f"{1e6 * entry['total']:.0f}" for entry in found],
+            ["local log slope (mV/decade)"] + [f"{1e3 * entry['slope']:.1f}" for entry in found],
+            ["total, input-referred (decade)"] + [f"{entry['decades']:.4f}" for entry in found],
+            ["total, input-referred (% of the photocurrent)"] + [f"{100 * (10 ** entry['decades'] - 1):.2f}" for entry in found]]
+    hold_to_out = gains["gain_sample"] * gains["gain_buffer"]
+    reset_pd = math.sqrt(kt_over_c(celsius, PD_FARAD)) * gains["gain_follower"] * hold_to_out
+    density = [["chain at out, 10 kHz (nV/rtHz)"] + [f"{1e9 * math.sqrt(states['chain', level]['density'][1e4]):.0f}" for level in levels],
+               ["chain at out, 1 MHz (nV/rtHz)"] + [f"{1e9 * math.sqrt(states['chain', level]['density'][1e6]):.0f}" for level in levels],
+               ["signal state at the hold, 10 kHz (nV/rtHz)"] + [f"{1e9 * math.sqrt(states['signal', level]['density'][1e4]):.0f}" for level in levels]]
+    middle = levels[len(levels) // 2]
+    largest = []
+    for state, node in (("signal", "the hold"), ("reset", "the hold"), ("chain", "out")):
+        name, share, nets = states[state, middle]["largest"]
+        largest.append([state, name.split(".")[1], " ".join(nets), f"{1e6 * math.sqrt(share):.0f} at {node}"])
+    chain = states["chain", middle]
+    zeroed = sum(state["zeroed"] for state in states.values())
+    return (table(header, rows) + "\n\n" + table(["density"] + header[1:], density)
+            + f"\n\nlargest MOS share at {middle:.3g} A\n\n" + table(["state", "device", "drain gate source", "uV"], largest)
+            + f"\n\nat {celsius:g} C; hold to out {hold_to_out:.3f}, pd to col {gains['gain_follower']:.3f};"
+            f" resistors in the chain {1e6 * math.sqrt(chain['resistors']):.0f} uV of {1e6 * math.sqrt(chain['v2']):.0f} uV;"
+            f" pd's reset kT/C at out (linear region only) {1e6 * reset_pd:.0f} uV;"
+            f" device shares below zero, put back to zero: {zeroed}")
+
+
+def cpu_report(folders):
+    rows = []
+    for folder in folders:
+        stamp = read(Path(folder) / "run.txt")
+        commit = re.search(r"^commit (\S+)$", stamp, re.M)
+        if not commit:
+            raise MeasureError(f"{folder}/run.txt names no commit")
+        for bench in sorted(path.name for path in Path(folder).glob("spec/*") if path.is_dir()):
+            for name, path in runs(folder, bench).items():
+                seconds = analysis_seconds(read(path / "run.log"))
+                rows.append([bench, name, commit[1], f"{seconds:.1f}", f"{seconds / 60:.2f}"])
+    return table(["bench", "run", "commit", "analysis (s)", "analysis (min)"], rows)
+
+
+USAGE = """usage: characterise.py figures BENCH RUN_FOLDER
+       characterise.py crosstalk CROSSTALK_OUT FRAME_OUT
+       characterise.py dark DARK_OUT
+       characterise.py noise NOISE_OUT SLOPE_OUT
+       characterise.py cpu OUT..."""
+
+
+def main(argv):
+    command, arguments = (argv[0], argv[1:]) if argv else ("", [])
+    reports = {"crosstalk": (crosstalk_report, 2), "dark": (dark_report, 1), "noise": (noise_report, 2)}
+    try:
+        if command == "figures" and len(arguments) == 2:
+            for name, value in figures(*arguments).items():
+                for each in value if isinstance(value, list) else [value]:
+                    print(f"{name} = {each:.6g}")
+        elif command in reports and len(arguments) == reports[command][1]:
+            print(reports[command][0](*arguments))
+        elif command == "cpu" and arguments:
+            print(cpu_report(arguments))
+        else:
+            print(USAGE, file=sys.stderr)
+            return 2
+    except MeasureError as error:
+        print(f"characterise {command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

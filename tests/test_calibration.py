@@ -1,0 +1,361 @@
+"""Known-answer tests of the per-pixel calibration (caplux_cal)."""
+
+import math
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import caplux_cal  # noqa: E402
+from caplux_cal import CalibrationError, Settings  # noqa: E402
+
+VDD = 3.3
+CYCLE = 0.5e-6
+INTEGRATION = 1e-3
+I_LO = 3.16e-9
+RATIO = 10.0
+# Reset releases at cycle 4 of a calibration slot. SHS falls at cycle 30 of the slot in the
+# linear modes and at cycle 94 in the log modes.
+LINEAR_READ = 26 * CYCLE
+LOG_READ = 90 * CYCLE
+
+
+@dataclass(frozen=True)
+class Pixel:
+    nphit: float          # V
+    gain: float           # chain gain, out per volt of pd
+    capacitance: float    # F
+    idark: float          # A
+    offset: float         # V, output at pd = vdd
+    log_level: float      # V, pd on the log branch at 1 nA
+    switch_charge: float  # C taken from pd when MCAL opens
+
+    # Equation 1 of Choubey and Collins on fixed pattern noise in linear-logarithmic pixels,
+    # with R0 set by the log level at 1 nA
+    def pd(self, time, current):
+        linear = (VDD - time * (current + self.idark) / self.capacitance) / self.nphit
+        log_r0 = math.log(1e-9) + self.log_level / self.nphit
+        if current > 0:
+            fraction = -math.expm1(-time * current / (self.nphit * self.capacitance))
+            logarithmic = math.log(fraction) + log_r0 - math.log(current)
+        else:
+            logarithmic = math.log(time / (self.nphit * self.capacitance)) + log_r0
+        top = max(linear, logarithmic)
+        return self.nphit * (top + math.log(math.exp(linear - top) + math.exp(logarithmic - top)))
+
+    def out(self, pd):
+        return self.offset + self.gain * (VDD - pd)
+
+    def image(self, current):
+        return self.out(self.pd(INTEGRATION, current))
+
+    def linear_read(self, cycles):
+        injected = self.pd(cycles * CYCLE, I_LO)
+        later = (self.idark * (LINEAR_READ - cycles * CYCLE) + self.switch_charge) / self.capacitance
+        return self.out(injected - later)
+
+    def measurement(self, pixel):
+        return caplux_cal.Measurement(pixel, self.image(0.0), self.linear_read(4), self.linear_read(12),
+                                      self.out(self.pd(LOG_READ, I_LO)),
+                                      self.out(self.pd(LOG_READ, RATIO * I_LO)))
+
+    # what the extraction must return
+    def k(self):
+        return self.gain / self.capacitance
+
+    def log_gain(self):
+        return self.gain * self.nphit * math.log(10)
+
+    def idark_seen(self):
+        # The linear zero level is read 13 us after release and carries the switch charge.
+        return (self.idark * (INTEGRATION - LINEAR_READ) - self.switch_charge) / INTEGRATION
+
+
+def spread(pixel, step, low, high):
+    return low + (high - low) * ((step * pixel + 3) % 16) / 15
+
+
+COLUMN = [Pixel(nphit=spread(pixel, 5, 0.035, 0.045),
+                gain=spread(pixel, 3, 0.75, 0.85),
+                capacitance=spread(pixel, 7, 30e-15, 40e-15),
+                idark=1e-14 * 500 ** (((11 * pixel + 5) % 16) / 15),
+                offset=spread(pixel, 9, 1.60, 1.70),
+                log_level=spread(pixel, 13, 2.25, 2.40),
+                switch_charge=spread(pixel, 15, 0.2e-15, 1.0e-15))
+          for pixel in range(16)]
+
+
+def measurements(column=COLUMN):
+    return {pixel: truth.measurement(pixel) for pixel, truth in enumerate(column)}
+
+
+def relative(value, reference):
+    return abs(value / reference - 1)
+
+
+def measurement_text(rows):
+    lines = ["pixel,dark,linear_4,linear_12,log_low,log_high"]
+    lines += [f"{m.pixel},{m.dark!r},{m.linear_4!r},{m.linear_12!r},{m.log_low!r},{m.log_high!r}"
+              for m in rows.values()]
+    return "\n".join(lines) + "\n"
+
+
+class KnownAnswer(unittest.TestCase):
+    def setUp(self):
+        self.parameters = caplux_cal.extract(measurements(), Settings())
+
+    def test_column_is_unequal(self):
+        for name in ("nphit", "gain", "capacitance", "idark", "offset", "log_level"):
+            self.assertEqual(len({getattr(truth, name) for truth in COLUMN}), 16, name)
+
+    def test_parameters_within_one_percent(self):
+        for pixel, truth in enumerate(COLUMN):
+            found = self.parameters[pixel]
+            self.assertLess(relative(found.k, truth.k()), 0.01, f"pixel {pixel} k")
+            self.assertLess(relative(found.log_gain, truth.log_gain()), 0.01, f"pixel {pixel} log gain")
+            self.assertLess(relative(found.idark, truth.idark_seen()), 0.01, f"pixel {pixel} dark current")
+
+    def test_log_region_recovered(self):
+        for pixel, truth in enumerate(COLUMN):
+            for step in range(21):
+                decade = -9 + 0.1 * step
+                found = caplux_cal.correct(self.parameters[pixel], truth.image(10 ** decade))
+                self.assertLess(abs(found - decade), 0.01, f"pixel {pixel} at 1e{decade:.1f} A")
+
+    def test_whole_range_recovered(self):
+        for pixel, truth in enumerate(COLUMN):
+            for step in range(36):
+                decade = -13 + 0.2 * step
+                found = caplux_cal.correct(self.parameters[pixel], truth.image(10 ** decade))
+                self.assertLess(abs(found - decade), 0.01, f"pixel {pixel} at 1e{decade:.1f} A")
+
+    def test_read_outside_the_response_fails(self):
+        truth, parameters = COLUMN[4], self.parameters[4]
+        for volts in (truth.image(0.0) - 0.05, truth.image(1e-3) + 0.05):
+            with self.assertRaisesRegex(CalibrationError, "pixel 4"):
+                caplux_cal.correct(parameters, volts)
+
+
+class FactorOfTwo(unittest.TestCase):
+    def ratios(self, settings):
+        parameters = caplux_cal.extract(measurements(), settings)
+        k = [parameters[pixel].k / truth.k() for pixel, truth in enumerate(COLUMN)]
+        idark = [parameters[pixel].idark / truth.idark_seen() for pixel, truth in enumerate(COLUMN)]
+        return k, idark
+
+    def assertAll(self, values, expected):
+        for value in values:
+            self.assertAlmostEqual(value, expected, delta=0.01)
+
+    def test_low_current_doubled(self):
+        k, idark = self.ratios(Settings(i_lo=2 * I_LO))
+        self.assertAll(k, 0.5)
+        self.assertAll(idark, 2.0)
+
+    def test_injection_lengths_doubled(self):
+        k, idark = self.ratios(Settings(short_cycles=8, long_cycles=24))
+        self.assertAll(k, 0.5)
+        self.assertAll(idark, 2.0)
+
+    def test_cycle_doubled(self):
+        k, _ = self.ratios(Settings(cycle=2 * CYCLE))
+        self.assertAll(k, 0.5)
+
+    def test_integration_doubled(self):
+        k, idark = self.ratios(Settings(integration=2 * INTEGRATION))
+        self.assertAll(k, 1.0)
+        self.assertAll(idark, 0.5)
+
+    def test_ratio_squared_halves_the_log_gain(self):
+        parameters = caplux_cal.extract(measurements(), Settings(ratio=RATIO ** 2))
+        for pixel, truth in enumerate(COLUMN):
+            self.assertAlmostEqual(parameters[pixel].log_gain / truth.log_gain(), 0.5, delta=0.005)
+
+    def test_low_current_doubled_moves_the_log_reads(self):
+        parameters = caplux_cal.extract(measurements(), Settings(i_lo=2 * I_LO))
+        found = caplux_cal.correct(parameters[0], COLUMN[0].image(1e-8))
+        self.assertAlmostEqual(found, -8 + math.log10(2), delta=0.01)
+
+
+class SwappedPairs(unittest.TestCase):
+    def swapped(self, first, second):
+        rows = measurements()
+        row = rows[7]
+        rows[7] = replace(row, **{first: getattr(row, second), second: getattr(row, first)})
+        return rows
+
+    def test_linear_pair(self):
+        with self.assertRaisesRegex(CalibrationError, "pixel 7: conversion gain"):
+            caplux_cal.extract(self.swapped("linear_4", "linear_12"))
+
+    def test_log_pair(self):
+        with self.assertRaisesRegex(CalibrationError, "pixel 7: log gain"):
+            caplux_cal.extract(self.swapped("log_low", "log_high"))
+
+    def test_equal_pair(self):
+        rows = measurements()
+        rows[2] = replace(rows[2], log_high=rows[2].log_low)
+        with self.assertRaisesRegex(CalibrationError, "pixel 2"):
+            caplux_cal.extract(rows)
+
+
+class WorstDeviation(unittest.TestCase):
+    def test_known_worst(self):
+        table = {(0, "a"): -8.0, (1, "a"): -8.1, (2, "a"): -7.6, (0, "b"): -6.0, (1, "b"): -6.05, (2, "b"): -6.0}
+        deviation, pixel, label = caplux_cal.worst_deviation(table)
+        self.assertAlmostEqual(deviation, -7.6 - (-23.7 / 3), places=9)
+        self.assertEqual((pixel, label), (2, "a"))
+
+    def test_either_order(self):
+        high_first = {(0, "x"): 0.30, (1, "x"): 0.0, (2, "x"): -0.10}
+        low_first = {(2, "x"): -0.10, (1, "x"): 0.0, (0, "x"): 0.30}
+        self.assertEqual(caplux_cal.worst_deviation(high_first), caplux_cal.worst_deviation(low_first))
+        self.assertEqual(caplux_cal.worst_deviation(high_first)[1], 0)
+
+    def test_low_side_wins_when_larger(self):
+        deviation, pixel, _ = caplux_cal.worst_deviation({(0, "x"): 0.10, (1, "x"): 0.0, (2, "x"): -0.30})
+        self.assertEqual(pixel, 2)
+        self.assertLess(deviation, 0)
+
+    def test_sign_through_the_correction(self):
+        parameters = caplux_cal.extract(measurements())
+        for shift, sign in ((0.02, 1), (-0.02, -1)):
+            table = {}
+            for pixel, truth in enumerate(COLUMN):
+                volts = truth.image(1e-8) + (shift if pixel == 5 else 0.0)
+                table[pixel, "10nA"] = caplux_cal.correct(parameters[pixel], volts)
+            deviation, pixel, _ = caplux_cal.worst_deviation(table)
+            self.assertEqual(pixel, 5)
+            expected = sign * 0.02 / parameters[5].log_gain * 15 / 16
+            self.assertAlmostEqual(deviation, expected, delta=0.01 * abs(expected))
+
+    def test_empty_table_fails(self):
+        with self.assertRaises(CalibrationError):
+            caplux_cal.worst_deviation({})
+
+
+class CommandLine(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="caplux_cal_"))
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.good = measurement_text(measurements())
+
+    def run_tool(self, *arguments):
+        return subprocess.run([sys.executable, "-m", "caplux_cal", *map(str, arguments)], cwd=ROOT,
+                              capture_output=True, text=True)
+
+    def assertFails(self, result, output, pattern):
+        self.assertEqual(result.returncode, 1, result.stderr)
+        lines = result.stderr.splitlines()
+        self.assertEqual(len(lines), 1, result.stderr)
+        self.assertRegex(lines[0], r"^caplux_cal: error: .*" + pattern)
+        self.assertFalse(output.exists())
+        self.assertEqual([path.name for path in self.folder.iterdir() if path.name.startswith(".")], [])
+
+    def extract_text(self, text, pattern):
+        source = self.folder / "measurements.csv"
+        source.write_text(text)
+        output = self.folder / "parameters.csv"
+        self.assertFails(self.run_tool("extract", source, output), output, pattern)
+
+    def test_round_trip(self):
+        source, parameters, reads, output = (self.folder / name for name in
+                                             ("m.csv", "p.csv", "reads.csv", "out.csv"))
+        source.write_text(self.good)
+        result = self.run_tool("extract", source, parameters)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(caplux_cal.read_parameters(parameters), caplux_cal.extract(measurements()))
+
+        lines = ["pixel,label,volts"]
+        for decade in (-9, -8, -7):
+            lines += [f"{pixel},1e{decade},{truth.image(10 ** decade)!r}" for pixel, truth in enumerate(COLUMN)]
+        reads.write_text("\n".join(lines) + "\n")
+        result = self.run_tool("correct", parameters, reads, output)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("worst deviation", result.stdout)
+
+        rows = output.read_text().splitlines()
+        self.assertEqual(rows[0], "pixel,label,volts,log10_amps")
+        self.assertEqual(len(rows), 49)
+        for row in rows[1:]:
+            pixel, label, volts, found = row.split(",")
+            self.assertAlmostEqual(float(found), float(label[2:]), delta=0.01, msg=row)
+
+    def test_missing_file(self):
+        output = self.folder / "parameters.csv"
+        self.assertFails(self.run_tool("extract", self.folder / "absent.csv", output), output, "absent.csv")
+
+    def test_empty_file(self):
+        self.extract_text("", "empty")
+
+    def test_binary_file(self):
+        source = self.folder / "measurements.csv"
+        source.write_bytes(b"pixel,dark\n\xff\xfe\x00\n")
+        output = self.folder / "parameters.csv"
+        self.assertFails(self.run_tool("extract", source, output), output, "not a text file")
+
+    def test_truncated_file(self):
+        self.extract_text(self.good[:len(self.good) // 2], "truncated")
+
+    def test_truncated_at_a_row(self):
+        self.extract_text("".join(self.good.splitlines(keepends=True)[:9]), "pixel 8 missing")
+
+    def test_non_numeric_field(self):
+        self.extract_text(self.with_field(4, 2, "0.7x"), "'0.7x' is not a number")
+
+    def test_nan(self):
+        self.extract_text(self.with_field(6, 5, "nan"), "'nan' is not a finite number")
+
+    def test_inf(self):
+        self.extract_text(self.with_field(6, 1, "inf"), "'inf' is not a finite number")
+
+    def test_missing_column(self):
+        lines = [",".join(line.split(",")[:5]) for line in self.good.splitlines()]
+        self.extract_text("\n".join(lines) + "\n", "missing log_high")
+
+    def test_extra_column(self):
+        lines = [line + ",0" for line in self.good.splitlines()]
+        self.extract_text("\n".join(lines) + "\n", "unexpected")
+
+    def test_duplicate_pixel(self):
+        self.extract_text(self.with_field(5, 0, "3"), "pixel 3 appears twice")
+
+    def test_swapped_pair(self):
+        self.extract_text(self.with_field(10, 2, "3.0"), "pixel 9: conversion gain")
+
+    def test_pixel_without_parameters(self):
+        parameters, reads, output = (self.folder / name for name in ("p.csv", "reads.csv", "out.csv"))
+        caplux_cal.write_parameters(parameters, caplux_cal.extract(measurements()))
+        reads.write_text(f"pixel,label,volts\n3,a,{COLUMN[3].image(1e-8)!r}\n16,a,2.0\n")
+        self.assertFails(self.run_tool("correct", parameters, reads, output), output, "pixel 16 has no parameters")
+
+    def test_non_positive_gain(self):
+        parameters, reads, output = (self.folder / name for name in ("p.csv", "reads.csv", "out.csv"))
+        extracted = caplux_cal.extract(measurements())
+        extracted[2] = replace(extracted[2], log_gain=-0.07)
+        caplux_cal.write_parameters(parameters, extracted)
+        reads.write_text(f"pixel,label,volts\n3,a,{COLUMN[3].image(1e-8)!r}\n")
+        self.assertFails(self.run_tool("correct", parameters, reads, output), output, "pixel 2 has log_gain")
+
+    def test_read_outside_the_response(self):
+        parameters, reads, output = (self.folder / name for name in ("p.csv", "reads.csv", "out.csv"))
+        caplux_cal.write_parameters(parameters, caplux_cal.extract(measurements()))
+        reads.write_text(f"pixel,label,volts\n3,a,{COLUMN[3].image(1e-8)!r}\n4,dim,0.5\n")
+        self.assertFails(self.run_tool("correct", parameters, reads, output), output, "'dim', pixel 4")
+
+    def with_field(self, line, column, text):
+        lines = self.good.splitlines()
+        fields = lines[line].split(",")
+        fields[column] = text
+        lines[line] = ",".join(fields)
+        return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,297 @@
+"""Known-answer tests of the datasheet tables."""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import characterise  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def crosstalk_log(level, tests, shift=0.0, pd_shift=0.0):
+    """16 rows at level, the rows in tests at their own current; tests read out 2.0 + shift."""
+    currents = [tests.get(row, level) for row in range(16)]
+    lines = ""
+    for row, current in enumerate(currents):
+        out = 2.0 + shift if row in tests else 1.65
+        pd = 2.4 + pd_shift if row in tests else 3.0
+        lines += f"record pixel row={row} iph={current:g} out={out} pd={pd} col=1.2\n"
+    return lines
+
+
+TESTS = {4: 3e-11, 8: 1e-10, 12: 1e-9}
+
+SHARES = """onoise_total = 1.0000000000e-07
+onoise_total.m.xcolumn.x73.msky130_fd_pr__nfet_g5v0d10v5 = 2.0000000000e-08
+onoise_total.m.xcolumn.x73.msky130_fd_pr__nfet_g5v0d10v5.id = 1.9000000000e-08
+onoise_total.m.xcolumn.x217.msky130_fd_pr__pfet_g5v0d10v5 = 1.0000000000e-08
+onoise_total.m.xcolumn.x101.msky130_fd_pr__nfet_g5v0d10v5 = -4.0000000000e-09
+onoise_total.m.xcolumn.x105.msky130_fd_pr__nfet_g5v0d10v5 = 7.4000000000e-08
+"""
+
+NETLIST = """.subckt level_shifter vdd vddl vss in out out_n
+X1 col in xsample_hold_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+.ends
+.subckt column vdd vss col shs shs_n
+X73 xsample_hold_s shs col vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.2 w=0.42 l=1
+X217 col shs_n xsample_hold_s vdd sky130_fd_pr__pfet_g5v0d10v5 ad=0.4 w=0.84 l=0.5
+X28 xsample_hold_s vss sky130_fd_pr__cap_mim_m3_1 l=38.63 w=6.3
+X8 xsample_hold_r shr col vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
+X131 col shr_n xsample_hold_r vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+X101 xcal_cal_lo_n cal_lo vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X105 vdd vlog pd0 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
+.ends
+"""
+
+RESISTORS = """onoise_total_r.xcolumn.x40.x0.rbody = 3.0000000000e-09
+onoise_total_r.xcolumn.x40.x0.rbody_1overf = 0.0000000000e+00
+onoise_total_r.xcolumn.x40.x0.rbody_thermal = 3.0000000000e-09
+onoise_total_r.xcolumn.x40.x0.rhead = 1.0000000000e-09
+onoise_total_r.xcolumn.x40.x0.rhead_thermal = 1.0000000000e-09
+"""
+
+
+def noise_folder(levels=(1e-9, 1e-7), files=None):
+    """A noise run: every state at each level, the signal state's switch holding 3e-8 of 1e-7 V2."""
+    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+    files = dict(files or {})
+    for level in levels:
+        for state in ("signal", "reset", "chain"):
+            log += f"record {state} iph={level:g} pd=2.2 col=1.0 node=1.0\n"
+            log += f"record {state}_density iph={level:g} f=1e4 v2_per_hz=4e-14\n"
+            log += f"record {state}_density iph={level:g} f=1e6 v2_per_hz=1e-16\n"
+            shares = SHARES if state == "signal" else SHARES.replace("x73.", "x8.").replace("x217.", "x131.")
+            files.setdefault(f"noise_{state}_{level:g}.txt", shares + RESISTORS)
+    return folder({"run.log": log, "cells.spice": NETLIST, **files})
+
+
+def folder(files):
+    path = Path(tempfile.mkdtemp(prefix="caplux_characterise_"))
+    for name, text in files.items():
+        (path / name).parent.mkdir(parents=True, exist_ok=True)
+        (path / name).write_text(text)
+    return path
+
+
+class Slope(unittest.TestCase):
+    currents = [1e-12 * 10 ** (0.4 * step) for step in range(16)]
+
+    def test_straight_line(self):
+        outputs = [1.0 + 0.07 * math.log10(current / 1e-12) for current in self.currents]
+        self.assertAlmostEqual(characterise.local_slope(self.currents, outputs, 3e-11, 0.2), 0.07, places=9)
+
+    def test_parabola_at_a_point(self):
+        outputs = [0.01 * math.log10(current / 1e-12) ** 2 for current in self.currents]
+        # central difference over two neighbours is exact for a parabola: 2 * 0.01 * 2
+        self.assertAlmostEqual(characterise.local_slope(self.currents, outputs, 1e-10, 0.4), 0.04, places=9)
+
+    def test_falling_curve_is_negative(self):
+        outputs = [2.0 - 0.05 * math.log10(current / 1e-12) for current in self.currents]
+        self.assertAlmostEqual(characterise.local_slope(self.currents, outputs, 1e-9, 0.2), -0.05, places=9)
+
+    def test_interpolation_between_points(self):
+        self.assertAlmostEqual(characterise.interpolate([1e-9, 1e-8], [1.0, 1.1], 10 ** -8.5), 1.05, places=9)
+
+    def test_outside_the_curve_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.local_slope(self.currents, [0.0] * 16, 1e-12, 0.2)
+
+    def test_descending_currents_fail(self):
+        with self.assertRaises(MeasureError):
+            characterise.interpolate([1e-8, 1e-9], [1.0, 1.1], 3e-9)
+
+
+class Crosstalk(unittest.TestCase):
+    def test_known_difference(self):
+        dark = crosstalk_log(0, TESTS)
+        bright = crosstalk_log(1e-6, TESTS, shift=0.008, pd_shift=-0.01)
+        dark_level, bright_level, found = characterise.crosstalk(dark, bright)
+        self.assertEqual((dark_level, bright_level), (0, 1e-6))
+        self.assertEqual([entry["row"] for entry in found], [4, 8, 12])
+        for entry in found:
+            self.assertAlmostEqual(entry["difference"], 0.008, places=9)
+            self.assertAlmostEqual(entry["pd_difference"], -0.01, places=9)
+
+    def test_sign_follows_the_bright_run(self):
+        dark = crosstalk_log(0, TESTS, shift=0.008)
+        bright = crosstalk_log(1e-6, TESTS)
+        self.assertAlmostEqual(characterise.crosstalk(dark, bright)[2][0]["difference"], -0.008, places=9)
+
+    def test_runs_passed_in_the_wrong_order_fail(self):
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk(crosstalk_log(1e-6, TESTS), crosstalk_log(0, TESTS))
+
+    def test_sorted_by_current_whatever_the_rows(self):
+        tests = {2: 1e-9, 9: 3e-11, 14: 1e-10}
+        found = characterise.crosstalk(crosstalk_log(0, tests), crosstalk_log(1e-6, tests))[2]
+        self.assertEqual([entry["row"] for entry in found], [9, 14, 2])
+
+    def test_different_test_rows_fail(self):
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk(crosstalk_log(0, TESTS), crosstalk_log(1e-6, {4: 3e-11, 8: 1e-10, 13: 1e-9}))
+
+    def test_missing_row_fails(self):
+        dark = crosstalk_log(0, TESTS).replace("record pixel row=15 ", "record other row=15 ")
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk(dark, crosstalk_log(1e-6, TESTS))
+
+    def test_no_test_row_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk(crosstalk_log(0, {}), crosstalk_log(1e-6, {}))
+
+    def test_garbled_record_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk(crosstalk_log(0, TESTS) + "record pixel row=3 out=\n", crosstalk_log(1e-6, TESTS))
+
+
+class Noise(unittest.TestCase):
+    def test_switch_devices_in_either_terminal_order(self):
+        found = characterise.switch_devices(NETLIST, "xsample_hold_s")
+        self.assertEqual(sorted(found), [("x217", "sky130_fd_pr__pfet_g5v0d10v5"), ("x73", "sky130_fd_pr__nfet_g5v0d10v5")])
+
+    def test_no_switch_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.switch_devices(NETLIST, "xsample_hold_x")
+
+    def test_switch_taken_out_and_negative_share_zeroed(self):
+        total, shares = characterise.noise_summary(SHARES)
+        self.assertEqual(len(shares), 4)
+        switches = characterise.switch_devices(NETLIST, "xsample_hold_s")
+        left, zeroed = characterise.sampled(total, shares, switches)
+        self.assertAlmostEqual(left, 1e-7 - 3e-8 + 4e-9, delta=1e-15)
+        self.assertEqual(zeroed, 1)
+
+    def test_missing_switch_share_fails(self):
+        total, shares = characterise.noise_summary(SHARES)
+        with self.assertRaises(MeasureError):
+            characterise.sampled(total, shares, [("x999", "sky130_fd_pr__nfet_g5v0d10v5")])
+
+    def test_nan_share_fails(self):
+        total, shares = characterise.noise_summary(SHARES.replace("7.4000000000e-08", "nan"))
+        with self.assertRaises(MeasureError):
+            characterise.sampled(total, shares, [])
+
+    def test_missing_total_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.noise_summary(SHARES.replace("onoise_total = ", "onoise_totl = "))
+
+    def test_resistor_share_counts_each_part_once(self):
+        self.assertAlmostEqual(characterise.resistor_share(RESISTORS), 4e-9, delta=1e-18)
+
+    def test_terminals(self):
+        self.assertEqual(characterise.terminals(NETLIST, "x105"), ["vdd", "vlog", "pd0"])
+        with self.assertRaises(MeasureError):
+            characterise.terminals(NETLIST, "x999")
+
+    def test_states_of_a_run(self):
+        states, celsius = characterise.noise_runs(noise_folder())
+        self.assertEqual(celsius, 27.0)
+        self.assertEqual(sorted(states), [(state, level) for state in ("chain", "reset", "signal") for level in (1e-9, 1e-7)])
+        self.assertAlmostEqual(states["signal", 1e-9]["v2"], 1e-7 - 3e-8 + 4e-9, delta=1e-15)
+        self.assertAlmostEqual(states["reset", 1e-9]["v2"], 1e-7 - 3e-8 + 4e-9, delta=1e-15)
+        self.assertAlmostEqual(states["chain", 1e-7]["v2"], 1e-7 + 4e-9, delta=1e-15)
+        self.assertAlmostEqual(states["chain", 1e-7]["resistors"], 4e-9, delta=1e-18)
+        self.assertEqual(states["reset", 1e-7]["density"], {1e4: 4e-14, 1e6: 1e-16})
+        self.assertEqual(states["chain", 1e-9]["largest"][2], ["vdd", "vlog", "pd0"])
+
+    def test_missing_noise_file_fails(self):
+        path = noise_folder()
+        (path / "noise_reset_1e-07.txt").unlink()
+        with self.assertRaises(MeasureError):
+            characterise.noise_runs(path)
+
+    def test_missing_density_fails(self):
+        path = noise_folder()
+        log = (path / "run.log").read_text().replace("record chain_density iph=1e-07 f=1e6 v2_per_hz=1e-16\n", "")
+        (path / "run.log").write_text(log)
+        with self.assertRaises(MeasureError):
+            characterise.noise_runs(path)
+
+    def test_repeated_density_fails(self):
+        path = noise_folder()
+        log = (path / "run.log").read_text().replace("f=1e6 v2_per_hz=1e-16", "f=1e4 v2_per_hz=1e-16", 1)
+        (path / "run.log").write_text(log)
+        with self.assertRaises(MeasureError):
+            characterise.noise_runs(path)
+
+    def test_largest_share_in_either_order(self):
+        lines = SHARES.splitlines()
+        for text in ("\n".join(lines), "\n".join(lines[:1] + lines[:0:-1])):
+            path = noise_folder(files={"noise_chain_1e-09.txt": text + "\n"})
+            states, _ = characterise.noise_runs(path)
+            self.assertEqual(states["chain", 1e-9]["largest"][0], "xcolumn.x105.msky130_fd_pr__nfet_g5v0d10v5")
+
+    def test_estimate(self):
+        states = {("signal", 1e-9): {"v2": 4e-8}, ("reset", 1e-9): {"v2": 1e-8}, ("chain", 1e-9): {"v2": 2e-8}}
+        gains = {"gain_sample": 0.8, "gain_buffer": 0.5, "gain_follower": 0.9}
+        found = characterise.noise_estimate(states, 27.0, gains, {1e-9: 0.07})
+        hold_kt = 1.380649e-23 * 300.15 / 0.5e-12
+        total = 0.16 * (5e-8 + 2 * hold_kt) + 2e-8
+        self.assertAlmostEqual(found[0]["total"], math.sqrt(total), delta=1e-12)
+        self.assertAlmostEqual(found[0]["decades"], math.sqrt(total) / 0.07, delta=1e-9)
+        self.assertAlmostEqual(found[0]["holds"], 0.4 * math.sqrt(2 * hold_kt), delta=1e-12)
+
+    def test_missing_state_fails(self):
+        states = {("signal", 1e-9): {"v2": 4e-8}, ("chain", 1e-9): {"v2": 2e-8}}
+        with self.assertRaises(MeasureError):
+            characterise.noise_estimate(states, 27.0, {"gain_sample": 1, "gain_buffer": 1}, {1e-9: 0.07})
+
+
+class Dark(unittest.TestCase):
+    def dark_folder(self, outputs):
+        return folder({f"spec/dark_temperature/tt_temp_{celsius:.1f}/run.log":
+                       f"Doing analysis at TEMP = {celsius:f} and TNOM = 27.000000\nrecord dark out={out} pd=3.1\n"
+                       for celsius, out in outputs.items()})
+
+    def test_shift_from_27_c(self):
+        report = characterise.dark_report(self.dark_folder({85: 1.50, 27: 1.65, -40: 1.66}))
+        lines = report.splitlines()
+        self.assertIn("| -40 | 1.6600 | 3.1000 | +10.0 |", lines[2])
+        self.assertIn("| 85 | 1.5000 | 3.1000 | -150.0 |", lines[4])
+
+    def test_no_27_c_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.dark_report(self.dark_folder({85: 1.50, -40: 1.66}))
+
+    def test_two_temperatures_in_one_log_fail(self):
+        with self.assertRaises(MeasureError):
+            characterise.temperature("Doing analysis at TEMP = 27.0 and\nDoing analysis at TEMP = 85.0 and\n")
+
+    def test_no_temperature_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.temperature("record dark out=1.6 pd=3.1\n")
+
+    def test_missing_folder_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.dark_report(folder({}))
+
+
+class Runs(unittest.TestCase):
+    def test_analysis_time(self):
+        self.assertEqual(characterise.analysis_seconds("Total analysis time (seconds) = 128.169\n"), 128.169)
+
+    def test_missing_analysis_time_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.analysis_seconds("Total elapsed time (seconds) = 3\n")
+
+    def test_cpu_needs_the_commit(self):
+        run = folder({"run.txt": "command signoff sim\n",
+                      "spec/loop/tt/run.log": "Total analysis time (seconds) = 0.06\n"})
+        with self.assertRaises(MeasureError):
+            characterise.cpu_report([run])
+
+    def test_cpu_report(self):
+        run = folder({"run.txt": "commit abc1234\ncommand signoff sim\n",
+                      "spec/frame/tt/run.log": "Total analysis time (seconds) = 120\n",
+                      "spec/frame/ss_cold/run.log": "Total analysis time (seconds) = 180\n"})
+        lines = characterise.cpu_report([run]).splitlines()
+        self.assertEqual(lines[2], "| frame | ss_cold | abc1234 | 180.0 | 3.00 |")
+        self.assertEqual(lines[3], "| frame | tt | abc1234 | 120.0 | 2.00 |")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,285 @@
+"""Known-answer tests of the model bench's schedule, probes, fit and parsers."""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import model_bench  # noqa: E402
+
+PLAN = model_bench.build_schedule()
+
+
+def level(name, time):
+    """A line's level at a time (us), from the schedule's steps."""
+    value = None
+    for edge, step in PLAN.lines[name]:
+        if edge <= time:
+            value = step
+    return value
+
+
+def slot(label):
+    found = [entry for entry in PLAN.slots if entry[3] == label]
+    if len(found) != 1:
+        raise AssertionError(f"{label}: {len(found)} slots")
+    return found[0]
+
+
+def falls(name, start, end):
+    wave = PLAN.lines[name]
+    return [time for (time, step), (_, before) in zip(wave[1:], wave) if before == 1 and step == 0 and start <= time < end]
+
+
+def rises(name, start, end):
+    wave = PLAN.lines[name]
+    return [time for (time, step), (_, before) in zip(wave[1:], wave) if before == 0 and step == 1 and start <= time < end]
+
+
+class Schedule(unittest.TestCase):
+    def test_slots_never_overlap(self):
+        spans = sorted((start, start + model_bench.SLOTS[kind][2] * model_bench.CYCLE) for _, kind, start, _ in PLAN.slots)
+        for (_, end), (start, _) in zip(spans, spans[1:]):
+            self.assertLessEqual(end, start + 1e-9)
+
+    def test_dark_frame_integrates_exactly_2000_cycles(self):
+        for row in (0, 7, 15):
+            _, _, first, _ = slot(f"linear_4/{row}")
+            _, _, read, _ = slot(f"dark/{row}")
+            release = rises(f"rst_n{row}", first, first + 24)[-1]
+            shs_end = falls("shs", read, read + 15)[0]
+            self.assertAlmostEqual(shs_end - release, 1000.0, places=6)
+
+    def test_check_row_reads_after_a_full_frame_at_1_na(self):
+        row = model_bench.CHECK_ROW
+        _, _, first, _ = slot(f"read_0/{row}")
+        _, _, check, _ = slot(f"check/{row}")
+        release = rises(f"rst_n{row}", first, first + 15)[-1]
+        shs_end = falls("shs", check, check + 15)[0]
+        self.assertAlmostEqual(shs_end - release, 1000.0, places=6)
+        # no reset of the row in between, and 1 nA all along
+        self.assertEqual(falls(f"rst_n{row}", release, shs_end), [])
+        light = [amps for time, amps in PLAN.lights[row] if release < time < shs_end]
+        self.assertEqual(light, [])
+        self.assertEqual([amps for time, amps in PLAN.lights[row] if time <= release][-1], 1e-9)
+
+    def test_check_row_is_first_read_after_the_shortest_integration(self):
+        row = model_bench.CHECK_ROW
+        _, _, first, _ = slot(f"read_0/{row}")
+        release = rises(f"rst_n{row}", 0, first)[-1]
+        shs_end = falls("shs", first, first + 15)[0]
+        self.assertAlmostEqual(shs_end - release, model_bench.settle_time(1e-9), places=6)
+        shortest = min(falls("shs", start, start + 15)[0] - rises(f"rst_n{other}", 0, start)[-1]
+                       for other, kind, start, label in PLAN.slots if label.startswith("read_0/"))
+        self.assertAlmostEqual(shortest, model_bench.settle_time(1e-9), places=6)
+
+    def test_every_read_follows_its_release_by_the_settling_time(self):
+        for row, kind, start, label in PLAN.slots:
+            if not label.startswith("read_"):
+                continue
+            current = model_bench.READ_CURRENTS[int(label.split("/")[0][5:])]
+            before = [time for time in rises(f"rst_n{row}", 0, start)]
+            shs_end = falls("shs", start, start + 15)[0]
+            self.assertGreaterEqual(shs_end - before[-1], model_bench.settle_time(current) - 1e-6, label)
+            light = [amps for time, amps in PLAN.lights[row] if time <= shs_end][-1]
+            self.assertEqual(light, current, label)
+
+    def test_log_slot_holds_the_injection_until_shs_falls(self):
+        for kind, select in (("log_low", "cal_lo"), ("log_high", "cal_hi")):
+            row, _, start, _ = slot(f"{kind}/5")
+            shs_end = falls("shs", start, start + 60)[0]
+            self.assertEqual(falls("cal_en5", start, start + 60), [shs_end])
+            self.assertEqual(level(select, shs_end - 0.1), 1)
+            self.assertEqual(level("cal_lo" if select == "cal_hi" else "cal_hi", shs_end - 0.1), 0)
+            self.assertEqual(level("cal_pre", start + 5), 0)
+            self.assertEqual(level("cal_pre", shs_end + 0.1), 1)
+
+    def test_log_slots_inject_for_the_sequencers_80_cycles(self):
+        for kind in ("log_low", "log_high"):
+            row, _, start, _ = slot(f"{kind}/6")
+            release = rises("rst_n6", start, start + 5)[0]
+            self.assertAlmostEqual(release - start, 4 * 0.5 + model_bench.DELAY, places=6)
+            shs_end = falls("shs", start, start + 60)[0]
+            self.assertAlmostEqual(shs_end - release, 90 * 0.5, places=6)
+
+    def test_linear_injections_last_4_and_12_cycles_from_release(self):
+        for kind, length in (("linear_4", 4), ("linear_12", 12)):
+            row, _, start, _ = slot(f"{kind}/3")
+            release = rises("rst_n3", start, start + 5)[0]
+            end = falls("cal_en3", start, start + 24)[0]
+            self.assertAlmostEqual(end - release, length * 0.5, places=6)
+
+    def test_holds_one_full_frame_a_row_and_no_more(self):
+        # the dark frame and the check read are the only waits of a whole frame
+        self.assertLess(PLAN.end, 5500.0)
+
+
+class Probes(unittest.TestCase):
+    def test_interpolation_and_range(self):
+        columns = {"time": [0.0, 1e-6, 3e-6], "v(out)": [1.0, 2.0, 0.0]}
+        self.assertAlmostEqual(model_bench.at(columns, "out", 0.5), 1.5)
+        self.assertAlmostEqual(model_bench.at(columns, "out", 2.0), 1.0)
+        with self.assertRaises(ValueError):
+            model_bench.at(columns, "out", 3.5)
+
+    def test_garbled_waves_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "waves.txt"
+            path.write_text("time v(out)\n0 1.0\n1e-6\n")
+            with self.assertRaises(ValueError):
+                model_bench.read_waves(path)
+            path.write_text("")
+            with self.assertRaises(ValueError):
+                model_bench.read_waves(path)
+            path.write_text("time v(out)\n0 1.0\n1e-6 abc\n")
+            with self.assertRaises(ValueError):
+                model_bench.read_waves(path)
+
+
+def synthetic_levels(vdd=3.3):
+    """Probe levels of an ideal pixel with known parameters, written from the model's equations."""
+    truth = {}
+    levels = {}
+    for row in model_bench.ROWS:
+        values = dict(capacitance=(30 + row) * 1e-15, dark=(1 + row) * 1e-15, nphit=0.035 + 0.0005 * row,
+                      vlog=2.30 + 0.003 * row, kick=0.03 + 0.001 * row, ron=2000.0,
+                      gain=0.78 + 0.002 * row, offset=1.60 + 0.002 * row)
+        truth[row] = values
+        levels[f"kick/{row}"] = vdd + values["kick"]
+        levels[f"step_early/{row}"] = 3.2
+        levels[f"step_late/{row}"] = 3.2 - model_bench.STEP_CURRENT * 2e-6 / values["capacitance"]
+        levels[f"droop_early/{row}"] = 3.3
+        levels[f"droop_late/{row}"] = 3.3 - values["dark"] * 800e-6 / values["capacitance"]
+        for index, current in enumerate(model_bench.CHARACTERISATION_CURRENTS):
+            signal = values["vlog"] - values["nphit"] * math.log((current + values["dark"]) / 1e-9)
+            model_reset = vdd - values["ron"] * (current + values["dark"])
+            levels[f"characterise_{index}/{row}/pd_signal"] = signal
+            levels[f"characterise_{index}/{row}/pd_reset"] = model_reset - 0.0008
+            levels[f"characterise_{index}/{row}/out"] = values["offset"] + values["gain"] * (model_reset - signal)
+    reference = truth[model_bench.CHECK_ROW]
+    for name, amps in (("source_low", 3.0e-9), ("source_high", 33.0e-9)):
+        levels[name] = reference["vlog"] - reference["nphit"] * math.log((amps + reference["dark"]) / 1e-9)
+    return truth, levels
+
+
+class Fit(unittest.TestCase):
+    def test_recovers_known_parameters(self):
+        truth, levels = synthetic_levels()
+        pixels, source = model_bench.fit(levels, 3.3)
+        for row in (0, 9, 15):
+            for name in ("capacitance", "dark", "nphit", "vlog", "kick", "gain", "offset"):
+                self.assertAlmostEqual(pixels[row][name] / truth[row][name], 1.0, places=6, msg=f"{row} {name}")
+        self.assertAlmostEqual(pixels[4]["ron"], 2000.0, places=3)
+        self.assertAlmostEqual(pixels[4]["offset"], truth[4]["offset"], places=9)
+        self.assertAlmostEqual(source[0] / 3.0e-9, 1.0, places=6)
+        self.assertAlmostEqual(source[1] / 33.0e-9, 1.0, places=6)
+
+    def test_swapped_characterisation_reads_fail(self):
+        _, levels = synthetic_levels()
+        for field in ("pd_signal",):
+            levels["characterise_0/3/" + field], levels["characterise_1/3/" + field] = (
+                levels["characterise_1/3/" + field], levels["characterise_0/3/" + field])
+        with self.assertRaises(ValueError):
+            model_bench.fit(levels, 3.3)
+
+    def test_a_missing_probe_fails(self):
+        _, levels = synthetic_levels()
+        del levels["kick/6"]
+        with self.assertRaises(KeyError):
+            model_bench.fit(levels, 3.3)
+
+
+class ModelOutput(unittest.TestCase):
+    def test_calibration_reads_need_every_read(self):
+        lines = [f"pixel {row} slope 7.0e-02 transition 3.0e-11" for row in model_bench.ROWS]
+        labels = ["dark", "linear_4", "linear_12", "log_low", "log_high"] + [f"read_{index}" for index in range(5)]
+        lines += [f"read {label} {row} 1.7" for label in labels for row in model_bench.ROWS]
+        reads, slopes, transitions = model_bench.calibration_reads("\n".join(lines))
+        self.assertEqual(len(reads), 160)
+        with self.assertRaises(ValueError):
+            model_bench.calibration_reads("\n".join(lines[:-1]))
+        with self.assertRaises(ValueError):
+            model_bench.calibration_reads("\n".join(lines + ["read dark 3 nan"]))
+        with self.assertRaises(ValueError):
+            model_bench.calibration_reads("\n".join(lines[:-1] + ["read read_4 15 1.7 extra"]))
+
+    def test_samples_must_all_arrive(self):
+        self.assertEqual(model_bench.model_samples("sample 0 1.5\nsample 1 2.5\n", 2), {0: 1.5, 1: 2.5})
+        with self.assertRaises(ValueError):
+            model_bench.model_samples("sample 0 1.5\n", 2)
+        with self.assertRaises(ValueError):
+            model_bench.model_samples("sample 0\n", 1)
+
+    def test_cpu_time_must_be_printed(self):
+        self.assertEqual(model_bench.spice_cpu("Total analysis time (seconds) = 12.5\n"), 12.5)
+        with self.assertRaises(ValueError):
+            model_bench.spice_cpu("no time here\n")
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+def ideal_reads(ratio=10.0, nudge=None):
+    """Reads of 16 ideal linear-log pixels with unequal offsets and slopes, and their true slopes."""
+    reads, slopes = {}, {}
+    low = 3.16e-9
+    for row in model_bench.ROWS:
+        slope = 0.066 + 0.0005 * row
+        offset = 3.0 + 0.002 * row
+        slopes[row] = slope
+        v0, k = 1.62 + 0.001 * row, 2.0e13
+        reads[("dark", row)] = v0 + k * 1e-3 * 1e-14
+        reads[("linear_4", row)] = v0 + k * low * 4 * 0.5e-6
+        reads[("linear_12", row)] = v0 + k * low * 12 * 0.5e-6
+        reads[("log_low", row)] = offset + slope * math.log10(low)
+        reads[("log_high", row)] = offset + slope * math.log10(low * ratio)
+        for index, current in enumerate(model_bench.READ_CURRENTS):
+            reads[(f"read_{index}", row)] = offset + slope * math.log10(current)
+    for (label, row), volts in (nudge or {}).items():
+        reads[(label, row)] += volts
+    return reads, slopes
+
+
+class Calibrate(unittest.TestCase):
+    def run_calibration(self, reads, slopes):
+        with tempfile.TemporaryDirectory() as folder:
+            return model_bench.calibrate(reads, slopes, folder)
+
+    def test_ideal_pixels_calibrate_to_nothing(self):
+        worst, gain_error, reason = self.run_calibration(*ideal_reads())
+        self.assertLess(worst, 1e-6)
+        self.assertAlmostEqual(gain_error, 0.0, places=9)
+        self.assertEqual(reason, "")
+
+    def test_a_deviation_of_one_pixel_is_found_in_decades(self):
+        # 0.1 decade of pixel 3's own slope at 10 nA, less its share of the column mean
+        slope = 0.066 + 0.0005 * 3
+        worst, _, _ = self.run_calibration(*ideal_reads(nudge={("read_2", 3): 0.1 * slope}))
+        mean_slope = sum(0.066 + 0.0005 * row for row in model_bench.ROWS) / 16
+        self.assertAlmostEqual(worst, 0.1 * 15 / 16 * slope / mean_slope, places=4)
+
+    def test_the_larger_deviation_wins_in_both_orders(self):
+        for first, second in ((3, 9), (9, 3)):
+            nudge = {("read_1", first): 0.002, ("read_1", second): -0.004}
+            worst, _, _ = self.run_calibration(*ideal_reads(nudge=nudge))
+            slope = 0.066 + 0.0005 * second
+            mean_slope = sum(0.066 + 0.0005 * row for row in model_bench.ROWS) / 16
+            # pixel `second` sits 0.004 V low, the mean 0.002 / 16 V low with it
+            expected = (0.004 / slope - (0.004 / slope - 0.002 / (0.066 + 0.0005 * first)) / 16) * slope / mean_slope
+            self.assertAlmostEqual(worst, expected, places=4)
+
+    def test_a_ratio_off_by_a_factor_fails_the_gain(self):
+        worst, gain_error, reason = self.run_calibration(*ideal_reads(ratio=20.0))
+        self.assertAlmostEqual(gain_error, math.log10(20.0) - 1.0, places=6)
+        self.assertEqual(worst, math.inf)
+        self.assertIn("log gain", reason)
+
+    def test_a_collapsed_ratio_is_refused(self):
+        worst, gain_error, reason = self.run_calibration(*ideal_reads(ratio=0.98))
+        self.assertEqual(worst, math.inf)
+        self.assertLess(gain_error, -0.9)
+        self.assertIn("refused", reason)

@@ -173,4 +173,27 @@ The drawn blocks' own rows, in caplux_layout.toml at tt, ss_cold and ff_hot:
 
 The decks drive the sequencer through ngspice's d_cosim with Icarus. d_cosim can't take back an analog step, so its outputs are delayed by 450 ns, more than the 440 ns longest step that the decks allow and less than one clock period; every control edge then lands exactly 450 ns after its clock edge, and the bench's sample times count from there. A 2 MHz clock on the analog timeline, or ngspice's default longest step (the print step), multiplies the run time by 3 to 25, so the clock is an XSPICE event source and the decks set the longest step.
 
-The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and the rest) were run once outside CI; doc/crossings.md has the results. The model bench and the sequencer's own bench and flow follow in later work, as in the specification's verification paragraph.
+The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and the rest) were run once outside CI; doc/crossings.md has the results.
+
+## Model and calibration
+
+The real-number model (model/) is four SystemVerilog modules that run in Icarus. caplux_pixel holds the voltage at pd as the LLCMOS paper's Equation 1 gives it, in C, Idark, n phi_t and the log level at 1 nA (R0 in the paper's terms), with the reset release kick as a term of its own and the reset switch's resistance. Equation 1 is the exact solution of C dV/dt = R0 exp(-V / n phi_t) - I for a constant I, so the pixel restarts it at every event (a change of light or injection, a reset, a sampling edge) from the level it has reached. caplux_calibration_source steers ilo or ihi into the pixel whose cal_en is high, shared with MPRE while cal_pre is high. caplux_readout holds pd of the selected row at the falls of SHS and SHR, and gives out = offset + gain * (reset - signal) with that pixel's own offset and gain, the readout chain of the paper's Equation 4. caplux_column joins sixteen pixels, the source and the readout, and takes the sequencer's lines as they are. Its parameters come in as real arrays, which model/model_parameters.svh reads from a file, one line a pixel.
+
+The model bench (scripts/model_bench.py, bench model) is one command bench a corner and mismatch sample. It writes one ngspice deck on the signed-off column netlist (the extracted column and the level shifter bank) and runs it in one session, so the model is fitted to the same mismatch draws as the reads that it is compared with. Every logic line comes from a PWL source that follows the sequencer's own cycles inside each slot, with the 450 ns output delay. Only the waits are shorter than in a frame: a slot ends one cycle after its row is deselected, and a row is read again as soon as it has settled rather than a frame later. The run takes about 5.2 ms:
+
+| part | what it runs | what it gives |
+|---|---|---|
+| characterisation | every row reset together and released in the dark; again under 10 nA; row 15 held on the cal line with ilo, then ihi, in the dark; every row read at 1.78 nA and at 56.2 nA | the kick, C from the linear discharge, the source currents through row 15's log load, n phi_t and the log level from pd at the two reads, the readout gain and offset from out at them |
+| log calibration | each row's log low and log high slot, with the sequencer's own 40 us injection | compared with the model |
+| reads | every row at 1, 3.16, 10, 31.6 and 100 nA, each at least 70 fC over the current plus 2 us after its last reset (72 us at 1 nA) and never less than 40 us; row 15 once more at 1 nA after a full frame | compared with the model; the slot check |
+| linear calibration and dark frame | each row's linear 4 slot, then its image read exactly 2000 cycles later in the dark, then its linear 12 slot | compared with the model; Idark from pd's droop in the dark |
+
+The wait before a read covers the linear discharge from the kicked reset level to the log level, C (vdd + kick - V_log) / I, and four time constants C n phi_t / I at the slowest corner. The extracted pd holds about 46.5 fF at ss_cold and falls about 1.2 V, hence 70 fC. The log calibration slots keep the sequencer's 40 us injection, because at ss_cold the cal line, on which MCAL runs near the edge of saturation once pd is at the log level, settles more slowly than pd's own discharge, and a 5 us injection of 31.6 nA read up to 8 mV low.
+
+The model is then driven by the same edges and light in Icarus (model/model_tb.sv), and model_error_mv is its largest difference from the transistors over the reads and the two log calibration reads, the range from 1 nA to 100 nA. The linear reads (dark, linear 4 and 12) are printed as linear_error_mv and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level, which put it 10 to 45 mV off there. The slot check compares row 15's 1 nA read after the shortest integration that any read gets (54 us) with its read after 1 ms.
+
+For the calibration the model is read by the sequencer itself (model/calibration_tb.sv with rtl/sequencer.sv), in whole frames: a discarded first frame, the dark frame, linear 4, linear 12, log low and log high, each calibration frame followed by a discarded frame, and image frames at the five currents after a priming frame each. caplux_cal, a small Python package, extracts each pixel's conversion gain, zero level, Idark, log gain and log offset from the four measurements with the nominal 3.16 nA and ratio of 10, and corrects each read to photocurrent by inverting the output-referred response (the soft minimum of the linear and log branches). A pixel's deviation from the column mean is taken back to volts with its measured log gain and turned into decades with the model's true mean slope (gain times n phi_t times ln 10), so a calibration gain that is wrong for every pixel alike can't make the deviations look small. Such a shared gain error is judged on its own: the mean measured log gain must lie within 10% of the true slope (project row calibration_gain), and beyond that the bench prints cal_error_dec as inf with its reason. transition_sigma_dec is the sigma across pixels of the photocurrent at which Equation 1's two branches meet after 1 ms. The same calibration is also run on the transistors' own four measurements and reads, and printed as transistor_cal_error_dec for the datasheet.
+
+## Sequencer verification
+
+sim/sequencer_tb.sv drives the model's column with the sequencer through image, log low, log high, linear 4 and linear 12 frames with light from 1 pA to 1 uA, and checks every cycle against the slot tables above: the exact 2000-cycle integration, the injection held until SHS falls, cal_pre low only while an injection runs, park_n low exactly when no row is selected, one row at a time, valid and row, and an output that is finite and rises with light. A reset test in the same bench starts from unknown registers and checks each output on its own for x or z while reset is asserted and after its release, including a reset in the middle of a log injection. The bench prints its error count (sequencer.errors). scripts/sequencer_flow.sh takes rtl/sequencer.sv through the stock OpenROAD flow on sky130hd (flow/sequencer/, 2 MHz with both Liberty corners and a hold margin of 0.1 ns) and then times the routed design at the slow and the fast corner, each in its own OpenSTA session with a 5% derate.

@@ -55,3 +55,15 @@ Each entry is a failure that was met while building the column, with its cause a
 **A block row that signoff could not read.** The level shifter's first swing figure was the drop of its output below vdd in mV, about 0.006 mV, which signoff took for a figure missing its unit prefix, and at ss_cold it came out at -0.001 mV, which meets a lone maximum only by being negative. Fix: the bench prints the settled swing as a percentage of vdd, at least 99.
 
 **Settle bench's dark row.** The first settle bench selected a dark row that had not been reset since the operating point, so its pd sat at the log level of its leakage and the step was 0.4 V instead of 1.1 V. Fix: the bench resets the dark row 4 us before selecting it, as the sequencer would have done a frame earlier.
+
+## Model bench and model
+
+**Shortened slots sized for 35 fF.** The first model bench gave a 1 nA read 54 us after its reset (50 fC over the current, plus 4 us) and the log low injection 16 us, as the plan's hand estimate with 35 fF had it. At tt both were settled (the 1 nA read 0.12 to 0.27 mV from the same pixel after a full frame), but at ss_cold the bench's own slot check read 6.7 mV apart, the model missed the 1 nA read by 13.4 mV and the calibration of the transistors' own reads was 0.12 decade off. The extracted pd holds about 46.5 fF at ss_cold (the MIM at its high corner and about 7 fF of wiring), and pd falls about 1.2 V from its kicked reset level to the log level, so the linear discharge alone takes 56 us at 1 nA and 18 us at 3.16 nA. Fix: every wait before a read is 70 fC over the current plus 2 us (72 us at 1 nA), and the slot check stays as a project row at tt and ss_cold.
+
+**Short log high injection at ss_cold.** With the waits resized, the log high slots still injected 31.6 nA for only 5 us, and at ss_cold two pixels read 8 mV under the model and the calibration of the transistors' reads was 0.17 decade off. pd fell to its level within 2 us and then crept back up by several mV: once pd is at the log level, MCAL runs near the edge of saturation and the cal line settles more slowly than pd. Fix: both log slots keep the sequencer's own 40 us injection; only the slot's end moves up to a cycle after the deselect.
+
+**Reset level taken as MRST's drop.** The model's reset level was vdd less a resistance times the light, and the first fit took that resistance from the reset level at 56 nA alone. The reset sample sits about 0.8 mV under vdd whatever the light, so the fit gave 16 kOhm and the model read 1.3 mV low at 100 nA, 0.014 decade after calibration. A fit from each pixel's two reset levels then turned one disturbed probe into 33 kOhm. Fix: the light-dependent part is the column's median over the sixteen pixels, and the rest goes into the readout offset.
+
+**Icarus case on a string.** The model's parameter reader used a case statement on a string, which matched the first entry and then compared every later one wrongly (and printed "%load/v error" lines). Fix: an if chain with ==.
+
+**Icarus var real array ports.** An unpacked real array declared as `input var real` failed to compile ("must have a single driver, found (2)"), while `input real` works.

@@ -1,0 +1,135 @@
+# caplux characterisation
+
+These are the caplux column's datasheet curves, with the figures that a designer needs to place the column in an array: crosstalk between rows, the dark level over temperature and an estimate of the read noise. Every figure comes from the extracted column (capacitance with coupling) at the named corner. The runs sit outside CI. sim/characterisation.toml includes the sign-off configuration, so its frame, slope, settle and loop benches are exactly those of CI, and it adds four benches of its own:
+
+| bench | what it runs |
+|---|---|
+| crosstalk_dark, crosstalk_bright | one frame with the sequencer after a priming frame, rows 4, 8 and 12 at 30 pA, 100 pA and 1 nA, every other row at 0 (dark) or at 1 uA (bright) |
+| dark_temperature | the dark bench's row 0 read after a full 1 ms in the dark, at the temperature of the run |
+| noise | the column held in three static states for .noise (see Noise) |
+
+## Runs
+
+Each target of sim/datasheet.mk simulates its runs once, each into a folder of its own under build/characterisation/, and then only reads their logs, so a figure can be drawn again without a simulation. The file run.txt in each folder names the commit and the command.
+
+| target | what it gives |
+|---|---|
+| `make datasheet-figures` | the transfer curve at three corners, the log slope against temperature, settling at ss_cold and the buffer's loop gain, as PNGs in doc/figures/ |
+| `make crosstalk` | the crosstalk table |
+| `make dark-temperature` | the dark output table and doc/figures/dark_temperature.png |
+| `make noise` | the noise table |
+
+Every run on this page was made on commit 00a9fb7, with this page's benches and scripts in the working tree, two simulations at a time on eight shared cores. CPU is ngspice's analysis time.
+
+| folder | `signoff sim sim/characterisation.toml ...` | CPU a run |
+|---|---|---|
+| frame | `frame --corner tt,ss_cold,ff_hot -j 2` | 1.98 min (tt), 2.27 min (ss_cold), 2.36 min (ff_hot) |
+| slope | `slope --corner tt --at temp=-40,27,85 -j 2` | 2.42 min (-40 C), 2.22 min (27 C), 1.79 min (85 C) |
+| settle | `settle --corner ss_cold` | 0.26 min |
+| loop | `loop --corner tt` | 0.1 s |
+| crosstalk | `crosstalk_dark crosstalk_bright --corner tt -j 2` | 2.02 min (dark), 2.12 min (bright) |
+| dark_temperature | `dark_temperature --corner tt --at temp=-40,0,27,55,85 -j 2` | 0.23 to 0.32 min |
+| noise | `noise --corner tt` | 3.0 s |
+
+## Transfer curve
+
+![transfer curve at tt, ss_cold and ff_hot, one frame on the extracted column](figures/transfer_corners.png)
+
+The frame run at each corner (folder frame, `make datasheet-figures`). The output rises from about vdd/2 in the dark, steeply through the linear range, and bends into the log range near 40 pA at tt.
+
+| corner | out at 1 pA | out at 1 uA | least slope over 0.4 decade | power |
+|---|---|---|---|---|
+| tt | 1.603 V | 2.617 V | 52.3 mV/decade | 140.7 uW |
+| ss_cold | 1.458 V | 2.501 V | 41.2 mV/decade | 126.6 uW |
+| ff_hot | 1.943 V | 2.729 V | 59.7 mV/decade | 155.8 uW |
+
+These are the same figures as the CI run on df6ddb7. At ff_hot the 1 pA output sits 0.14 V above vref (1.8 V there), against 0.05 V below it at tt, because the diode's leakage at 85 C has already discharged pd by part of the linear range.
+
+## Log slope against temperature
+
+![log slope of each half decade from 1 to 100 nA against temperature at tt](figures/log_slope_temperature.png)
+
+The slope run at tt and 3.3 V at three temperatures (folder slope, `make datasheet-figures`):
+
+| temperature | 1 to 3.16 nA | 3.16 to 10 nA | 10 to 31.6 nA | 31.6 to 100 nA | 1 to 100 nA |
+|---|---|---|---|---|---|
+| -40 C | 53.1 | 54.2 | 54.1 | 53.7 | 53.8 mV/decade |
+| 27 C | 67.0 | 69.2 | 68.8 | 68.6 | 68.4 mV/decade |
+| 85 C | 77.6 | 81.7 | 81.6 | 81.0 | 80.5 mV/decade |
+
+The slope follows the absolute temperature of MLOG's subthreshold slope: over 1 to 100 nA it is 0.231, 0.228 and 0.225 mV/decade per kelvin at the three temperatures. The specification holds the log slope to 40 to 85 mV/decade at 27 C only. At 85 C the steepest half decade is 3.3 mV/decade below that ceiling. Calibration takes out the slope of each pixel at the temperature at which it is run, so a system that calibrates once must allow for about 0.3% of the slope per kelvin.
+
+## Settling
+
+![out against time after row select, a dark row then a row at 1 uA, at ss_cold](figures/settling_ss_cold.png)
+
+The settle run at ss_cold (folder settle, `make datasheet-figures`). A row at 1 uA is selected after a dark row just out of reset, with SHS closed. out settles to within 1 mV of its final 2.500 V in 0.72 us after row select, against the specification's 4 us. SHS opens 5 us after select.
+
+## Buffer loop gain
+
+![loop gain magnitude and phase of the buffer with 2 pF, with the phase margin marked](figures/loop_gain_tt.png)
+
+The loop run at tt (folder loop, `make datasheet-figures`): the buffer in its difference configuration with 2 pF, the loop broken by a Tian probe between the amplifier and its resistor network. The loop gain is 71.4 dB at low frequency and crosses unity at 2.49 MHz with 81.1 degrees of phase margin (the specification asks for at least 55). The buffer draws 21.8 uA.
+
+## Crosstalk between rows
+
+The crosstalk runs at tt (folder crosstalk, `make crosstalk`). The column reads a priming frame and a read frame with the sequencer, as the frame bench does. Three test pixels sit in rows 4, 8 and 12 at 30 pA, 100 pA and 1 nA, so that each has background rows on both sides and three background rows read just before it. The background rows are all dark in one run and all at 1 uA in the other, and nothing else changes. The table gives each test pixel's read among bright rows less its read among dark rows. The output is turned into decades of photocurrent with the local slope of the frame run at tt, taken over 0.2 decade either side of the level.
+
+| row | photocurrent | out among dark rows | bright less dark, out | bright less dark, pd | local slope | bright less dark |
+|---|---|---|---|---|---|---|
+| 4 | 30 pA | 2.1536 V | +1.09 mV | -1.50 mV | 890 mV/decade | +0.0012 decade |
+| 8 | 100 pA | 2.3610 V | -3.62 mV | +4.92 mV | 80.6 mV/decade | -0.045 decade |
+| 12 | 1 nA | 2.4140 V | -0.21 mV | +0.30 mV | 61.6 mV/decade | -0.0034 decade |
+
+The largest error is at 100 pA, just above the bend into the log range, where a bright array reads 0.045 decade (about 10%) less light. Each change at the output follows a change at pd of the opposite sign, scaled by the gain from pd to out (0.74), so the error is charge that reaches pd and not the column or the sampling pair. The mechanism is the one that the architecture document describes under Signal path: a row at 1 uA pulls the column to about 0.8 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. A dark row holds the column near the reset level (1.93 V), where no test pixel's follower conducts. A pixel in the log range sheds the charge with a time constant of about C nUt / I (14 us at 100 pA, 1.4 us at 1 nA), so the error falls tenfold from 100 pA to 1 nA.
+
+The pixel at 30 pA is still in its linear range at the read (pd at 2.63 V, above the 2.41 V at which the 40 pA pixel of the frame is in the log range). Its charge stays on pd, but the local slope there is steep. The 0.2 decade window reaches across the bend, and the linear chord below it (15.8 to 39.8 pA in the frame run) is 1.08 V/decade. Either slope puts the error near 0.001 decade.
+
+## Dark output against temperature
+
+![dark output after 1 ms against temperature at tt and 3.3 V](figures/dark_temperature.png)
+
+The dark_temperature runs at tt and 3.3 V (folder dark_temperature, `make dark-temperature`). Row 0 is reset and read 2000 cycles (1 ms) later in the dark, with the dark bench's slots.
+
+| temperature | dark out | pd at the read | out less out at 27 C |
+|---|---|---|---|
+| -40 C | 1.5886 V | 3.3838 V | -25.0 mV |
+| 0 C | 1.6240 V | 3.3356 V | +10.4 mV |
+| 27 C | 1.6135 V | 3.3499 V | 0 |
+| 55 C | 1.6256 V | 3.3336 V | +12.1 mV |
+| 85 C | 1.8126 V | 3.0798 V | +199.1 mV |
+
+From -40 to 55 C the dark level stays within 37 mV. Above 55 C the diode's leakage takes over, and at 85 C pd reads 0.27 V lower than at 27 C. The shift from 27 to 85 C (199 mV) is the dark_shift stretch row, unmet against 20 mV, as in the project's results table. In an array the dark level of each column should be taken from dark rows or a dark frame at the operating temperature.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of a read is an estimate from .noise. The noise bench holds the column in three static states, with row 0 selected and lit at 1, 10 and 100 nA and the logic lines at vdd or 0 (no level shifters):
+
+| state | held | noise taken at | gives |
+|---|---|---|---|
+| signal | row 0 in its log range, SHS closed | the S hold node | what C_S holds when SHS opens: pd's noise in the log range (MLOG), the follower and the sink |
+| reset | row 0 in reset, SHR closed | the R hold node | what C_R holds when SHR opens: the pixel in reset, the follower and the sink |
+| chain | both switches open | out | the two pfet followers, their loads and the buffer with its resistors |
+
+A hold node's noise in its tracking state, integrated over all frequencies, is what the capacitor keeps when its switch opens. The two samples of a read are taken 5.5 us apart by different states, so they are added as independent. The noise is integrated from 1 kHz (about the frame rate) to 1 GHz. The two sampled terms are referred to out with the gain from a hold node to out (0.938, from the slope run at 27 C).
+
+The sampling switches' own noise is taken by hand as kT/C of 0.5 pF for each hold capacitor (91 uV each at 27 C). The bench prints every device's share (ngspice's `set sqrnoise`, V2), and scripts/characterise.py takes the switch devices' shares out of the signal and reset states before the kT/C terms go in, so no switch's model noise enters the total. This also keeps the kit's noise model of a fully-on nfet_g5v0d10v5 out of the figures. In these runs the sampling switches' nfets came out positive, and one device in every state came out negative: the nfet of the calibration source's cal_lo inverter, fully on with its drain at 0 V. Its share was below 1e-17 V2 and was counted as zero.
+
+The light's own shot noise is not included, because the photocurrent source is ideal. In the log range it is about as large as MLOG's own share at pd.
+
+Results at tt and 27 C, from folder noise for the states and folder slope for the gains and the local slope (`make noise`):
+
+| at out | 1 nA | 10 nA | 100 nA |
+|---|---|---|---|
+| signal sample, pixel side | 202 uV | 191 uV | 158 uV |
+| reset sample, pixel side | 118 uV | 118 uV | 118 uV |
+| kT/C of both hold capacitors | 121 uV | 121 uV | 121 uV |
+| followers and buffer | 324 uV | 324 uV | 324 uV |
+| total | 418 uV | 412 uV | 398 uV |
+| local log slope (slope run, 1/6 decade either side) | 61.9 mV/decade | 68.8 mV/decade | 67.9 mV/decade |
+| total, input-referred | 0.0067 decade | 0.0060 decade | 0.0059 decade |
+| the same in photocurrent | 1.6% | 1.4% | 1.4% |
+
+The noise of a read is about 0.4 mV rms at out, or 0.006 to 0.007 decade, three to five times below the pixel-to-pixel offset before calibration (1.3 to 2.0 mV sigma). The chain after the hold capacitors is the largest term. Its density at out is 359 nV/rtHz at 10 kHz and 133 nV/rtHz at 1 MHz, and the buffer's poly resistors give 234 uV of its 324 uV, most of it from the four 200 kOhm resistors. The largest single MOS shares at 10 nA are one of MLOG's two fingers in the signal state (113 uV at the hold), the follower MSF in the reset state (101 uV at the hold) and the buffer's bias master in the chain (115 uV at out). The bias master's share is its own channel noise, mirrored into the tail and output currents (the bench current into it is noiseless). A capacitor on ibias_buffer in the array's bias distribution would filter it.
+
+In the linear range the pixel keeps the kT/C of its reset at pd from the release to the read. With 35 fF and the follower's gain (0.794) that adds 256 uV at out. In the log range pd forgets it within a few time constants of C nUt / I, so it is not in the totals above.
