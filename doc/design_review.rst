@@ -36,7 +36,7 @@ First review
      - Injection starts at the release of reset and is held until SHS falls (sequencer, log modes).
      - cal bench (row cal_ratio) on transistors; the sequencer's bench (row sequencer_bench), which
        checks that cal_en and the select are held until SHS falls, and its planted slip
-       (tests/faults/sequencer_log_injection_short.patch) in the CI run on CIRUN
+       (tests/faults/sequencer_log_injection_short.patch) in the CI run on 413b731
    * - R3
      - The cal line floated between injections and idle mirror drains fell to 0 V, so closing MCAL
        shared charge with pd and a 4-cycle injection moved pd anywhere from 119 mV to twice 181 mV.
@@ -44,7 +44,7 @@ First review
      - Replica loads hold each idle branch at its working level; the line is held by MPRE (see C1);
        the conversion gain comes from two injection lengths.
      - inject bench (row inject_linearity) and cal bench; the model bench runs the four
-       measurements on the extracted column and calibrates its own reads (CI run on CIRUN)
+       measurements on the extracted column and calibrates its own reads (CI run on 413b731)
    * - R4
      - The diode leaks about 150 times more at 85 C than at 30 C, and ngspice's default gmin adds
        about 10 pA at pd, so a dark pixel at ff_hot started halfway to the transition.
@@ -74,7 +74,7 @@ First review
        deck.
      - high
      - One ngspice session per sample on the column netlist.
-     - model bench (rows model_agreement, calibrated_error), CI run on CIRUN
+     - model bench (rows model_agreement, calibrated_error), CI run on 413b731
    * - R9
      - A calibration-source error shared by all pixels cancels against the column mean, so the
        planned fault could not fail calibrated_error.
@@ -82,7 +82,7 @@ First review
      - The planted slip must collapse the 1:10 ratio or break one pixel's path, and is shown to fail
        the row first.
      - tests/faults/calibration_source_short_unit.patch (the ilo unit at l=1, ratio 1.01 on the
-       extracted source), which fails calibrated_error in the CI run on CIRUN
+       extracted source), which fails calibrated_error in the CI run on 413b731
 
 Second review
 -------------
@@ -119,7 +119,7 @@ Second review
      - medium
      - Convert deviations with the model's true mean log slope, and fail the bench when the mean
        measured gain is more than 10% from it.
-     - model bench (rows calibrated_error and calibration_gain), CI run on CIRUN
+     - model bench (rows calibrated_error and calibration_gain), CI run on 413b731
    * - C4
      - Only the leaf cells were to be drawn and listed, so a broken assembly (swapped vs and vr,
        shorted row lines) would pass DRC, LVS and the extracted rows.
@@ -157,7 +157,7 @@ Third review
      - medium
      - One statement of when cal_pre is low.
      - cal bench (row cal_ratio); the sequencer's bench checks that cal_pre is low only while an
-       injection runs (row sequencer_bench, CI run on CIRUN)
+       injection runs (row sequencer_bench, CI run on 413b731)
    * - N3
      - The plan's 3 to 6 minutes of CPU a frame run held only with the clock off the analog timeline
        and a set longest step.
@@ -204,7 +204,7 @@ the verification budget, together with the landed column, and worked each case b
        now 14 x 41.2 um and the fault enters w=1.4.
      - the buffer fault, caught by phase_margin on the extracted buffer in the CI run on df6ddb7
        (8.6 to 11.5 degrees); the calibration-source fault, rebuilt the same way, fails
-       calibrated_error in the CI run on CIRUN
+       calibrated_error in the CI run on 413b731
    * - D2
      - Each ngspice run uses one core, so CI's wall time is set by the longest run and by the
        configurations signed off one after another. The cal bench (13.6 min a corner on the
@@ -223,7 +223,7 @@ the verification budget, together with the landed column, and worked each case b
        corner, and the bench checks a 1 nA read in a shortened slot against a full frame.
      - the model bench's slot check (project row slot_check, at most 1 mV at tt and ss_cold). Its
        first run at ss_cold read 6.7 mV apart, because the extracted pd holds 46.5 fF and not
-       35 fF; every wait is now 70 fC over the current plus 2 us (72 us at 1 nA), CI run on CIRUN
+       35 fF; every wait is now 70 fC over the current plus 2 us (72 us at 1 nA), CI run on 413b731
    * - D4
      - With the column drawn and listed, the offset bench runs on the extracted column while row 3
        asks for the schematic under mismatch, and the estimated wire loads are gone.
@@ -263,7 +263,7 @@ test pixels among rows that were all dark or all at 1 uA.
      - low
      - The model carries the kick as a term of its own, and the model bench's slot sizing counts it.
      - the model's pixel starts each integration at vdd plus its own kick, fitted from a release in
-       the dark; model bench (row model_agreement), CI run on CIRUN
+       the dark; model bench (row model_agreement), CI run on 413b731
    * - L3
      - The architecture gave the d_cosim output delay as 1 us and the longest step as 0.9 us, while
        the rig uses 450 ns and 440 ns.

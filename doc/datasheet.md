@@ -1,0 +1,140 @@
+# caplux column slice datasheet
+
+caplux is one column of a linear-logarithmic image sensor in SKY130, built from the 5 V g5v0d10v5 devices. Sixteen pixels share a column line, and each integrates its photocurrent on about 40 fF for 1 ms. A dim pixel discharges linearly, and a bright one hands its current to a subthreshold load and settles at a level that falls with the logarithm of the light, so one frame reads six decades, from 1 pA to 1 uA. A delta-reset sampling pair and a unity-gain difference buffer turn each pixel into a voltage on 2 pF that rises with light from about vdd/2 in the dark. A 1:10 calibration source injects 3.16 nA or 31.6 nA into any pixel through the pixel's own switch, so each pixel's gains and offsets can be measured electrically and removed with the caplux_cal library.
+
+The slice is drawn at the column pitch, 16 um wide and 748 um tall, so that slices abut side by side into a column-parallel array. The row lines cross the slice on met3 and the column controls on met1, edge to edge; their level shifters belong to the array's periphery (the level_shifter cell, 10.8 x 10.1 um, one for each line).
+
+![the drawn column slice, lying on its side with the pixels at the left and the buffer at the right](figures/column_layout.png)
+
+## Pins
+
+| pin | direction | what it is |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V |
+| vlog | input | gate of every pixel's log load; tie to vdd |
+| vref | input | the buffer's reference, vdd/2; out sits about 30 mV below it in the dark |
+| ibias_sink | input | 1 uA into the pin from vdd; the column sink mirrors it to 3 uA |
+| ibias_sample | input | 1 uA out of the pin to vss; the sampling pair mirrors it to 6 uA in each follower |
+| ibias_buffer | input | 2 uA into the pin from vdd; the buffer draws about 22 uA in all |
+| iref | input | 3.16 nA into the pin from vdd; the calibration source gives 1 and 10 times this |
+| out | output | the buffered pixel voltage, out = vref + vr - vs, specified with 2 pF |
+| pd0 to pd15 | analog | each pixel's photodiode node (the benches put the photocurrent here) |
+| rst_n0 to rst_n15 | input, vdd level | reset of row i, active low |
+| sel_n0 to sel_n15 | input, vdd level | select of row i, active low |
+| cal_en0 to cal_en15 | input, vdd level | injection switch of row i, active high |
+| park_n | input, vdd level | select of the dummy row, low whenever no row is selected |
+| shs, shs_n, shr, shr_n | input, vdd level | signal and reset sampling switches, both phases |
+| cal_lo, cal_hi | input, vdd level | steer the low or high calibration current onto the cal line |
+| cal_pre | input, vdd level | MPRE, which holds the cal line while no pixel injects |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| vdd | 3.0 to 3.6 V |
+| temperature | -40 to 85 C |
+| sequencer logic | 1.8 V standard cells (sky130hd), 2 MHz; the level shifters take 1.64 to 1.96 V logic |
+| photocurrent | 1 pA to 1 uA a pixel |
+| integration | 1 ms (2000 cycles) |
+| load on out | 2 pF |
+
+## Sequencer
+
+rtl/sequencer.sv reads one row in each slot of 126 cycles at 2 MHz, so a frame is 2016 cycles (1.008 ms), and in image mode a row integrates for exactly 2000 cycles from the release of its reset to the end of its next signal sample. The mode is taken at the first cycle of each frame, and codes 5 to 7 read as image. The first frame after reset and the frame after a calibration frame prime the pixels and are discarded. valid is high, and row gives the row, while out holds that row's value.
+
+| mode | code | slot |
+|---|---|---|
+| image | 0 | select and SHS at cycle 0, SHS falls at 10, reset and SHR at 11, SHR falls at 21, reset released at 26, deselect at 27, valid 27 to 125 |
+| log low, log high | 1, 2 | reset and cal_en from cycle 0, cal_pre low from 2, reset released at 4 so the injection starts, the image read from cycle 84, cal_en falls with SHS at 94, valid 111 to 125 |
+| linear 4, linear 12 | 3, 4 | as the log modes, with the injection ended 4 or 12 cycles after the release, the image read from cycle 20, valid 47 to 125 |
+
+## Calibration
+
+The four measurements for each pixel are a dark frame (Idark), the two linear injections (the conversion gain, from their difference, so the switch charge cancels), and the two log injections (log gain and offset). caplux_cal, a small Python package, takes them as a CSV file and corrects each later read to photocurrent in decades:
+
+```
+python3 -m caplux_cal extract measurements.csv parameters.csv
+python3 -m caplux_cal correct parameters.csv reads.csv corrected.csv
+```
+
+measurements.csv has the columns pixel, dark, linear_4, linear_12, log_low, log_high (volts at out), and reads.csv the columns pixel, label, volts. The nominal 3.16 nA and the ratio of 10 are the defaults (--i-lo-na, --ratio). A pixel whose measurements give a gain that is not positive is refused, and nothing is written.
+
+## Results
+
+Figures are output-referred with 1 ms integration. The schematic column is the CI run on dd12305, before the layout; every other figure is from the CI run on 413b731, on the extracted column (capacitance with coupling) or on the model fitted to it in the same ngspice session and mismatch sample. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low).
+
+| row | limit | schematic (dd12305) | extracted (413b731) | model (413b731) | corner |
+|---|---|---|---|---|---|
+| rising steps over one frame of 16 pixels, 1 pA to 1 uA | at least 15 | 15, 15, 15 | 15, 15, 15 | | tt, ss_cold, ff_hot |
+| least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 52.3, 41.2, 59.7 | | tt, ss_cold, ff_hot |
+| log slope of each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 67.0 to 69.2 | | tt |
+| pixel-to-pixel sigma at 100 nA before calibration, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.26 to 2.03 | | tt |
+| deviation of a calibrated pixel from the column mean, 1 nA to 100 nA | at most 0.1 decade | | 0.003 to 0.004, 0.015 to 0.018, 0.002 to 0.003 (the same calibration on the transistors' reads, not a row) | 0.00001 to 0.00009 | tt, ss_cold, ff_hot |
+| settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.68 | 0.72 | | ss_cold |
+| buffer phase margin with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.1, 84.0, 78.4 | | tt, ss_cold, ff_hot |
+| column power | at most 200 uW | 141.1 | 140.7 | | tt |
+| model against the transistors, 1 nA to 100 nA | at most 10 mV | | | 2.5 to 2.6, 2.0 to 2.1, 4.0 to 4.1 | tt, ss_cold, ff_hot |
+| transition sigma across pixels (stretch) | at most 0.1 decade | | | 0.0011 to 0.0013, 0.0013, 0.0036 to 0.0042 | tt, ss_cold, ff_hot |
+| dark output shift, 27 C to 85 C (stretch) | at most 20 mV | 212, unmet | 199, unmet | | tt |
+| sequencer bench and reset test | 0 errors | | 0 (RTL in Icarus) | | RTL |
+| sequencer on sky130hd: route violations, setup and hold slack with a 5% derate | 0; at least 0 ns | | 0; 394.08 and 0.075 ns (after place and route) | | slow and fast Liberty corners |
+
+Two mismatch samples give each model figure at each corner. The calibration on the model is near perfect because the model follows its own equations: what is left of row 4 on silicon is the model's error against the transistors (at most 4.1 mV, about 0.06 decade at 68 mV/decade) and what the calibration of the transistors' own reads shows (at most 0.018 decade). The dark shift is a stretch row and is unmet: the 8 um2 diode leaks about 8 pA at 85 C, which discharges pd by about 0.2 V in 1 ms.
+
+| block | area (drawn) |
+|---|---|
+| pixel | 16 x 12 um, 192 um2 |
+| calibration_source | 1418 um2 |
+| column_sink | 739 um2 |
+| sampling_pair | 1436 um2 |
+| buffer | 4933 um2 |
+| column slice | 16 x 748 um, 11981 um2 |
+| level_shifter (periphery, one a line) | 10.8 x 10.1 um, 109 um2 |
+
+## Curves
+
+The transfer curve over six decades at the three corners (frame bench, extracted column; the runs of doc/characterisation.md on the circuit of 00a9fb7, equal in every figure to the CI run). The output bends from the linear into the log range near 40 pA at tt.
+
+![transfer curve at tt, ss_cold and ff_hot](figures/transfer_corners.png)
+
+The log slope from 1 nA to 100 nA follows absolute temperature, 53.8, 68.4 and 80.5 mV/decade at -40, 27 and 85 C (slope bench at tt). The specification holds it to 40 to 85 mV/decade at 27 C only; at 85 C the steepest half decade is 3.3 mV/decade below the ceiling.
+
+![log slope against temperature](figures/log_slope_temperature.png)
+
+The real-number model against the extracted column at tt, 16 pixels at five currents (model bench, CI run on 413b731). The model is fitted to reads at 1.78 nA and 56.2 nA and predicts these.
+
+![model against transistors](figures/model_agreement.png)
+
+The calibrated error per pixel at the three corners, on the model (the specification's row 4) and on the transistors' own reads with the same calibration (model bench, CI run on 413b731).
+
+![calibrated error per pixel](figures/calibrated_error.png)
+
+Settling after row select at ss_cold, a dark row followed by a row at 1 uA: 0.72 us to 1 mV (settle bench).
+
+![settling step at ss_cold](figures/settling_ss_cold.png)
+
+The buffer's loop gain at tt with 2 pF: 71.4 dB at low frequency, unity at 2.49 MHz, 81.1 degrees of phase margin (loop bench, Tian probe).
+
+![loop gain and phase at tt](figures/loop_gain_tt.png)
+
+## For the array designer
+
+**Crosstalk between rows.** A bright row pulls the column to about 0.8 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. A pixel in the log range sheds the charge with a time constant of about C n phi_t / I. On the extracted column at tt, with test pixels among rows that were all dark and then all at 1 uA (make crosstalk):
+
+| pixel | bright rows less dark rows, at out | in photocurrent |
+|---|---|---|
+| 30 pA | +1.09 mV | +0.001 decade |
+| 100 pA | -3.62 mV | -0.045 decade |
+| 1 nA | -0.21 mV | -0.003 decade |
+
+The worst case sits just above the bend into the log range. From 1 nA up it is well inside the calibrated error.
+
+**Dark level against temperature.** The dark output after 1 ms at tt and 3.3 V (make dark-temperature) is 1.589, 1.624, 1.614, 1.626 and 1.813 V at -40, 0, 27, 55 and 85 C. It stays within 37 mV up to 55 C; above that the diode's leakage takes over. In an array the dark level of each column should be taken from dark rows or a dark frame at the operating temperature, as the calibration does.
+
+**Noise (an estimate).** ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in three static states (the signal sample, the reset sample, and the followers and buffer with both switches open), with kT/C of each 0.5 pF hold capacitor added by hand (make noise). At tt it is about 0.4 mV rms at out, 0.0067 decade at 1 nA and 0.0059 decade at 100 nA (1.4 to 1.6% of the photocurrent). The followers and the buffer give the largest part (324 uV), most of it the buffer's four 200 kOhm resistors. In the linear range the reset kT/C at pd adds about 256 uV at out. doc/characterisation.md has the breakdown.
+
+**Temperature and calibration.** The log gain moves by about 0.3% per kelvin, so a system that calibrates once must allow for it, or calibrate at its operating temperature.
+
+**Power.** 140.7 uW at tt and 3.3 V for the whole slice with its bias currents (frame bench), 126.6 uW at ss_cold and 155.8 uW at ff_hot. The level shifters and the sequencer are not included.
+
+**What the model leaves out.** The model is within 4.1 mV of the transistors from 1 nA to 100 nA at every corner. Its linear-range reads (the dark frame and the two linear injections) are 41 to 75 mV off, because it leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level; the calibration takes both out of a real column, since it measures them.
