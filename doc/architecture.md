@@ -182,7 +182,7 @@ The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V 
 
 The real-number model (model/) is four SystemVerilog modules that run in Icarus. caplux_pixel holds the voltage at pd as the LLCMOS paper's Equation 1 gives it, in C, Idark, n phi_t and the log level at 1 nA (R0 in the paper's terms), with the reset release kick as a term of its own and the reset switch's resistance. Equation 1 is the exact solution of C dV/dt = R0 exp(-V / n phi_t) - I for a constant I, so the pixel restarts it at every event (a change of light or injection, a reset, a sampling edge) from the level it has reached. caplux_calibration_source steers ilo or ihi into the pixel whose cal_en is high, shared with MPRE while cal_pre is high. caplux_readout holds pd of the selected row at the falls of SHS and SHR, and gives out = offset + gain * (reset - signal) with that pixel's own offset and gain, the readout chain of the paper's Equation 4. caplux_column joins sixteen pixels, the source and the readout, and takes the sequencer's lines as they are. Its parameters come in as real arrays, which model/model_parameters.svh reads from a file, one line a pixel.
 
-The model bench (scripts/model_bench.py, bench model) is one command bench a corner and mismatch sample. It writes one ngspice deck on the signed-off column netlist (the extracted column and the level shifter bank) and runs it in one session, so the model is fitted to the same mismatch draws as the reads that it is compared with. Every logic line comes from a PWL source that follows the sequencer's own cycles inside each slot, with the 450 ns output delay. Only the waits are shorter than in a frame: a slot ends one cycle after its row is deselected, and a row is read again as soon as it has settled rather than a frame later. The run takes about 5.2 ms:
+The model bench (scripts/model_bench.py, bench model) is one command bench a corner and mismatch sample. It writes one ngspice deck on the signed-off column netlist (the extracted column and the level shifter bank) and runs it in one session, so the model is fitted to the same mismatch draws as the reads that it is compared with. Every logic line comes from a PWL source that follows the sequencer's own cycles inside each slot, with the 450 ns output delay. Only the waits are shorter than in a frame: a slot ends one cycle after its row is deselected, and a row is read again as soon as it has settled rather than a frame later. The run takes about 5.3 ms:
 
 | part | what it runs | what it gives |
 |---|---|---|

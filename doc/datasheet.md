@@ -12,7 +12,7 @@ The slice is drawn at the column pitch, 16 um wide and 748 um tall, so that slic
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
 | vlog | input | gate of every pixel's log load; tie to vdd |
-| vref | input | the buffer's reference, vdd/2; out sits about 30 mV below it in the dark |
+| vref | input | the buffer's reference, vdd/2; out sits 35 to 50 mV below it in the dark at tt |
 | ibias_sink | input | 1 uA into the pin from vdd; the column sink mirrors it to 3 uA |
 | ibias_sample | input | 1 uA out of the pin to vss; the sampling pair mirrors it to 6 uA in each follower |
 | ibias_buffer | input | 2 uA into the pin from vdd; the buffer draws about 22 uA in all |
