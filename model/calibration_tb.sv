@@ -12,11 +12,11 @@ module calibration_tb;
     logic        park_n, shs, shr, cal_lo, cal_hi, cal_pre, valid;
     logic [3:0]  row;
     logic        refresh = 1'b0;
-    real vdd, low, high;
     real light [16];
-    real capacitance [16], dark [16], nphit [16], vlog [16], kick [16], ron [16], gain [16], offset [16];
     real pd [16];
     real out;
+
+    `include "model_parameters.svh"
 
     sequencer sequencer (
         .clk, .reset, .mode, .rst_n, .sel_n, .park_n, .cal_en, .shs, .shr,
@@ -28,8 +28,6 @@ module calibration_tb;
         .vdd, .light, .capacitance, .dark, .nphit, .vlog, .kick, .ron, .gain, .offset,
         .low, .high, .pd, .out
     );
-
-    `include "model_parameters.svh"
 
     localparam int  FRAME_CYCLES = 2016;
     localparam real PERIOD = 500.0;

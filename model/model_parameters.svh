@@ -1,5 +1,8 @@
-// Per-pixel parameters from the file named by +parameters, one line each:
+// The column model's parameters, read from the file named by +parameters, one line each:
 //   supply VDD | source ILO IHI | pixel ROW C IDARK NPHIT VLOG KICK RON GAIN OFFSET
+real vdd, low, high;
+real capacitance [16], dark [16], nphit [16], vlog [16], kick [16], ron [16], gain [16], offset [16];
+
 task automatic read_parameters();
     integer file, count, number, row, pixels;
     string  path, line, kind;

@@ -8,19 +8,17 @@ module model_tb;
     logic [15:0] rst_n, sel_n, cal_en;
     logic        park_n, shs, shr, cal_lo, cal_hi, cal_pre;
     logic        refresh = 1'b0;
-    real vdd, low, high;
     real light [16];
-    real capacitance [16], dark [16], nphit [16], vlog [16], kick [16], ron [16], gain [16], offset [16];
     real pd [16];
     real out;
+
+    `include "model_parameters.svh"
 
     caplux_column column (
         .rst_n, .sel_n, .cal_en, .park_n, .shs, .shr, .cal_lo, .cal_hi, .cal_pre, .refresh,
         .vdd, .light, .capacitance, .dark, .nphit, .vlog, .kick, .ron, .gain, .offset,
         .low, .high, .pd, .out
     );
-
-    `include "model_parameters.svh"
 
     integer events;
     string  path, line, name;

@@ -24,7 +24,9 @@ def wrap(words, first):
     return "\n".join(lines)
 
 
-def column():
+def column(root="$ROOT", netlist=True):
+    """The column with its supplies. A command bench that includes signoff's netlist itself gives
+    netlist=False and the project's absolute root, because only plain decks get $ROOT replaced."""
     logic = ([f"rst_n{row}" for row in ROWS] + [f"sel_n{row}" for row in ROWS] + [f"cal_en{row}" for row in ROWS]
              + ["shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n"])
     lines = logic[:48] + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park_n"]
@@ -46,12 +48,11 @@ iref vdd iref 3.16n
 cload out 0 2p
 
 * level shifters, logic inputs named ls_*, outputs at vdd level named hv_*
-.include $ROOT/cells/shifter_bank.spice
+.include {root}/cells/shifter_bank.spice
 {wrap(bank, "xbank")} shifter_bank
 
 * column under test
-.include $ROOT/cells/column.spice
-{wrap(ports, "xcolumn")} column
+{f".include {root}/cells/column.spice" + chr(10) if netlist else ""}{wrap(ports, "xcolumn")} column
 """
 
 

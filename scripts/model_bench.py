@@ -49,7 +49,6 @@ CHARACTERISATION_CURRENTS = (1.78e-9, 56.2e-9)
 STEP_CURRENT = 10e-9
 CHECK_ROW = 15
 LEAST_WAIT = 40.0  # us from a release to the end of the next SHS of the same row, whatever the current
-INTEGRATION = 1000.0  # us, 2000 cycles
 
 
 @dataclass
@@ -229,9 +228,7 @@ def pwl(points, scale):
 
 def deck(plan, header, netlist):
     """The ngspice deck of one transistor run."""
-    rig = make_rig.column()
-    rig = rig.replace(".include $ROOT/cells/shifter_bank.spice", f".include {ROOT}/cells/shifter_bank.spice")
-    rig = "\n".join(line for line in rig.splitlines() if not line.startswith(".include $ROOT/cells/column.spice"))
+    rig = make_rig.column(root=ROOT, netlist=False)
 
     body = ["caplux model bench: characterisation, calibration slots and reads of the 16 pixels", "",
             f".include {header}", f".include {netlist}", "", rig, "", "* logic inputs, shortened slots"]
@@ -355,16 +352,20 @@ def write_parameters(path, pixels, source, vdd):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def split_line(name):
+    """A logic line's name and row, as the model's stimulus names them (rst_n12 -> rst_n 12)."""
+    base = name.rstrip("0123456789")
+    return base, int(name[len(base):] or 0)
+
+
 def write_events(path, plan):
     """The transistor run's stimulus as model events, in time order; samples name their probe."""
-    events = []
+    initial, events = [], []
     for name, wave in plan.lines.items():
-        base = name.rstrip("0123456789")
-        index = int(name[len(base):]) if base != name else 0
+        base, index = split_line(name)
+        initial.append(f"{base} {index} {wave[0][1]}")
         for time, level in wave[1:]:
             events.append((time, 0, f"{base} {index} {level}"))
-    initial = [f"{name.rstrip('0123456789')} {int(name[len(name.rstrip('0123456789')):] or 0)} {wave[0][1]}"
-               for name, wave in plan.lines.items()]
     for row, wave in plan.lights.items():
         initial.append(f"light {row} {wave[0][1]:.9e}")
         for time, amps in wave[1:]:

@@ -117,6 +117,22 @@ class Schedule(unittest.TestCase):
         self.assertLess(PLAN.end, 5500.0)
 
 
+class Deck(unittest.TestCase):
+    def test_the_deck_takes_signoffs_netlist_and_no_copy_of_the_column(self):
+        text = model_bench.deck(PLAN, "/run/header.spice", "/run/cells.spice")
+        includes = [line for line in text.splitlines() if line.startswith(".include")]
+        self.assertEqual(includes[:2], [".include /run/header.spice", ".include /run/cells.spice"])
+        self.assertEqual(len(includes), 3)
+        self.assertTrue(includes[2].endswith("/cells/shifter_bank.spice"))
+        self.assertNotIn("$ROOT", text)
+        self.assertNotIn("cells/column.spice", text)
+
+    def test_line_names_split_into_name_and_row(self):
+        self.assertEqual(model_bench.split_line("rst_n12"), ("rst_n", 12))
+        self.assertEqual(model_bench.split_line("cal_en0"), ("cal_en", 0))
+        self.assertEqual(model_bench.split_line("park_n"), ("park_n", 0))
+
+
 class Probes(unittest.TestCase):
     def test_interpolation_and_range(self):
         columns = {"time": [0.0, 1e-6, 3e-6], "v(out)": [1.0, 2.0, 0.0]}

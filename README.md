@@ -14,29 +14,29 @@ caplux is a linear-logarithmic pixel column slice in SKY130, built from the 5 V 
 
 ## Results
 
-Every transistor row below runs on the extracted layout: scripts/draw_layout.py draws each cell and the column slice, signoff extracts them (capacitance with coupling) and every bench simulates the extraction. The schematic column, with estimated wire loads, is the CI run on dd12305, before the layout. The model rows run the real-number model (model/) fitted to the extracted column in the same ngspice session and mismatch sample (two samples at each corner). Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low); gmin = 1e-15 in every run.
+Every transistor row below runs on the extracted layout: scripts/draw_layout.py draws each cell and the column slice, signoff extracts them (capacitance with coupling) and every bench simulates the extraction. The schematic column, with estimated wire loads, is the CI run on dd12305, before the layout. The model rows run the real-number model (model/) fitted to the extracted column in the same ngspice session and mismatch sample (two samples at each corner). The later CI runs, on b019820 and on the commit after it, gave the same figures. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low); gmin = 1e-15 in every run.
 
-| row | limit | schematic, CI run on dd12305 | extracted layout or model, CI run on 413b731 | corner |
-|---|---|---|---|---|
-| function_typical: rising steps over one frame | at least 15 | 15 | 15 | tt |
-| function_corners | at least 15 | 15, 15, 15 | 15, 15, 15 | tt, ss_cold, ff_hot |
-| monotonic: least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 52.3, 41.2, 59.7 | tt, ss_cold, ff_hot |
-| log_slope: each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 67.0 to 69.2 | tt |
-| offset_sigma at 100 nA, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.26 to 2.03 | tt |
-| calibrated_error, on the model | at most 0.1 decade | | 0.00001 to 0.00009 (model) | tt, ss_cold, ff_hot |
-| settling, dark to 1 uA, to 1 mV | at most 4 us | 0.68 | 0.72 | ss_cold |
-| phase_margin, difference configuration with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.1, 84.0, 78.4 | tt, ss_cold, ff_hot |
-| power | at most 200 uW | 141.1 | 140.7 | tt |
-| model_agreement, model against the extracted column, 1 nA to 100 nA | at most 10 mV | | 2.5 to 2.6, 2.0 to 2.1, 4.0 to 4.1 | tt, ss_cold, ff_hot |
-| sequencer_bench: errors of the self-checking bench and reset test (Icarus) | 0 | | 0 | RTL |
-| sequencer_routing: detailed-route violations, sky130hd | 0 | | 0 | the flow's slow and fast corners |
-| sequencer_setup, sequencer_hold: worst slack with a 5% derate | at least 0 ns | | 394.08, 0.075 | the flow's slow and fast corners |
-| transition_sigma (stretch, on the model) | at most 0.1 decade | | 0.0011 to 0.0042 (model) | tt, ss_cold, ff_hot |
-| dark_shift (stretch), 27 C to 85 C | at most 20 mV | 212, unmet | 199, unmet | tt |
-| cal_ratio (the project's own): log high less log low over 31.6 nA less 3.16 nA of light | 0.9 to 1.1 | 0.9993, 0.9996, 0.9980 | 0.9932, 0.9968, 0.9898 | tt, ss_cold, ff_hot |
-| inject_linearity (the project's own): pd's fall over 4 us over its fall over the first 2 us of a linear injection | 1.8 to 2.2 | 2.019, 2.010, 2.024 | 2.101, 2.095, 2.106 | tt, ss_cold, ff_hot |
-| slot_check (the project's own): the model bench's 1 nA read after its shortest wait against a full frame | at most 1 mV | | 0.17 to 0.30, 0.10 to 0.17 | tt, ss_cold |
-| calibration_gain (the project's own): mean measured log gain against the model's own slope | at most 10% | | 0.49 to 2.26, 0.50 to 1.87, 0.17 to 0.62 | tt, ss_cold, ff_hot |
+| row | limit | schematic, CI run on dd12305 | CI run on 413b731 | netlist of the CI run | corner |
+|---|---|---|---|---|---|
+| function_typical: rising steps over one frame | at least 15 | 15 | 15 | extracted | tt |
+| function_corners | at least 15 | 15, 15, 15 | 15, 15, 15 | extracted | tt, ss_cold, ff_hot |
+| monotonic: least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 52.3, 41.2, 59.7 | extracted | tt, ss_cold, ff_hot |
+| log_slope: each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 67.0 to 69.2 | extracted | tt |
+| offset_sigma at 100 nA, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.26 to 2.03 | extracted, under mismatch | tt |
+| calibrated_error, on the model | at most 0.1 decade | not run, built after the layout | 0.00001 to 0.00009 | model | tt, ss_cold, ff_hot |
+| settling, dark to 1 uA, to 1 mV | at most 4 us | 0.68 | 0.72 | extracted | ss_cold |
+| phase_margin, difference configuration with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.1, 84.0, 78.4 | extracted | tt, ss_cold, ff_hot |
+| power | at most 200 uW | 141.1 | 140.7 | extracted | tt |
+| model_agreement, model against the extracted column, 1 nA to 100 nA | at most 10 mV | not run, built after the layout | 2.5 to 2.6, 2.0 to 2.1, 4.0 to 4.1 | model against extracted | tt, ss_cold, ff_hot |
+| sequencer_bench: errors of the self-checking bench and reset test (Icarus) | 0 | not run, built after the layout | 0 | RTL with the model | RTL |
+| sequencer_routing: detailed-route violations, sky130hd | 0 | not run, built after the layout | 0 | sequencer on sky130hd, routed | the flow's slow and fast corners |
+| sequencer_setup, sequencer_hold: worst slack with a 5% derate | at least 0 ns | not run, built after the layout | 394.08, 0.075 | sequencer on sky130hd, routed with parasitics | the flow's slow and fast corners |
+| transition_sigma (stretch, on the model) | at most 0.1 decade | not run, built after the layout | 0.0011 to 0.0042 | model | tt, ss_cold, ff_hot |
+| dark_shift (stretch), 27 C to 85 C | at most 20 mV | 212, unmet | 199, unmet | extracted | tt |
+| cal_ratio (the project's own): log high less log low over 31.6 nA less 3.16 nA of light | 0.9 to 1.1 | 0.9993, 0.9996, 0.9980 | 0.9932, 0.9968, 0.9898 | extracted | tt, ss_cold, ff_hot |
+| inject_linearity (the project's own): pd's fall over 4 us over its fall over the first 2 us of a linear injection | 1.8 to 2.2 | 2.019, 2.010, 2.024 | 2.101, 2.095, 2.106 | extracted | tt, ss_cold, ff_hot |
+| slot_check (the project's own): the model bench's 1 nA read after its shortest wait against a full frame | at most 1 mV | not run, built after the layout | 0.17 to 0.30, 0.10 to 0.17 | extracted | tt, ss_cold |
+| calibration_gain (the project's own): mean measured log gain against the model's own slope | at most 10% | not run, built after the layout | 0.49 to 2.26, 0.50 to 1.87, 0.17 to 0.62 | model | tt, ss_cold, ff_hot |
 
 Row 4 (calibrated_error) is set on the model, which the calibration takes back to its own equations almost exactly. The same four-measurement calibration on the extracted column's own reads in the same runs leaves 0.003 to 0.004 decade at tt, 0.015 to 0.018 at ss_cold and 0.002 to 0.003 at ff_hot (printed as model.transistor_cal_error_dec, gating nothing). The model's linear reads (dark frame and the two linear injections) are 41 to 75 mV off the transistors and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level. The datasheet (doc/datasheet.md) has the curves.
 

@@ -67,3 +67,5 @@ Each entry is a failure that was met while building the column, with its cause a
 **Icarus case on a string.** The model's parameter reader used a case statement on a string, which matched the first entry and then compared every later one wrongly (and printed "%load/v error" lines). Fix: an if chain with ==.
 
 **Icarus var real array ports.** An unpacked real array declared as `input var real` failed to compile ("must have a single driver, found (2)"), while `input real` works.
+
+**A failed calibration that gave no value.** The first way for the model bench to fail when the mean measured log gain was more than 10% from the model's slope was to exit non-zero. signoff takes a command that exits non-zero as a run with no value, and a fault that only stops the run is no catch, so the calibration-source fault could never be shown to fail calibrated_error; the sequencer bench's $fatal had the same effect on its fault. Fix: the model bench prints cal_error_dec = inf with the reason, which fails the row, and the sequencer bench, run by signoff, prints its error count and exits 0 (its own make target still ends in $fatal).
