@@ -16,10 +16,10 @@ include sim/datasheet.mk
 
 all: $(COSIM_VVP) generated gds
 
-# Every drawn cell, from scripts/draw_layout.py, which takes each device's size from cells/*.spice.
+# Every drawn cell, from layout/ (one file a cell), which takes each device's size from cells/*.spice.
 # It runs every time (under a second), so a patched netlist is always drawn as it stands.
 gds:
-	$(KLAYOUT_PYTHON) scripts/draw_layout.py build/gds
+	$(KLAYOUT_PYTHON) -m layout build/gds
 
 # Pictures of the drawn slice for the documents, from the GDS (which is never committed).
 figures: gds

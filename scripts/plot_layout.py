@@ -1,15 +1,26 @@
 #!/usr/bin/env python3
 """Pictures of the drawn caplux slice: the whole column lying on its side, and one pixel."""
 
+import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
-PROPERTIES = Path("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 # implants and markers hide the devices under them
 HIDDEN = {(75, 20), (93, 44), (94, 20), (95, 20), (86, 20), (81, 23), (66, 13), (235, 4)}
+
+
+def properties():
+    """The kit's layer colours, from the PDK under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("plot_layout: PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    if not path.is_file():
+        raise SystemExit(f"plot_layout: {path} is missing")
+    return path
 
 
 def picture(gds, target, width, height, turn=False, texts=True):
@@ -24,7 +35,7 @@ def picture(gds, target, width, height, turn=False, texts=True):
     index = view.create_layout(True)
     view.cellview(index).layout().assign(layout)
     view.cellview(index).cell_name = top.name
-    view.load_layer_props(str(PROPERTIES))
+    view.load_layer_props(str(properties()))
     for entry in view.each_layer():
         if (entry.source_layer, entry.source_datatype) in HIDDEN:
             entry.visible = False

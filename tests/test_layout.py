@@ -7,9 +7,9 @@ import tempfile
 import unittest
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import draw_layout as layout  # noqa: E402
+from layout import column, grid, kit, netlist  # noqa: E402
 
 NETLIST = """* test cell
 .subckt sample a b vss
@@ -23,7 +23,7 @@ xc1 a vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=38.63
 
 def shapes(sheet, name):
     """Boxes of one layer in a cell, its children included, as (x1, y1, x2, y2) in um."""
-    index = sheet.layout.layer(*layout.LAYERS[name])
+    index = sheet.layout.layer(*kit.LAYERS[name])
     found = []
     for item in sheet.cell.begin_shapes_rec(index):
         box = item.shape().dbbox().transformed(item.dtrans())
@@ -33,16 +33,17 @@ def shapes(sheet, name):
 
 def drawn(layout_object, name):
     """A Sheet over a cell that draw_column made."""
-    sheet = layout.Sheet.__new__(layout.Sheet)
+    sheet = kit.Sheet.__new__(kit.Sheet)
     sheet.layout, sheet.cell, sheet.name = layout_object, layout_object.cell(name), name
     return sheet
 
 
 class Netlist(unittest.TestCase):
     def read(self, text):
-        path = Path(tempfile.mkdtemp(prefix="caplux_layout_")) / "sample.spice"
-        path.write_text(text)
-        return layout.read_devices(path)
+        with tempfile.TemporaryDirectory(prefix="caplux_layout_") as folder:
+            path = Path(folder) / "sample.spice"
+            path.write_text(text)
+            return netlist.read_devices(path)
 
     def test_known_sizes(self):
         circuit = self.read(NETLIST)["sample"]
@@ -54,33 +55,33 @@ class Netlist(unittest.TestCase):
         self.assertNotIn("xm2", circuit)
 
     def test_units(self):
-        self.assertAlmostEqual(layout._value("1.5u"), 1.5e-6)
-        self.assertAlmostEqual(layout._value("2meg"), 2e6)
+        self.assertAlmostEqual(netlist._value("1.5u"), 1.5e-6)
+        self.assertAlmostEqual(netlist._value("2meg"), 2e6)
         with self.assertRaises(ValueError):
-            layout._value("four")
+            netlist._value("four")
 
     def test_missing_device_fails(self):
         with self.assertRaises(KeyError):
-            layout.device("pixel", "xnothing")
+            netlist.device("pixel", "xnothing")
 
 
 class Cuts(unittest.TestCase):
     def test_centred_row(self):
-        self.assertEqual(layout.cuts(0.0, 1.0, 0.17, 0.34, 0.05), [0.16, 0.5, 0.84])
+        self.assertEqual(kit.cuts(0.0, 1.0, 0.17, 0.34, 0.05), [0.16, 0.5, 0.84])
 
     def test_single_cut(self):
-        self.assertEqual(layout.cuts(0.0, 0.42, 0.17, 0.34, 0.06), [0.21])
+        self.assertEqual(kit.cuts(0.0, 0.42, 0.17, 0.34, 0.06), [0.21])
 
     def test_no_room_fails(self):
         with self.assertRaises(ValueError):
-            layout.cuts(0.0, 0.2, 0.17, 0.34, 0.06)
+            kit.cuts(0.0, 0.2, 0.17, 0.34, 0.06)
 
 
 class Slice(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.drawn = layout.new_layout()
-        cls.column = layout.draw_column(cls.drawn)
+        cls.drawn = kit.new_layout()
+        cls.column = column.draw_column(cls.drawn)
         cls.blocks = {name: drawn(cls.drawn, name) for name in
                       ("pixel", "calibration_source", "column_sink", "sampling_pair", "buffer")}
 
@@ -89,21 +90,21 @@ class Slice(unittest.TestCase):
             box = sheet.cell.dbbox()
             with self.subTest(cell=name):
                 self.assertGreaterEqual(box.left, 0.0)
-                self.assertLessEqual(box.right, layout.PITCH)
-        self.assertAlmostEqual(self.column.cell.dbbox().width(), layout.PITCH)
+                self.assertLessEqual(box.right, grid.PITCH)
+        self.assertAlmostEqual(self.column.cell.dbbox().width(), grid.PITCH)
 
     def test_supply_tracks_reach_both_edges(self):
         for name, sheet in self.blocks.items():
             top = sheet.cell.dbbox().top
             metal = shapes(sheet, "met2")
-            for span in (layout.VSS_TRACK, layout.VDD_TRACK):
+            for span in (grid.VSS_TRACK, grid.VDD_TRACK):
                 with self.subTest(cell=name, track=span):
                     covering = [box for box in metal if box[0] <= span[0] and box[2] >= span[1]]
                     self.assertTrue(any(box[1] <= 0.0 for box in covering))
                     self.assertTrue(any(box[3] >= top - 1e-3 for box in covering))
 
     def test_miller_capacitor_follows_the_netlist(self):
-        size = layout.device("buffer_amplifier", "xmiller")
+        size = netlist.device("buffer_amplifier", "xmiller")
         plates = shapes(drawn(self.drawn, "buffer_amplifier"), "capm")
         self.assertEqual(len(plates), 1)
         x1, y1, x2, y2 = plates[0]

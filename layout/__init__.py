@@ -1,0 +1,1 @@
+"""caplux layout, one cell a file, drawn with klayout.db."""

@@ -1,0 +1,43 @@
+"""Draws every caplux cell into a folder of GDS files: python -m layout [FOLDER [CELL ...]]."""
+
+import sys
+from pathlib import Path
+
+from .kit import new_layout
+from .netlist import ROOT
+from .pixel import draw_pixel
+from .level_shifter import draw_level_shifter
+from .calibration_source import draw_calibration_source
+from .column_sink import draw_column_sink
+from .sampling_pair import draw_sampling_pair
+from .buffer_network import draw_buffer_network
+from .buffer_amplifier import draw_buffer_amplifier
+from .buffer import draw_buffer
+from .column import draw_column
+
+
+CELLS = {
+    "pixel": draw_pixel,
+    "level_shifter": draw_level_shifter,
+    "calibration_source": draw_calibration_source,
+    "column_sink": draw_column_sink,
+    "sampling_pair": draw_sampling_pair,
+    "buffer_amplifier": draw_buffer_amplifier,
+    "buffer_network": draw_buffer_network,
+    "buffer": draw_buffer,
+    "column": draw_column,
+}
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "gds"
+    names = argv[2:] or list(CELLS)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        layout = new_layout()
+        CELLS[name](layout)
+        layout.write(str(folder / f"{name}.gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,71 @@
+"""The column slice: the blocks stacked from the buffer up, then the dummy row and the pixels."""
+
+from .kit import Sheet, via2
+from .grid import CAL_TRACK, COL_TRACK, VDD_TRACK, VR_TRACK, VSS_TRACK, VS_TRACK, labels, midpoint, track
+from .pixel import PIXEL_HEIGHT, ROW_LINES, draw_pixel
+from .calibration_source import draw_calibration_source
+from .column_sink import draw_column_sink
+from .sampling_pair import draw_sampling_pair
+from .buffer import draw_buffer
+
+
+ROWS = 16
+BLOCK_GAP = 3.0
+
+
+def draw_column(layout):
+    """The column blocks stacked from the buffer up, then the dummy row and the sixteen pixels."""
+    blocks = [draw_buffer(layout), draw_sampling_pair(layout), draw_column_sink(layout), draw_calibration_source(layout)]
+    pixel = draw_pixel(layout)
+    sheet = Sheet(layout, "column")
+
+    # each block sits one gap above the last, the tracks carried straight across the gap
+    passing = {"sampling_pair": (VS_TRACK, VR_TRACK), "column_sink": (COL_TRACK,),
+               "calibration_source": (COL_TRACK,), "pixel": (COL_TRACK, CAL_TRACK)}
+    y, origin, below = 0.0, {}, None
+    for block in blocks + [pixel]:
+        box = block.cell.dbbox()
+        if below is not None:
+            y = below + BLOCK_GAP - min(box.bottom, 0.0)
+            for span in (VSS_TRACK, VDD_TRACK) + passing[block.name]:
+                track(sheet, span, below, y)
+        origin[block.name] = y
+        if block is pixel:
+            break
+        sheet.place(block, 0.0, y)
+        below = y + box.top
+
+    # 17 pixels in one orientation: the dummy row at the bottom, then rows 0 to 15
+    base = origin["pixel"]
+    for row in range(ROWS + 1):
+        sheet.place(pixel, 0.0, base + row * PIXEL_HEIGHT)
+    top = base + (ROWS + 1) * PIXEL_HEIGHT
+
+    # the dummy row is held in reset with its switch off; its select is park_n
+    for line in ("rst_n", "cal_en"):
+        via2(sheet, midpoint(VSS_TRACK), base + midpoint(ROW_LINES[line]))
+
+    # ports, labelled in this cell where each block has them
+    marks = labels(pixel)
+    for row in range(ROWS):
+        offset = base + (row + 1) * PIXEL_HEIGHT
+        for name in ("pd", "rst_n", "sel_n", "cal_en"):
+            metal, x, y = marks[name][0]
+            sheet.label(metal, x, offset + y, f"{name}{row}")
+    metal, x, y = marks["sel_n"][0]
+    sheet.label(metal, x, base + y, "park_n")
+    for name in ("vdd", "vss", "vlog", "col", "cal"):
+        metal, x, y = marks[name][0]
+        sheet.label(metal, x, top - PIXEL_HEIGHT + y, name)
+    rename = {
+        "buffer": {"ibias": "ibias_buffer", "vref": "vref", "out": "out", "vs": "vs", "vr": "vr"},
+        "sampling_pair": {"ibias": "ibias_sample", "shs": "shs", "shs_n": "shs_n", "shr": "shr", "shr_n": "shr_n"},
+        "column_sink": {"ibias": "ibias_sink"},
+        "calibration_source": {"iref": "iref", "cal_lo": "cal_lo", "cal_hi": "cal_hi", "cal_pre": "cal_pre"},
+    }
+    for block in blocks:
+        marks = labels(block)
+        for old, new in rename[block.name].items():
+            metal, x, y = marks[old][0]
+            sheet.label(metal, x, origin[block.name] + y, new)
+    return sheet

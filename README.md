@@ -14,7 +14,7 @@ caplux is a linear-logarithmic pixel column slice in SKY130, built from the 5 V 
 
 ## Results
 
-Every transistor row below runs on the extracted layout: scripts/draw_layout.py draws each cell and the column slice, signoff extracts them (capacitance with coupling) and every bench simulates the extraction. The schematic column, with estimated wire loads, is the CI run on dd12305, before the layout. The model rows run the real-number model (model/) fitted to the extracted column in the same ngspice session and mismatch sample (two samples at each corner). The later CI runs, on b019820 and on the commit after it, gave the same figures. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low); gmin = 1e-15 in every run.
+Every transistor row below runs on the extracted layout: the layout package (layout/, one file a cell) draws each cell and the column slice, signoff extracts them (capacitance with coupling) and every bench simulates the extraction. The schematic column, with estimated wire loads, is the CI run on dd12305, before the layout. The model rows run the real-number model (model/) fitted to the extracted column in the same ngspice session and mismatch sample (two samples at each corner). The later CI runs, on b019820 and on the commit after it, gave the same figures. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low); gmin = 1e-15 in every run.
 
 | row | limit | schematic, CI run on dd12305 | CI run on 413b731 | netlist of the CI run | corner |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Run: `.ci/run` on commit 413b731 in a fresh clone with an empty HOME, 2026-12-21
 | command | what it does |
 |---|---|
 | `make check` | the test command and all of CI: builds the sequencer's d_cosim model from source, checks the generated netlists against their scripts, runs the unit tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
-| `make gds` | draws every cell and the column slice into build/gds/ (scripts/draw_layout.py; the GDS is never committed) |
+| `make gds` | draws every cell and the column slice into build/gds/ (`python -m layout`, one file a cell under layout/; the GDS is never committed) |
 | `make figures` | writes the layout pictures in doc/figures/ from the GDS |
 | `make sim` | the frame bench at tt on the extracted column: prints the sixteen outputs and writes build/transfer_tt.png |
 | `make crossings` | each block's shortest bench and one frame at the crossings of the specification's ranges, outside CI (sim/crossings.toml; results in doc/crossings.md) |

@@ -116,7 +116,7 @@ Calibration charge: with cal held at the working level by MPRE, MCAL conducts fr
 
 ## Layout
 
-scripts/draw_layout.py draws every cell with klayout.db into build/gds/: a few functions for the kit's devices (5 V nfet and pfet, res_high_po, cap_mim_m3_1, diode_pw2nd_05v5, taps, contacts and vias), then each leaf cell with its wires placed by hand, then the column. Every device takes its size from the cell's SPICE file, so a changed netlist is drawn as it stands; this is what lets a planted fault in a netlist move the extracted figures. The GDS is rebuilt by `make gds` and never committed.
+The layout package draws every cell with klayout.db into build/gds/ (`python -m layout`). Each cell has its own short file under layout/, named as its netlist under cells/, with its wires placed by hand; layout/kit.py draws the kit's devices (5 V nfet and pfet, res_high_po, cap_mim_m3_1, diode_pw2nd_05v5, taps, contacts and vias), layout/grid.py holds the slice's pitch, through tracks and wiring helpers, and layout/netlist.py reads each device's size from the cells' SPICE files. Every device takes its size from the cell's SPICE file, so a changed netlist is drawn as it stands; this is what lets a planted fault in a netlist move the extracted figures. The GDS is rebuilt by `make gds` and never committed.
 
 The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn to that width so that slices abut into an array. From the top down it holds the 17 pixels (16 rows and the dummy row, which doubles as the array's end dummy), the calibration source, the column sink, the sampling pair and the buffer, with the output at the bottom edge.
 
