@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+from .coverage import fill_factor, open_junction_um2, uncovered_diffusion_um2
 from .kit import new_layout
 from .netlist import ROOT
 from .pixel import draw_pixel
@@ -35,8 +36,14 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
         layout = new_layout()
-        CELLS[name](layout)
+        sheet = CELLS[name](layout)
         layout.write(str(folder / f"{name}.gds"))
+        if name == "pixel":
+            print(f"pixel: open junction {open_junction_um2(sheet.cell):.2f} um2, "
+                  f"fill factor {100 * fill_factor(sheet.cell):.2f} %")
+        if name == "column":
+            print(f"column: diffusion outside the photodiodes that no metal covers "
+                  f"{uncovered_diffusion_um2(sheet.cell):.2f} um2")
 
 
 if __name__ == "__main__":

@@ -14,7 +14,8 @@ LAYERS = {
     "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16), "via": (68, 44),
     "met2": (69, 20), "met2.label": (69, 5), "met2.pin": (69, 16), "via2": (69, 44),
     "met3": (70, 20), "met3.label": (70, 5), "met3.pin": (70, 16), "via3": (70, 44),
-    "met4": (71, 20), "met4.label": (71, 5), "met4.pin": (71, 16),
+    "met4": (71, 20), "met4.label": (71, 5), "met4.pin": (71, 16), "via4": (71, 44),
+    "met5": (72, 20), "met5.label": (72, 5), "met5.pin": (72, 16),
     "capm": (89, 44), "hvi": (75, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "rpm": (86, 20), "diode": (81, 23), "subcut": (81, 53),
 }
@@ -103,6 +104,13 @@ def via3(sheet, x, y):
     sheet.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     sheet.box("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
     sheet.box("met4", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+
+def via4(sheet, x, y):
+    """One via4 with its met4 pad and a met5 pad of the least met5 width."""
+    sheet.box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    sheet.box("met4", x - 0.59, y - 0.59, x + 0.59, y + 0.59)
+    sheet.box("met5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
 
 
 def stack(sheet, x, y, top):

@@ -4,7 +4,7 @@ import math
 
 from .kit import Sheet, diode, mim, mos, snap, tap, via1, via2, via3
 from .netlist import device
-from .grid import PITCH, TRACKS, middle, track
+from .grid import PITCH, TRACKS, middle, outline, track
 
 
 PIXEL_HEIGHT = 12.0
@@ -119,5 +119,6 @@ def draw_pixel(layout):
     for name, (low, high) in ROW_LINES.items():
         sheet.label("met3", 0.2, (low + high) / 2, name)
     sheet.label("met1", *middle(mcal.regions[0]), "pd")
+    outline(sheet, height)
     sheet.junction = (*DIODE_CORNER, DIODE_CORNER[0] + side, DIODE_CORNER[1] + side)
     return sheet

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout import column, grid, kit, netlist  # noqa: E402
+from layout import column, coverage, grid, kit, netlist  # noqa: E402
 
 NETLIST = """* test cell
 .subckt sample a b vss
@@ -75,6 +75,51 @@ class Cuts(unittest.TestCase):
     def test_no_room_fails(self):
         with self.assertRaises(ValueError):
             kit.cuts(0.0, 0.2, 0.17, 0.34, 0.06)
+
+
+class Coverage(unittest.TestCase):
+    """A 2 x 4 um junction in a 10 x 10 um outline, half of it under met1 and a 0.5 um strip under li;
+    a 1 x 3 um transistor diffusion under 1 um2 of met5 and 1 um2 of li, and a bare 1 x 1 um tap."""
+
+    def sheet(self, marker=True, outline=True):
+        sheet = kit.Sheet(kit.new_layout(), "sample")
+        sheet.box("diff", 1.0, 1.0, 3.0, 5.0)
+        if marker:
+            sheet.box("diode", 1.0, 1.0, 3.0, 5.0)
+        sheet.box("met1", 0.5, 3.0, 3.5, 6.0)
+        sheet.box("li", 1.0, 1.0, 3.0, 1.5)
+        sheet.box("diff", 5.0, 1.0, 6.0, 4.0)
+        sheet.box("met5", 4.0, 3.0, 7.0, 4.0)
+        sheet.box("li", 5.0, 1.0, 6.0, 2.0)
+        sheet.box("tap", 8.0, 8.0, 9.0, 9.0)
+        if outline:
+            sheet.cell.shapes(sheet.layout.layer(*coverage.OUTLINE)).insert(kit.db.DBox(0, 0, 10, 10))
+        return sheet
+
+    def test_open_junction(self):
+        sheet = self.sheet()
+        self.assertAlmostEqual(coverage.open_junction_um2(sheet.cell), 3.0, places=6)
+        self.assertAlmostEqual(coverage.fill_factor(sheet.cell), 0.03, places=6)
+
+    def test_uncovered_diffusion_leaves_out_the_junction_and_counts_li_as_open(self):
+        sheet = self.sheet()
+        self.assertAlmostEqual(coverage.uncovered_diffusion_um2(sheet.cell), 3.0, places=6)
+
+    def test_without_a_diode_marker_every_diffusion_counts(self):
+        sheet = self.sheet(marker=False)
+        self.assertAlmostEqual(coverage.uncovered_diffusion_um2(sheet.cell), 3.0 + 8.0 - 4.0, places=6)
+        with self.assertRaises(ValueError):
+            coverage.open_junction_um2(sheet.cell)
+
+    def test_no_outline_fails(self):
+        sheet = self.sheet(outline=False)
+        with self.assertRaises(ValueError):
+            coverage.fill_factor(sheet.cell)
+
+    def test_empty_cell_fails(self):
+        sheet = kit.Sheet(kit.new_layout(), "empty")
+        with self.assertRaises(ValueError):
+            coverage.uncovered_diffusion_um2(sheet.cell)
 
 
 class Slice(unittest.TestCase):
