@@ -1,14 +1,17 @@
 """The buffer's difference network: four res_high_po resistors as interleaved series segments."""
 
-from .kit import Sheet, resistor, tap, via1
+from .kit import Sheet, cuts, resistor, tap, via1
 from .netlist import device
-from .grid import LINE, PAD, PITCH, VR_TRACK, VSS_TRACK, VS_TRACK, WIRE, hwire, middle, to_vss, track, vwire
+from .grid import (LINE, PAD, PITCH, VR_TRACK, VSS_TRACK, VS_TRACK, WIRE, hwire, middle, midpoint, to_vss, track,
+                   vwire, wire)
 
 
 NETWORK_PITCH_SPACE = 0.69
 HEAD = 2.16              # head length that resistor() draws at each end
 RESISTOR_Y = 1.60
 VREF_Y = 0.80
+TAP_WIDTH = 0.41
+TAP_TO_RESISTOR = 0.55   # poly resistor to tap, 0.48 least
 
 # left to right; a resistor's two segments sit mirrored about the centre line,
 # so the four share one centroid and a linear gradient hits each alike
@@ -75,10 +78,21 @@ def draw_buffer_network(layout):
             sheet.box("met1", tops[column][0], tops[column][1], tops[column][2], level + WIRE)
         sheet.box("met1", tops[low][0], level, tops[high][2], level + WIRE)
 
-    # Substrate tap above the joins. Each dummy is strapped head to head onto it, so LVS sees
-    # it shorted on vss and drops it.
-    tap_bottom = level + WIRE + 0.7
-    tap_box = tap(sheet, "p", centres[0] - 0.3, tap_bottom, centres[-1] + 0.3, tap_bottom + 0.5)
+    # Substrate tap above the joins and down both sides along the bodies, so each resistor sees
+    # the same substrate. Each dummy is strapped head to head onto it, so LVS sees it shorted on
+    # vss and drops it.
+    # Tap ends on a 0.01 um grid, or the contact rows round unevenly.
+    tap_bottom = round(level + WIRE + 0.7, 2)
+    outer = (round(left - TAP_TO_RESISTOR - TAP_WIDTH, 2), round(left + (count - 1) * pitch + width + TAP_TO_RESISTOR, 2))
+    tap_box = tap(sheet, "p", outer[0], tap_bottom, outer[1] + TAP_WIDTH, tap_bottom + 0.5)
+    for x in outer:
+        leg = tap(sheet, "p", x, RESISTOR_Y, x + TAP_WIDTH, tap_bottom)
+        for layer in ("li", "met1"):
+            sheet.box(layer, leg[0], leg[3] - 0.3, leg[2], tap_box[1] + 0.3)
+        sheet.box("psdm", x, RESISTOR_Y - 0.2, x + TAP_WIDTH, poly_top + 0.2)
+    sheet.box("psdm", outer[0], RESISTOR_Y - 0.2, outer[1] + TAP_WIDTH, poly_top + 0.2)
+    for y in cuts(RESISTOR_Y, tap_bottom, PAD, 10.0, 0.5):
+        via1(sheet, midpoint(VSS_TRACK), y)
     for column in (0, count - 1):
         sheet.box("met1", bottoms[column][0], bottoms[column][1], bottoms[column][2], tap_box[3])
     to_vss(sheet, tap_box)
@@ -94,13 +108,16 @@ def draw_buffer_network(layout):
     hwire(sheet, "met1", 0.0, PITCH, VREF_Y, LINE)
     vwire(sheet, "met1", centres[vref_column], VREF_Y, bottoms[vref_column][1] + 0.1)
 
-    # vs and vr come down their tracks and step over to their columns
-    for net, span in (("vs", VS_TRACK), ("vr", VR_TRACK)):
+    # vs and vr come down over the dummies, never over a resistor's body, and step over to their
+    # columns' bottom heads below the bodies
+    jog_y = middle(tap_box)[1]
+    step_y = RESISTOR_Y + HEAD - 0.35
+    for net, span, dummy in (("vs", VS_TRACK, 0), ("vr", VR_TRACK, count - 1)):
         x = centres[NETWORK_ENDS.index(net)]
-        via1(sheet, x, head_y)
-        track(sheet, span, head_y - PAD / 2, top)
-        sheet.box("met2", min(x - PAD / 2, span[0]), head_y - PAD / 2,
-                  max(x + PAD / 2, span[1]), head_y + PAD / 2)
+        track(sheet, span, jog_y - PAD / 2, top)
+        wire(sheet, "met2", [(midpoint(span), jog_y), (centres[dummy], jog_y), (centres[dummy], step_y),
+                             (x, step_y)], PAD)
+        via1(sheet, x, step_y)
         sheet.label("met2", sum(span) / 2, top - 0.2, net)
 
     # out, inp and inm leave at the bottom edge on met2

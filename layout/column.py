@@ -7,6 +7,7 @@ from .calibration_source import draw_calibration_source
 from .column_sink import draw_column_sink
 from .sampling_pair import draw_sampling_pair
 from .buffer import draw_buffer
+from .shield import shield
 
 
 ROWS = 16
@@ -22,13 +23,14 @@ def draw_column(layout):
     # each block sits one gap above the last, the tracks carried straight across the gap
     passing = {"sampling_pair": (VS_TRACK, VR_TRACK), "column_sink": (COL_TRACK,),
                "calibration_source": (COL_TRACK,), "pixel": (COL_TRACK, CAL_TRACK)}
-    y, origin, below = 0.0, {}, None
+    y, origin, below, gaps = 0.0, {}, None, []
     for block in blocks + [pixel]:
         box = block.cell.dbbox()
         if below is not None:
             y = below + BLOCK_GAP - min(box.bottom, 0.0)
             for span in (VSS_TRACK, VDD_TRACK) + passing[block.name]:
                 track(sheet, span, below, y)
+            gaps.append((below + y) / 2)
         origin[block.name] = y
         if block is pixel:
             break
@@ -44,6 +46,11 @@ def draw_column(layout):
     # the dummy row is held in reset with its switch off; its select is park_n
     for line in ("rst_n", "cal_en"):
         via2(sheet, midpoint(VSS_TRACK), base + midpoint(ROW_LINES[line]))
+
+    # light shield, open over the sixteen photodiodes and tied to vss in every gap
+    x1, y1, x2, y2 = pixel.junction
+    openings = [(x1, base + row * PIXEL_HEIGHT + y1, x2, base + row * PIXEL_HEIGHT + y2) for row in range(1, ROWS + 1)]
+    shield(sheet, openings, gaps)
 
     # ports, labelled in this cell where each block has them
     marks = labels(pixel)

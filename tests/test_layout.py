@@ -156,6 +156,18 @@ class Slice(unittest.TestCase):
         self.assertAlmostEqual(x2 - x1, size["w"], places=3)
         self.assertAlmostEqual(y2 - y1, size["l"], places=3)
 
+    def test_no_open_diffusion_outside_the_photodiodes(self):
+        uncovered = coverage.uncovered_diffusion_um2(self.column.cell)
+        print(f"\ncolumn: diffusion outside the photodiodes that no metal covers {uncovered:.3f} um2")
+        self.assertEqual(uncovered, 0.0)
+
+    def test_shield_opens_over_every_photodiode(self):
+        open_area = coverage.open_junction_um2(self.column.cell)
+        pixel_open = coverage.open_junction_um2(self.blocks["pixel"].cell)
+        print(f"\npixel: open junction {pixel_open:.2f} um2, "
+              f"fill factor {100 * coverage.fill_factor(self.blocks['pixel'].cell):.2f} %")
+        self.assertAlmostEqual(open_area, column.ROWS * pixel_open, places=3)
+
     def test_seventeen_pixels(self):
         pixel = self.drawn.cell("pixel").cell_index()
         count = sum(1 for instance in self.column.cell.each_inst() if instance.cell_index == pixel)
