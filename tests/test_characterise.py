@@ -69,8 +69,15 @@ def noise_folder(levels=(1e-9, 1e-7), files=None):
     return folder({"run.log": log, "cells.spice": NETLIST, **files})
 
 
+SCRATCH = tempfile.TemporaryDirectory(prefix="caplux_characterise_")
+
+
+def tearDownModule():
+    SCRATCH.cleanup()
+
+
 def folder(files):
-    path = Path(tempfile.mkdtemp(prefix="caplux_characterise_"))
+    path = Path(tempfile.mkdtemp(dir=SCRATCH.name))
     for name, text in files.items():
         (path / name).parent.mkdir(parents=True, exist_ok=True)
         (path / name).write_text(text)

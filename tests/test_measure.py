@@ -23,8 +23,15 @@ def pixel_log(outputs, currents=None, shuffle=False, extra=""):
     return "ngspice noise\n" + "\n".join(lines) + "\n" + extra
 
 
+SCRATCH = tempfile.TemporaryDirectory(prefix="caplux_measure_")
+
+
+def tearDownModule():
+    SCRATCH.cleanup()
+
+
 def folder(text, files=None):
-    path = Path(tempfile.mkdtemp(prefix="caplux_measure_"))
+    path = Path(tempfile.mkdtemp(dir=SCRATCH.name))
     (path / "run.log").write_text(text)
     for name, body in (files or {}).items():
         (path / name).write_text(body)
@@ -90,7 +97,7 @@ class Records(unittest.TestCase):
 
     def test_missing_log_fails(self):
         with self.assertRaises(MeasureError):
-            measure.frame(Path(tempfile.mkdtemp()) / "absent")
+            measure.frame(Path(SCRATCH.name) / "absent")
 
     def test_missing_supply_fails(self):
         text = "\n".join(line for line in pixel_log([1.0 + 0.01 * row for row in range(16)]).splitlines() if "supply" not in line)
