@@ -129,7 +129,7 @@ The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn
 | column_sink | 16 x 46.2 | master cascode between the output cascodes in one row, mirror units in two rows below |
 | sampling_pair | 16 x 89.7 | the two branches mirrored about the centre line, hold MIMs side by side under one vss plate with a met4 shield between their top plates |
 | buffer_amplifier | 16 x 87.5 | input pair as a common-centroid quad (A B B A), matched loads, Miller MIM beside the output stage |
-| buffer_network | 16 x 220.9 | the four resistors as two mirrored segments each, in ten columns with a dummy at each end |
+| buffer_network | 16 x 220.9 | the four resistors as two mirrored segments each, in ten columns with a dummy at each end; vs and vr come down over the dummies, so no wire lies over any resistor's body, and a substrate tap runs along both sides and across the top |
 | column | 16 x 748.4 | the blocks stacked with 3 um gaps, the tracks carried straight across |
 
 The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col at 6.2 to 6.6, cal at 9.4 to 9.8, vdd at 14.8 to 15.6, and vs and vr at 4.0 and 11.6 between the sampling pair and the buffer). Each row's rst_n, sel_n and cal_en cross the slice on met3, and the shared controls (shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre and vref) on met1, each from edge to edge. met3 and met4 are kept for the MIMs elsewhere. A MIM keeps 1.34 um from any other met3, which sets the pixel's height: its capacitor sits 1.2 um above the row lines of the pixel below. Hold and Miller capacitors stay 0.8 um inside the slice for the same rule against a neighbouring slice.
@@ -139,6 +139,8 @@ The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col 
 The hold capacitors are 6.3 x 38.63 um, the area of the first 15.6 um squares, so that two fit side by side; the larger perimeter adds 0.9% at tt and 1.6% at ss_cold. The Miller capacitor is 14 x 41.2 um in place of 24 x 24. The diode is a 2.83 um square, 8 um2 with the schematic's perimeter.
 
 Extraction is capacitance only, coupling included. The pixel's wiring adds about 7 fF at pd against about 35 fF of C, and the summing nodes of the buffer carry 3.8 and 4.6 fF. Magic also reports about 0.09 fF/um2 between a MIM's two plates on top of the kit's MIM device (28.5 fF on each 0.5 pF hold, 50 fF on the Miller capacitor); it is the same on both hold nodes.
+
+A vss plate on met5 covers the whole column, with an opening over each of the sixteen photodiodes and nothing else, so no transistor, tap or hold switch sees light and the dummy row's diode stays dark. It is tied to the vss track by a stack of vias in each gap between two blocks. met5 is free because the MIMs use met3 and met4. The layout test measures the diffusion outside the photodiodes that no metal covers on the drawn column and requires it to be zero; `make gds` prints it with the pixel's open junction area and fill factor (layout/coverage.py). The plate adds capacitance to every net under it, which the extraction carries.
 
 In an array the row lines and the column controls are shared, so the level shifters are not part of the slice. The level_shifter cell is drawn on its own (10.8 x 10.1 um) and the bank in the benches holds only its instances.
 
