@@ -27,6 +27,9 @@ Xpixel15 vdd vss vlog pd15 col cal rst_n15 sel_n15 cal_en15 pixel
 * dummy row, held in reset, keeps the column at the reset level while no row is selected
 Xpark vdd vss vlog park_pd col cal vss park_n vss pixel
 
+* top dummy row, held in reset and never selected, so both ends of the array are dummies
+Xtop vdd vss vlog top_pd col cal vss vdd vss pixel
+
 * column blocks
 Xsink vdd col ibias_sink vss column_sink
 Xsample vdd vss col shs shs_n shr shr_n ibias_sample vs vr sampling_pair

@@ -1,4 +1,4 @@
-"""The column slice: the blocks stacked from the buffer up, then the dummy row and the pixels."""
+"""The column slice: the blocks stacked from the buffer up, then the dummy rows and the pixels."""
 
 from .kit import Sheet, via2
 from .grid import CAL_TRACK, COL_TRACK, VDD_TRACK, VR_TRACK, VSS_TRACK, VS_TRACK, labels, midpoint, track
@@ -14,7 +14,7 @@ BLOCK_GAP = 3.0
 
 
 def draw_column(layout):
-    """The column blocks stacked from the buffer up, then the dummy row and the sixteen pixels."""
+    """The column blocks stacked from the buffer up, then the dummy row, the sixteen pixels and the top dummy."""
     blocks = [draw_buffer(layout), draw_sampling_pair(layout), draw_column_sink(layout), draw_calibration_source(layout)]
     pixel = draw_pixel(layout)
     sheet = Sheet(layout, "column")
@@ -35,15 +35,18 @@ def draw_column(layout):
         sheet.place(block, 0.0, y)
         below = y + box.top
 
-    # 17 pixels in one orientation: the dummy row at the bottom, then rows 0 to 15
+    # 18 pixels in one orientation: the dummy row at the bottom, rows 0 to 15, the top dummy
     base = origin["pixel"]
-    for row in range(ROWS + 1):
+    for row in range(ROWS + 2):
         sheet.place(pixel, 0.0, base + row * PIXEL_HEIGHT)
     top = base + (ROWS + 1) * PIXEL_HEIGHT
 
-    # the dummy row is held in reset with its switch off; its select is park_n
+    # Both dummies are held in reset with their switch off. The bottom one's select is park_n;
+    # the top one is never selected.
     for line in ("rst_n", "cal_en"):
-        via2(sheet, midpoint(VSS_TRACK), base + midpoint(ROW_LINES[line]))
+        for y in (base, top):
+            via2(sheet, midpoint(VSS_TRACK), y + midpoint(ROW_LINES[line]))
+    via2(sheet, midpoint(VDD_TRACK), top + midpoint(ROW_LINES["sel_n"]))
 
     # ports, labelled in this cell where each block has them
     marks = labels(pixel)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write cells/column.spice (sixteen pixels, the dummy row and the column blocks) and
+"""Write cells/column.spice (sixteen pixels, the two dummy rows and the column blocks) and
 cells/shifter_bank.spice (a level shifter on every control line of the column)."""
 
 import sys
@@ -42,6 +42,9 @@ def column():
 
     lines += ["", "* dummy row, held in reset, keeps the column at the reset level while no row is selected"]
     lines.append("Xpark vdd vss vlog park_pd col cal vss park_n vss pixel")
+
+    lines += ["", "* top dummy row, held in reset and never selected, so both ends of the array are dummies"]
+    lines.append("Xtop vdd vss vlog top_pd col cal vss vdd vss pixel")
 
     lines += ["", "* column blocks"]
     lines.append("Xsink vdd col ibias_sink vss column_sink")

@@ -156,10 +156,10 @@ class Slice(unittest.TestCase):
         self.assertAlmostEqual(x2 - x1, size["w"], places=3)
         self.assertAlmostEqual(y2 - y1, size["l"], places=3)
 
-    def test_seventeen_pixels(self):
+    def test_sixteen_pixels_and_a_dummy_row_at_each_end(self):
         pixel = self.drawn.cell("pixel").cell_index()
         count = sum(1 for instance in self.column.cell.each_inst() if instance.cell_index == pixel)
-        self.assertEqual(count, 17)
+        self.assertEqual(count, 18)
 
 
 if __name__ == "__main__":
