@@ -5,9 +5,14 @@ caplux buffer loop gain by a Tian probe
 * carries the feedback resistor and the 2 pF load. The whole cell runs beside
 * them at the same levels for the quiescent current and a check of its output.
 
-* supplies and bias
+* supplies, and the bias cell, whose buffer line serves both copies below as it would two slices
 vsupply vdd 0 {vdd}
 vref vref 0 {vdd/2}
+isink vdd bias_sink 1u
+isample bias_sample 0 1u
+ibuffer vdd bias_buffer 2u
+iref vdd bias_cal 3.16n
+xbias vdd 0 bias_sink bias_sample bias_buffer bias_cal bias
 
 * sampled levels through the pfet followers' output resistance
 vsignal vs_source 0 {vdd - 0.95}
@@ -15,17 +20,15 @@ vreset vr_source 0 {vdd - 0.45}
 
 * whole cell
 vcell vdd vdd_cell 0
-ibias_cell vdd_cell ibias_cell 2u
 rsignal_cell vs_source vs_cell 10k
 rreset_cell vr_source vr_cell 10k
-xbuffer vdd_cell 0 vs_cell vr_cell vref ibias_cell out_cell buffer
+xbuffer vdd_cell 0 vs_cell vr_cell vref bias_buffer out_cell buffer
 cload_cell out_cell 0 2p
 
 * buffer halves with the loop broken
-ibias vdd ibias 2u
 rsignal vs_source vs 10k
 rreset vr_source vr 10k
-xamplifier vdd 0 inp inm ibias amplifier_out buffer_amplifier
+xamplifier vdd 0 inp inm bias_buffer amplifier_out buffer_amplifier
 xnetwork 0 vs vr vref inp inm out buffer_network
 cload out 0 2p
 

@@ -8,13 +8,15 @@ caplux noise: the column held in three static states for .noise
 * Each state prints every device's share, so that scripts/characterise.py can take the closed
 * switch's own noise out and add kT/C by hand in its place.
 
-* supplies and biases as in the rig, with the logic lines at vdd level and no level shifters
+* supplies and the bias cell as in the rig, with the logic lines at vdd level and no level shifters
 vdd vdd 0 {vdd}
 vref vref 0 {vdd / 2}
-isink vdd ibias_sink 1u
-isample ibias_sample 0 1u
-ibuffer vdd ibias_buffer 2u
-iref vdd iref 3.16n
+isink vdd bias_sink 1u
+isample bias_sample 0 1u
+ibuffer vdd bias_buffer 2u
+iref vdd bias_cal 3.16n
+.include $ROOT/cells/bias.spice
+xbias vdd 0 bias_sink bias_sample bias_buffer bias_cal bias
 cload out 0 2p
 vhigh high 0 {vdd}
 vlow low 0 0
@@ -46,7 +48,7 @@ ipd14 pd14 0 0
 ipd15 pd15 0 0
 
 .include $ROOT/cells/column.spice
-xcolumn vdd 0 vdd vref ibias_sink ibias_sample ibias_buffer iref out pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
+xcolumn vdd 0 vdd vref bias_sink bias_sample bias_buffer bias_cal out pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 + pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 rst_n0 high high high high high high high high high high
 + high high high high high sel_n0 high high high high high high high high high high high high high
 + high high low low low low low low low low low low low low low low low low shs shs_n shr shr_n high

@@ -1,8 +1,14 @@
 caplux pair: both branches of the sampling pair take the same column level; vr less vs
 
 vsupply vdd 0 {vdd}
-isample ibias 0 1u
-xpair vdd 0 col shs shs_n shr shr_n ibias vs vr sampling_pair
+xpair vdd 0 col shs shs_n shr shr_n bias_sample vs vr sampling_pair
+
+* bias cell beside the block, its reference currents from vdd
+isink vdd bias_sink 1u
+isample bias_sample 0 1u
+ibuffer vdd bias_buffer 2u
+iref vdd bias_cal 3.16n
+xbias vdd 0 bias_sink bias_sample bias_buffer bias_cal bias
 
 * the column at the reset level of a pixel at tt, through a follower's output resistance
 vlevel level 0 1.9

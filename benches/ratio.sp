@@ -1,8 +1,14 @@
 caplux ratio: the calibration source's high current over its low current, into a held cal line
 
 vsupply vdd 0 {vdd}
-iref vdd iref 3.16n
-xcal vdd 0 cal iref cal_lo cal_hi cal_pre calibration_source
+xcal vdd 0 cal bias_cal cal_lo cal_hi cal_pre calibration_source
+
+* bias cell beside the block, its reference currents from vdd
+isink vdd bias_sink 1u
+isample bias_sample 0 1u
+ibuffer vdd bias_buffer 2u
+iref vdd bias_cal 3.16n
+xbias vdd 0 bias_sink bias_sample bias_buffer bias_cal bias
 
 * cal held near the level where a pixel's MCAL takes the current; cal_pre low so MPRE is off
 vcal cal 0 {vdd - 1}

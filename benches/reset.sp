@@ -1,9 +1,15 @@
 caplux reset: a pixel's reset level with 1 uA of photocurrent against none, column sink as its load
 
 vsupply vdd 0 {vdd}
-isink vdd ibias 1u
-xsink vdd col ibias 0 column_sink
+xsink vdd col bias_sink 0 column_sink
 xpixel vdd 0 vdd pd col cal rst_n sel_n cal_en pixel
+
+* bias cell beside the block, its reference currents from vdd
+isink vdd bias_sink 1u
+isample bias_sample 0 1u
+ibuffer vdd bias_buffer 2u
+iref vdd bias_cal 3.16n
+xbias vdd 0 bias_sink bias_sample bias_buffer bias_cal bias
 
 * reset and select on, injection off, through the drivers' resistance
 vlow low 0 0

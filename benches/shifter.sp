@@ -8,10 +8,16 @@ rdrive source in 1k
 xshift vdd vddl 0 in rst_n rst_n_b level_shifter
 
 * load: the reset gate of a pixel, the pixel otherwise idle
-isink vdd ibias 1u
-xsink vdd col ibias 0 column_sink
+xsink vdd col bias_sink 0 column_sink
 xpixel vdd 0 vdd pd col cal rst_n vdd 0 pixel
 vcal cal 0 {vdd / 2}
+
+* bias cell beside the block, its reference currents from vdd
+isink vdd bias_sink 1u
+isample bias_sample 0 1u
+ibuffer vdd bias_buffer 2u
+iref vdd bias_cal 3.16n
+xbias vdd 0 bias_sink bias_sample bias_buffer bias_cal bias
 
 .control
 save v(in) v(rst_n) v(rst_n_b) v(vdd) v(vddl)

@@ -1,9 +1,15 @@
 caplux sink: the column sink's current against the column level
 
 vsupply vdd 0 {vdd}
-isink vdd ibias 1u
 vcol col 0 1.5
-xsink vdd col ibias 0 column_sink
+xsink vdd col bias_sink 0 column_sink
+
+* bias cell beside the block, its reference currents from vdd
+isink vdd bias_sink 1u
+isample bias_sample 0 1u
+ibuffer vdd bias_buffer 2u
+iref vdd bias_cal 3.16n
+xbias vdd 0 bias_sink bias_sample bias_buffer bias_cal bias
 
 .control
 dc vcol 0 1.5 0.005

@@ -4,13 +4,13 @@
 * loop bench can break the loop between the amplifier output and the network.
 
 * two-stage Miller amplifier
-* ibias sinks a 2 uA bench current into the master nfet.
-.subckt buffer_amplifier vdd vss inp inm ibias out
+* The bias line comes from the bias cell's 2 uA master, one 4/2 unit; long L so the
+* copies track drain voltage.
+.subckt buffer_amplifier vdd vss inp inm bias out
 
 * bias mirror
-xmmaster ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 2 uA unit, long L so the copies track drain voltage
-xmtail tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units, 4 uA, 0.15 V saturation keeps the pair alive at 1.55 V common mode
-xmsink out ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 16 uA, pulls 2 pF down at 8 V/us
+xmtail tail bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units, 4 uA, 0.15 V saturation keeps the pair alive at 1.55 V common mode
+xmsink out bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 16 uA, pulls 2 pF down at 8 V/us
 
 * input pair
 xminm first_mirror inm tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ moderate inversion, 39 uS at 2 uA, under 20 fF at the summing node
@@ -37,7 +37,7 @@ xvr vr inp vss sky130_fd_pr__res_high_po w=0.69 l=423 $ 200 kOhm
 xvref inp vref vss sky130_fd_pr__res_high_po w=0.69 l=423 $ 200 kOhm
 .ends buffer_network
 
-.subckt buffer vdd vss vs vr vref ibias out
-xamplifier vdd vss inp inm ibias out buffer_amplifier
+.subckt buffer vdd vss vs vr vref bias out
+xamplifier vdd vss inp inm bias out buffer_amplifier
 xnetwork vss vs vr vref inp inm out buffer_network
 .ends buffer

@@ -1,5 +1,5 @@
 * caplux column slice (written by scripts/make_column.py; edit the script, not this file)
-.subckt column vdd vss vlog vref ibias_sink ibias_sample ibias_buffer iref out pd0 pd1 pd2 pd3 pd4
+.subckt column vdd vss vlog vref bias_sink bias_sample bias_buffer bias_cal out pd0 pd1 pd2 pd3 pd4
 + pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 rst_n0 rst_n1 rst_n2 rst_n3 rst_n4 rst_n5 rst_n6
 + rst_n7 rst_n8 rst_n9 rst_n10 rst_n11 rst_n12 rst_n13 rst_n14 rst_n15 sel_n0 sel_n1 sel_n2 sel_n3
 + sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 cal_en0
@@ -30,9 +30,9 @@ Xpark vdd vss vlog park_pd col cal vss park_n vss pixel
 * top dummy row, held in reset and never selected, so both ends of the array are dummies
 Xtop vdd vss vlog top_pd col cal vss vdd vss pixel
 
-* column blocks
-Xsink vdd col ibias_sink vss column_sink
-Xsample vdd vss col shs shs_n shr shr_n ibias_sample vs vr sampling_pair
-Xbuffer vdd vss vs vr vref ibias_buffer out buffer
-Xcal vdd vss cal iref cal_lo cal_hi cal_pre calibration_source
+* column blocks, each holding only the slaves of its bias line
+Xsink vdd col bias_sink vss column_sink
+Xsample vdd vss col shs shs_n shr shr_n bias_sample vs vr sampling_pair
+Xbuffer vdd vss vs vr vref bias_buffer out buffer
+Xcal vdd vss cal bias_cal cal_lo cal_hi cal_pre calibration_source
 .ends

@@ -15,6 +15,7 @@ from .buffer_network import draw_buffer_network
 from .buffer_amplifier import draw_buffer_amplifier
 from .buffer import draw_buffer
 from .column import draw_column
+from .bias import draw_bias
 
 
 CELLS = {
@@ -27,6 +28,7 @@ CELLS = {
     "buffer_network": draw_buffer_network,
     "buffer": draw_buffer,
     "column": draw_column,
+    "bias": draw_bias,
 }
 
 

@@ -19,7 +19,7 @@ def draw_buffer(layout, amplifier=None, network=None):
     track(sheet, VDD_TRACK, 0.0, top)
 
     # ports again in this cell, each on a short piece of its own metal
-    for child, offset, names in ((amplifier, 0.0, ("ibias", "out", "vdd")),
+    for child, offset, names in ((amplifier, 0.0, ("bias", "out", "vdd")),
                                  (network, amplifier.height, ("vss", "vs", "vr", "vref"))):
         for name in names:
             layer, x, y = labels(child)[name][0]

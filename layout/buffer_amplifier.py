@@ -2,7 +2,7 @@
 
 from .kit import Sheet, diff_length, mim, mos, resistor, stack, tap, via1, via2
 from .netlist import device, split_fingers
-from .grid import (PAD, PITCH, VDD_TRACK, VSS_TRACK, WIRE, drop_via, hwire, implant, middle, reach,
+from .grid import (LINE, PAD, PITCH, VDD_TRACK, VSS_TRACK, WIRE, drop_via, hwire, implant, middle, reach,
     stretch, to_vdd, to_vss, track, vwire)
 from .buffer_network import network_exits
 
@@ -10,7 +10,7 @@ from .buffer_network import network_exits
 # our own vertical met2 runs
 OUT_TRACK = (1.60, 2.00)
 TAIL_TRACK = (14.33, 14.63)
-IBIAS_RISER = 14.00
+BIAS_RISER = 14.00
 
 
 DEVICE_LEFT = 2.30       # sink rows, bias row and the null resistor
@@ -29,26 +29,21 @@ def nfet_hvi(sheet, x1, y1, x2, y2):
 def draw_buffer_amplifier(layout):
     sheet = Sheet(layout, "buffer_amplifier")
     size = {name: device("buffer_amplifier", name) for name in
-            ("xmmaster", "xmtail", "xmsink", "xminm", "xminp", "xmload_m", "xmload_o", "xmdrive",
+            ("xmtail", "xmsink", "xminm", "xminp", "xmload_m", "xmload_o", "xmdrive",
              "xnull", "xmiller")}
     exits = network_exits()
 
-    # bias row and the sink, gate ibias
-    master_w, _ = split_fingers(size["xmmaster"])
+    # tail and the sink, gates on the bias line
     tail_w, tail_count = split_fingers(size["xmtail"])
     sink_w, sink_count = split_fingers(size["xmsink"], rows=2)
-    bias_l = size["xmmaster"]["l"]
     sink_length = diff_length(size["xmsink"]["l"], sink_count)
     nfet_right = DEVICE_LEFT + sink_length
 
     bottom_tap = tap(sheet, "p", DEVICE_LEFT, 0.6, nfet_right, 1.1)
     to_vss(sheet, bottom_tap)
     row1 = bottom_tap[3] + AMP_ROW_GAP + 0.06
-    master = mos(sheet, "n", DEVICE_LEFT, row1, master_w, bias_l)
-    tail_x = master.diff[2] + 0.6
-    tail = mos(sheet, "n", tail_x, row1, tail_w, size["xmtail"]["l"], tail_count)
-    implant(sheet, "n", (master, tail))
-    row1_top = max(master.diff[3], tail.diff[3])
+    tail = mos(sheet, "n", DEVICE_LEFT, row1, tail_w, size["xmtail"]["l"], tail_count)
+    row1_top = tail.diff[3]
 
     row2 = row1_top + 0.63 + BAR_GAP + 0.63
     sink_low = mos(sheet, "n", DEVICE_LEFT, row2, sink_w, size["xmsink"]["l"], sink_count, gate_side="bottom")
@@ -60,24 +55,23 @@ def draw_buffer_amplifier(layout):
     nfet_hvi(sheet, DEVICE_LEFT, bottom_tap[1], nfet_right, sink_high.gate[3])
 
     # sources to the taps
-    for region in master.regions[0::2] + tail.regions[0::2]:
+    for region in tail.regions[0::2]:
         stretch(sheet, region, bottom_tap[1])
     for region in sink_low.regions[0::2]:
         stretch(sheet, region, middle_tap[3])
     for region in sink_high.regions[0::2]:
         stretch(sheet, region, middle_tap[1])
 
-    # ibias: facing gate bars, the master's drain, a riser to the upper sink row and the port
-    bar = sheet.box("met1", master.gate[0], master.gate[1], sink_low.gate[2], sink_low.gate[3])
-    stretch(sheet, master.regions[1], bar[1] + 0.1)
+    # bias line across the slice on the facing gate bars, a riser to the upper sink row
+    bar = sheet.box("met1", min(tail.gate[0], sink_low.gate[0]), tail.gate[1], sink_low.gate[2], sink_low.gate[3])
     bar_y = middle(bar)[1]
-    hwire(sheet, "met1", 0.0, IBIAS_RISER, bar_y)
-    via1(sheet, IBIAS_RISER, bar_y)
+    hwire(sheet, "met1", 0.0, PITCH, bar_y, LINE)
+    via1(sheet, BIAS_RISER, bar_y)
     upper_y = middle(sink_high.gate)[1]
-    reach(sheet, sink_high.gate, IBIAS_RISER)
-    via1(sheet, IBIAS_RISER, upper_y)
-    vwire(sheet, "met2", IBIAS_RISER, bar_y, upper_y)
-    sheet.label("met1", 0.15, bar_y, "ibias")
+    reach(sheet, sink_high.gate, BIAS_RISER)
+    via1(sheet, BIAS_RISER, upper_y)
+    vwire(sheet, "met2", BIAS_RISER, bar_y, upper_y)
+    sheet.label("met1", 0.15, bar_y, "bias")
 
     # tail drain over to the tail track
     tail_y = middle(tail.diff)[1]

@@ -2,24 +2,35 @@
 
 from .kit import HALF_COLUMN, Sheet, chain, column_centres, mos, tap, via1
 from .netlist import w_and_l
-from .grid import (CAL_TRACK, HALF_PAD, LINE, TAP_HEIGHT, TAP_TO_DIFF, VDD_TRACK, VSS_TRACK,
-    close_block, control_line, line_via, middle, midpoint, riser, stretch, supply_tap, wire)
+from .grid import (CAL_TRACK, COL_TRACK, HALF_PAD, LINE, TAP_HEIGHT, TAP_TO_DIFF, VDD_TRACK, VSS_TRACK,
+    control_line, frame_height, high_voltage, line_via, middle, midpoint, outline, riser, stretch, supply_tap,
+    tracks, wire)
 
 
 CAL = "calibration_source"
 
 
 MIRROR_X = 1.50
+MIRROR_Y = 1.20
 MIRROR_TAP = (0.68, 1.10)
 MIRROR_GAP = 1.20
-IREF_X = 3.00
+BIAS_Y = 0.80
+# met2 risers: the gates' beside the sources, the drains' and the column line's beside the drains
+GATE_RISER_X = 1.50
+COL_SIDE = (12.75, 13.15)
+COL_FOOT = 0.40
+HI_RISER_X = 13.55
+LO_RISER_X = 14.15
 # bottom to top: the reference and the ilo unit in the middle, five ihi units either side
 MIRROR_ORDER = (["dummy"] + [f"xmhi{index}" for index in range(1, 6)] + ["xmlo", "xmref"]
                 + [f"xmhi{index}" for index in range(6, 11)] + ["dummy"])
 
 
 def mirror_unit(sheet, name, y, drain_x):
-    """One mirror unit with its own substrate tap, drain to a via at drain_x; returns its gate met1."""
+    """One mirror unit with its own substrate tap; returns its gate met1.
+
+    The gate bar goes left to the gate riser and the drain right to its riser at drain_x, so no
+    metal crosses the channel."""
     w, length = w_and_l(CAL, "xmref" if name == "dummy" else name)
     unit = mos(sheet, "n", MIRROR_X, y, w, length)
     source, drain = unit.regions
@@ -29,17 +40,23 @@ def mirror_unit(sheet, name, y, drain_x):
     sheet.box("met1", ptap[0], source[1], source[2], source[3])
     via1(sheet, midpoint(ptap[::2]), y + w / 2)
 
-    # a dummy has every terminal on vss
+    # end dummies have every terminal on vss
     if name == "dummy":
         stretch(sheet, source, gate[3])
         stretch(sheet, drain, gate[3])
         sheet.box("met1", source[0], gate[1], drain[2], gate[3])
-    elif name == "xmref":
-        stretch(sheet, drain, gate[3])
-        sheet.box("met1", 0.0, gate[1], drain[2], gate[3])
-        sheet.label("met1", 0.15, (gate[1] + gate[3]) / 2, "iref")
+        return gate
+
+    sheet.box("met1", GATE_RISER_X - HALF_PAD, gate[1], gate[2], gate[3])
+    via1(sheet, GATE_RISER_X, midpoint(gate[1::2]))
+    if name == "xmref":
+        # drain to the source under the unit, below the poly's end
+        strip = (y - 0.43, y - 0.14)
+        stretch(sheet, source, strip[0])
+        stretch(sheet, drain, strip[0])
+        sheet.box("met1", source[0], strip[0], drain[2], strip[1])
     else:
-        sheet.box("met1", drain_x - HALF_PAD, y + w / 2 - 0.15, drain[2], y + w / 2 + 0.15)
+        sheet.box("met1", drain[0], y + w / 2 - 0.15, drain_x + HALF_PAD, y + w / 2 + 0.15)
         via1(sheet, drain_x, y + w / 2)
     return gate
 
@@ -55,27 +72,41 @@ def draw_calibration_source(layout):
     steer_columns = column_centres(steer_x, steer_sizes)
     hi_x, lo_x = steer_columns[2], steer_columns[4]
 
-    # mirror, one line of units with a shared iref gate line
-    y = 0.60
-    gates = {}
+    # bias line across the bottom edge, into the gate riser
+    control_line(sheet, BIAS_Y, "bias")
+    via1(sheet, GATE_RISER_X, BIAS_Y)
+
+    # mirror, one line of units
+    y = MIRROR_Y
+    gates = []
     hi_stubs, lo_stubs = [], []
     for name in MIRROR_ORDER:
         w, _ = w_and_l(CAL, "xmref" if name == "dummy" else name)
-        gate = mirror_unit(sheet, name, y, lo_x if name == "xmlo" else hi_x)
+        gate = mirror_unit(sheet, name, y, LO_RISER_X if name == "xmlo" else HI_RISER_X)
         if name != "dummy":
-            gates[name] = gate
-            via1(sheet, IREF_X, midpoint(gate[1::2]))
+            gates.append(gate)
         if name.startswith("xmhi"):
             hi_stubs.append(y + w / 2)
         elif name == "xmlo":
             lo_stubs.append(y + w / 2)
         mirror_top = gate[3]
         y += w + MIRROR_GAP
-    gate_ys = [midpoint(gate[1::2]) for gate in gates.values()]
-    wire(sheet, "met2", [(IREF_X, min(gate_ys)), (IREF_X, max(gate_ys))], 2 * HALF_PAD)
+    wire(sheet, "met2", [(GATE_RISER_X, BIAS_Y), (GATE_RISER_X, max(midpoint(gate[1::2]) for gate in gates))],
+         2 * HALF_PAD)
+
+    # The column line passes the mirror on the right, beside the drains, and the drain risers
+    # turn in above it one after another, so nothing crosses a unit's gate. Its bottom turn lies
+    # below the bias line, so the two cross once rather than run side by side.
+    col_turn = mirror_top + 0.55
+    hi_turn = col_turn + 0.65
+    lo_turn = hi_turn + 0.60
+    col_side = midpoint(COL_SIDE)
+    sheet.box("met2", COL_TRACK[0], 0.0, COL_SIDE[1], COL_FOOT)
+    sheet.box("met2", COL_SIDE[0], 0.0, COL_SIDE[1], col_turn + 0.2)
+    sheet.box("met2", COL_TRACK[0], col_turn - 0.2, COL_SIDE[1], col_turn + 0.2)
 
     # vdd rail under the steering row
-    rail = (mirror_top + 0.40, mirror_top + 0.70)
+    rail = (lo_turn + 0.45, lo_turn + 0.75)
     sheet.box("met1", steer_x, rail[0], midpoint(VDD_TRACK) + HALF_PAD, rail[1])
     via1(sheet, midpoint(VDD_TRACK), midpoint(rail))
 
@@ -90,8 +121,10 @@ def draw_calibration_source(layout):
         stretch(sheet, column, gate[3])
         sheet.box("met1", min(column[0], gate[0]), gate[1], max(column[2], gate[2]), gate[3])
     via1(sheet, steer_columns[3], row_middle)
-    wire(sheet, "met2", [(hi_x, min(hi_stubs)), (hi_x, row_middle)], 2 * HALF_PAD)
-    wire(sheet, "met2", [(lo_x, min(lo_stubs)), (lo_x, row_middle)], 2 * HALF_PAD)
+    wire(sheet, "met2", [(HI_RISER_X, min(hi_stubs)), (HI_RISER_X, hi_turn), (hi_x, hi_turn), (hi_x, row_middle)],
+         2 * HALF_PAD)
+    wire(sheet, "met2", [(LO_RISER_X, min(lo_stubs)), (LO_RISER_X, lo_turn), (lo_x, lo_turn), (lo_x, row_middle)],
+         2 * HALF_PAD)
     via1(sheet, hi_x, row_middle)
     via1(sheet, lo_x, row_middle)
     steer_top = steer_y + row_height + 0.625
@@ -158,8 +191,13 @@ def draw_calibration_source(layout):
     stretch(sheet, hold.gate, pre_line + 0.1)
     control_line(sheet, pre_line + LINE / 2, "cal_pre")
 
-    # frame: tracks, cal down to the steering row, hvi
-    height = close_block(sheet, pre_line + LINE + 0.50)
+    # frame: supply tracks, col up from its turn, cal down to the steering row, hvi
+    height = frame_height(pre_line + LINE + 0.50)
+    tracks(sheet, height, [VSS_TRACK, VDD_TRACK])
+    sheet.box("met2", COL_TRACK[0], col_turn - 0.2, COL_TRACK[1], height)
+    sheet.label("met2", midpoint(COL_TRACK), height - 0.4, "col")
     sheet.box("met2", CAL_TRACK[0], row_middle - HALF_PAD, CAL_TRACK[1], height)
     sheet.label("met2", midpoint(CAL_TRACK), height - 0.4, "cal")
+    high_voltage(sheet, 0.30, height - 0.30)
+    outline(sheet, height)
     return sheet

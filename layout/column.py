@@ -1,6 +1,6 @@
 """The column slice: the blocks stacked from the buffer up, then the dummy rows and the pixels."""
 
-from .kit import Sheet, via2
+from .kit import Sheet, new_layout, via2
 from .grid import CAL_TRACK, COL_TRACK, VDD_TRACK, VR_TRACK, VSS_TRACK, VS_TRACK, labels, midpoint, track
 from .pixel import PIXEL_HEIGHT, ROW_LINES, draw_pixel
 from .calibration_source import draw_calibration_source
@@ -12,28 +12,54 @@ from .buffer import draw_buffer
 ROWS = 16
 BLOCK_GAP = 3.0
 
+# the bias line that each block carries across the slice, by the column's port name
+BIAS_LINES = {"buffer": "bias_buffer", "sampling_pair": "bias_sample", "column_sink": "bias_sink",
+              "calibration_source": "bias_cal"}
+
+
+def draw_blocks(layout):
+    """The column blocks from the bottom edge up."""
+    return [draw_buffer(layout), draw_sampling_pair(layout), draw_column_sink(layout),
+            draw_calibration_source(layout)]
+
+
+def stacking(sheets):
+    """Where each sheet's origin sits in the column, each one gap above the last: {name: y}."""
+    y, origin, below = 0.0, {}, None
+    for sheet in sheets:
+        box = sheet.cell.dbbox()
+        if below is not None:
+            y = below + BLOCK_GAP - min(box.bottom, 0.0)
+        origin[sheet.name] = y
+        below = y + box.top
+    return origin
+
+
+def bias_frame():
+    """Height of each bias line in the column, and the top of the highest block, from the blocks
+    as they are drawn now; the bias cell is drawn to these."""
+    blocks = draw_blocks(new_layout())
+    origin = stacking(blocks)
+    heights = {BIAS_LINES[block.name]: origin[block.name] + labels(block)["bias"][0][2] for block in blocks}
+    top = max(origin[block.name] + block.cell.dbbox().top for block in blocks)
+    return heights, top
+
 
 def draw_column(layout):
     """The column blocks stacked from the buffer up, then the dummy row, the sixteen pixels and the top dummy."""
-    blocks = [draw_buffer(layout), draw_sampling_pair(layout), draw_column_sink(layout), draw_calibration_source(layout)]
+    blocks = draw_blocks(layout)
     pixel = draw_pixel(layout)
     sheet = Sheet(layout, "column")
+    origin = stacking(blocks + [pixel])
 
-    # each block sits one gap above the last, the tracks carried straight across the gap
+    # blocks, with the tracks carried straight across each gap
     passing = {"sampling_pair": (VS_TRACK, VR_TRACK), "column_sink": (COL_TRACK,),
                "calibration_source": (COL_TRACK,), "pixel": (COL_TRACK, CAL_TRACK)}
-    y, origin, below = 0.0, {}, None
-    for block in blocks + [pixel]:
-        box = block.cell.dbbox()
-        if below is not None:
-            y = below + BLOCK_GAP - min(box.bottom, 0.0)
-            for span in (VSS_TRACK, VDD_TRACK) + passing[block.name]:
-                track(sheet, span, below, y)
-        origin[block.name] = y
-        if block is pixel:
-            break
-        sheet.place(block, 0.0, y)
-        below = y + box.top
+    for block, above in zip(blocks, blocks[1:] + [pixel]):
+        below = origin[block.name] + block.cell.dbbox().top
+        for span in (VSS_TRACK, VDD_TRACK) + passing[above.name]:
+            track(sheet, span, below, origin[above.name])
+        sheet.place(block, 0.0, origin[block.name])
 
     # 18 pixels in one orientation: the dummy row at the bottom, rows 0 to 15, the top dummy
     base = origin["pixel"]
@@ -61,14 +87,15 @@ def draw_column(layout):
         metal, x, y = marks[name][0]
         sheet.label(metal, x, top - PIXEL_HEIGHT + y, name)
     rename = {
-        "buffer": {"ibias": "ibias_buffer", "vref": "vref", "out": "out", "vs": "vs", "vr": "vr"},
-        "sampling_pair": {"ibias": "ibias_sample", "shs": "shs", "shs_n": "shs_n", "shr": "shr", "shr_n": "shr_n"},
-        "column_sink": {"ibias": "ibias_sink"},
-        "calibration_source": {"iref": "iref", "cal_lo": "cal_lo", "cal_hi": "cal_hi", "cal_pre": "cal_pre"},
+        "buffer": {"vref": "vref", "out": "out", "vs": "vs", "vr": "vr"},
+        "sampling_pair": {"shs": "shs", "shs_n": "shs_n", "shr": "shr", "shr_n": "shr_n"},
+        "column_sink": {},
+        "calibration_source": {"cal_lo": "cal_lo", "cal_hi": "cal_hi", "cal_pre": "cal_pre"},
     }
     for block in blocks:
         marks = labels(block)
-        for old, new in rename[block.name].items():
+        ports = dict(rename[block.name], bias=BIAS_LINES[block.name])
+        for old, new in ports.items():
             metal, x, y = marks[old][0]
             sheet.label(metal, x, origin[block.name] + y, new)
     return sheet

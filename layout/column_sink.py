@@ -14,12 +14,12 @@ VSS_DROP_X = 2.60
 
 def draw_column_sink(layout):
     sheet = Sheet(layout, SINK)
-    out1, master = w_and_l(SINK, "xcascode_out1"), w_and_l(SINK, "xcascode_in")
+    out1 = w_and_l(SINK, "xcascode_out1")
     pair = [w_and_l(SINK, "xcascode_out2"), w_and_l(SINK, "xcascode_out3")]
-    lower_sizes = [w_and_l(SINK, "xmirror_out3"), w_and_l(SINK, "xmirror_in")]
+    lower_sizes = [w_and_l(SINK, "xmirror_out3")]
     upper_sizes = [w_and_l(SINK, "xmirror_out1"), w_and_l(SINK, "xmirror_out2")]
 
-    # mirror units in two rows: OUT3 | IN below, OUT1 | OUT2 above, sharing their vss columns
+    # mirror units in two rows: OUT3 below, OUT1 | OUT2 above, sharing their vss column
     lower_y = 1.20
     lower = chain(sheet, "n", SINK_X, lower_y, lower_sizes, gate_side="bottom")
     ptap_y = lower_y + max(w for w, _ in lower_sizes) + TAP_TO_DIFF
@@ -29,8 +29,8 @@ def draw_column_sink(layout):
         first, last = row.gates[0], row.gates[-1]
         sheet.box("met1", first[0], first[1], last[2], last[3])
 
-    # substrate tap between the rows, on vss through met2 over the tap_out column
-    ptap = tap(sheet, "p", 2.00, ptap_y, round(lower.diff[2], 2), ptap_y + TAP_HEIGHT)
+    # substrate tap between the rows, on vss through met2
+    ptap = tap(sheet, "p", 2.00, ptap_y, round(upper.diff[2], 2), ptap_y + TAP_HEIGHT)
     stretch(sheet, lower.regions[1], ptap[3] - 0.1)
     stretch(sheet, upper.regions[1], ptap[1] + 0.1)
     tap_middle = midpoint(ptap[1::2])
@@ -44,37 +44,30 @@ def draw_column_sink(layout):
     stretch(sheet, upper.regions[0], strap[1])
     stretch(sheet, upper.regions[2], strap[1])
 
-    # cascode row, left to right: OUT1 | IN | OUT2 OUT3 (drains outside), all gates on ibias
+    # cascode row, left to right: OUT1 | OUT2 OUT3 (drains outside), all gates on the line
     cascode_y = strap[1] + 0.80
-    master_x = SINK_X + 2 * END + out1[1] + CASCODE_GAP
-    pair_x = master_x + 2 * END + master[1] + CASCODE_GAP
+    pair_x = SINK_X + 2 * END + out1[1] + CASCODE_GAP
     first = mos(sheet, "n", SINK_X, cascode_y, out1[0], out1[1], gate_side="bottom")
-    middle_unit = mos(sheet, "n", master_x, cascode_y, master[0], master[1], gate_side="bottom")
     last = chain(sheet, "n", pair_x, cascode_y, pair, gate_side="bottom")
-    cascode_height = max(out1[0], master[0], *(w for w, _ in pair))
+    cascode_height = max(out1[0], *(w for w, _ in pair))
     sheet.box("nsdm", SINK_X, cascode_y - 0.125, last.diff[2], cascode_y + cascode_height + 0.125)
     sheet.box("met1", SINK_X, strap[0], max(last.regions[1][2], upper.regions[2][2]), strap[1])
     if last.diff[2] > PITCH - 0.58:
         raise ValueError("column_sink: the cascode row is wider than the slice")
 
-    # ibias: every gate on one strap that reaches the left edge, and the master's drain
+    # The bias line crosses the slice on the cascodes' gate bars; the mirror rows' gates
+    # reach it through one riser.
     bias = (cascode_y - 0.61, cascode_y - 0.32)
-    gate_right = max(box[2] for box in [first.gate, middle_unit.gate] + last.gates)
-    sheet.box("met1", 0.0, bias[0], gate_right, bias[1])
-    sheet.label("met1", 0.15, midpoint(bias), "ibias")
-    stretch(sheet, middle_unit.regions[0], bias[0])
+    sheet.box("met1", 0.0, bias[0], PITCH, bias[1])
+    sheet.label("met1", 0.15, midpoint(bias), "bias")
     bias_x = middle(lower.gates[0])[0]
     riser(sheet, [middle(lower.gates[0]), (bias_x, midpoint(bias))])
     via1(sheet, bias_x, middle(upper.gates[0])[1])
 
-    # tap_out down from the output cascodes, tap_in from the master's mirror up to its cascode
+    # tap_out down from the output cascodes
     foot = cascode_y + 0.20
     for column in (first.regions[0], last.regions[1]):
         riser(sheet, [(midpoint(column[::2]), foot), (midpoint(column[::2]), midpoint(strap))])
-    master_source = midpoint(middle_unit.regions[1][::2])
-    mirror_drain = middle(lower.regions[2])
-    riser(sheet, [mirror_drain, (mirror_drain[0], tap_middle), (master_source, tap_middle),
-                  (master_source, foot)])
 
     # col drains on a strap over the row, onto the col track
     col_strap = (cascode_y + cascode_height + 0.25, cascode_y + cascode_height + 0.25 + 2 * HALF_PAD)

@@ -65,7 +65,7 @@ def jumper(sheet, x, gate_y, line_y, far_y):
     vwire(sheet, "met2", x, min(gate_y, far_y), max(gate_y, far_y))
 
 
-# loads and bias master
+# loads
 
 def load_row(sheet, base, left, right, vs_x):
     """Two fingers of each load, signal left of the centre and reset right of it.
@@ -94,48 +94,25 @@ def load_row(sheet, base, left, right, vs_x):
     return top, bar
 
 
-def master_row(sheet, base, left, right):
-    """The bias master, one finger on the centre line, with ibias out to the left edge."""
-    m = sample_size("xmaster")
-    strap = tap(sheet, "n", left, base, right, base + TAP)
-    to_track(sheet, strap, VDD_TRACK)
-    y = base + TAP + TAP_GAP
-    x = CENTRE - diff_length(m["l"], 1) / 2
-    master = mos(sheet, "p", x, y, m["w"], m["l"], fingers=1, gate_side="top")
-    stretch(sheet, master.regions[0], strap[1])
-
-    # diode connection
-    drain, gate = master.regions[1], master.gate
-    sheet.box("met1", drain[0], drain[3] - 0.1, drain[2], gate[3])
-    sheet.box("met1", gate[2] - 0.1, gate[1], drain[2], gate[3])
-
-    bar = y + m["w"] + BAR
-    via1(sheet, CENTRE, bar)
-    hwire(sheet, "met1", 0.0, gate[0] + 0.1, bar, 0.3)
-    sheet.label("met1", 0.15, bar, "ibias")
-    return y + m["w"], bar
-
-
 def draw_loads(sheet, base):
-    """Load rows with the master second from the bottom, all in one vdd well. Returns the well's top."""
+    """Load rows in one vdd well, the bias line across the slice on the lowest row's gate bar.
+
+    Returns the well's top."""
     s, r = sample_size("xload_s"), sample_size("xload_r")
     if s["nf"] != r["nf"] or int(s["nf"]) % 2:
         raise ValueError("both loads need the same even finger count")
     left = CENTRE - LOAD_GAP / 2 - diff_length(s["l"], 2)
     right = CENTRE + LOAD_GAP / 2 + diff_length(r["l"], 2)
-    rows = ["load"] * (int(s["nf"]) // 2)
-    rows.insert(1, "master")
 
     bottom, bars = base, []
-    for row in rows:
-        if row == "master":
-            top, bar = master_row(sheet, base, left, right)
-        else:
-            top, bar = load_row(sheet, base, left, right, (VS_TRACK[0] + VS_TRACK[1]) / 2)
+    for _ in range(int(s["nf"]) // 2):
+        top, bar = load_row(sheet, base, left, right, (VS_TRACK[0] + VS_TRACK[1]) / 2)
         bars.append(bar)
         base = top + LOAD_ROW_GAP
 
     vwire(sheet, "met2", CENTRE, min(bars), max(bars))
+    hwire(sheet, "met1", 0.0, PITCH, bars[0], LINE)
+    sheet.label("met1", 0.15, bars[0], "bias")
     sheet.box("nwell", left - WELL_MARGIN, bottom - WELL_MARGIN, right + WELL_MARGIN, top + WELL_MARGIN)
     return top + WELL_MARGIN
 

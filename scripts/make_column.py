@@ -10,6 +10,8 @@ import make_rig
 ROWS = 16
 ROW_LINES = ("rst_n", "sel_n", "cal_en")
 SHARED_LINES = ("shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n")
+# gate lines from the bias cell at the array's left edge, in port order
+BIAS_LINES = ("bias_sink", "bias_sample", "bias_buffer", "bias_cal")
 
 def control_lines():
     """The column's control inputs at vdd level, in port order."""
@@ -18,7 +20,7 @@ def control_lines():
 
 
 def column_ports():
-    names = ["vdd", "vss", "vlog", "vref", "ibias_sink", "ibias_sample", "ibias_buffer", "iref", "out"]
+    names = ["vdd", "vss", "vlog", "vref"] + list(BIAS_LINES) + ["out"]
     names += [f"pd{row}" for row in range(ROWS)]
     return names + control_lines()
 
@@ -46,11 +48,11 @@ def column():
     lines += ["", "* top dummy row, held in reset and never selected, so both ends of the array are dummies"]
     lines.append("Xtop vdd vss vlog top_pd col cal vss vdd vss pixel")
 
-    lines += ["", "* column blocks"]
-    lines.append("Xsink vdd col ibias_sink vss column_sink")
-    lines.append("Xsample vdd vss col shs shs_n shr shr_n ibias_sample vs vr sampling_pair")
-    lines.append("Xbuffer vdd vss vs vr vref ibias_buffer out buffer")
-    lines.append("Xcal vdd vss cal iref cal_lo cal_hi cal_pre calibration_source")
+    lines += ["", "* column blocks, each holding only the slaves of its bias line"]
+    lines.append("Xsink vdd col bias_sink vss column_sink")
+    lines.append("Xsample vdd vss col shs shs_n shr shr_n bias_sample vs vr sampling_pair")
+    lines.append("Xbuffer vdd vss vs vr vref bias_buffer out buffer")
+    lines.append("Xcal vdd vss cal bias_cal cal_lo cal_hi cal_pre calibration_source")
 
     lines.append(".ends")
     return "\n".join(lines) + "\n"

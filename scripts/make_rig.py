@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the benches' shared parts: benches/rig/column.inc (the column with its supplies and biases),
+"""Write the benches' shared parts: benches/rig/column.inc (the column with its supplies and the bias cell),
 benches/rig/sequencer.inc (the sequencer in d_cosim, driving the column's logic inputs) and
 benches/rig/cal_slots.inc and dark_slots.inc (the cal and dark benches' slots replayed as sources)."""
 
@@ -31,21 +31,26 @@ def column(root="$ROOT", netlist=True):
              + ["shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n"])
     lines = logic[:48] + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park_n"]
     bank = ["vdd", "vddl", "0"] + [f"ls_{name}" for name in logic] + [f"hv_{name}" for name in lines]
-    ports = (["vdd", "0", "vdd", "vref", "ibias_sink", "ibias_sample", "ibias_buffer", "iref", "out"]
+    biases = ["bias_sink", "bias_sample", "bias_buffer", "bias_cal"]
+    ports = (["vdd", "0", "vdd", "vref"] + biases + ["out"]
              + [f"pd{row}" for row in ROWS] + [f"hv_{name}" for name in lines])
     return f"""* caplux column with its supplies and biases (written by scripts/make_rig.py; edit the script, not this file)
 
-* supplies and biases; every bias hangs on vdd, so it counts in the column's power
+* supplies, and the bias cell's reference currents; every bias hangs on vdd, so it counts in the
+* column's power
 * The logic supply follows the corner: 1.8 V at 3.3 V, 1.64 V at ss_cold, 1.96 V at ff_hot.
 .param vddl = {{1.8 * vdd / 3.3}}
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vddl}}
 vref vref 0 {{vdd / 2}}
-isink vdd ibias_sink 1u
-isample ibias_sample 0 1u
-ibuffer vdd ibias_buffer 2u
-iref vdd iref 3.16n
+isink vdd bias_sink 1u
+isample bias_sample 0 1u
+ibuffer vdd bias_buffer 2u
+iref vdd bias_cal 3.16n
 cload out 0 2p
+
+* bias cell beside the column, as at the left edge of an array
+{f".include {root}/cells/bias.spice" + chr(10) if netlist else ""}{wrap(["vdd", "0"] + biases, "xbias")} bias
 
 * level shifters, logic inputs named ls_*, outputs at vdd level named hv_*
 .include {root}/cells/shifter_bank.spice
