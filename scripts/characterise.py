@@ -160,13 +160,24 @@ def resistor_share(text):
     return sum(found)
 
 
-def terminals(netlist, name):
-    """Drain, gate and source of one MOS instance of the column's netlist."""
+def terminals(netlist, share):
+    """Drain, gate and source of the MOS instance that a noise share names (xcolumn.x105.m...).
+
+    Extracted cells number their devices from X0 each, so the instance is looked up in the
+    subcircuit of the deck's instance (xcolumn in column, xbias in bias)."""
+    top, name = share.lower().split(".")[:2]
+    cell, inside = top[1:], False
     for line in netlist.splitlines():
         words = line.split()
-        if len(words) > 5 and words[0].lower() == name:
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) > 5 and words[0].lower() == name:
             return words[1:4]
-    raise MeasureError(f"{name} is not in the column's netlist")
+    raise MeasureError(f"{name} is not in the netlist of {cell}")
 
 
 def sampled(total, shares, switches):
@@ -215,7 +226,7 @@ def noise_runs(folder):
                 raise MeasureError(f"the {state} state at {level:g} A needs one density at 10 kHz and one at 1 MHz")
             largest = max(shares, key=shares.get)
             states[state, level] = {"v2": left, "zeroed": zeroed, "density": dict(spots), "resistors": resistor_share(text_of_level),
-                                    "largest": (largest, shares[largest], terminals(netlist, largest.split(".")[1]))}
+                                    "largest": (largest, shares[largest], terminals(netlist, largest))}
     return states, temperature(text)
 
 

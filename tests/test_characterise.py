@@ -47,6 +47,11 @@ X105 vdd vlog pd0 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
 .ends
 """
 
+BIAS = """.subckt bias vdd vss bias_sink bias_sample bias_buffer bias_cal
+X105 bias_buffer bias_buffer vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+.ends
+"""
+
 RESISTORS = """onoise_total_r.xcolumn.x40.x0.rbody = 3.0000000000e-09
 onoise_total_r.xcolumn.x40.x0.rbody_1overf = 0.0000000000e+00
 onoise_total_r.xcolumn.x40.x0.rbody_thermal = 3.0000000000e-09
@@ -183,9 +188,19 @@ class Noise(unittest.TestCase):
         self.assertAlmostEqual(characterise.resistor_share(RESISTORS), 4e-9, delta=1e-18)
 
     def test_terminals(self):
-        self.assertEqual(characterise.terminals(NETLIST, "x105"), ["vdd", "vlog", "pd0"])
+        self.assertEqual(characterise.terminals(NETLIST, "xcolumn.x105.msky130_fd_pr__nfet_g5v0d10v5"),
+                         ["vdd", "vlog", "pd0"])
         with self.assertRaises(MeasureError):
-            characterise.terminals(NETLIST, "x999")
+            characterise.terminals(NETLIST, "xcolumn.x999.msky130_fd_pr__nfet_g5v0d10v5")
+
+    def test_terminals_in_the_instances_own_cell_in_either_order(self):
+        for netlist in (NETLIST + BIAS, BIAS + NETLIST):
+            self.assertEqual(characterise.terminals(netlist, "xbias.x105.msky130_fd_pr__nfet_g5v0d10v5"),
+                             ["bias_buffer", "bias_buffer", "vss"])
+            self.assertEqual(characterise.terminals(netlist, "xcolumn.x105.msky130_fd_pr__nfet_g5v0d10v5"),
+                             ["vdd", "vlog", "pd0"])
+        with self.assertRaises(MeasureError):
+            characterise.terminals(NETLIST, "xbias.x105.msky130_fd_pr__nfet_g5v0d10v5")
 
     def test_states_of_a_run(self):
         states, celsius = characterise.noise_runs(noise_folder())
