@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout import column, coverage, grid, kit, netlist  # noqa: E402
+from layout import bias, calibration_source, column, coverage, grid, kit, netlist  # noqa: E402
 
 NETLIST = """* test cell
 .subckt sample a b vss
@@ -36,6 +36,22 @@ def drawn(layout_object, name):
     sheet = kit.Sheet.__new__(kit.Sheet)
     sheet.layout, sheet.cell, sheet.name = layout_object, layout_object.cell(name), name
     return sheet
+
+
+def metal_over_channels(cell, length):
+    """Area (um2) of li and metal over each channel of gate length length, bottom to top."""
+    poly = coverage.region(cell, ["poly"])
+    diffusion = coverage.region(cell, ["diff"])
+    channels = [polygon for polygon in (poly & diffusion).each()
+                if abs(polygon.bbox().width() * cell.layout().dbu - length) < 1e-3]
+    metal = coverage.region(cell, ["li"] + list(coverage.SHIELDS))
+    channels.sort(key=lambda polygon: polygon.bbox().bottom)
+    return [coverage.um2(cell, kit.db.Region(polygon) & metal) for polygon in channels]
+
+
+def line_at(sheet, y, x1, x2):
+    """Whether one met1 shape of the cell spans x1 to x2 at height y."""
+    return any(box[0] <= x1 + 1e-3 and box[2] >= x2 - 1e-3 and box[1] < y < box[3] for box in shapes(sheet, "met1"))
 
 
 class Netlist(unittest.TestCase):
@@ -122,6 +138,24 @@ class Coverage(unittest.TestCase):
             coverage.uncovered_diffusion_um2(sheet.cell)
 
 
+class Channels(unittest.TestCase):
+    """Two 2 x 10 um channels, one crossed by a 0.4 um met2 line."""
+
+    def test_a_crossing_line_is_seen_on_its_channel_only(self):
+        sheet = kit.Sheet(kit.new_layout(), "sample")
+        for y in (0.0, 5.0):
+            sheet.box("diff", 0.0, y, 12.0, y + 2.0)
+            sheet.box("poly", 1.0, y - 0.2, 11.0, y + 2.2)
+        sheet.box("met2", 4.0, 4.0, 4.4, 8.0)
+        self.assertEqual([round(area, 3) for area in metal_over_channels(sheet.cell, 10.0)], [0.0, 0.8])
+
+    def test_no_channel_of_that_length(self):
+        sheet = kit.Sheet(kit.new_layout(), "sample")
+        sheet.box("diff", 0.0, 0.0, 12.0, 2.0)
+        sheet.box("poly", 1.0, -0.2, 3.0, 2.2)
+        self.assertEqual(metal_over_channels(sheet.cell, 10.0), [])
+
+
 class Slice(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -160,6 +194,52 @@ class Slice(unittest.TestCase):
         pixel = self.drawn.cell("pixel").cell_index()
         count = sum(1 for instance in self.column.cell.each_inst() if instance.cell_index == pixel)
         self.assertEqual(count, 18)
+
+    def test_each_block_carries_its_bias_line_edge_to_edge(self):
+        for name in column.BIAS_LINES:
+            sheet = self.blocks[name]
+            ys = [y for metal, _, y in grid.labels(sheet)["bias"] if metal == "met1"]
+            with self.subTest(cell=name):
+                self.assertEqual(len(ys), 1)
+                self.assertTrue(line_at(sheet, ys[0], 0.0, grid.PITCH))
+
+    def test_no_metal_over_any_mirror_gate(self):
+        length = netlist.device("calibration_source", "xmlo")["l"]
+        areas = metal_over_channels(self.blocks["calibration_source"].cell, length)
+        self.assertEqual(len(areas), len(calibration_source.MIRROR_ORDER))
+        self.assertEqual(areas, [0.0] * len(areas))
+
+
+class BiasCell(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.drawn = kit.new_layout()
+        cls.column = column.draw_column(cls.drawn)
+        cls.bias = bias.draw_bias(cls.drawn)
+
+    def test_outputs_on_the_right_edge_at_the_columns_line_heights(self):
+        placed = {self.drawn.cell(instance.cell_index).name: instance.dcplx_trans.disp.y
+                  for instance in self.column.cell.each_inst()}
+        marks = grid.labels(self.bias)
+        for block, name in column.BIAS_LINES.items():
+            height = placed[block] + grid.labels(drawn(self.drawn, block))["bias"][0][2]
+            with self.subTest(line=name):
+                (metal, x, y), = marks[name]
+                self.assertAlmostEqual(y, height, places=3)
+                self.assertTrue(line_at(self.bias, y, bias.WIDTH - 1.0, bias.WIDTH))
+
+    def test_inside_its_outline_and_below_the_pixels(self):
+        outline = coverage.region(self.bias.cell, [coverage.OUTLINE]).bbox()
+        self.assertEqual(self.bias.cell.bbox(), outline)
+        self.assertLess(outline.width() * self.drawn.dbu, grid.PITCH)
+        pixel = min(instance.dcplx_trans.disp.y for instance in self.column.cell.each_inst()
+                    if self.drawn.cell(instance.cell_index).name == "pixel")
+        self.assertLess(outline.top * self.drawn.dbu, pixel)
+
+    def test_reference_unit_drawn_as_the_slices(self):
+        length = netlist.device("bias", "xcal")["l"]
+        self.assertEqual(length, netlist.device("calibration_source", "xmlo")["l"])
+        self.assertEqual(metal_over_channels(self.bias.cell, length), [0.0, 0.0, 0.0])
 
 
 if __name__ == "__main__":
