@@ -21,7 +21,7 @@ XBUFFER_DECAP bias_buffer vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=17 $ about 0.4
 * calibration reference, 3.16 nA into bias_cal
 XCAL bias_cal bias_cal vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one mirror unit, drawn between two dummies as in the slice
 * At 3.16 nA the master's gm is about 55 nS, so the line is the weakest node of the bias:
-* with a slice's 0.95 pF of gates and this capacitor its time constant is about 55 us, and
-* about 90 us with three slices. It is paid once, at power-up.
+* with a slice's 0.95 pF of gates and this capacitor its time constant is about 50 us, and
+* about 85 us with three slices. It is paid once, at power-up.
 XCAL_DECAP bias_cal vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=72 $ about 1.7 pF
 .ends

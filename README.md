@@ -3,13 +3,14 @@
 caplux is a linear-logarithmic pixel column slice in SKY130, built from the 5 V g5v0d10v5 devices for a 3.0 to 3.6 V supply over -40 to 85 C. Sixteen pixels share a column line. Each pixel integrates its photocurrent on about 35 fF for 1 ms and, once its diode has fallen far enough, hands the current to a subthreshold load, so one frame covers six decades of light (1 pA to 1 uA): linear up to a few tens of pA and logarithmic above. A delta-reset sampling pair and a unity-gain difference buffer driving 2 pF turn each pixel into a voltage that rises with light from about vdd/2 in the dark. A 1:10 calibration source can inject 3.16 nA or 31.6 nA into any pixel through the pixel's own switch, so each pixel's log gain and offset can be measured electrically. A SystemVerilog sequencer at 2 MHz drives the column through a bank of level shifters. A real-number SystemVerilog model of the column, fitted to the extracted layout, and a small Python package (caplux_cal) turn the four calibration measurements into each pixel's correction to photocurrent.
 
 ```
-            16 pixels + dummy row                column blocks                       output
+        16 pixels + two dummy rows               column blocks                       output
   Iph --> [MRST MLOG DPD+CPD] --MSF--MSEL--+-- col --+-- column_sink (3 uA, cascoded)
                   |                        |         +-- sampling_pair: SHS -> C_S -> PSF -- vs --+
                  MCAL --------- cal -------+         |                  SHR -> C_R -> PSF -- vr --+-- buffer -- out (2 pF)
                                  |                                                                |
                           calibration_source (1:10, MPRE holds cal)                               vref = vdd/2
   sequencer (1.8 V logic) --> 54 level shifters (bank) --> rst_n[15:0] sel_n[15:0] cal_en[15:0] park_n shs shr cal_lo cal_hi cal_pre
+  bias cell (array's left edge) --> bias_sink bias_sample bias_buffer bias_cal, gate lines across every slice
 ```
 
 ## Results
@@ -56,6 +57,8 @@ Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (sign
 
 Run: `.ci/run` on commit 413b731 in a fresh clone with an empty HOME, 2026-12-21, 18.8 minutes on 8 cores, verdict SIGNOFF PASS for both configurations; signoff/pending then also listed the datasheet, which the next commit adds with these figures. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md.
 
+Since then the four biases come from the bias cell at the array's left edge (doc/architecture.md, Biases across the array), and the column has a dummy row at each end. On commit 21936bf, outside CI, `signoff run signoff/caplux_layout.toml` passed (both DRC decks, LVS and extraction for all ten cells, every block row at tt, ss_cold and ff_hot, and the layout fault). The bias cell is 14 x 528.7 um (7401 um2) and the column 16 x 747.7 um (11963 um2). The bias cell's own row, bias_cal_copy (one slice's low calibration current over the 3.16 nA reference, 0.95 to 1.05), read 1.020, 1.016 and 1.024; calibration_ratio 9.99 at each corner, column_settling 0.73 to 0.75 us, buffer_phase_margin 81.3, 84.2 and 78.6 deg, sink_current 3.00 uA and sink_compliance 0.20 V at ss_cold. In caplux.toml, `signoff sim` on the same commit gave: frame at tt 15 rising steps, 52.3 mV/decade at the least and 140.7 uW; settle at ss_cold 0.74 us; loop at ss_cold 84.2 deg; cal at tt 0.993; the model bench at tt, calibrated_error 0.00001 decade, model_agreement 1.08 to 1.35 mV and slot_check 0.30 mV (13.9 to 14.1 minutes of ngspice CPU a sample on a shared machine). The other corners of caplux.toml, its faults and the offset, slope, dark and inject benches were not run on it.
+
 ![the drawn column, lying on its side with the pixels at the left and the buffer at the right](doc/figures/column_layout.png)
 
 ![transfer curve at tt on the extracted column, from the frame run of the CI run on 413b731](doc/figures/transfer_tt.png)
@@ -83,13 +86,14 @@ Run: `.ci/run` on commit 413b731 in a fresh clone with an empty HOME, 2026-12-21
 | cell | ports | what it is |
 |---|---|---|
 | pixel | vdd vss vlog pd col cal rst_n sel_n cal_en | pfet reset (4/0.5), nfet log load MLOG (10/1), nfet follower MSF (2/1) with a pfet drain select, nfet injection switch MCAL (2/1), 8 um2 diode under a 2.5 x 2.5 um MIM (about 35 fF at pd) |
-| column_sink | vdd col ibias vss | 3 uA self-biased cascode sink from a 1 uA bench current, 0.2 V compliance at ss_cold |
-| calibration_source | vdd vss cal iref cal_lo cal_hi cal_pre | twelve 4/10 units in weak inversion (1 in, 1 to ilo, 10 to ihi), steering to cal or to replica loads, MPRE holding cal |
-| sampling_pair | vdd vss col shs shs_n shr shr_n ibias vs vr | two transmission gates, two 0.5 pF MIMs (6.3 x 38.63 um, so that both fit the slice), two 20/0.5 pfet followers in their own wells at 6 uA |
-| buffer | vdd vss vs vr vref ibias out | two-stage Miller amplifier (22 uA, 1.15 pF Miller MIM of 14 x 41.2 um) with four 200 kOhm res_high_po resistors 0.69 um wide: out = vref + vr - vs; drawn as buffer_amplifier and buffer_network |
+| column_sink | vdd col bias vss | 3 uA self-biased cascode sink, three copies of the bias cell's 1 uA master, 0.2 V compliance at ss_cold |
+| calibration_source | vdd vss cal bias cal_lo cal_hi cal_pre | twelve 4/10 units in weak inversion (the reference unit kept as a dummy with its drain on vss, 1 to ilo, 10 to ihi), steering to cal or to replica loads, MPRE holding cal |
+| sampling_pair | vdd vss col shs shs_n shr shr_n bias vs vr | two transmission gates, two 0.5 pF MIMs (6.3 x 38.63 um, so that both fit the slice), two 20/0.5 pfet followers in their own wells at 6 uA |
+| buffer | vdd vss vs vr vref bias out | two-stage Miller amplifier (22 uA, 1.15 pF Miller MIM of 14 x 41.2 um) with four 200 kOhm res_high_po resistors 0.69 um wide: out = vref + vr - vs; drawn as buffer_amplifier and buffer_network |
 | level_shifter | vdd vddl vss in out out_n | cross-coupled pfets over nfet pull-downs, input inverter on the 1.8 V logic supply |
+| bias | vdd vss bias_sink bias_sample bias_buffer bias_cal | the masters of the four biases (1 uA, 1 uA, 2 uA and 3.16 nA from the bench), one unit of their slaves each, a decoupling MIM on each gate line; one cell at the left edge of an array |
 
-cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels, the dummy row and the column blocks, and takes its control lines at vdd level. The 54 level shifters sit in a bank of their own (cells/shifter_bank.spice, from the same script) that every bench places between the sequencer and the column, because in an array the row lines and column controls are shared and their shifters belong to the periphery. doc/datasheet.md is the datasheet. doc/architecture.md describes the design, the sequencer's slot timing, the budgets, the layout, the model and the calibration; doc/design_review.rst keeps the design reviews, doc/crossings.md the crossings, doc/characterisation.md the datasheet curves and the array designer's figures, and doc/failures.md the failures met.
+cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels, a dummy row at each end and the column blocks, and takes its control lines at vdd level and its biases as the bias cell's four gate lines, which cross every slice from edge to edge. Every bench places the bias cell beside the column or the block under test. The 54 level shifters sit in a bank of their own (cells/shifter_bank.spice, from the same script) that every bench places between the sequencer and the column, because in an array the row lines and column controls are shared and their shifters belong to the periphery. doc/datasheet.md is the datasheet. doc/architecture.md describes the design, the sequencer's slot timing, the budgets, the layout, the model and the calibration; doc/design_review.rst keeps the design reviews, doc/crossings.md the crossings, doc/characterisation.md the datasheet curves and the array designer's figures, and doc/failures.md the failures met.
 
 ## Benches
 
@@ -106,7 +110,7 @@ cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels,
 | model | one ngspice session a corner and mismatch sample on the extracted column: characterisation, the four calibration measurements and reads of every pixel at five currents, then the real-number model fitted in Icarus, driven by the same edges and calibrated by caplux_cal through the sequencer's own frames (scripts/model_bench.py) | calibrated_error, model_agreement, transition_sigma, slot_check, calibration_gain | 3.6 to 3.9 min (4.1 to 5.0 at ss_cold and ff_hot) |
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus (sim/sequencer_tb.sv) | sequencer_bench | a few seconds |
 | sequencer_flow | the stock OpenROAD flow on sky130hd, then OpenSTA at each corner with a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold | 2.1 min on two cores |
-| reset, sink, ratio, pair, shifter | one block alone on its extracted layout (signoff/caplux_layout.toml) | the blocks' own rows above | under a second each |
+| reset, sink, ratio, pair, shifter, bias | one block alone on its extracted layout, beside the bias cell (signoff/caplux_layout.toml) | the blocks' own rows above | under a second each |
 
 CPU times are ngspice's analysis time on the extracted layout in the CI run on 413b731, with the runs sharing eight cores; the whole `.ci/run` took 18.8 minutes, and the longest single run was the model bench at ff_hot (5.0 min of CPU). The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay, tests/test_layout.py those of the layout script, tests/test_model.py those of the model in Icarus, tests/test_model_bench.py those of the model bench's schedule, fit and calibration, tests/test_calibration.py those of caplux_cal and tests/test_characterise.py those of the characterisation scripts.
 

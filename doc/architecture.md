@@ -15,10 +15,11 @@ caplux is one column of a linear-logarithmic image sensor in SKY130, built from 
               CPD    |     |                          column_sink      sampling_pair
                |  cal_en   |                          (cascoded)    SHS  C_S  PSF -- vs --+
               vss          |                                         SHR  C_R  PSF -- vr --+-- buffer -- out -- 2 pF
-                calibration_source  <-- iref                                                |
+                calibration_source  <-- bias_cal                                            |
                 1 : 10, cal_lo / cal_hi, MPRE holds cal                                    vref
 
   sequencer (RTL, 1.8 V) --> 54 level shifters (1.8 V to vdd) --> rst_n[i] sel_n[i] cal_en[i] park_n shs shs_n shr shr_n cal_lo cal_hi cal_pre
+  bias cell (array's left edge) --> bias_sink bias_sample bias_buffer bias_cal, gate lines across every slice
 ```
 
 A frame reads the rows in turn. Selecting row i connects its source follower to the column line, and the S branch tracks the column until SHS opens. The pixel is then reset to the full supply, and the R branch samples the column while reset is still on, because a bright pixel discharges by volts within a microsecond of release. Releasing reset starts the next 1 ms integration. The buffer gives out = vref + vr - vs, which rises with light from vref in the dark.
@@ -29,18 +30,49 @@ The row select is a PMOS in the follower's drain. An NMOS select in the source w
 
 ## Blocks and ports
 
-Each block is one hand-written subcircuit in cells/. The column top (cells/column.spice) holds the 16 pixels and the dummy row and the four column blocks, and takes its control lines at vdd level; it is drawn, so its wiring comes from the extraction. The 54 level shifters sit in a bank of their own (cells/shifter_bank.spice), which every bench places between the sequencer and the column: in an array the row lines and the column controls are shared by every column, so their shifters belong to the periphery. Benches include both. The column is a listed cell with its layout; the bank is not, and its level shifters are the drawn level_shifter cell.
+Each block is one hand-written subcircuit in cells/. The column top (cells/column.spice) holds the 16 pixels, a dummy row at each end and the four column blocks, and takes its control lines at vdd level and its biases as four gate lines; it is drawn, so its wiring comes from the extraction. The top dummy row is the same pixel in the same orientation, held in reset with its switch off and never selected, so it has no port; it makes both ends of the array dummies and can later serve as a black reference row. The masters of the four biases sit in the bias cell (cells/bias.spice), which benches place beside the column or the block under test, as it would sit at the array's left edge (see Biases across the array). The 54 level shifters sit in a bank of their own (cells/shifter_bank.spice), which every bench places between the sequencer and the column: in an array the row lines and the column controls are shared by every column, so their shifters belong to the periphery. Benches include both. The column is a listed cell with its layout; the bank is not, and its level shifters are the drawn level_shifter cell.
 
 | cell | ports | content and first-cut sizing intent |
 |---|---|---|
 | pixel | vdd vss vlog pd col cal rst_n sel_n cal_en | MRST pfet reset to vdd, at most 3 kOhm at ss_cold so 1 uA sags the reset level by no more than 3 mV; MLOG nfet at L of 1 um or more, gate vlog (the bench ties it to vdd); MSF nfet follower at L of 1 um or more; MSEL pfet drain select; MCAL nfet injection switch, drawn equal to MPRE; DPD diode_pw2nd_05v5 of about 8 um2 beside a cap_mim_m3_1 that makes up C at pd of about 35 fF, with every junction area given |
-| column_sink | vdd col ibias vss | wide-swing cascoded nfet sink, 3 uA, from a 1 uA bench current into an internal master; compliance at most 0.25 V at ss_cold |
-| calibration_source | vdd vss cal iref cal_lo cal_hi cal_pre | subthreshold nfet mirror, common centroid, 1 unit in, 1 unit to ilo, 10 units to ihi. cal_lo and cal_hi steer ilo or ihi onto cal; an idle branch runs into a replica load (an nfet from vdd with its gate at vdd, equal to MPRE) that holds its drain at the working level. MPRE, an nfet from vdd to cal drawn equal to MCAL with its gate on cal_pre, carries the selected current whenever no pixel is injecting, so cal sits at the level at which MCAL will conduct that current. iref is 3.16 nA, so the cal currents are 3.16 and 31.6 nA |
-| sampling_pair | vdd vss col shs shs_n shr shr_n ibias vs vr | two transmission gates, two cap_mim_m3_1 of about 0.5 pF, two pfet followers (20/0.5, so vr stays over 0.3 V below vdd at ss_cold) each in its own n-well tied to its source, 6 uA each from a 1 uA bench current |
-| buffer | vdd vss vs vr vref ibias out | two-stage Miller amplifier, nfet input pair (the input common mode is about 2.1 V), pfet common-source output, MIM Miller cap and nulling resistor; four equal res_high_po resistors of about 200 kOhm, no wider than 0.69 um so their own capacitance stays small at the summing node, set out = vref + vr - vs |
+| column_sink | vdd col bias vss | wide-swing cascoded nfet sink, 3 uA, three copies of the bias cell's 1 uA master stack on the bias line; compliance at most 0.25 V at ss_cold |
+| calibration_source | vdd vss cal bias cal_lo cal_hi cal_pre | subthreshold nfet mirror on the bias line, common centroid, 1 unit to ilo, 10 units to ihi, and the reference unit kept in the row as a dummy with its drain on vss. cal_lo and cal_hi steer ilo or ihi onto cal; an idle branch runs into a replica load (an nfet from vdd with its gate at vdd, equal to MPRE) that holds its drain at the working level. MPRE, an nfet from vdd to cal drawn equal to MCAL with its gate on cal_pre, carries the selected current whenever no pixel is injecting, so cal sits at the level at which MCAL will conduct that current. The bias cell's reference is 3.16 nA, so the cal currents are 3.16 and 31.6 nA |
+| sampling_pair | vdd vss col shs shs_n shr shr_n bias vs vr | two transmission gates, two cap_mim_m3_1 of about 0.5 pF, two pfet followers (20/0.5, so vr stays over 0.3 V below vdd at ss_cold) each in its own n-well tied to its source, 6 uA each, six copies of the bias cell's 1 uA master |
+| buffer | vdd vss vs vr vref bias out | two-stage Miller amplifier, nfet input pair (the input common mode is about 2.1 V), pfet common-source output, MIM Miller cap and nulling resistor; four equal res_high_po resistors of about 200 kOhm, no wider than 0.69 um so their own capacitance stays small at the summing node, set out = vref + vr - vs |
 | level_shifter | vdd vddl vss in out out_n | cross-coupled pfet load with nfet pull-downs, input at the 1.8 V logic level, both outputs at vdd level; one for each control line |
+| bias | vdd vss bias_sink bias_sample bias_buffer bias_cal | the four masters, each one unit of its slaves and diode-connected on its line, with a decoupling MIM on each line; one cell for the whole array |
 
-The bench supplies vdd, vddl, vlog, vref = vdd/2, the bias currents (from sources on the same vdd, so they count in power), iref, the 16 photocurrents at pd (a current source beside the kit's diode) and the 2 pF load. Every bias comes from the bench, so no block is self-biased and there is no start-up row.
+The column's ports, in order:
+
+| ports | what they are |
+|---|---|
+| vdd, vss | supplies |
+| vlog | gate of every MLOG (the bench ties it to vdd) |
+| vref | output reference, vdd/2 |
+| bias_sink, bias_sample, bias_buffer, bias_cal | the bias cell's gate lines |
+| out | buffered output, loaded with 2 pF |
+| pd0 to pd15 | each pixel's photodiode node, where the bench's photocurrent enters |
+| rst_n0 to rst_n15, sel_n0 to sel_n15, cal_en0 to cal_en15 | row lines at vdd level |
+| shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre, park_n | shared controls at vdd level |
+
+The bench supplies vdd, vddl, vlog, vref = vdd/2, the bias cell's four reference currents (from sources on the same vdd, so they count in the column's power), the 16 photocurrents at pd (a current source beside the kit's diode) and the 2 pF load. Every bias is a bench current into a diode-connected master, so no block is self-biased and there is no start-up row.
+
+## Biases across the array
+
+The four biases are shared by every column of an array, as the row lines are. The bias cell stands at the array's left edge and holds the masters, and each slice keeps only its slaves. Each master drives a gate line on met1 that crosses every block at a fixed height, from x = 0 to the pitch, so slices abut side by side and the bias cell abuts the leftmost slice's left edge. An array of N columns then takes four bias wires, not 4N.
+
+| line | master | reference current | slaves in each slice | where it crosses the slice | MIM in the bias cell |
+|---|---|---|---|---|---|
+| bias_sink | 4/4 under a 32/2 cascode, diode-connected at the top | 1 uA into the line | three copies of the stack, 3 uA | on the cascodes' gate bars | 11.5 x 42 um to vss, about 1 pF |
+| bias_sample | 14/2 pfet | 1 uA out of the line | six 14/2 fingers in each load, 6 uA a follower | on the lowest load row's gate bar | 11.5 x 42 um to vdd, about 1 pF |
+| bias_buffer | 4/2 | 2 uA into the line | two units in the tail, eight in the output sink | between the tail's and the output sink's gate bars | 11.5 x 17 um to vss, about 0.4 pF |
+| bias_cal | 4/10 between two dummies | 3.16 nA into the line | one unit to ilo, ten to ihi | at the calibration source's bottom edge, below the mirror | 11.5 x 72 um to vss, about 1.7 pF |
+
+Each master is one unit of its slaves, drawn as they are, and is placed at its line's height, level with its slaves. layout/column.py works the heights out from the blocks as drawn (bias_frame), and the bias cell is drawn to them, so a block that grows moves its master with it. The sink needs a single line because every gate of its wide-swing cascode sits on one node: the lower devices run in triode under cascodes of sixteen times their W/L.
+
+The calibration line is the weak one. Its master runs at 3.16 nA with a gm of about 55 nS, and each slice hangs twelve 4/10 gates on the line, about 0.95 pF in weak inversion (an operating point of one unit at tt), so the line's time constant is about 17 us for each slice it crosses. Each line carries a MIM in the bias cell of about twice one slice's gate load, from the line to its slaves' source rail, so a charge coupled onto the line in one slice moves it a third as far as it would move the slice's gates alone. On the calibration line this brings the time constant to about 50 us with one slice and about 85 us with three, paid once after power-up. A 10% step of the reference on the extracted bias cell with one and with three calibration sources, run once outside CI at the three corners, settled with time constants of 42 to 50 us and of 71 to 88 us. The MIM's top plate is the line, so its bottom plate shields the line from the substrate.
+
+In each slice the reference unit stays in its place at the centre of the common-centroid row, with its gate on the line and its drain on vss. Left diode-connected on a shared line, every slice's reference unit would take a share of the 3.16 nA, 0.79 nA a column in a three-slice array. The bias bench checks the copy in one slice against the reference (row bias_cal_copy); with the reference unit left diode-connected it would read about 0.5. The column-to-column spread of the calibration currents comes from the slaves' mismatch against a master in another place and is common to every pixel of a column, about 1% (0.005 decade).
 
 ## Control lines
 
@@ -102,7 +134,7 @@ The linear range at tt runs from 3.3 V down to the log level near 2.45 V, so the
 
 | power at tt, 3.3 V | current |
 |---|---|
-| column sink and its master | 4 uA |
+| column sink and its master in the bias cell | 4 uA |
 | two pfet followers and their master | 13 uA |
 | buffer, both stages and master | 22 uA |
 | calibration source and level shifters (static) | under 0.1 uA |
@@ -118,21 +150,22 @@ Calibration charge: with cal held at the working level by MPRE, MCAL conducts fr
 
 The layout package draws every cell with klayout.db into build/gds/ (`python -m layout`). Each cell has its own short file under layout/, named as its netlist under cells/, with its wires placed by hand; layout/kit.py draws the kit's devices (5 V nfet and pfet, res_high_po, cap_mim_m3_1, diode_pw2nd_05v5, taps, contacts and vias), layout/grid.py holds the slice's pitch, through tracks and wiring helpers, and layout/netlist.py reads each device's size from the cells' SPICE files. Every device takes its size from the cell's SPICE file, so a changed netlist is drawn as it stands; this is what lets a planted fault in a netlist move the extracted figures. The GDS is rebuilt by `make gds` and never committed.
 
-The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn to that width so that slices abut into an array. From the top down it holds the 17 pixels (16 rows and the dummy row, which doubles as the array's end dummy), the calibration source, the column sink, the sampling pair and the buffer, with the output at the bottom edge.
+The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn to that width so that slices abut into an array. From the top down it holds the 18 pixels (16 rows with a dummy row at each end, the bottom one the park row), the calibration source, the column sink, the sampling pair and the buffer, with the output at the bottom edge. The bias cell is 14 um wide and as tall as the column's blocks, and stops below the pixels so that the row lines can reach the array from the left.
 
 ![the drawn column, lying on its side with the pixels at the left](figures/column_layout.png)
 
 | cell | size (um) | what the layout gives it |
 |---|---|---|
-| pixel | 16 x 12 | one cell for all 17 rows; row lines on met3 across the top, the 2.5 um MIM over the diode, the pfets in one n-well strip that runs through every row |
-| calibration_source | 16 x 88.6 | the 12 mirror units in one upright line, common centroid (reference and ilo at the centre, five ihi units each side) with a dummy at each end and one iref gate line |
-| column_sink | 16 x 46.2 | master cascode between the output cascodes in one row, mirror units in two rows below |
-| sampling_pair | 16 x 89.7 | the two branches mirrored about the centre line, hold MIMs side by side under one vss plate with a met4 shield between their top plates |
+| pixel | 16 x 12 | one cell for all 18 rows; row lines on met3 across the top, the 2.5 um MIM over the diode, the pfets in one n-well strip that runs through every row |
+| calibration_source | 16 x 91.1 | the 12 mirror units in one upright line, common centroid (reference and ilo at the centre, five ihi units each side) with a dummy at each end; the bias line across the bottom edge and the gates joined by a riser beside the sources, the drains' risers and the column line beside the drains, so no metal lies over any unit's channel |
+| column_sink | 16 x 46.2 | the three cascodes in one row on the bias line, the three mirror units in two rows below |
+| sampling_pair | 16 x 74.1 | the two branches mirrored about the centre line, hold MIMs side by side under one vss plate with a met4 shield between their top plates |
 | buffer_amplifier | 16 x 87.5 | input pair as a common-centroid quad (A B B A), matched loads, Miller MIM beside the output stage |
 | buffer_network | 16 x 220.9 | the four resistors as two mirrored segments each, in ten columns with a dummy at each end |
-| column | 16 x 748.4 | the blocks stacked with 3 um gaps, the tracks carried straight across |
+| column | 16 x 747.7 | the blocks stacked with 3 um gaps, the tracks carried straight across |
+| bias | 14 x 528.7 | each master at its line's height with its MIM beside it; the calibration master between two dummies, drawn as the slice's units; lines out on the right edge |
 
-The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col at 6.2 to 6.6, cal at 9.4 to 9.8, vdd at 14.8 to 15.6, and vs and vr at 4.0 and 11.6 between the sampling pair and the buffer). Each row's rst_n, sel_n and cal_en cross the slice on met3, and the shared controls (shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre and vref) on met1, each from edge to edge. met3 and met4 are kept for the MIMs elsewhere. A MIM keeps 1.34 um from any other met3, which sets the pixel's height: its capacitor sits 1.2 um above the row lines of the pixel below. Hold and Miller capacitors stay 0.8 um inside the slice for the same rule against a neighbouring slice.
+The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col at 6.2 to 6.6, cal at 9.4 to 9.8, vdd at 14.8 to 15.6, and vs and vr at 4.0 and 11.6 between the sampling pair and the buffer). In the calibration source the column line turns below the mirror and passes it at x 12.75 to 13.15, beside the drains, and turns back above it. Each row's rst_n, sel_n and cal_en cross the slice on met3, and the shared controls (shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre and vref) and the four bias lines on met1, each from edge to edge. met3 and met4 are kept for the MIMs elsewhere. A MIM keeps 1.34 um from any other met3, which sets the pixel's height: its capacitor sits 1.2 um above the row lines of the pixel below. Hold and Miller capacitors stay 0.8 um inside the slice for the same rule against a neighbouring slice.
 
 ![one pixel: the row lines across the top, the follower and the switch in the middle, the reset and select pfets in the well at the right](figures/pixel_layout.png)
 
@@ -173,6 +206,7 @@ The drawn blocks' own rows, in caplux_layout.toml at tt, ss_cold and ff_hot:
 | pair | sampling_pair | vr less vs, both branches sampling one level | within 2 mV |
 | loop | buffer | phase margin | at least 55 deg |
 | settle | column | settling after row select | at most 4 us |
+| bias | bias cell, with one calibration source | the low calibration current over the 3.16 nA reference | 0.95 to 1.05 |
 
 The decks drive the sequencer through ngspice's d_cosim with Icarus. d_cosim can't take back an analog step, so its outputs are delayed by 450 ns, more than the 440 ns longest step that the decks allow and less than one clock period; every control edge then lands exactly 450 ns after its clock edge, and the bench's sample times count from there. A 2 MHz clock on the analog timeline, or ngspice's default longest step (the print step), multiplies the run time by 3 to 25, so the clock is an XSPICE event source and the decks set the longest step.
 

@@ -13,10 +13,10 @@ The slice is drawn at the column pitch, 16 um wide and 748 um tall, so that slic
 | vdd, vss | supply | 3.0 to 3.6 V |
 | vlog | input | gate of every pixel's log load; tie to vdd |
 | vref | input | the buffer's reference, vdd/2; out sits 35 to 50 mV below it in the dark at tt |
-| ibias_sink | input | 1 uA into the pin from vdd; the column sink mirrors it to 3 uA |
-| ibias_sample | input | 1 uA out of the pin to vss; the sampling pair mirrors it to 6 uA in each follower |
-| ibias_buffer | input | 2 uA into the pin from vdd; the buffer draws about 22 uA in all |
-| iref | input | 3.16 nA into the pin from vdd; the calibration source gives 1 and 10 times this |
+| bias_sink | input | gate line from the bias cell, whose master takes 1 uA into the pin from vdd; the column sink mirrors it to 3 uA |
+| bias_sample | input | gate line from the bias cell, whose master gives 1 uA out of the pin to vss; the sampling pair mirrors it to 6 uA in each follower |
+| bias_buffer | input | gate line from the bias cell, whose master takes 2 uA into the pin from vdd; the buffer draws about 20 uA more |
+| bias_cal | input | gate line from the bias cell, whose master takes 3.16 nA into the pin from vdd; the calibration source gives 1 and 10 times this |
 | out | output | the buffered pixel voltage, out = vref + vr - vs, specified with 2 pF |
 | pd0 to pd15 | analog | each pixel's photodiode node (the benches put the photocurrent here) |
 | rst_n0 to rst_n15 | input, vdd level | reset of row i, active low |

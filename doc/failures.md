@@ -28,6 +28,12 @@ Each entry is a failure that was met while building the column, with its cause a
 
 **Devices pushed out of the thick-oxide marker.** While sizes in the calibration source and the sink were varied, a longer mirror unit moved its diffusion outside the hvi box, and the extraction called it a 1.8 V device; only LVS saw it. Fix: the mirror rows moved left to keep room, and hvi covers each block from 0.4 um inside either side.
 
+**Two gate bars on one bias line.** The bias cell's first drawing put the sink master's lower unit (gate bar on top) and its cascode (gate bar below) with both bars centred on the bias_sink line. The two rows of gate contacts overlapped, which KLayout's deck (licon.2, ct.1_b, ct.2) and Magic (mcon.2) refused. Fix: the lower unit's bar sits 0.8 um under the line and is tied up to it on met1.
+
+**Via stacks of the bias cell's MIMs.** Each decoupling MIM's top plate came down to its line through a via stack on the riser lane at x = 1.5, where the via2's met2 pad came 0.115 um from the vss rail (m2.2), and the bottom plate's via2s on the rail sat 0.1 um from the capm (Magic's capm.8 and via2.4). Fix: the stack sits 0.25 um right of the lane, and the capm keeps 1.25 um inside each side of the cell with the rail's vias outside it. The capm's 1.25 um from the right edge also keeps Magic's 1.34 um from the leftmost slice's met3.
+
+**Notch under the buffer's bias line.** With the master gone, the line across the amplifier ran under the bar that joins the tail's and the output sink's gate bars, and the output sink's bar starts 0.09 um left of the tail's. The corner between them left a 0.07 um gap of met1 (m1.2). Fix: the joining bar starts at the leftmost of the two.
+
 **Estimated wire loads in the drawn column.** LVS of the column refused the schematic's estimated wire capacitors as ideal elements that can't be drawn. Fix: they left cells/column.spice once the column was drawn; the extraction now carries the wiring.
 
 ## Benches and tools
