@@ -43,8 +43,8 @@ def main(argv):
         if name == "pixel":
             print(f"pixel: open junction {open_junction_um2(sheet.cell):.2f} um2, "
                   f"fill factor {100 * fill_factor(sheet.cell):.2f} %")
-        if name == "column":
-            print(f"column: diffusion outside the photodiodes that no metal covers "
+        if name in ("column", "bias"):
+            print(f"{name}: diffusion outside the photodiodes that no metal covers "
                   f"{uncovered_diffusion_um2(sheet.cell):.2f} um2")
 
 

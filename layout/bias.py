@@ -8,6 +8,7 @@ from .netlist import device, w_and_l
 from .grid import HALF_PAD, LINE, TAP_HEIGHT, hwire, middle, midpoint, stretch, vwire
 from .calibration_source import BIAS_Y, GATE_RISER_X, MIRROR_GAP, MIRROR_TAP, MIRROR_X, MIRROR_Y, mirror_unit
 from .column import bias_frame
+from .shield import free_ties, shield
 
 
 BIAS = "bias"
@@ -181,4 +182,7 @@ def draw_bias(layout):
     sheet.cell.shapes(layout.layer(*OUTLINE)).insert(db.DBox(0.0, 0.0, WIDTH, height))
     if sheet.cell.dbbox().top > height:
         raise ValueError("bias: the cell reaches above the column's blocks")
+
+    # light shield, tied down wherever the rail is clear of the MIMs
+    shield(sheet, ties=free_ties(sheet, 40.0))
     return sheet

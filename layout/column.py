@@ -1,7 +1,7 @@
 """The column slice: the blocks stacked from the buffer up, then the dummy rows and the pixels."""
 
 from .kit import Sheet, new_layout, via2
-from .grid import CAL_TRACK, COL_TRACK, VDD_TRACK, VR_TRACK, VSS_TRACK, VS_TRACK, labels, midpoint, track
+from .grid import CAL_TRACK, COL_TRACK, VDD_TRACK, VR_TRACK, VSS_TRACK, VS_TRACK, labels, midpoint, outline, track
 from .pixel import PIXEL_HEIGHT, ROW_LINES, draw_pixel
 from .calibration_source import draw_calibration_source
 from .column_sink import draw_column_sink
@@ -80,6 +80,7 @@ def draw_column(layout):
     # light shield, open over the sixteen photodiodes and tied to vss in every gap
     x1, y1, x2, y2 = pixel.junction
     openings = [(x1, base + row * PIXEL_HEIGHT + y1, x2, base + row * PIXEL_HEIGHT + y2) for row in range(1, ROWS + 1)]
+    outline(sheet, base + (ROWS + 2) * PIXEL_HEIGHT)
     shield(sheet, openings, gaps)
 
     # ports, labelled in this cell where each block has them

@@ -3,18 +3,50 @@
 import klayout.db as db
 
 from .kit import LAYERS, via2, via3, via4
-from .grid import PITCH, VSS_TRACK, midpoint
+from .grid import VSS_TRACK, midpoint
+
+OUTLINE = (235, 4)
+# a tie's via stack keeps this far from any other met3, met4 or MIM
+TIE_CLEARANCE = 2.0
+
+
+def own_outline(sheet):
+    """The cell's own boundary box, not its children's."""
+    boxes = [shape.dbox for shape in sheet.cell.shapes(sheet.layout.layer(*OUTLINE)).each()]
+    if len(boxes) != 1:
+        raise ValueError(f"{sheet.name}: {len(boxes)} outlines, one expected")
+    return boxes[0]
+
+
+def free_ties(sheet, step, x=None):
+    """Heights every step um up the vss track where a tie's via stack finds no met3, met4 or MIM."""
+    x = midpoint(VSS_TRACK) if x is None else x
+    dbu = sheet.layout.dbu
+    crowded = db.Region()
+    for name in ("met3", "met4", "capm"):
+        crowded += db.Region(sheet.cell.begin_shapes_rec(sheet.layout.layer(*LAYERS[name])))
+    box = own_outline(sheet)
+    found = []
+    y = box.bottom + step / 2
+    while y < box.top - TIE_CLEARANCE:
+        probe = db.DBox(x - TIE_CLEARANCE, y - TIE_CLEARANCE, x + TIE_CLEARANCE, y + TIE_CLEARANCE)
+        if (crowded & db.Region(probe.to_itype(dbu))).is_empty():
+            found.append(round(y, 3))
+        y += step
+    return found
 
 
 def shield(sheet, openings=(), ties=()):
-    """met5 over the cell's full width and height less the openings, tied down to the vss track
-    by a via stack at each height in ties (each clear of met3 and met4 for 0.6 um)."""
-    box = sheet.cell.dbbox()
-    plate = db.Region(db.DBox(0.0, box.bottom, PITCH, box.top).to_itype(sheet.layout.dbu))
+    """met5 over the cell's outline less the openings, tied down to the vss track by a via stack
+    at each height in ties."""
+    dbu = sheet.layout.dbu
+    plate = db.Region(own_outline(sheet).to_itype(dbu))
     for opening in openings:
-        plate -= db.Region(db.DBox(*opening).to_itype(sheet.layout.dbu))
+        plate -= db.Region(db.DBox(*opening).to_itype(dbu))
     sheet.cell.shapes(sheet.layout.layer(*LAYERS["met5"])).insert(plate)
 
+    if not ties:
+        raise ValueError(f"{sheet.name}: a shield with no tie to vss")
     x = midpoint(VSS_TRACK)
     for y in ties:
         via2(sheet, x, y)

@@ -39,12 +39,13 @@ def drawn(layout_object, name):
 
 
 def metal_over_channels(cell, length):
-    """Area (um2) of li and metal over each channel of gate length length, bottom to top."""
+    """Area (um2) of li and metal under the light shield over each channel of gate length length,
+    bottom to top. The shield's met5 plate lies over every channel alike."""
     poly = coverage.region(cell, ["poly"])
     diffusion = coverage.region(cell, ["diff"])
     channels = [polygon for polygon in (poly & diffusion).each()
                 if abs(polygon.bbox().width() * cell.layout().dbu - length) < 1e-3]
-    metal = coverage.region(cell, ["li"] + list(coverage.SHIELDS))
+    metal = coverage.region(cell, ["li", "met1", "met2", "met3", "met4"])
     channels.sort(key=lambda polygon: polygon.bbox().bottom)
     return [coverage.um2(cell, kit.db.Region(polygon) & metal) for polygon in channels]
 
@@ -239,6 +240,11 @@ class BiasCell(unittest.TestCase):
                 (metal, x, y), = marks[name]
                 self.assertAlmostEqual(y, height, places=3)
                 self.assertTrue(line_at(self.bias, y, bias.WIDTH - 1.0, bias.WIDTH))
+
+    def test_shielded(self):
+        uncovered = coverage.uncovered_diffusion_um2(self.bias.cell)
+        print(f"\nbias: diffusion that no metal covers {uncovered:.3f} um2")
+        self.assertEqual(uncovered, 0.0)
 
     def test_inside_its_outline_and_below_the_pixels(self):
         outline = coverage.region(self.bias.cell, [coverage.OUTLINE]).bbox()
