@@ -15,6 +15,7 @@ from .buffer_network import draw_buffer_network
 from .buffer_amplifier import draw_buffer_amplifier
 from .buffer import draw_buffer
 from .column import draw_column
+from .array import draw_array
 from .bias import draw_bias
 
 
@@ -29,6 +30,7 @@ CELLS = {
     "buffer": draw_buffer,
     "column": draw_column,
     "bias": draw_bias,
+    "array": draw_array,
 }
 
 
@@ -43,7 +45,7 @@ def main(argv):
         if name == "pixel":
             print(f"pixel: open junction {open_junction_um2(sheet.cell):.2f} um2, "
                   f"fill factor {100 * fill_factor(sheet.cell):.2f} %")
-        if name in ("column", "bias"):
+        if name in ("column", "bias", "array"):
             print(f"{name}: diffusion outside the photodiodes that no metal covers "
                   f"{uncovered_diffusion_um2(sheet.cell):.2f} um2")
 

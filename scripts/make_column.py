@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Write cells/column.spice (sixteen pixels, the two dummy rows and the column blocks) and
-cells/shifter_bank.spice (a level shifter on every control line of the column)."""
+"""Write cells/column.spice (sixteen pixels, the two dummy rows and the column blocks),
+cells/array.spice (the bias cell and three columns) and cells/shifter_bank.spice (a level shifter
+on every control line of the column)."""
 
 import sys
 from pathlib import Path
@@ -58,6 +59,28 @@ def column():
     return "\n".join(lines) + "\n"
 
 
+def array_ports(columns=3):
+    names = ["vdd", "vss", "vlog", "vref"] + list(BIAS_LINES)
+    names += [f"out_{index}" for index in range(columns)]
+    names += [f"pd{row}_{index}" for index in range(columns) for row in range(ROWS)]
+    return names + control_lines()
+
+
+def array(columns=3):
+    """The bias cell and the slices side by side, as the array's drawing places them by abutment."""
+    lines = ["* caplux three-column array (written by scripts/make_column.py; edit the script, not this file)"]
+    lines += wrap(array_ports(columns), ".subckt array")
+    lines += ["", "* bias cell at the left edge"]
+    lines.append("Xbias vdd vss " + " ".join(BIAS_LINES) + " bias")
+    for index in range(columns):
+        ports = ["vdd", "vss", "vlog", "vref"] + list(BIAS_LINES) + [f"out_{index}"]
+        ports += [f"pd{row}_{index}" for row in range(ROWS)] + control_lines()
+        lines += ["", f"* column {index}"]
+        lines += wrap(ports + ["column"], f"Xcolumn{index}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def shifter_bank():
     """One level shifter a control line. In an array these sit in the periphery and serve every column."""
     lines = ["* caplux level shifter bank, 1.8 V logic to vdd (written by scripts/make_column.py; edit the script, not this file)"]
@@ -77,4 +100,5 @@ def shifter_bank():
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "cells")
     (folder / "column.spice").write_text(column())
+    (folder / "array.spice").write_text(array())
     (folder / "shifter_bank.spice").write_text(shifter_bank())

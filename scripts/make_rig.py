@@ -61,6 +61,38 @@ cload out 0 2p
 """
 
 
+def array(columns=3):
+    """The three-column array with its supplies, the bias currents into its bias cell and the bank.
+    Every pixel's pd is a port named pd{row}_{column}; a deck hangs light only on those it needs."""
+    logic = ([f"rst_n{row}" for row in ROWS] + [f"sel_n{row}" for row in ROWS] + [f"cal_en{row}" for row in ROWS]
+             + ["shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n"])
+    lines = logic[:48] + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park_n"]
+    bank = ["vdd", "vddl", "0"] + [f"ls_{name}" for name in logic] + [f"hv_{name}" for name in lines]
+    biases = ["bias_sink", "bias_sample", "bias_buffer", "bias_cal"]
+    ports = (["vdd", "0", "vdd", "vref"] + biases + [f"out_{index}" for index in range(columns)]
+             + [f"pd{row}_{index}" for index in range(columns) for row in ROWS] + [f"hv_{name}" for name in lines])
+    loads = "\n".join(f"cload_{index} out_{index} 0 2p" for index in range(columns))
+    return f"""* caplux three-column array with its supplies and biases (written by scripts/make_rig.py; edit the script, not this file)
+
+.param vddl = {{1.8 * vdd / 3.3}}
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vddl}}
+vref vref 0 {{vdd / 2}}
+isink vdd bias_sink 1u
+isample bias_sample 0 1u
+ibuffer vdd bias_buffer 2u
+iref vdd bias_cal 3.16n
+{loads}
+
+* level shifters, logic inputs named ls_*, outputs at vdd level named hv_*
+.include $ROOT/cells/shifter_bank.spice
+{wrap(bank, "xbank")} shifter_bank
+
+* the array: bias cell and three slices
+{wrap(ports, "xarray")} array
+"""
+
+
 def sequencer():
     analog = [name[2:] for name in DIGITAL]
     driven = [name for name in analog if name not in MONITORS]
@@ -174,6 +206,17 @@ CAL_SELECTS = ((0.0, 1, 0), (460.0, 0, 1))
 DARK_SLOTS = (("image", 0.0), ("image", 1008.0))
 
 
+# The array bench: row 8 reset in an image slot and read in the two that follow, the first with
+# its neighbours' pixels dark and the second with them at 1 uA.
+ARRAY_SLOTS = (("image", 0.0), ("image", 63.0), ("image", 126.0))
+
+
+def array_slots():
+    head = ("* caplux array bench's slots replayed as sources (written by scripts/make_rig.py; edit the script, not this file)\n"
+            "* row 8: image slots at 0, 63 and 126 us\n")
+    return head + replay(8, ARRAY_SLOTS, ((0.0, 1, 0),))
+
+
 def dark_slots():
     head = ("* caplux dark bench's slots replayed as sources (written by scripts/make_rig.py; edit the script, not this file)\n"
             "* row 0: image slots at 0 us and 1008 us\n")
@@ -193,3 +236,5 @@ if __name__ == "__main__":
     (folder / "sequencer.inc").write_text(sequencer())
     (folder / "cal_slots.inc").write_text(cal_slots())
     (folder / "dark_slots.inc").write_text(dark_slots())
+    (folder / "array.inc").write_text(array())
+    (folder / "array_slots.inc").write_text(array_slots())

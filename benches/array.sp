@@ -1,0 +1,26 @@
+caplux array: the middle column's dark pixel read with its neighbours' pixels dark, then at 1 uA
+
+.include $ROOT/benches/rig/array.inc
+
+* Row 8 is reset in the slot at 0 us and read in the slots at 63 and 126 us, each read after the
+* same 55 us of integration. Its neighbours' pixels are lit once the first read has released the
+* row, so the second read sees both neighbouring columns swing from 1 uA to the reset level.
+.include $ROOT/benches/rig/array_slots.inc
+ipd_left pd8_0 0 pwl 0 0 77u 0 77.01u 1u
+ipd_right pd8_2 0 pwl 0 0 77u 0 77.01u 1u
+
+.control
+save v(out_0) v(out_1) v(out_2)
+tran 10n 188u 0 0.44u
+meas tran m_dark find v(out_1) at=123u
+meas tran m_bright find v(out_1) at=186u
+meas tran m_neighbour_dark find v(out_0) at=123u
+meas tran m_neighbour_bright find v(out_0) at=186u
+let neighbour_swing_mv = (m_neighbour_bright - m_neighbour_dark) * 1e3
+let shift_mv = abs(m_bright - m_dark) * 1e3
+echo "neighbour_swing_mv = $&neighbour_swing_mv"
+echo "shift_mv = $&shift_mv"
+rusage time
+.endc
+
+.end
