@@ -71,9 +71,10 @@ module calibration_tb;
             $display("pixel %0d slope %.6e transition %.6e", index,
                      gain[index] * nphit[index] * $ln(10.0), transition(index));
 
-        // reset released in a low phase, so that the next edge starts frame 0 at row 0
+        // reset released in a low phase; the sequencer's synchroniser takes the next two edges
         #(2.2 * PERIOD + 0.1);
         reset = 1'b0;
+        repeat (2) @(posedge clk);
         for (int index = 0; index < FRAMES; index++) begin
             @(posedge clk);
             frame = index;
@@ -86,7 +87,7 @@ module calibration_tb;
         $finish;
     end
 
-    // the sequencer takes frame 0's mode on the first edge after reset
+    // the sequencer takes frame 0's mode on its first edge out of reset
     initial mode = frame_mode[0];
 
     always @(posedge valid)

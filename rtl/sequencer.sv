@@ -2,8 +2,9 @@
 // sixteen row slots of a frame (126 cycles a slot), and every control line is decoded
 // from them into its own flip-flop, so the lines change only on a clock edge. Whenever
 // no row is selected, park_n selects the dummy row that holds the column line. The mode
-// is taken at the first cycle of each frame and holds until the frame ends, and the
-// release of reset starts a new frame at row 0 on the next clock edge.
+// is taken at the first cycle of each frame and holds until the frame ends. Reset is
+// asserted at once and released through a two-flip-flop synchroniser, so the third
+// clock edge after its release starts a new frame at row 0.
 
 module sequencer (
     input  logic        clk,
@@ -117,9 +118,22 @@ module sequencer (
         valid_next     = reading && (read_phase >= SELECT_END);
     end
 
-    // counters and frame mode
+    // reset synchroniser, asserted at once and released on the second clock edge
+    logic [1:0] reset_sync;
+    logic       core_reset;
+
     always_ff @(posedge clk or posedge reset) begin
-        if (reset) begin
+        if (reset)
+            reset_sync <= 2'b11;
+        else
+            reset_sync <= {reset_sync[0], 1'b0};
+    end
+
+    assign core_reset = reset_sync[1];
+
+    // counters and frame mode
+    always_ff @(posedge clk or posedge core_reset) begin
+        if (core_reset) begin
             cycle      <= '0;
             slot       <= '0;
             frame_mode <= IMAGE;
@@ -135,8 +149,8 @@ module sequencer (
     end
 
     // registered control lines
-    always_ff @(posedge clk or posedge reset) begin
-        if (reset) begin
+    always_ff @(posedge clk or posedge core_reset) begin
+        if (core_reset) begin
             rst_n   <= '1;
             sel_n   <= '1;
             park_n  <= 1'b1;

@@ -66,8 +66,9 @@ aclock 0 d_clk clock
 .model clock d_osc cntl_array = [-1 1] freq_array = [2Meg 2Meg] duty_cycle = 0.5
 + init_phase = 180 rise_delay = 100p fall_delay = 100p
 
-* reset released in a low phase, so that the edge at 2.5 us starts frame 1 at row 0
-vreset reset 0 pwl 0 {{vddl}} 2.35u {{vddl}} 2.355u 0
+* reset released in a low phase; the synchroniser takes the edges at 1.5 and 2 us, so that the
+* edge at 2.5 us starts frame 1 at row 0
+vreset reset 0 pwl 0 {{vddl}} 1.35u {{vddl}} 1.355u 0
 astatic [mode2 mode1 mode0 reset] [d_mode2 d_mode1 d_mode0 d_reset] logic_in
 .model logic_in adc_bridge in_low = {{0.3 * vddl}} in_high = {{0.7 * vddl}}
 + rise_delay = 100p fall_delay = 100p

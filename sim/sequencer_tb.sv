@@ -10,6 +10,7 @@ module sequencer_tb;
     localparam int FRAME = SLOT * ROWS;
     localparam int MAX_FRAMES = 16;
     localparam int SHOWN = 25;
+    localparam int SYNC_EDGES = 2;
 
     localparam logic [2:0] IMAGE     = 3'd0;
     localparam logic [2:0] LOG_LOW   = 3'd1;
@@ -70,6 +71,7 @@ module sequencer_tb;
     int reads = 0;
     int rising_frames = 0;
     int injection_orders = 0;
+    int clamped_frames [8];
 
     task automatic fail(input string text);
         errors++;
@@ -90,9 +92,11 @@ module sequencer_tb;
         return (^value) === 1'bx;
     endfunction
 
-    // the sequencer's position, counted by the bench from the release of reset
+    // the sequencer's position, counted by the bench from the release of reset; the first
+    // SYNC_EDGES edges after the release belong to the reset synchroniser
     int  epoch = 0;
     bit  loaded = 1'b0;
+    int  sync_edges = 0;
     int  next_index = 0;
     int  index;
     int  frame_modes [MAX_FRAMES];
@@ -101,11 +105,18 @@ module sequencer_tb;
     always @(posedge clk) begin
         last_edge = $realtime;
         if (epoch > 0 && reset === 1'b0) begin
-            index = next_index;
-            next_index++;
-            if (index % FRAME == 0 && index / FRAME < MAX_FRAMES)
-                frame_modes[index / FRAME] = mode;
-            loaded = 1'b1;
+            if (sync_edges < SYNC_EDGES)
+                sync_edges++;
+            else begin
+                index = next_index;
+                next_index++;
+                if (index % FRAME == 0 && index / FRAME < MAX_FRAMES) begin
+                    frame_modes[index / FRAME] = taken(mode);
+                    if (mode > LINEAR_12)
+                        clamped_frames[mode]++;
+                end
+                loaded = 1'b1;
+            end
         end
     end
 
@@ -113,6 +124,14 @@ module sequencer_tb;
     always @(rst_n, sel_n, cal_en, park_n, shs, shr, cal_lo, cal_hi, cal_pre, valid, row)
         if (epoch > 0 && reset === 1'b0)
             check($realtime == last_edge, "an output changed away from a clock edge");
+
+    // codes 5 to 7 read as image
+    function automatic logic [2:0] taken(input logic [2:0] requested);
+        case (requested)
+            LOG_LOW, LOG_HIGH, LINEAR_4, LINEAR_12: return requested;
+            default:                                return IMAGE;
+        endcase
+    endfunction
 
     // slot tables: read start and the first cycle after the injection
     function automatic int read_start(input logic [2:0] frame_mode);
@@ -219,6 +238,12 @@ module sequencer_tb;
         check(row === 4'(slot), $sformatf("%s: row %0d", where, row));
     endtask
 
+    // edges since the last sample, and what they start or end
+    logic [15:0] last_rst_n;
+    logic [15:0] last_cal_en;
+    logic        last_shs;
+    logic        last_shr;
+
     // line rules that hold at every cycle out of reset
     task automatic check_rules(input string where);
         // Icarus miscounts $countones of an expression, so it gets named vectors
@@ -232,12 +257,6 @@ module sequencer_tb;
         check($countones(cal_en) <= 1, $sformatf("%s: several rows injected (cal_en %b)", where, cal_en));
         check(cal_en !== '0 || cal_pre === 1'b1, $sformatf("%s: cal_pre low with no injection", where));
     endtask
-
-    // edges since the last sample, and what they start or end
-    logic [15:0] last_rst_n;
-    logic [15:0] last_cal_en;
-    logic        last_shs;
-    logic        last_shr;
 
     int          release_index [16];
     logic [2:0]  release_mode [16];
@@ -391,7 +410,7 @@ module sequencer_tb;
                       && unknown(16'(row)),
                   "outputs known before the first reset, so the power-up is not unknown");
         end else if (reset !== 1'b0 || !loaded) begin
-            where = (reset === 1'b1) ? "reset asserted" : "reset released, before the first edge";
+            where = (reset === 1'b1) ? "reset asserted" : "reset released, synchroniser not yet through";
             check_known(where);
             check_inactive(where);
             reset_checks += checks - counted;
@@ -434,6 +453,7 @@ module sequencer_tb;
         reset = 1'b1;
         epoch++;
         loaded = 1'b0;
+        sync_edges = 0;
         next_index = 0;
         forget_rows();
         #1;
@@ -490,12 +510,16 @@ module sequencer_tb;
         at_cycle(5, 1000);
         mode = LINEAR_12;
         at_cycle(6, 1000);
-        mode = IMAGE;
+        mode = 3'd5;
+        at_cycle(7, 1000);
+        mode = 3'd6;
         at_cycle(8, 1000);
+        mode = 3'd7;
+        at_cycle(9, 1000);
         mode = LOG_LOW;
 
         // reset again in the middle of a log injection, then image frames from row 0
-        at_cycle(9, 3 * SLOT + 50);
+        at_cycle(10, 3 * SLOT + 50);
         assert_reset();
         mode = IMAGE;
         repeat (4) @(negedge clk);
@@ -511,6 +535,9 @@ module sequencer_tb;
         check(reads >= 11 * ROWS, $sformatf("only %0d reads were taken", reads));
         check(rising_frames >= 5, $sformatf("only %0d image frames were checked against light", rising_frames));
         check(injection_orders == 2, $sformatf("%0d of 2 calibration pairs were compared", injection_orders));
+        for (int code = 5; code < 8; code++)
+            check(clamped_frames[code] == 1, $sformatf("mode %0d was taken by %0d frames, not one", code,
+                                                        clamped_frames[code]));
 
         $display("%0d checks, %0d in the reset test; %0d integrations, %0d log and %0d linear injections, %0d reads",
                  checks, reset_checks, integrations, log_holds, linear_injections, reads);
