@@ -47,9 +47,14 @@ module sequencer (
     // injection phases, counted from the start of the slot
     localparam logic [6:0] PRECHARGE_OFF = 7'd2;
     localparam logic [6:0] INJECT_START  = 7'd4;
-    localparam logic [6:0] LOG_END       = LOG_READ + SHS_END;
     localparam logic [6:0] LINEAR_4_END  = INJECT_START + 7'd4;
     localparam logic [6:0] LINEAR_12_END = INJECT_START + 7'd12;
+
+    // A log injection ends a cycle after SHS falls, so the signal is held before the current
+    // stops, and cal_pre rises a cycle after any injection ends, so MPRE and MCAL never share
+    // the current. Level-shifter skew (up to 10 ns) would otherwise pick the order.
+    localparam logic [6:0] LOG_END       = LOG_READ + SHS_END + 7'd1;
+    localparam logic [6:0] GUARD         = 7'd1;
 
     // The counters run one cycle ahead of the outputs: the edge that loads the
     // outputs of a cycle also moves the counters on to the next one.
@@ -62,6 +67,7 @@ module sequencer (
     logic [2:0]  current;
     logic [6:0]  read_start;
     logic [6:0]  inject_end;
+    logic [6:0]  precharge_end;
     logic        calibrating;
     logic [6:0]  read_phase;
     logic        reading;
@@ -99,7 +105,8 @@ module sequencer (
                 inject_end = '0;
             end
         endcase
-        calibrating = current != IMAGE;
+        calibrating   = current != IMAGE;
+        precharge_end = calibrating ? inject_end + GUARD : '0;
     end
 
     // slot decode
@@ -114,7 +121,7 @@ module sequencer (
         reset_next     = (reading && (read_phase >= RESET_START) && (read_phase < RESET_END))
                       || (calibrating && (cycle < INJECT_START));
         inject_next    = cycle < inject_end;
-        precharge_next = !((cycle >= PRECHARGE_OFF) && (cycle < inject_end));
+        precharge_next = !((cycle >= PRECHARGE_OFF) && (cycle < precharge_end));
         valid_next     = reading && (read_phase >= SELECT_END);
     end
 

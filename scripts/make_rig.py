@@ -92,8 +92,10 @@ astatic [mode2 mode1 mode0 reset] [d_mode2 d_mode1 d_mode0 d_reset] logic_in
 
 # slot replay
 
-# mode: (read start, end of the injection), in cycles of the slot
-MODES = {"image": (0, 0), "log_low": (84, 94), "log_high": (84, 94), "linear_4": (20, 8), "linear_12": (20, 16)}
+# mode: (read start, end of the injection), in cycles of the slot. A log injection ends a cycle
+# after SHS falls, and cal_pre returns a cycle after any injection ends.
+MODES = {"image": (0, 0), "log_low": (84, 95), "log_high": (84, 95), "linear_4": (20, 8), "linear_12": (20, 16)}
+GUARD = 1
 CYCLE_US = 0.5
 DELAY_US = 0.45
 EDGE_US = 0.005
@@ -103,6 +105,7 @@ def slot_lines(mode, cycle, timing=None):
     """The levels that the sequencer gives its lines in one cycle of a row's slot (1 = high).
     timing (read start, end of the injection) shortens a slot; the sequencer's own is MODES."""
     read_start, inject_end = timing or MODES[mode]
+    precharge_end = inject_end + GUARD if mode != "image" else 0
     reading = cycle >= read_start
     phase = cycle - read_start
     select = reading and phase < 27
@@ -113,7 +116,7 @@ def slot_lines(mode, cycle, timing=None):
         "cal_en": int(cycle < inject_end),
         "shs": int(reading and phase < 10),
         "shr": int(reading and 11 <= phase < 21),
-        "cal_pre": int(not (2 <= cycle < inject_end)),
+        "cal_pre": int(not (2 <= cycle < precharge_end)),
     }
 
 

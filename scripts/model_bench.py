@@ -39,8 +39,8 @@ SLOTS = {
     "read": ("image", (0, 0), 28),
     "linear_4": ("linear_4", (20, 8), 48),
     "linear_12": ("linear_12", (20, 16), 48),
-    "log_low": ("log_low", (84, 94), 112),
-    "log_high": ("log_high", (84, 94), 112),
+    "log_low": ("log_low", (84, 95), 112),
+    "log_high": ("log_high", (84, 95), 112),
 }
 
 READ_SLOT = SLOTS["read"][2] * CYCLE

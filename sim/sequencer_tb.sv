@@ -71,6 +71,7 @@ module sequencer_tb;
     int reads = 0;
     int rising_frames = 0;
     int injection_orders = 0;
+    int precharge_orders = 0;
     int clamped_frames [8];
 
     task automatic fail(input string text);
@@ -144,7 +145,7 @@ module sequencer_tb;
 
     function automatic int injection_end(input logic [2:0] frame_mode);
         case (frame_mode)
-            LOG_LOW, LOG_HIGH: return 94;
+            LOG_LOW, LOG_HIGH: return 95;
             LINEAR_4:          return 8;
             LINEAR_12:         return 16;
             default:           return 0;
@@ -230,7 +231,7 @@ module sequencer_tb;
               $sformatf("%s: shs %b against the table", where, shs));
         check(shr === (cycle >= start + 11 && cycle < start + 21),
               $sformatf("%s: shr %b against the table", where, shr));
-        check(cal_pre === !(calibrating && cycle >= 2 && cycle < injection_end(frame_mode)),
+        check(cal_pre === !(calibrating && cycle >= 2 && cycle < injection_end(frame_mode) + 1),
               $sformatf("%s: cal_pre %b against the table", where, cal_pre));
         check(cal_hi === (frame_mode == LOG_HIGH), $sformatf("%s: cal_hi %b", where, cal_hi));
         check(cal_lo === (frame_mode != LOG_HIGH), $sformatf("%s: cal_lo %b", where, cal_lo));
@@ -243,6 +244,8 @@ module sequencer_tb;
     logic [15:0] last_cal_en;
     logic        last_shs;
     logic        last_shr;
+    logic        last_cal_pre;
+    int          shs_fall_index;
 
     // line rules that hold at every cycle out of reset
     task automatic check_rules(input string where);
@@ -255,7 +258,8 @@ module sequencer_tb;
         check($countones(selected_rows) <= 1, $sformatf("%s: several rows selected (sel_n %b)", where, sel_n));
         check($countones(reset_rows) <= 1, $sformatf("%s: several rows in reset (rst_n %b)", where, rst_n));
         check($countones(cal_en) <= 1, $sformatf("%s: several rows injected (cal_en %b)", where, cal_en));
-        check(cal_en !== '0 || cal_pre === 1'b1, $sformatf("%s: cal_pre low with no injection", where));
+        check(cal_en !== '0 || last_cal_en !== '0 || cal_pre === 1'b1,
+              $sformatf("%s: cal_pre low with no injection in this cycle or the one before", where));
     endtask
 
     int          release_index [16];
@@ -314,9 +318,9 @@ module sequencer_tb;
                           $sformatf("%s: injection into row %0d ran %0d cycles, not %0d", where, i,
                                     index - inject_start[i], injection_length(frame_mode)));
                 end else if (is_log(frame_mode))
-                    check(shs_fell && selected == i,
-                          $sformatf("%s: cal_en[%0d] fell %0d cycles into the injection, not with SHS", where,
-                                    i, index - inject_start[i]));
+                    check(!shs_fell && shs === 1'b0 && index - shs_fall_index >= 1,
+                          $sformatf("%s: cal_en[%0d] fell %0d cycles into the injection, before SHS had fallen",
+                                    where, i, index - inject_start[i]));
                 injecting[i] = 1'b0;
             end
         end
@@ -329,7 +333,15 @@ module sequencer_tb;
                     check(select_line === 1'b1 && cal_en[i] === 1'b1,
                           $sformatf("%s: injection into row %0d lost cal_en or its current select", where, i));
 
+        // the precharge returns a cycle or more after the injection ends
+        if (last_cal_pre === 1'b0 && cal_pre === 1'b1) begin
+            precharge_orders++;
+            check(last_cal_en === '0 && cal_en === '0,
+                  $sformatf("%s: cal_pre rose with cal_en %b, a cycle before %b", where, cal_en, last_cal_en));
+        end
+
         if (shs_fell) begin
+            shs_fall_index = index;
             if (selected < 0)
                 fail($sformatf("%s: SHS fell with sel_n %b", where, sel_n));
             else if (frame_mode == IMAGE && released[selected] && release_mode[selected] == IMAGE) begin
@@ -339,8 +351,8 @@ module sequencer_tb;
                                 index - release_index[selected]));
             end else if (is_log(frame_mode)) begin
                 log_holds++;
-                check(last_cal_en[selected] === 1'b1 && cal_en[selected] === 1'b0,
-                      $sformatf("%s: cal_en[%0d] not held until SHS fell", where, selected));
+                check(cal_en[selected] === 1'b1,
+                      $sformatf("%s: cal_en[%0d] not held past the fall of SHS", where, selected));
             end
         end
 
@@ -435,6 +447,7 @@ module sequencer_tb;
         last_cal_en = cal_en;
         last_shs = shs;
         last_shr = shr;
+        last_cal_pre = cal_pre;
     end
 
     // stimulus
@@ -535,6 +548,7 @@ module sequencer_tb;
         check(reads >= 11 * ROWS, $sformatf("only %0d reads were taken", reads));
         check(rising_frames >= 5, $sformatf("only %0d image frames were checked against light", rising_frames));
         check(injection_orders == 2, $sformatf("%0d of 2 calibration pairs were compared", injection_orders));
+        check(precharge_orders >= 4 * ROWS, $sformatf("only %0d precharge returns were checked", precharge_orders));
         for (int code = 5; code < 8; code++)
             check(clamped_frames[code] == 1, $sformatf("mode %0d was taken by %0d frames, not one", code,
                                                         clamped_frames[code]));

@@ -87,15 +87,16 @@ class Schedule(unittest.TestCase):
             light = [amps for time, amps in PLAN.lights[row] if time <= shs_end][-1]
             self.assertEqual(light, current, label)
 
-    def test_log_slot_holds_the_injection_until_shs_falls(self):
+    def test_log_slot_holds_the_injection_a_cycle_past_shs(self):
         for kind, select in (("log_low", "cal_lo"), ("log_high", "cal_hi")):
             row, _, start, _ = slot(f"{kind}/5")
             shs_end = falls("shs", start, start + 60)[0]
-            self.assertEqual(falls("cal_en5", start, start + 60), [shs_end])
-            self.assertEqual(level(select, shs_end - 0.1), 1)
+            self.assertEqual(falls("cal_en5", start, start + 60), [shs_end + 0.5])
+            self.assertEqual(rises("cal_pre", start, start + 60), [shs_end + 1.0])
+            self.assertEqual(level(select, shs_end + 0.4), 1)
             self.assertEqual(level("cal_lo" if select == "cal_hi" else "cal_hi", shs_end - 0.1), 0)
             self.assertEqual(level("cal_pre", start + 5), 0)
-            self.assertEqual(level("cal_pre", shs_end + 0.1), 1)
+            self.assertEqual(level("cal_pre", shs_end + 0.6), 0)
 
     def test_log_slots_inject_for_the_sequencers_80_cycles(self):
         for kind in ("log_low", "log_high"):

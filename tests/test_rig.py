@@ -37,20 +37,23 @@ class SlotLines(unittest.TestCase):
         self.assertEqual([cycle for cycle, line in enumerate(levels) if line["shs"]], list(range(10)))
         self.assertTrue(all(line["cal_pre"] and not line["cal_en"] for line in levels))
 
-    def test_log_slot_holds_the_injection_to_the_end_of_shs(self):
+    def test_log_slot_holds_the_injection_a_cycle_past_shs(self):
         levels = [make_rig.slot_lines("log_high", cycle) for cycle in range(126)]
         inject = [cycle for cycle, line in enumerate(levels) if line["cal_en"]]
         shs = [cycle for cycle, line in enumerate(levels) if line["shs"]]
         released = [cycle for cycle, line in enumerate(levels) if not line["cal_pre"]]
-        self.assertEqual((inject[0], inject[-1]), (0, 93))
-        self.assertEqual(shs[-1], inject[-1])
-        self.assertEqual((released[0], released[-1]), (2, 93))
+        self.assertEqual((inject[0], inject[-1]), (0, 94))
+        self.assertEqual(shs[-1], 93)
+        self.assertEqual((released[0], released[-1]), (2, 95))
         self.assertEqual([cycle for cycle in range(126) if not levels[cycle]["rst_n"]][:4], [0, 1, 2, 3])
 
     def test_linear_slots_differ_in_length_only(self):
-        short = [make_rig.slot_lines("linear_4", cycle)["cal_en"] for cycle in range(126)]
-        long = [make_rig.slot_lines("linear_12", cycle)["cal_en"] for cycle in range(126)]
-        self.assertEqual((sum(short), sum(long)), (8, 16))
+        for mode, length in (("linear_4", 8), ("linear_12", 16)):
+            levels = [make_rig.slot_lines(mode, cycle) for cycle in range(126)]
+            inject = [cycle for cycle, line in enumerate(levels) if line["cal_en"]]
+            released = [cycle for cycle, line in enumerate(levels) if not line["cal_pre"]]
+            self.assertEqual(inject, list(range(length)), mode)
+            self.assertEqual(released, list(range(2, length + 1)), mode)
 
     def test_unknown_mode_fails(self):
         with self.assertRaises(KeyError):
@@ -61,7 +64,8 @@ class Replay(unittest.TestCase):
     def test_edges_land_450_ns_after_their_clock_edge(self):
         text = make_rig.replay(3, [("image", 10.0), ("log_low", 100.0)], [(0.0, 1, 0)])
         self.assertEqual(edges(text, "rst_n3"), [(15.95, 0), (23.45, 1), (100.45, 0), (102.45, 1), (147.95, 0), (155.45, 1)])
-        self.assertEqual(edges(text, "cal_en3"), [(100.45, 1), (147.45, 0)])
+        self.assertEqual(edges(text, "cal_en3"), [(100.45, 1), (147.95, 0)])
+        self.assertEqual(edges(text, "cal_pre"), [(101.45, 0), (148.45, 1)])
         self.assertEqual(edges(text, "park_n")[:2], [(10.45, 1), (23.95, 0)])
 
     def test_select_change_follows_its_time(self):

@@ -24,8 +24,8 @@ vreplay_park_n replay_park_n 0 pwl 0 {vddl*0} 5.450u {vddl*0} 5.455u {vddl*1}
 + 564.950u {vddl*1} 564.955u {vddl*0}
 rreplay_park_n replay_park_n ls_park_n 1k
 vreplay_cal_en15 replay_cal_en15 0 pwl 0 {vddl*0} 383.450u {vddl*0} 383.455u {vddl*1}
-+ 430.450u {vddl*1} 430.455u {vddl*0} 509.450u {vddl*0} 509.455u {vddl*1}
-+ 556.450u {vddl*1} 556.455u {vddl*0}
++ 430.950u {vddl*1} 430.955u {vddl*0} 509.450u {vddl*0} 509.455u {vddl*1}
++ 556.950u {vddl*1} 556.955u {vddl*0}
 rreplay_cal_en15 replay_cal_en15 ls_cal_en15 1k
 vreplay_shs replay_shs 0 pwl 0 {vddl*0} 5.450u {vddl*0} 5.455u {vddl*1}
 + 10.450u {vddl*1} 10.455u {vddl*0} 131.450u {vddl*0} 131.455u {vddl*1}
@@ -42,8 +42,8 @@ vreplay_shr replay_shr 0 pwl 0 {vddl*0} 10.950u {vddl*0} 10.955u {vddl*1}
 + 561.950u {vddl*1} 561.955u {vddl*0}
 rreplay_shr replay_shr ls_shr 1k
 vreplay_cal_pre replay_cal_pre 0 pwl 0 {vddl*1} 384.450u {vddl*1} 384.455u {vddl*0}
-+ 430.450u {vddl*0} 430.455u {vddl*1} 510.450u {vddl*1} 510.455u {vddl*0}
-+ 556.450u {vddl*0} 556.455u {vddl*1}
++ 431.450u {vddl*0} 431.455u {vddl*1} 510.450u {vddl*1} 510.455u {vddl*0}
++ 557.450u {vddl*0} 557.455u {vddl*1}
 rreplay_cal_pre replay_cal_pre ls_cal_pre 1k
 vreplay_cal_lo replay_cal_lo 0 pwl 0 {vddl*1} 460.450u {vddl*1} 460.455u {vddl*0}
 rreplay_cal_lo replay_cal_lo ls_cal_lo 1k
