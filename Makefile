@@ -46,7 +46,7 @@ generated:
 	diff -u benches/rig/dark_slots.inc build/generated/rig/dark_slots.inc
 
 test:
-	$(PYTHON) -m unittest tests.test_measure tests.test_rig tests.test_calibration tests.test_characterise tests.test_model tests.test_model_bench
+	$(PYTHON) -m unittest tests.test_measure tests.test_rig tests.test_calibration tests.test_characterise tests.test_model tests.test_model_bench tests.test_sequencer_flow
 	$(KLAYOUT_PYTHON) -m unittest tests.test_layout
 
 $(VENV)/bin/python:
