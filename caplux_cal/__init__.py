@@ -16,6 +16,21 @@ SEARCH_LOW = -16.0
 SEARCH_HIGH = -3.0
 SEARCH_TOLERANCE = 1e-9
 
+# A read at or below a pixel's dark level (or its response at FLOOR, where that is higher) reads
+# as FLOOR (log10 A), far below the 1 pA that the column resolves. A read more than DARK_MARGIN
+# below the dark level can't be a read of that pixel.
+FLOOR = SEARCH_LOW
+DARK_MARGIN = 0.2
+
+# Plausible values for a caplux column. The linear reads carry the charge that the injection
+# switch leaves on pd when it opens (about 1 fC), so the dark current that the extraction finds
+# is the true one less that charge over the integration, and it may sit a little below zero.
+VOLTS = (0.0, 3.6)
+CONVERSION_GAIN = (1e12, 1e14)   # V/C, 1 to 100 mV/fC
+LOG_GAIN = (0.02, 0.15)          # V/decade
+DARK_CHARGE = (-5e-15, 50e-15)   # C over the integration, -5 to 50 pA at 1 ms
+COLUMN_SPREAD = 0.25             # a pixel's gains against the column median
+
 
 class CalibrationError(ValueError):
     pass
@@ -68,6 +83,9 @@ class PixelParameters:
     def logarithmic(self, log10_amps):
         return self.log_offset + self.log_gain * log10_amps
 
+    def dark_level(self):
+        return self.v0 + self.k * self.integration * self.idark
+
     def response(self, log10_amps):
         width = self.log_gain / math.log(10)
         linear = self.linear(log10_amps)
@@ -84,6 +102,14 @@ def _number(text, where):
         raise CalibrationError(f"{where}: '{text}' is not a number") from None
     if not math.isfinite(value):
         raise CalibrationError(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def _volts(text, where):
+    value = _number(text, where)
+    if not VOLTS[0] <= value <= VOLTS[1]:
+        raise CalibrationError(f"{where}: {value:.6g} V lies outside {VOLTS[0]:g} to {VOLTS[1]:g} V "
+                               "(the column's output in volts)")
     return value
 
 
@@ -108,7 +134,14 @@ def _rows(path, columns):
     if not text.endswith("\n"):
         raise CalibrationError(f"{path}: last line is not terminated, the file looks truncated")
 
-    lines = list(csv.reader(text.rstrip("\r\n").splitlines()))
+    # comment lines may lead, such as the line that names the command that wrote a file
+    raw = text.rstrip("\r\n").splitlines()
+    comments = 0
+    while comments < len(raw) and raw[comments].startswith("#"):
+        comments += 1
+    if comments == len(raw):
+        raise CalibrationError(f"{path}: no header line")
+    lines = list(csv.reader(raw[comments:]))
     header = [name.strip() for name in lines[0]]
     if header != columns:
         missing = [name for name in columns if name not in header]
@@ -119,7 +152,7 @@ def _rows(path, columns):
                                + (f" ({detail})" if detail else ""))
 
     rows = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in enumerate(lines[1:], start=comments + 2):
         where = f"{path}:{number}"
         if not fields:
             raise CalibrationError(f"{where}: blank line")
@@ -147,7 +180,7 @@ def read_measurements(path, pixels=None):
         pixel = _pixel(fields[0], where)
         if pixel in measurements:
             raise CalibrationError(f"{where}: pixel {pixel} appears twice")
-        values = [_number(field, f"{where} {name}") for name, field in zip(MEASUREMENT_COLUMNS[1:], fields[1:])]
+        values = [_volts(field, f"{where} {name}") for name, field in zip(MEASUREMENT_COLUMNS[1:], fields[1:])]
         measurements[pixel] = Measurement(pixel, *values)
     _complete(path, measurements, pixels)
     return measurements
@@ -161,11 +194,14 @@ def read_parameters(path):
             raise CalibrationError(f"{where}: pixel {pixel} appears twice")
         values = [_number(field, f"{where} {name}") for name, field in zip(PARAMETER_COLUMNS[1:], fields[1:])]
         entry = PixelParameters(pixel, *values)
-        for name in ("k", "log_gain", "integration"):
-            if getattr(entry, name) <= 0:
-                raise CalibrationError(f"{where}: pixel {pixel} has {name} {getattr(entry, name)}, must be positive")
+        if entry.integration <= 0:
+            raise CalibrationError(f"{where}: pixel {pixel} has integration {entry.integration}, must be positive")
         parameters[pixel] = entry
     _complete(path, parameters, None)
+    try:
+        check_column(parameters)
+    except CalibrationError as error:
+        raise CalibrationError(f"{path}: {error}") from None
     return parameters
 
 
@@ -178,13 +214,13 @@ def read_reads(path):
             raise CalibrationError(f"{where}: empty label")
         if (pixel, label) in reads:
             raise CalibrationError(f"{where}: pixel {pixel} label '{label}' appears twice")
-        reads[pixel, label] = _number(fields[2], f"{where} volts")
+        reads[pixel, label] = _volts(fields[2], f"{where} volts")
     return reads
 
 
 # CSV writing
 
-def write_rows(path, columns, rows):
+def write_rows(path, columns, rows, comment=None):
     """Writes through a temporary file in the same folder, so a failed run leaves no partial file."""
     path = Path(path)
     try:
@@ -195,6 +231,8 @@ def write_rows(path, columns, rows):
     try:
         with handle:
             writer = csv.writer(handle, lineterminator="\n")
+            if comment:
+                handle.write(f"# {comment}\n")
             writer.writerow(columns)
             writer.writerows(rows)
         os.replace(handle.name, path)
@@ -203,11 +241,11 @@ def write_rows(path, columns, rows):
         raise
 
 
-def write_parameters(path, parameters):
+def write_parameters(path, parameters, comment=None):
     write_rows(path, PARAMETER_COLUMNS,
                [[entry.pixel, repr(entry.v0), repr(entry.k), repr(entry.idark), repr(entry.log_gain),
                  repr(entry.log_offset), repr(entry.integration)]
-                for entry in sorted(parameters.values(), key=lambda entry: entry.pixel)])
+                for entry in sorted(parameters.values(), key=lambda entry: entry.pixel)], comment)
 
 
 # Four-measurement extraction
@@ -232,20 +270,66 @@ def extract_pixel(measurement, settings):
     return PixelParameters(pixel, v0, k, idark, log_gain, log_offset, settings.integration)
 
 
+def check_pixel(entry):
+    """Refuses a pixel whose parameters no caplux column could give."""
+    pixel = entry.pixel
+    if not CONVERSION_GAIN[0] <= entry.k <= CONVERSION_GAIN[1]:
+        raise CalibrationError(f"pixel {pixel}: conversion gain {entry.k * 1e-12:.4g} mV/fC lies outside "
+                               f"{CONVERSION_GAIN[0] * 1e-12:g} to {CONVERSION_GAIN[1] * 1e-12:g} mV/fC")
+    if not LOG_GAIN[0] <= entry.log_gain <= LOG_GAIN[1]:
+        raise CalibrationError(f"pixel {pixel}: log gain {entry.log_gain * 1e3:.4g} mV/decade lies outside "
+                               f"{LOG_GAIN[0] * 1e3:g} to {LOG_GAIN[1] * 1e3:g} mV/decade")
+    charge = entry.idark * entry.integration
+    if not DARK_CHARGE[0] <= charge <= DARK_CHARGE[1]:
+        low, high = (bound / entry.integration for bound in DARK_CHARGE)
+        raise CalibrationError(f"pixel {pixel}: dark current {entry.idark * 1e12:.4g} pA lies outside "
+                               f"{low * 1e12:g} to {high * 1e12:g} pA for this integration "
+                               "(the dark frame must be taken in the dark)")
+    for name in ("v0", "log_offset"):
+        if not math.isfinite(getattr(entry, name)):
+            raise CalibrationError(f"pixel {pixel}: {name} is not finite")
+    dark = entry.dark_level()
+    if not VOLTS[0] <= dark <= VOLTS[1]:
+        raise CalibrationError(f"pixel {pixel}: dark level {dark:.6g} V lies outside {VOLTS[0]:g} to {VOLTS[1]:g} V")
+
+
+def check_column(parameters):
+    """Every pixel on its own, then its gains against the column median."""
+    for entry in parameters.values():
+        check_pixel(entry)
+    for name, label, scale, unit in (("k", "conversion gain", 1e-12, "mV/fC"),
+                                     ("log_gain", "log gain", 1e3, "mV/decade")):
+        values = sorted(getattr(entry, name) for entry in parameters.values())
+        middle = len(values) // 2
+        median = values[middle] if len(values) % 2 else 0.5 * (values[middle - 1] + values[middle])
+        for pixel in sorted(parameters):
+            value = getattr(parameters[pixel], name)
+            if abs(value / median - 1) > COLUMN_SPREAD:
+                raise CalibrationError(f"pixel {pixel}: {label} {value * scale:.4g} {unit} is more than "
+                                       f"{COLUMN_SPREAD:.0%} from the column median {median * scale:.4g} {unit}")
+
+
 def extract(measurements, settings=Settings()):
     settings.check()
-    return {pixel: extract_pixel(measurement, settings) for pixel, measurement in sorted(measurements.items())}
+    parameters = {pixel: extract_pixel(measurement, settings) for pixel, measurement in sorted(measurements.items())}
+    check_column(parameters)
+    return parameters
 
 
 # Correction
 
 def correct(parameters, volts):
-    """Returns log10 of the photocurrent (A) at which the pixel's response equals volts."""
+    """Returns log10 of the photocurrent (A) at which the pixel's response equals volts, or FLOOR
+    for a read at or below the pixel's dark level."""
     low, high = SEARCH_LOW, SEARCH_HIGH
     bottom, top = parameters.response(low), parameters.response(high)
-    if not bottom <= volts <= top:
-        raise CalibrationError(f"pixel {parameters.pixel}: {volts:.6g} V lies outside the response "
-                               f"from 1e{low:.0f} to 1e{high:.0f} A ({bottom:.6g} to {top:.6g} V)")
+    dark = parameters.dark_level()
+    if volts < dark - DARK_MARGIN or volts > top:
+        raise CalibrationError(f"pixel {parameters.pixel}: {volts:.6g} V lies outside the response, "
+                               f"from {DARK_MARGIN:g} V below its dark level ({dark:.6g} V) to {top:.6g} V "
+                               f"at 1e{high:.0f} A")
+    if volts <= max(bottom, dark):
+        return FLOOR
     while high - low > SEARCH_TOLERANCE:
         middle = 0.5 * (low + high)
         if parameters.response(middle) < volts:

@@ -1,7 +1,9 @@
 import argparse
+import os
 import sys
+from pathlib import Path
 
-from . import (CORRECTED_COLUMNS, CalibrationError, Settings, correct, extract, read_measurements,
+from . import (CORRECTED_COLUMNS, FLOOR, CalibrationError, Settings, correct, extract, read_measurements,
                read_parameters, read_reads, worst_deviation, write_parameters, write_rows)
 
 PROGRAM = "caplux_cal"
@@ -36,7 +38,19 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+def check_output(output, inputs):
+    """Refuses an output that names an input, by any spelling or link, before anything is read."""
+    target = Path(output)
+    for source in inputs:
+        same = target.resolve() == Path(source).resolve()
+        if not same and target.exists() and Path(source).exists():
+            same = os.path.samefile(target, source)
+        if same:
+            raise CalibrationError(f"output {output} names an input ({source})")
+
+
 def run_extract(options):
+    check_output(options.parameters, [options.measurements])
     settings = Settings(integration=options.integration_us * 1e-6, cycle=options.cycle_us * 1e-6,
                         short_cycles=options.short_cycles, long_cycles=options.long_cycles,
                         i_lo=options.i_lo_na * 1e-9, ratio=options.ratio)
@@ -46,6 +60,7 @@ def run_extract(options):
 
 
 def run_correct(options):
+    check_output(options.output, [options.parameters, options.reads])
     parameters = read_parameters(options.parameters)
     reads = read_reads(options.reads)
 
@@ -62,8 +77,9 @@ def run_correct(options):
                [[pixel, label, repr(reads[pixel, label]), f"{value:.9f}"]
                 for (pixel, label), value in corrected.items()])
     deviation, pixel, label = worst_deviation(corrected)
-    print(f"{PROGRAM}: {len(corrected)} reads corrected, worst deviation from a label's mean "
-          f"{deviation:+.4f} decade (pixel {pixel}, label '{label}')")
+    floored = sum(value == FLOOR for value in corrected.values())
+    print(f"{PROGRAM}: {len(corrected)} reads corrected, {floored} at the floor (1e{FLOOR:.0f} A), worst deviation "
+          f"from a label's mean {deviation:+.4f} decade (pixel {pixel}, label '{label}')")
 
 
 def main(argv=None):

@@ -137,9 +137,98 @@ class KnownAnswer(unittest.TestCase):
 
     def test_read_outside_the_response_fails(self):
         truth, parameters = COLUMN[4], self.parameters[4]
-        for volts in (truth.image(0.0) - 0.05, truth.image(1e-3) + 0.05):
+        for volts in (truth.image(0.0) - 0.25, truth.image(1e-3) + 0.05):
             with self.assertRaisesRegex(CalibrationError, "pixel 4"):
                 caplux_cal.correct(parameters, volts)
+
+    def test_dark_reads_map_to_the_floor(self):
+        for pixel, truth in enumerate(COLUMN):
+            parameters = self.parameters[pixel]
+            self.assertAlmostEqual(parameters.dark_level(), truth.image(0.0), delta=1e-9)
+            for volts in (truth.image(0.0), truth.image(0.0) - 0.001, truth.image(0.0) - 0.19):
+                self.assertEqual(caplux_cal.correct(parameters, volts), caplux_cal.FLOOR, f"pixel {pixel}")
+            self.assertAlmostEqual(caplux_cal.correct(parameters, truth.image(2e-12)), math.log10(2e-12),
+                                   delta=0.01)
+        self.assertEqual(caplux_cal.FLOOR, -16.0)
+
+
+def shifted(rows, pixel, **fields):
+    """The measurements with some fields of one pixel moved by a number of volts."""
+    row = rows[pixel]
+    rows = dict(rows)
+    rows[pixel] = replace(row, **{name: getattr(row, name) + volts for name, volts in fields.items()})
+    return rows
+
+
+class Plausibility(unittest.TestCase):
+    def setUp(self):
+        self.rows = measurements()
+        self.parameters = caplux_cal.extract(self.rows)
+
+    def dark_shift(self, pixel, amps):
+        """The move of a pixel's dark read that changes its dark current by amps."""
+        return self.parameters[pixel].k * INTEGRATION * amps
+
+    def test_known_dark_current_below_zero_is_kept(self):
+        rows = shifted(self.rows, 5, dark=self.dark_shift(5, -3e-12 - self.parameters[5].idark))
+        found = caplux_cal.extract(rows)[5].idark
+        self.assertAlmostEqual(found / -3e-12, 1.0, delta=0.01)
+
+    def test_negative_dark_current_is_refused(self):
+        rows = shifted(self.rows, 5, dark=self.dark_shift(5, -20e-12 - self.parameters[5].idark))
+        with self.assertRaisesRegex(CalibrationError, r"pixel 5: dark current -20 pA lies outside -5 to 50 pA"):
+            caplux_cal.extract(rows)
+
+    def test_dark_frame_in_the_light_is_refused(self):
+        rows = shifted(self.rows, 9, dark=self.dark_shift(9, 60e-12 - self.parameters[9].idark))
+        with self.assertRaisesRegex(CalibrationError, r"pixel 9: dark current 60 pA .*in the dark"):
+            caplux_cal.extract(rows)
+
+    def test_log_reads_one_millivolt_apart_are_refused(self):
+        rows = dict(self.rows)
+        rows[3] = replace(rows[3], log_high=rows[3].log_low + 0.001)
+        with self.assertRaisesRegex(CalibrationError, r"pixel 3: log gain 1 mV/decade lies outside 20 to 150"):
+            caplux_cal.extract(rows)
+
+    def test_log_gain_against_the_column(self):
+        # 20% from the column median passes and 30% fails, low or high, in either of two pixels
+        gains = sorted(entry.log_gain for entry in self.parameters.values())
+        median = 0.5 * (gains[7] + gains[8])
+        for pixel in (2, 12):
+            gain = self.parameters[pixel].log_gain
+            for share, refused in ((0.8, False), (1.2, False), (0.7, True), (1.3, True)):
+                # the ratio of 10 makes the log reads one decade apart
+                rows = shifted(self.rows, pixel, log_high=share * median - gain)
+                if refused:
+                    with self.assertRaisesRegex(CalibrationError, rf"pixel {pixel}: log gain .* more than 25%"):
+                        caplux_cal.extract(rows)
+                else:
+                    found = caplux_cal.extract(rows)[pixel].log_gain
+                    self.assertAlmostEqual(found / median, share, delta=1e-3)
+
+    def test_conversion_gain_doubled_in_one_pixel_is_refused(self):
+        step = self.rows[6].linear_12 - self.rows[6].linear_4
+        with self.assertRaisesRegex(CalibrationError, r"pixel 6: conversion gain .* more than 25%"):
+            caplux_cal.extract(shifted(self.rows, 6, linear_12=step))
+
+    def test_conversion_gain_out_of_range_in_every_pixel(self):
+        # the injection steps read a hundredth of their size, as from a column with a 100 times larger C
+        rows = {pixel: replace(row, linear_12=row.linear_4 + 0.01 * (row.linear_12 - row.linear_4))
+                for pixel, row in self.rows.items()}
+        with self.assertRaisesRegex(CalibrationError, r"pixel 0: conversion gain 0\.\d+ mV/fC lies outside 1 to 100"):
+            caplux_cal.extract(rows)
+
+    def test_parameters_in_other_units_are_refused(self):
+        for name, scale, pattern in (("k", 1e3, "conversion gain"), ("log_gain", 1e3, "log gain"),
+                                     ("idark", 1e12, "dark current")):
+            with tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "p.csv"
+                changed = {pixel: replace(entry, **{name: getattr(entry, name) * scale})
+                           for pixel, entry in self.parameters.items()}
+                changed[0] = replace(changed[0], idark=1e-12) if name == "idark" else changed[0]
+                caplux_cal.write_parameters(path, changed)
+                with self.assertRaisesRegex(CalibrationError, pattern):
+                    caplux_cal.read_parameters(path)
 
 
 class FactorOfTwo(unittest.TestCase):
@@ -287,6 +376,18 @@ class CommandLine(unittest.TestCase):
             pixel, label, volts, found = row.split(",")
             self.assertAlmostEqual(float(found), float(label[2:]), delta=0.01, msg=row)
 
+    def test_leading_comment_lines(self):
+        source, parameters = self.folder / "m.csv", self.folder / "p.csv"
+        source.write_text("# measured at 27 C\n# second note\n" + self.with_field(4, 2, "0.7x"))
+        self.assertFails(self.run_tool("extract", source, parameters), parameters, r"m\.csv:7 linear_4")
+        source.write_text("# measured at 27 C\n" + self.good)
+        result = self.run_tool("extract", source, parameters)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(caplux_cal.read_parameters(parameters), caplux_cal.extract(measurements()))
+
+    def test_comments_alone(self):
+        self.extract_text("# nothing else\n", "no header line")
+
     def test_missing_file(self):
         output = self.folder / "parameters.csv"
         self.assertFails(self.run_tool("extract", self.folder / "absent.csv", output), output, "absent.csv")
@@ -341,13 +442,73 @@ class CommandLine(unittest.TestCase):
         extracted[2] = replace(extracted[2], log_gain=-0.07)
         caplux_cal.write_parameters(parameters, extracted)
         reads.write_text(f"pixel,label,volts\n3,a,{COLUMN[3].image(1e-8)!r}\n")
-        self.assertFails(self.run_tool("correct", parameters, reads, output), output, "pixel 2 has log_gain")
+        self.assertFails(self.run_tool("correct", parameters, reads, output), output, "pixel 2: log gain -70")
 
     def test_read_outside_the_response(self):
         parameters, reads, output = (self.folder / name for name in ("p.csv", "reads.csv", "out.csv"))
         caplux_cal.write_parameters(parameters, caplux_cal.extract(measurements()))
         reads.write_text(f"pixel,label,volts\n3,a,{COLUMN[3].image(1e-8)!r}\n4,dim,0.5\n")
         self.assertFails(self.run_tool("correct", parameters, reads, output), output, "'dim', pixel 4")
+
+    def test_file_in_millivolts(self):
+        lines = self.good.splitlines()
+        scaled = [lines[0]] + [",".join([fields[0]] + [repr(1000 * float(value)) for value in fields[1:]])
+                               for fields in (line.split(",") for line in lines[1:])]
+        self.extract_text("\n".join(scaled) + "\n", r"dark: \d+\.?\d* V lies outside 0 to 3\.6 V")
+
+    def test_reads_in_millivolts(self):
+        parameters, reads, output = (self.folder / name for name in ("p.csv", "reads.csv", "out.csv"))
+        caplux_cal.write_parameters(parameters, caplux_cal.extract(measurements()))
+        reads.write_text(f"pixel,label,volts\n3,a,{1000 * COLUMN[3].image(1e-8)!r}\n")
+        self.assertFails(self.run_tool("correct", parameters, reads, output), output, "outside 0 to 3.6 V")
+
+    def test_output_naming_an_input_is_refused(self):
+        source = self.folder / "a.csv"
+        source.write_text(self.good)
+        for output in (source, self.folder / "." / "a.csv"):
+            result = self.run_tool("extract", source, output)
+            self.assertEqual(result.returncode, 1, result.stderr)
+            self.assertRegex(result.stderr, r"^caplux_cal: error: output .*a\.csv names an input")
+            self.assertEqual(source.read_text(), self.good)
+        self.assertEqual(sorted(path.name for path in self.folder.iterdir()), ["a.csv"])
+
+    def test_output_naming_an_input_through_a_link_is_refused(self):
+        source = self.folder / "a.csv"
+        source.write_text(self.good)
+        link = self.folder / "b.csv"
+        link.symlink_to(source)
+        result = self.run_tool("extract", source, link)
+        self.assertEqual(result.returncode, 1, result.stderr)
+        self.assertIn("names an input", result.stderr)
+        self.assertEqual(source.read_text(), self.good)
+
+    def test_correct_output_naming_either_input_is_refused(self):
+        parameters, reads = self.folder / "p.csv", self.folder / "reads.csv"
+        caplux_cal.write_parameters(parameters, caplux_cal.extract(measurements()))
+        text = f"pixel,label,volts\n3,a,{COLUMN[3].image(1e-8)!r}\n"
+        reads.write_text(text)
+        kept = parameters.read_text()
+        for output in (parameters, reads):
+            result = self.run_tool("correct", parameters, reads, output)
+            self.assertEqual(result.returncode, 1, result.stderr)
+            self.assertIn("names an input", result.stderr)
+        self.assertEqual((parameters.read_text(), reads.read_text()), (kept, text))
+
+    def test_dark_reads_of_a_whole_image(self):
+        parameters, reads, output = (self.folder / name for name in ("p.csv", "reads.csv", "out.csv"))
+        caplux_cal.write_parameters(parameters, caplux_cal.extract(measurements()))
+        lines = ["pixel,label,volts"]
+        lines += [f"{pixel},dark,{truth.image(0.0) - 0.0005!r}" for pixel, truth in enumerate(COLUMN)]
+        lines += [f"{pixel},bright,{truth.image(1e-8)!r}" for pixel, truth in enumerate(COLUMN)]
+        reads.write_text("\n".join(lines) + "\n")
+        result = self.run_tool("correct", parameters, reads, output)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("16 at the floor", result.stdout)
+        rows = [line.split(",") for line in output.read_text().splitlines()[1:]]
+        self.assertEqual(len(rows), 32)
+        for pixel, label, _, found in rows:
+            expected = -16.0 if label == "dark" else -8.0
+            self.assertAlmostEqual(float(found), expected, delta=0.01, msg=f"pixel {pixel} {label}")
 
     def with_field(self, line, column, text):
         lines = self.good.splitlines()
