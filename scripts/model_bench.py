@@ -22,14 +22,6 @@ DELAY = make_rig.DELAY_US
 EDGE = make_rig.EDGE_US
 NANO = 1e-9
 
-def settle_time(current):
-    """Least time (us) from a release to the end of SHS for a read at the log level: the linear
-    discharge from the kicked reset level to the log level plus four time constants C n phi_t / I,
-    at the slowest corner. The extracted pd holds about 46.5 fF at ss_cold and falls about 1.2 V,
-    so 70 fC over the current, and 2 us of margin."""
-    return 70e-15 / current * 1e6 + 2.0
-
-
 # Slots: (sequencer mode, (read start, end of the injection), length in cycles). Every line moves at
 # the sequencer's own cycle inside a slot, and a slot ends a cycle after its row is deselected
 # rather than at cycle 126. The log slots keep the sequencer's 40 us injection: at ss_cold the cal
@@ -49,6 +41,24 @@ CHARACTERISATION_CURRENTS = (1.78e-9, 56.2e-9)
 STEP_CURRENT = 10e-9
 CHECK_ROW = 15
 LEAST_WAIT = 40.0  # us from a release to the end of the next SHS of the same row, whatever the current
+WAIT_MARGIN = 1.2
+WAIT_SLACK = 2.0   # us
+SIZING_CURRENTS = (STEP_CURRENT, 100e-9)
+
+
+@dataclass(frozen=True)
+class Waits:
+    """The column's own C at pd and log levels, from the sizing run: the largest C, the largest fall
+    from the kicked reset level to the log level at 10 nA, and the largest n phi_t of any pixel."""
+    capacitance: float  # F
+    span: float         # V
+    nphit: float        # V
+
+    def settle(self, current):
+        """Least time (us) from a release to the end of SHS for a read at the log level: the linear
+        discharge to the log level and four time constants C n phi_t / I, with a margin."""
+        span = self.span + self.nphit * math.log(current / SIZING_CURRENTS[0])
+        return WAIT_MARGIN * self.capacitance * (span + 4 * self.nphit) / current * 1e6 + WAIT_SLACK
 
 
 @dataclass
@@ -115,11 +125,60 @@ class Schedule:
         return self.busy_until + 2.0
 
 
-def build_schedule():
+def sizing_schedule():
+    """A short run that gives the waits: every row released in the dark for the kick, then under
+    10 nA for C from the linear discharge, held there to its log level, then at 100 nA."""
+    plan = Schedule()
+    for row in ROWS:
+        plan.set(f"rst_n{row}", 10.0, 1)
+        plan.probe(f"kick/{row}", f"pd{row}", 12.0)
+        plan.set(f"rst_n{row}", 14.0, 0)
+        plan.light(row, 14.0, SIZING_CURRENTS[0])
+        plan.set(f"rst_n{row}", 20.0, 1)
+        plan.probe(f"step_early/{row}", f"pd{row}", 20.5)
+        plan.probe(f"step_late/{row}", f"pd{row}", 22.5)
+        plan.probe(f"log_early/{row}", f"pd{row}", 50.0)
+        plan.probe(f"log_0/{row}", f"pd{row}", 60.0)
+        plan.light(row, 60.0, SIZING_CURRENTS[1])
+        plan.probe(f"log_1/{row}", f"pd{row}", 66.0)
+    plan.busy_until = 66.0
+    return plan
+
+
+def size_waits(levels, vdd):
+    """The waits from the sizing run's probes, for the slowest pixel of the column."""
+    capacitance = span = nphit = 0.0
+    for row in ROWS:
+        drop = levels[f"step_early/{row}"] - levels[f"step_late/{row}"]
+        if drop <= 0:
+            raise ValueError(f"sizing: pixel {row}: pd did not fall under {SIZING_CURRENTS[0]:.3g} A")
+        first, second = levels[f"log_0/{row}"], levels[f"log_1/{row}"]
+        if abs(levels[f"log_early/{row}"] - first) > 0.002:
+            raise ValueError(f"sizing: pixel {row}: pd moved by more than 2 mV in the last 10 us at "
+                             f"{SIZING_CURRENTS[0]:.3g} A, so it had not reached its log level")
+        if second >= first:
+            raise ValueError(f"sizing: pixel {row}: pd did not fall from {SIZING_CURRENTS[0]:.3g} A "
+                             f"to {SIZING_CURRENTS[1]:.3g} A")
+        capacitance = max(capacitance, SIZING_CURRENTS[0] * 2e-6 / drop)
+        span = max(span, levels[f"kick/{row}"] - first)
+        nphit = max(nphit, (first - second) / math.log(SIZING_CURRENTS[1] / SIZING_CURRENTS[0]))
+    if not 5e-15 < capacitance < 1e-12:
+        raise ValueError(f"sizing: C at pd of {capacitance * 1e15:.4g} fF is not a pixel's")
+    if not 0 < span < vdd:
+        raise ValueError(f"sizing: a fall of {span:.4g} V to the log level is not a pixel's")
+    return Waits(capacitance, span, nphit)
+
+
+def build_schedule(waits):
     """The whole transistor run: block characterisation, then the four calibration measurements and
-    the reads, each row in shortened slots with the sequencer's timing inside the slot."""
+    the reads, each row in shortened slots with the sequencer's timing inside the slot, and every
+    read's wait from the sizing run."""
     plan = Schedule()
     rows = list(ROWS)
+
+    def least_start(row, current):
+        """The earliest slot start whose SHS ends a settling time after the row's last release."""
+        return plan.releases[row] - DELAY + max(waits.settle(current), LEAST_WAIT) - 5.0
 
     # every row reset together, released in the dark: the reset kick
     for row in rows:
@@ -154,9 +213,9 @@ def build_schedule():
     # characterisation reads at two currents between the read currents
     for index, current in enumerate(CHARACTERISATION_CURRENTS):
         following = CHARACTERISATION_CURRENTS[index + 1] if index + 1 < len(CHARACTERISATION_CURRENTS) else 0.0
-        start = plan.busy_until
         for row in rows:
-            release = plan.slot(row, "read", start + READ_SLOT * row, f"characterise_{index}/{row}")
+            start = max(plan.busy_until, least_start(row, current))
+            release = plan.slot(row, "read", start, f"characterise_{index}/{row}")
             plan.light(row, release + 0.01, following)
 
     # Log calibration slots, no light. In a frame the current select changes with row 0's slot and
@@ -184,12 +243,12 @@ def build_schedule():
     start = plan.busy_until + 1.0
     for row, index in queue:
         current = READ_CURRENTS[index]
-        start = max(start, plan.releases[row] - DELAY + max(settle_time(current), LEAST_WAIT) - 5.0)
+        start = max(start, least_start(row, current))
         if check_start is not None and not checked and start + READ_SLOT > check_start:
             release = plan.slot(CHECK_ROW, "read", check_start, f"check/{CHECK_ROW}")
             plan.light(CHECK_ROW, release + 0.01, READ_CURRENTS[1])
             checked = True
-            start = max(plan.busy_until, plan.releases[row] - DELAY + max(settle_time(current), LEAST_WAIT) - 5.0)
+            start = max(plan.busy_until, least_start(row, current))
         release = plan.slot(row, "read", start, f"read_{index}/{row}")
         if row == CHECK_ROW and index == 0:
             check_start = start + 1008.0
@@ -226,11 +285,11 @@ def pwl(points, scale):
     return words
 
 
-def deck(plan, header, netlist):
+def deck(plan, header, netlist, title, waves):
     """The ngspice deck of one transistor run."""
     rig = make_rig.column(root=ROOT, netlist=False)
 
-    body = ["caplux model bench: characterisation, calibration slots and reads of the 16 pixels", "",
+    body = [f"caplux model bench: {title}", "",
             f".include {header}", f".include {netlist}", "", rig, "", "* logic inputs, shortened slots"]
     for name, wave in plan.lines.items():
         body.append(make_rig.wrap(pwl(wave, lambda level: f"{{vddl*{level}}}"), f"vline_{name} line_{name} 0 pwl"))
@@ -247,7 +306,7 @@ def deck(plan, header, netlist):
     body += ["", ".control", "set num_threads=1", "option klu", f"save {nodes}",
              f"tran 10n {plan.end:.3f}u 0 2u",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             f"wrdata waves.txt {nodes}", "rusage time", ".endc", "", ".end", ""]
+             f"wrdata {waves} {nodes}", "rusage time", ".endc", "", ".end", ""]
     return "\n".join(body)
 
 
@@ -446,10 +505,12 @@ def calibration_reads(text):
 
 def calibrate(reads, slopes, folder, name="calibrated"):
     """The library's four-measurement extraction and correction on one set of reads. Deviations
-    from the column mean are taken back to volts with each pixel's measured gain and turned into
-    decades with the true mean slope, so a calibration gain that is wrong for every pixel alike
-    can't shrink them; such a gain is judged on its own against the true slope. Returns the worst
-    deviation (inf when the library refuses the measurements, with its reason) and the gain error."""
+    from the column mean are taken back to volts with the column's mean measured log gain and turned
+    into decades with the true mean slope, so a calibration gain that is wrong for every pixel alike
+    can't shrink them; such a gain is judged on its own against the true slope. The mean, not each
+    pixel's own gain, because a pixel whose gain reads low would shrink its own deviation. Returns
+    the worst deviation (inf when the library refuses the measurements, with its reason) and the
+    gain error."""
     settings = caplux_cal.Settings()
     true_slope = sum(slopes.values()) / len(slopes)
     measured_slope = sum(reads[("log_high", row)] - reads[("log_low", row)] for row in ROWS) / (
@@ -470,6 +531,7 @@ def calibrate(reads, slopes, folder, name="calibrated"):
     except caplux_cal.CalibrationError as error:
         return math.inf, gain_error, f"the calibration refused the measurements: {error}"
 
+    column_gain = math.fsum(parameters[row].log_gain for row in ROWS) / len(ROWS)
     worst = 0.0
     with open(Path(folder) / f"{name}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -477,7 +539,7 @@ def calibrate(reads, slopes, folder, name="calibrated"):
         for index, current in enumerate(READ_CURRENTS):
             mean = sum(corrected[(row, index)] for row in ROWS) / len(ROWS)
             for row in ROWS:
-                deviation = (corrected[(row, index)] - mean) * parameters[row].log_gain / true_slope
+                deviation = (corrected[(row, index)] - mean) * column_gain / true_slope
                 worst = max(worst, abs(deviation))
                 writer.writerow([row, f"{current:.4g}", f"{corrected[(row, index)]:.6f}", f"{deviation:.6f}"])
     if abs(gain_error) > 0.1:
@@ -493,21 +555,32 @@ def spice_cpu(text):
     raise ValueError("ngspice printed no analysis time")
 
 
+def transistors(folder, name, plan, header, netlist, title):
+    """One ngspice run of a schedule: the probes' levels and the analysis time (s)."""
+    waves = f"{name}_waves.txt"
+    (folder / f"{name}.sp").write_text(deck(plan, header, netlist, title, waves))
+    (folder / waves).unlink(missing_ok=True)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}_spice.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not (folder / waves).exists():
+        raise RuntimeError(f"ngspice failed on {name}.sp (exit {run.returncode}); see {name}_spice.log")
+    return probe_levels(plan, read_waves(folder / waves)), spice_cpu(run.stdout + run.stderr)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # transistors
-    plan = build_schedule()
-    (folder / "model.sp").write_text(deck(plan, header, netlist))
-    (folder / "waves.txt").unlink(missing_ok=True)
-    run = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "spice.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not (folder / "waves.txt").exists():
-        raise RuntimeError(f"ngspice failed (exit {run.returncode}); see spice.log")
-    levels = probe_levels(plan, read_waves(folder / "waves.txt"))
-    cpu = spice_cpu(run.stdout + run.stderr)
+    # the waits from the column's own C at pd, then the transistor run
+    sizing = sizing_schedule()
+    sizing_levels, sizing_cpu = transistors(folder, "sizing", sizing, header, netlist,
+                                            "C at pd and log levels of the 16 pixels, for the waits")
+    waits = size_waits(sizing_levels, vdd)
+    plan = build_schedule(waits)
+    levels, cpu = transistors(folder, "model", plan, header, netlist,
+                              "characterisation, calibration slots and reads of the 16 pixels")
+    cpu += sizing_cpu
     with open(folder / "transistors.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["probe", "volts"])
@@ -555,6 +628,10 @@ def main():
     transistor_worst, _, transistor_reason = calibrate(measured, fitted, folder, "transistors_calibrated")
 
     check = abs(levels[f"check/{CHECK_ROW}/out"] - levels[f"read_0/{CHECK_ROW}/out"])
+    print(f"sizing: C at pd up to {waits.capacitance * 1e15:.2f} fF, fall to the log level at 10 nA up to "
+          f"{waits.span:.4f} V, n phi_t up to {1000 * waits.nphit:.2f} mV")
+    print(f"waits from a release to the end of SHS: {waits.settle(1e-9):.1f} us at 1 nA, "
+          f"{waits.settle(3.16e-9):.1f} us at 3.16 nA (the log injection gives 45 us)")
     print(f"source currents from the characterisation: {source[0]:.4e} A and {source[1]:.4e} A")
     print(f"model_error_mv = {1000 * max(log_region):.3f}")
     print(f"linear_error_mv = {1000 * max(linear_region):.3f}")

@@ -10,7 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import model_bench  # noqa: E402
 
-PLAN = model_bench.build_schedule()
+# the extracted column at ss_cold: 46.5 fF at pd, 1.2 V to the log level at 10 nA
+WAITS = model_bench.Waits(capacitance=46.5e-15, span=1.2, nphit=0.031)
+PLAN = model_bench.build_schedule(WAITS)
 
 
 def level(name, time):
@@ -71,10 +73,10 @@ class Schedule(unittest.TestCase):
         _, _, first, _ = slot(f"read_0/{row}")
         release = rises(f"rst_n{row}", 0, first)[-1]
         shs_end = falls("shs", first, first + 15)[0]
-        self.assertAlmostEqual(shs_end - release, model_bench.settle_time(1e-9), places=6)
+        self.assertAlmostEqual(shs_end - release, WAITS.settle(1e-9), places=6)
         shortest = min(falls("shs", start, start + 15)[0] - rises(f"rst_n{other}", 0, start)[-1]
                        for other, kind, start, label in PLAN.slots if label.startswith("read_0/"))
-        self.assertAlmostEqual(shortest, model_bench.settle_time(1e-9), places=6)
+        self.assertAlmostEqual(shortest, WAITS.settle(1e-9), places=6)
 
     def test_every_read_follows_its_release_by_the_settling_time(self):
         for row, kind, start, label in PLAN.slots:
@@ -83,7 +85,7 @@ class Schedule(unittest.TestCase):
             current = model_bench.READ_CURRENTS[int(label.split("/")[0][5:])]
             before = [time for time in rises(f"rst_n{row}", 0, start)]
             shs_end = falls("shs", start, start + 15)[0]
-            self.assertGreaterEqual(shs_end - before[-1], model_bench.settle_time(current) - 1e-6, label)
+            self.assertGreaterEqual(shs_end - before[-1], WAITS.settle(current) - 1e-6, label)
             light = [amps for time, amps in PLAN.lights[row] if time <= shs_end][-1]
             self.assertEqual(light, current, label)
 
@@ -117,10 +119,134 @@ class Schedule(unittest.TestCase):
         # the dark frame and the check read are the only waits of a whole frame
         self.assertLess(PLAN.end, 5500.0)
 
+    def test_characterisation_reads_follow_their_release_by_the_settling_time(self):
+        for index, current in enumerate(model_bench.CHARACTERISATION_CURRENTS):
+            for row in (0, 15):
+                _, _, start, _ = slot(f"characterise_{index}/{row}")
+                release = rises(f"rst_n{row}", 0, start)[-1]
+                shs_end = falls("shs", start, start + 15)[0]
+                self.assertGreaterEqual(shs_end - release, WAITS.settle(current) - 1e-6, f"{index} {row}")
+
+
+class LargerPixel(unittest.TestCase):
+    """A pixel redrawn with 90 fF at pd waits longer before every read and still fits."""
+
+    def setUp(self):
+        self.waits = model_bench.Waits(capacitance=90e-15, span=1.3, nphit=0.04)
+        self.plan = model_bench.build_schedule(self.waits)
+
+    def test_waits_grow_with_c(self):
+        self.assertGreater(self.waits.settle(1e-9), 2 * WAITS.settle(1e-9) - 10.0)
+        for row, kind, start, label in self.plan.slots:
+            if not label.startswith(("read_", "characterise_")):
+                continue
+            group = label.split("/")[0]
+            currents = model_bench.READ_CURRENTS if group.startswith("read_") else model_bench.CHARACTERISATION_CURRENTS
+            current = currents[int(group.rsplit("_", 1)[1])]
+            wave = self.plan.lines[f"rst_n{row}"]
+            release = [time for (time, step), (_, before) in zip(wave[1:], wave)
+                       if before == 0 and step == 1 and time < start][-1]
+            shs = self.plan.lines["shs"]
+            shs_end = [time for (time, step), (_, before) in zip(shs[1:], shs)
+                       if before == 1 and step == 0 and start <= time < start + 15][0]
+            self.assertGreaterEqual(shs_end - release, self.waits.settle(current) - 1e-6, label)
+
+    def test_slots_never_overlap(self):
+        spans = sorted((start, start + model_bench.SLOTS[kind][2] * model_bench.CYCLE)
+                       for _, kind, start, _ in self.plan.slots)
+        for (_, end), (start, _) in zip(spans, spans[1:]):
+            self.assertLessEqual(end, start + 1e-9)
+
+
+class Waits(unittest.TestCase):
+    def test_known_wait(self):
+        waits = model_bench.Waits(capacitance=50e-15, span=1.2, nphit=0.04)
+        span = 1.2 - 0.04 * math.log(10.0)
+        expected = 1.2 * 50e-15 * (span + 4 * 0.04) / 1e-9 * 1e6 + 2.0
+        self.assertAlmostEqual(waits.settle(1e-9), expected, places=9)
+        self.assertAlmostEqual(expected, 78.07, places=1)
+        self.assertAlmostEqual(waits.settle(10e-9), 1.2 * 50e-15 * 1.36 / 10e-9 * 1e6 + 2.0, places=9)
+
+    def test_doubled_c_doubles_the_discharge(self):
+        one = model_bench.Waits(capacitance=50e-15, span=1.2, nphit=0.04)
+        two = model_bench.Waits(capacitance=100e-15, span=1.2, nphit=0.04)
+        self.assertAlmostEqual(two.settle(1e-9) - 2.0, 2 * (one.settle(1e-9) - 2.0), places=9)
+
+
+def sizing_levels(capacitances, kicks, log_levels, nphits, vdd=3.3):
+    levels = {}
+    for row in model_bench.ROWS:
+        levels[f"kick/{row}"] = vdd + kicks[row]
+        levels[f"step_early/{row}"] = 3.2
+        levels[f"step_late/{row}"] = 3.2 - 10e-9 * 2e-6 / capacitances[row]
+        levels[f"log_early/{row}"] = log_levels[row]
+        levels[f"log_0/{row}"] = log_levels[row]
+        levels[f"log_1/{row}"] = log_levels[row] - nphits[row] * math.log(10.0)
+    return levels
+
+
+class Sizing(unittest.TestCase):
+    def test_schedule_probes_its_own_levels(self):
+        plan = model_bench.sizing_schedule()
+        labels = {label for label, _, _ in plan.probes}
+        self.assertEqual(len(labels), 16 * 6)
+        self.assertEqual(level_of(plan, "rst_n3", 21.0), 1)
+        self.assertEqual([amps for time, amps in plan.lights[3]], [0.0, 10e-9, 100e-9])
+
+    def test_slowest_pixel_sets_every_wait(self):
+        # the largest C, the largest fall and the largest n phi_t, each in a different row, in both orders
+        for first, second in ((2, 11), (11, 2)):
+            capacitances = [46e-15] * 16
+            kicks = [0.03] * 16
+            log_levels = [2.20] * 16
+            nphits = [0.040] * 16
+            capacitances[first] = 58e-15
+            log_levels[second] = 2.10
+            nphits[first] = 0.045
+            waits = model_bench.size_waits(sizing_levels(capacitances, kicks, log_levels, nphits), 3.3)
+            self.assertAlmostEqual(waits.capacitance, 58e-15, delta=1e-20)
+            self.assertAlmostEqual(waits.span, 3.33 - 2.10, places=9)
+            self.assertAlmostEqual(waits.nphit, 0.045, places=9)
+
+    def test_swapped_log_levels_fail(self):
+        levels = sizing_levels([46e-15] * 16, [0.03] * 16, [2.2] * 16, [0.04] * 16)
+        levels["log_0/4"], levels["log_1/4"] = levels["log_1/4"], levels["log_0/4"]
+        levels["log_early/4"] = levels["log_0/4"]
+        with self.assertRaisesRegex(ValueError, "pixel 4"):
+            model_bench.size_waits(levels, 3.3)
+
+    def test_unsettled_pixel_fails(self):
+        levels = sizing_levels([46e-15] * 16, [0.03] * 16, [2.2] * 16, [0.04] * 16)
+        levels["log_early/9"] += 0.01
+        with self.assertRaisesRegex(ValueError, "pixel 9: pd moved"):
+            model_bench.size_waits(levels, 3.3)
+
+    def test_rising_step_fails(self):
+        levels = sizing_levels([46e-15] * 16, [0.03] * 16, [2.2] * 16, [0.04] * 16)
+        levels["step_late/0"] = 3.25
+        with self.assertRaisesRegex(ValueError, "pixel 0"):
+            model_bench.size_waits(levels, 3.3)
+
+    def test_missing_probe_fails(self):
+        levels = sizing_levels([46e-15] * 16, [0.03] * 16, [2.2] * 16, [0.04] * 16)
+        del levels["log_1/15"]
+        with self.assertRaises(KeyError):
+            model_bench.size_waits(levels, 3.3)
+
+
+def level_of(plan, name, time):
+    value = None
+    for edge, step in plan.lines[name]:
+        if edge <= time:
+            value = step
+    return value
+
 
 class Deck(unittest.TestCase):
     def test_the_deck_takes_signoffs_netlist_and_no_copy_of_the_column(self):
-        text = model_bench.deck(PLAN, "/run/header.spice", "/run/cells.spice")
+        text = model_bench.deck(PLAN, "/run/header.spice", "/run/cells.spice", "reads", "model_waves.txt")
+        self.assertTrue(text.startswith("caplux model bench: reads\n"))
+        self.assertIn("wrdata model_waves.txt v(out)", text)
         includes = [line for line in text.splitlines() if line.startswith(".include")]
         self.assertEqual(includes[:2], [".include /run/header.spice", ".include /run/cells.spice"])
         self.assertEqual(len(includes), 3)
@@ -276,18 +402,31 @@ class Calibrate(unittest.TestCase):
         # 0.1 decade of pixel 3's own slope at 10 nA, less its share of the column mean
         slope = 0.066 + 0.0005 * 3
         worst, _, _ = self.run_calibration(*ideal_reads(nudge={("read_2", 3): 0.1 * slope}))
-        mean_slope = sum(0.066 + 0.0005 * row for row in model_bench.ROWS) / 16
-        self.assertAlmostEqual(worst, 0.1 * 15 / 16 * slope / mean_slope, places=4)
+        self.assertAlmostEqual(worst, 0.1 * 15 / 16, places=6)
 
     def test_the_larger_deviation_wins_in_both_orders(self):
         for first, second in ((3, 9), (9, 3)):
             nudge = {("read_1", first): 0.002, ("read_1", second): -0.004}
             worst, _, _ = self.run_calibration(*ideal_reads(nudge=nudge))
-            slope = 0.066 + 0.0005 * second
-            mean_slope = sum(0.066 + 0.0005 * row for row in model_bench.ROWS) / 16
-            # pixel `second` sits 0.004 V low, the mean 0.002 / 16 V low with it
-            expected = (0.004 / slope - (0.004 / slope - 0.002 / (0.066 + 0.0005 * first)) / 16) * slope / mean_slope
-            self.assertAlmostEqual(worst, expected, places=4)
+            # pixel `second` sits 0.004 V low, and the mean moves with both
+            low = 0.004 / (0.066 + 0.0005 * second)
+            high = 0.002 / (0.066 + 0.0005 * first)
+            self.assertAlmostEqual(worst, low - (low - high) / 16, places=6)
+
+    def test_a_pixel_whose_own_gain_reads_low(self):
+        # Pixel 5's log high read sits 20% of its slope low, so its measured gain is 0.8 of its true
+        # one and its reads at 100 nA correct 0.25 of their distance from the log low read too high.
+        # Taken to decades with its own gain that error would shrink by a fifth.
+        slopes = [0.066 + 0.0005 * row for row in model_bench.ROWS]
+        reads, true = ideal_reads(nudge={("log_high", 5): -0.2 * slopes[5]})
+        worst, gain_error, reason = self.run_calibration(reads, true)
+        error = 0.25 * (math.log10(100e-9) - math.log10(3.16e-9))
+        column_gain = (sum(slopes) - 0.2 * slopes[5]) / 16
+        expected = error * 15 / 16 * column_gain / (sum(slopes) / 16)
+        self.assertEqual(reason, "")
+        self.assertAlmostEqual(worst, expected, places=5)
+        self.assertAlmostEqual(expected, 0.3473, places=4)
+        self.assertAlmostEqual(gain_error, -0.2 * slopes[5] / sum(slopes), places=9)
 
     def test_a_ratio_off_by_a_factor_fails_the_gain(self):
         worst, gain_error, reason = self.run_calibration(*ideal_reads(ratio=20.0))
