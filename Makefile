@@ -12,7 +12,7 @@ include sim/Makefile.inc
 include sim/sequencer.mk
 include sim/datasheet.mk
 
-.PHONY: all generated gds figures model-figures test sim check crossings clean
+.PHONY: all generated gds figures model-figures calibration-files package-check test sim check crossings clean
 
 all: $(COSIM_VVP) generated gds
 
@@ -46,8 +46,24 @@ generated:
 	diff -u benches/rig/dark_slots.inc build/generated/rig/dark_slots.inc
 
 test:
-	$(PYTHON) -m unittest tests.test_measure tests.test_rig tests.test_calibration tests.test_characterise tests.test_model tests.test_model_bench tests.test_sequencer_flow
+	$(PYTHON) -m unittest tests.test_measure tests.test_rig tests.test_calibration tests.test_characterise tests.test_model tests.test_model_bench tests.test_sequencer_flow tests.test_package
 	$(KLAYOUT_PYTHON) -m unittest tests.test_layout
+
+# The shipped calibration files (doc/calibration/), from the same model bench runs.
+calibration-files:
+	@for run in $(MODEL_RUNS); do test -f $$run/transistors_calibrated_measurements.csv || { echo "no model bench run in $$run; run make check first" >&2; exit 1; }; done
+	$(PYTHON) scripts/calibration_files.py doc/calibration $(MODEL_RUNS)
+
+# caplux_cal installed with pip into a throwaway venv, then run on the shipped tt measurements.
+# Its build backend is the project's own (scripts/wheel_backend.py), so nothing is fetched.
+PACKAGE := build/package
+package-check:
+	rm -rf $(PACKAGE)
+	$(PYTHON) -m venv --without-pip $(PACKAGE)/venv
+	$(PYTHON) -m pip --python $(PACKAGE)/venv/bin/python install --quiet --no-index .
+	cd $(PACKAGE) && venv/bin/caplux-cal --help >/dev/null
+	cd $(PACKAGE) && venv/bin/caplux-cal extract $(CURDIR)/doc/calibration/measurements_tt.csv parameters_tt.csv
+	diff <(grep -v '^#' $(PACKAGE)/parameters_tt.csv) <(grep -v '^#' doc/calibration/parameters_tt.csv)
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
@@ -63,7 +79,7 @@ crossings: all
 	signoff run sim/crossings.toml --only spec -v
 
 # Every configuration is signed off; SIGNOFF OPEN (exit 0) leaves the open items in signoff/pending.
-check: all test
+check: all test package-check
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -518,5 +518,18 @@ class CommandLine(unittest.TestCase):
         return "\n".join(lines) + "\n"
 
 
+class ShippedFiles(unittest.TestCase):
+    def test_each_corner_extracts_to_its_parameters(self):
+        folder = ROOT / "doc" / "calibration"
+        corners = sorted(path.stem.split("_", 1)[1] for path in folder.glob("parameters_*.csv"))
+        self.assertIn("tt", corners)
+        for corner in corners:
+            measured, extracted = folder / f"measurements_{corner}.csv", folder / f"parameters_{corner}.csv"
+            for path in (measured, extracted):
+                self.assertIn("written by scripts/calibration_files.py", path.read_text().splitlines()[0])
+            parameters = caplux_cal.read_parameters(extracted)
+            self.assertEqual(parameters, caplux_cal.extract(caplux_cal.read_measurements(measured, 16)), corner)
+
+
 if __name__ == "__main__":
     unittest.main()
