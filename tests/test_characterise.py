@@ -2,6 +2,7 @@
 
 import math
 import sys
+import shutil
 import tempfile
 import unittest
 from pathlib import Path
@@ -69,8 +70,12 @@ def noise_folder(levels=(1e-9, 1e-7), files=None):
     return folder({"run.log": log, "cells.spice": NETLIST, **files})
 
 
+FOLDERS = []
+
+
 def folder(files):
     path = Path(tempfile.mkdtemp(prefix="caplux_characterise_"))
+    FOLDERS.append(path)
     for name, text in files.items():
         (path / name).parent.mkdir(parents=True, exist_ok=True)
         (path / name).write_text(text)
@@ -291,6 +296,11 @@ class Runs(unittest.TestCase):
         lines = characterise.cpu_report([run]).splitlines()
         self.assertEqual(lines[2], "| frame | ss_cold | abc1234 | 180.0 | 3.00 |")
         self.assertEqual(lines[3], "| frame | tt | abc1234 | 120.0 | 2.00 |")
+
+
+def tearDownModule():
+    for path in FOLDERS:
+        shutil.rmtree(path, ignore_errors=True)
 
 
 if __name__ == "__main__":

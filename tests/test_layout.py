@@ -40,9 +40,10 @@ def drawn(layout_object, name):
 
 class Netlist(unittest.TestCase):
     def read(self, text):
-        path = Path(tempfile.mkdtemp(prefix="caplux_layout_")) / "sample.spice"
-        path.write_text(text)
-        return layout.read_devices(path)
+        with tempfile.TemporaryDirectory(prefix="caplux_layout_") as folder:
+            path = Path(folder) / "sample.spice"
+            path.write_text(text)
+            return layout.read_devices(path)
 
     def test_known_sizes(self):
         circuit = self.read(NETLIST)["sample"]

@@ -3,6 +3,7 @@
 import cmath
 import math
 import sys
+import shutil
 import tempfile
 import unittest
 from pathlib import Path
@@ -23,8 +24,12 @@ def pixel_log(outputs, currents=None, shuffle=False, extra=""):
     return "ngspice noise\n" + "\n".join(lines) + "\n" + extra
 
 
+FOLDERS = []
+
+
 def folder(text, files=None):
     path = Path(tempfile.mkdtemp(prefix="caplux_measure_"))
+    FOLDERS.append(path)
     (path / "run.log").write_text(text)
     for name, body in (files or {}).items():
         (path / name).write_text(body)
@@ -90,7 +95,7 @@ class Records(unittest.TestCase):
 
     def test_missing_log_fails(self):
         with self.assertRaises(MeasureError):
-            measure.frame(Path(tempfile.mkdtemp()) / "absent")
+            measure.frame(folder("") / "absent")
 
     def test_missing_supply_fails(self):
         text = "\n".join(line for line in pixel_log([1.0 + 0.01 * row for row in range(16)]).splitlines() if "supply" not in line)
@@ -264,6 +269,11 @@ class Dark(unittest.TestCase):
     def test_one_temperature_fails(self):
         with self.assertRaises(MeasureError):
             measure.dark(folder("record dark temp=27 out=1.650\n"))
+
+
+def tearDownModule():
+    for path in FOLDERS:
+        shutil.rmtree(path, ignore_errors=True)
 
 
 if __name__ == "__main__":
