@@ -2,9 +2,9 @@
 // sixteen row slots of a frame (126 cycles a slot), and every control line is decoded
 // from them into its own flip-flop, so the lines change only on a clock edge. Whenever
 // no row is selected, park_n selects the dummy row that holds the column line. The mode
-// is taken at the first cycle of each frame and holds until the frame ends. Reset is
-// asserted at once and released through a two-flip-flop synchroniser, so the third
-// clock edge after its release starts a new frame at row 0.
+// is taken at the first cycle of each frame and holds until the frame ends, and reset
+// passes a two-flip-flop synchroniser, so the third clock edge after its release starts
+// a new frame at row 0.
 
 module sequencer (
     input  logic        clk,

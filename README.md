@@ -31,14 +31,17 @@ Every transistor row below runs on the extracted layout: scripts/draw_layout.py 
 | sequencer_bench: errors of the self-checking bench and reset test (Icarus) | 0 | not run, built after the layout | 0 | RTL with the model | RTL |
 | sequencer_routing: detailed-route violations, sky130hd | 0 | not run, built after the layout | 0 | sequencer on sky130hd, routed | the flow's slow and fast corners |
 | sequencer_setup, sequencer_hold: worst slack with a 5% derate | at least 0 ns | not run, built after the layout | 394.08, 0.075 | sequencer on sky130hd, routed with parasitics | the flow's slow and fast corners |
+| sequencer_hold_margin (the project's own): sequencer_hold against the flow's hold margin | at least 0.1 ns | not run, built after the layout | not a row yet (0.075) | sequencer on sky130hd, routed with parasitics | the flow's slow and fast corners |
+| sequencer_registered_outputs (the project's own): outputs not driven by a flip-flop of their own through buffers only | 0 | not run, built after the layout | not a row yet | sequencer on sky130hd, routed | one netlist for both corners |
 | transition_sigma (stretch, on the model) | at most 0.1 decade | not run, built after the layout | 0.0011 to 0.0042 | model | tt, ss_cold, ff_hot |
 | dark_shift (stretch), 27 C to 85 C | at most 20 mV | 212, unmet | 199, unmet | extracted | tt |
 | cal_ratio (the project's own): log high less log low over 31.6 nA less 3.16 nA of light | 0.9 to 1.1 | 0.9993, 0.9996, 0.9980 | 0.9932, 0.9968, 0.9898 | extracted | tt, ss_cold, ff_hot |
 | inject_linearity (the project's own): pd's fall over 4 us over its fall over the first 2 us of a linear injection | 1.8 to 2.2 | 2.019, 2.010, 2.024 | 2.101, 2.095, 2.106 | extracted | tt, ss_cold, ff_hot |
+| transistor_calibrated_error (the project's own): row 4's calibration on the extracted column's own reads | at most 0.1 decade | not run, built after the layout | 0.003 to 0.004, 0.015 to 0.018, 0.002 to 0.003 (printed, not yet a row, with each pixel's own gain) | extracted | tt, ss_cold, ff_hot |
 | slot_check (the project's own): the model bench's 1 nA read after its shortest wait against a full frame | at most 1 mV | not run, built after the layout | 0.17 to 0.30, 0.10 to 0.17 | extracted | tt, ss_cold |
 | calibration_gain (the project's own): mean measured log gain against the model's own slope | at most 10% | not run, built after the layout | 0.49 to 2.26, 0.50 to 1.87, 0.17 to 0.62 | model | tt, ss_cold, ff_hot |
 
-Row 4 (calibrated_error) is set on the model, which the calibration takes back to its own equations almost exactly. The same four-measurement calibration on the extracted column's own reads in the same runs leaves 0.003 to 0.004 decade at tt, 0.015 to 0.018 at ss_cold and 0.002 to 0.003 at ff_hot (printed as model.transistor_cal_error_dec, gating nothing). The model's linear reads (dark frame and the two linear injections) are 41 to 75 mV off the transistors and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level. The datasheet (doc/datasheet.md) has the curves.
+Row 4 (calibrated_error) is set on the model, which the calibration takes back to its own equations almost exactly, so the same four-measurement calibration on the extracted column's own reads in the same runs is held to the same limit at every corner (transistor_calibrated_error). The model's linear reads (dark frame and the two linear injections) are 41 to 75 mV off the transistors and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level. The datasheet (doc/datasheet.md) has the curves.
 
 Row 3 (offset_sigma) asks for the schematic under mismatch. With the column drawn, the offset bench simulates the extracted column under the same mismatch, which keeps the devices' mismatch and adds the layout's parasitics; the schematic figure is the one from dd12305. The schematic cal_ratio came from four whole frames, the extracted one from the replayed slots (see Benches).
 
@@ -66,17 +69,19 @@ Run: `.ci/run` on commit 413b731 in a fresh clone with an empty HOME, 2026-12-21
 
 | command | what it does |
 |---|---|
-| `make check` | the test command and all of CI: builds the sequencer's d_cosim model from source, checks the generated netlists against their scripts, runs the unit tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make check` | the test command and all of CI: builds the sequencer's d_cosim model from source, checks the generated netlists against their scripts, runs the unit tests, installs caplux_cal into a throwaway venv (`make package-check`), runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make gds` | draws every cell and the column slice into build/gds/ (scripts/draw_layout.py; the GDS is never committed) |
 | `make figures` | writes the layout pictures in doc/figures/ from the GDS |
 | `make sim` | the frame bench at tt on the extracted column: prints the sixteen outputs and writes build/transfer_tt.png |
 | `make crossings` | each block's shortest bench and one frame at the crossings of the specification's ranges, outside CI (sim/crossings.toml; results in doc/crossings.md) |
-| `make sequencer-bench`, `make sequencer-flow` | the sequencer's self-checking bench and reset test in Icarus; the sequencer through the stock OpenROAD flow on sky130hd with its derated slack at both corners (scripts/sequencer_flow.sh) |
+| `make sequencer-bench`, `make sequencer-flow` | the sequencer's self-checking bench and reset test in Icarus; the sequencer through the stock OpenROAD flow on sky130hd, the trace of its outputs to their flip-flops and its slack at both corners, without and with the derate (scripts/sequencer_flow.sh) |
 | `make model-figures` | the model against the transistors and the calibrated error per pixel, from the model bench runs of the last `make check` |
 | `make datasheet-figures`, `make crosstalk`, `make dark-temperature`, `make noise` | the datasheet curves and the array designer's figures on the extracted column, each run once, outside CI (sim/characterisation.toml; results in doc/characterisation.md) |
-| `python3 -m caplux_cal extract ...`, `correct ...` | the four-measurement calibration of a column (doc/datasheet.md, Calibration) |
+| `pip install .`, then `caplux-cal extract ...`, `caplux-cal correct ...` | installs caplux_cal, which has no dependencies, from a clone, and runs the four-measurement calibration of a column (the datasheet, section Calibration); `python3 -m caplux_cal` runs it from the clone without installing |
+| `make package-check` | installs caplux_cal with pip into a throwaway venv under build/package, offline, and runs caplux-cal on the shipped tt measurements |
+| `make calibration-files` | writes doc/calibration/, each corner's four measurements and parameters, from the model bench runs of the last `make check` |
 
-`.ci/run` checks that the tools are on the machine and calls `make check`. The project needs `signoff`, the sign-off command installed on the machine (`signoff help`); only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog, Python 3 with its standard library, a Python with the klayout module for the layout script ($PYTHON_EXE, else /opt/eda/bin/python3), OpenROAD with Yosys and the OpenROAD flow scripts ($FLOW_HOME, else /opt/orfs/flow), jq (Debian's package, which `.ci/run` installs when it is missing), and the sky130A kit under PDK_ROOT. `make sim` also installs matplotlib into build/venv for the plot.
+`.ci/run` checks that the tools are on the machine and calls `make check`. The project needs `signoff`, the sign-off command installed on the machine (`signoff help`); only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in signoff/pending. It also needs ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog, Python 3.11 or later with its standard library, a Python with the klayout module for the layout script ($PYTHON_EXE, else /opt/eda/bin/python3), OpenROAD with Yosys and the OpenROAD flow scripts ($FLOW_HOME, else /opt/orfs/flow), jq (Debian's package, which `.ci/run` installs when it is missing), and the sky130A kit under PDK_ROOT. `make sim` also installs matplotlib into build/venv for the plot.
 
 ## Blocks
 
@@ -103,12 +108,12 @@ cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels,
 | dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, its two slots replayed as sources with the sequencer's timing | dark_shift (stretch) | 0.4 min |
 | cal | row 15 reset, read at 3.16 nA and 31.6 nA of light, then in its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | cal_ratio (0.9 to 1.1) | 0.3 to 0.4 min |
 | inject | a 12-cycle linear injection into one pixel | inject_linearity (1.8 to 2.2) | 0.1 to 0.2 min |
-| model | one ngspice session a corner and mismatch sample on the extracted column: characterisation, the four calibration measurements and reads of every pixel at five currents, then the real-number model fitted in Icarus, driven by the same edges and calibrated by caplux_cal through the sequencer's own frames (scripts/model_bench.py) | calibrated_error, model_agreement, transition_sigma, slot_check, calibration_gain | 3.6 to 3.9 min (4.1 to 5.0 at ss_cold and ff_hot) |
+| model | one ngspice session a corner and mismatch sample on the extracted column: characterisation, the four calibration measurements and reads of every pixel at five currents, then the real-number model fitted in Icarus, driven by the same edges and calibrated by caplux_cal through the sequencer's own frames (scripts/model_bench.py); a short run before it measures C at pd for the waits | calibrated_error, model_agreement, transition_sigma, transistor_calibrated_error, slot_check, calibration_gain | 3.6 to 3.9 min (4.1 to 5.0 at ss_cold and ff_hot) |
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus (sim/sequencer_tb.sv) | sequencer_bench | a few seconds |
-| sequencer_flow | the stock OpenROAD flow on sky130hd, then OpenSTA at each corner with a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold | 2.1 min on two cores |
+| sequencer_flow | the stock OpenROAD flow on sky130hd, the output trace, then OpenSTA at each corner with and without a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold, sequencer_hold_margin, sequencer_registered_outputs | 2.1 min on two cores |
 | reset, sink, ratio, pair, shifter | one block alone on its extracted layout (signoff/caplux_layout.toml) | the blocks' own rows above | under a second each |
 
-CPU times are ngspice's analysis time on the extracted layout in the CI run on 413b731, with the runs sharing eight cores; the whole `.ci/run` took 18.8 minutes, and the longest single run was the model bench at ff_hot (5.0 min of CPU). The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay, tests/test_layout.py those of the layout script, tests/test_model.py those of the model in Icarus, tests/test_model_bench.py those of the model bench's schedule, fit and calibration, tests/test_calibration.py those of caplux_cal and tests/test_characterise.py those of the characterisation scripts.
+CPU times are ngspice's analysis time on the extracted layout in the CI run on 413b731, with the runs sharing eight cores; the whole `.ci/run` took 18.8 minutes, and the longest single run was the model bench at ff_hot (5.0 min of CPU). The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay, tests/test_layout.py those of the layout script, tests/test_model.py those of the model in Icarus, tests/test_model_bench.py those of the model bench's schedule, fit and calibration, tests/test_calibration.py those of caplux_cal, tests/test_characterise.py those of the characterisation scripts and tests/test_sequencer_flow.py those of the flow's output trace.
 
 Four planted faults run in CI, and each was caught in the run on 413b731:
 

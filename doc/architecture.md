@@ -56,11 +56,11 @@ The sequencer is standard-cell logic on 1.8 V (sky130hd), while every switch of 
 | cal_lo, cal_hi | high | steer ilo or ihi onto cal |
 | cal_pre | high | MPRE, which holds cal |
 
-While its reset is asserted the sequencer drives every line inactive: no row selected (park_n high too), no pixel in reset, no injection, both sampling switches open, cal_pre low, cal_lo and cal_hi low.
+While its reset is asserted the sequencer drives every line inactive: no row selected (park_n high too), no pixel in reset, no injection, both sampling switches open, cal_pre low, cal_lo and cal_hi low. Reset reaches the registers through a two-flip-flop synchroniser, so the lines go inactive as soon as reset is asserted, and its release reaches every register on the same clock edge, two edges after the release.
 
 ## Sequencer
 
-The sequencer (rtl/sequencer.sv) runs at 2 MHz. A row slot is 126 cycles, a frame 2016 cycles, and in image mode the integration from reset release to the end of SHS is exactly 2000 cycles (1.000 ms). A new mode and the release of reset take effect at a frame boundary.
+The sequencer (rtl/sequencer.sv) runs at 2 MHz. A row slot is 126 cycles, a frame 2016 cycles, and in image mode the integration from reset release to the end of SHS is exactly 2000 cycles (1.000 ms). A new mode takes effect at a frame boundary, and codes 5 to 7 read as image. The third clock edge after the release of reset starts the first frame at row 0. Every output comes from a flip-flop of its own, so no decoding can glitch a line.
 
 | cycle of the slot | image mode (mode 0) |
 |---|---|
@@ -71,19 +71,22 @@ The sequencer (rtl/sequencer.sv) runs at 2 MHz. A row slot is 126 cycles, a fram
 | 26 | rst_n[i] high, integration starts |
 | 27 to 125 | sel_n[i] high, valid high |
 
-The current select is high for the whole frame: cal_hi in log high mode, cal_lo in every other mode. cal_pre is high except from cycle 2 of a calibration slot to the end of its injection (cycle 94 in the log modes, cycle 4 + L in the linear modes), so MPRE holds cal at the level at which MCAL will carry the selected current and never shares the current with MCAL during an injection.
+The current select is high for the whole frame: cal_hi in log high mode, cal_lo in every other mode. cal_pre is high except from cycle 2 of a calibration slot to a cycle after the end of its injection (cycle 96 in the log modes, cycle 5 + L in the linear modes), so MPRE holds cal at the level at which MCAL will carry the selected current and never shares the current with MCAL during an injection. In the log modes SHS falls a cycle before cal_en, and in every calibration mode cal_en falls a cycle before cal_pre rises, because on one clock edge the level shifters' skew (up to 10 ns) would decide which switch moves first.
 
 | cycle of the slot | log low and log high (modes 1, 2) | linear 4 and 12 (modes 3, 4, injection length L = 4 or 12) |
 |---|---|---|
 | 0 | rst_n[i] low, cal_en[i] high | rst_n[i] low, cal_en[i] high |
 | 2 | cal_pre low, so MCAL carries the whole current from the reset pd | cal_pre low |
 | 4 | rst_n[i] high, injection starts | rst_n[i] high, injection starts |
-| 4 + L | | cal_en[i] low, cal_pre high, injection ends |
+| 4 + L | | cal_en[i] low, injection ends |
+| 5 + L | | cal_pre high |
 | read | the image slot from cycle 84 | the image slot from cycle 20 |
-| end of SHS | cal_en[i] low, cal_pre high (cycle 94) | |
+| 94 | SHS low, the signal is held with the current still on | |
+| 95 | cal_en[i] low, injection ends (with the reset of the read) | |
+| 96 | cal_pre high | |
 | valid | 111 to 125 | 47 to 125 |
 
-In the log modes the injection runs for 80 cycles (40 us) and is held until SHS falls, because MLOG recharges a released pd towards the dark level within a microsecond. The two linear modes read at the same cycle, so the dark integration and the charge that the switches inject are equal in both and cancel in their difference. The frame after a calibration frame primes the pixels and is discarded, as is the first frame after reset. The four measurements are a dark frame (Idark), the two linear injections (the conversion gain), and the two log injections (log gain and offset).
+In the log modes the injection runs from the release at cycle 4 and is held until a cycle after SHS falls, because MLOG recharges a released pd towards the dark level within a microsecond; the signal sample ends 90 cycles (45 us) after the release. The two linear modes read at the same cycle, so the dark integration and the charge that the switches inject are equal in both and cancel in their difference. The frame after a calibration frame primes the pixels and is discarded, as is the first frame after reset. The four measurements are a dark frame (Idark), the two linear injections (the conversion gain), and the two log injections (log gain and offset).
 
 ## Budgets
 
@@ -156,9 +159,9 @@ signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml
 | dark | row 0 read after a full 1 ms in the dark at 27 C and at 85 C, its two slots replayed as sources with the sequencer's timing because d_cosim can't start twice in one deck | dark_shift (stretch) | 0.4 min |
 | cal | row 15 reset, read at 3.16 nA and at 31.6 nA, then through its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | the project's own row cal_ratio (0.9 to 1.1) | 0.3 min |
 | inject | a 12-cycle linear injection into one pixel with cal held beforehand; pd's fall over 4 us against its fall over 2 us | the project's own row inject_linearity (1.8 to 2.2) | 0.2 min |
-| model | one ngspice session a corner and mismatch sample on the extracted column, then the model and the calibration (see Model and calibration) | calibrated_error, model_agreement, transition_sigma; the project's own rows slot_check and calibration_gain | 3.6 to 3.9 min (4.1 to 5.0 at ss_cold and ff_hot) |
+| model | a short ngspice run for the waits, then one ngspice session a corner and mismatch sample on the extracted column, then the model and the calibration (see Model and calibration) | calibrated_error, model_agreement, transition_sigma; the project's own rows transistor_calibrated_error, slot_check and calibration_gain | 3.6 to 3.9 min (4.1 to 5.0 at ss_cold and ff_hot) |
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus | sequencer_bench | a few seconds |
-| sequencer_flow | the stock OpenROAD flow on sky130hd and OpenSTA at each corner with a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold | 2.1 min on two cores |
+| sequencer_flow | the stock OpenROAD flow on sky130hd, a trace of every output to its flip-flop, and OpenSTA at each corner with a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold; the project's own rows sequencer_registered_outputs and sequencer_hold_margin | 2.1 min on two cores |
 
 The cal bench used to read its pixel in four whole frames (13.6 minutes a corner on the schematic). A pixel at 3.16 nA reaches its log level within about 16 us of a release at ss_cold, so its image reads now follow the reset by two slots, and each log slot holds its own injection and read. scripts/make_rig.py writes the slots as PWL sources (benches/rig/cal_slots.inc, and dark_slots.inc for the dark bench) from the sequencer's slot table, with the 450 ns output delay of the co-simulated sequencer.
 
@@ -182,21 +185,23 @@ The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V 
 
 The real-number model (model/) is four SystemVerilog modules that run in Icarus. caplux_pixel holds the voltage at pd as the LLCMOS paper's Equation 1 gives it, in C, Idark, n phi_t and the log level at 1 nA (R0 in the paper's terms), with the reset release kick as a term of its own and the reset switch's resistance. Equation 1 is the exact solution of C dV/dt = R0 exp(-V / n phi_t) - I for a constant I, so the pixel restarts it at every event (a change of light or injection, a reset, a sampling edge) from the level it has reached. caplux_calibration_source steers ilo or ihi into the pixel whose cal_en is high, shared with MPRE while cal_pre is high. caplux_readout holds pd of the selected row at the falls of SHS and SHR, and gives out = offset + gain * (reset - signal) with that pixel's own offset and gain, the readout chain of the paper's Equation 4. caplux_column joins sixteen pixels, the source and the readout, and takes the sequencer's lines as they are. Its parameters come in as real arrays, which model/model_parameters.svh reads from a file, one line a pixel.
 
-The model bench (scripts/model_bench.py, bench model) is one command bench a corner and mismatch sample. It writes one ngspice deck on the signed-off column netlist (the extracted column and the level shifter bank) and runs it in one session, so the model is fitted to the same mismatch draws as the reads that it is compared with. Every logic line comes from a PWL source that follows the sequencer's own cycles inside each slot, with the 450 ns output delay. Only the waits are shorter than in a frame: a slot ends one cycle after its row is deselected, and a row is read again as soon as it has settled rather than a frame later. The run takes about 5.3 ms:
+The model bench (scripts/model_bench.py, bench model) is one command bench a corner and mismatch sample. It writes its ngspice decks on the signed-off column netlist (the extracted column and the level shifter bank) and runs its characterisation, calibration and reads in one session, so the model is fitted to the same mismatch draws as the reads that it is compared with. Every logic line comes from a PWL source that follows the sequencer's own cycles inside each slot, with the 450 ns output delay. Only the waits are shorter than in a frame: a slot ends one cycle after its row is deselected, and a row is read again as soon as it has settled rather than a frame later. The main run takes about 5.3 ms:
 
 | part | what it runs | what it gives |
 |---|---|---|
 | characterisation | every row reset together and released in the dark; again under 10 nA; row 15 held on the cal line with ilo, then ihi, in the dark; every row read at 1.78 nA and at 56.2 nA | the kick, C from the linear discharge, the source currents through row 15's log load, n phi_t and the log level from pd at the two reads, the readout gain and offset from out at them |
 | log calibration | each row's log low and log high slot, with the sequencer's own 40 us injection | compared with the model |
-| reads | every row at 1, 3.16, 10, 31.6 and 100 nA, each at least 70 fC over the current plus 2 us after its last reset (72 us at 1 nA) and never less than 40 us; row 15 once more at 1 nA after a full frame | compared with the model; the slot check |
+| reads | every row at 1, 3.16, 10, 31.6 and 100 nA, each its settling time after its last reset (below) and never less than 40 us; row 15 once more at 1 nA after a full frame | compared with the model; the slot check |
 | linear calibration and dark frame | each row's linear 4 slot, then its image read exactly 2000 cycles later in the dark, then its linear 12 slot | compared with the model; Idark from pd's droop in the dark |
 
-The wait before a read covers the linear discharge from the kicked reset level to the log level, C (vdd + kick - V_log) / I, and four time constants C n phi_t / I at the slowest corner. The extracted pd holds about 46.5 fF at ss_cold and falls about 1.2 V, hence 70 fC. The log calibration slots keep the sequencer's 40 us injection, because at ss_cold the cal line, on which MCAL runs near the edge of saturation once pd is at the log level, settles more slowly than pd's own discharge, and a 5 us injection of 31.6 nA read up to 8 mV low.
+The wait before a read covers the linear discharge from the kicked reset level to the log level, C (vdd + kick - V_log) / I, and four time constants C n phi_t / I, with 20% and 2 us of margin. C at pd follows the pixel's drawing and the corner, so the bench measures it on the same netlist before the main run, in a sizing run of 66 us: every row is released in the dark for the kick, then under 10 nA, where pd's fall over 2 us gives C, and held there until pd sits at its log level, then stepped to 100 nA for n phi_t. The waits take the largest C, fall and n phi_t of the sixteen pixels, and the log level at another current follows from n phi_t. On today's pixel the sizing runs found at most 42.5 fF at tt (on 02e4265) and 46.8 fF at ss_cold (on 078e247), and the waits came to 64 and 75 us at 1 nA and 22 and 26 us at 3.16 nA. The bench prints both waits, and the second against the 45 us from the release to the end of SHS that a log injection gets, which sets the largest C that the sequencer's log calibration can serve. The log calibration slots keep the sequencer's 40 us injection, because at ss_cold the cal line, on which MCAL runs near the edge of saturation once pd is at the log level, settles more slowly than pd's own discharge, and a 5 us injection of 31.6 nA read up to 8 mV low.
 
-The model is then driven by the same edges and light in Icarus (model/model_tb.sv), and model_error_mv is its largest difference from the transistors over the reads and the two log calibration reads, the range from 1 nA to 100 nA. The linear reads (dark, linear 4 and 12) are printed as linear_error_mv and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level, which put it 10 to 45 mV off there. The slot check compares row 15's 1 nA read after the shortest integration that any read gets (54 us) with its read after 1 ms.
+The model is then driven by the same edges and light in Icarus (model/model_tb.sv), and model_error_mv is its largest difference from the transistors over the reads and the two log calibration reads, the range from 1 nA to 100 nA. The linear reads (dark, linear 4 and 12) are printed as linear_error_mv and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level, which put it 10 to 45 mV off there. The slot check compares row 15's 1 nA read after the shortest integration that any read gets (the wait at 1 nA) with its read after 1 ms.
 
-For the calibration the model is read by the sequencer itself (model/calibration_tb.sv with rtl/sequencer.sv), in whole frames: a discarded first frame, the dark frame, linear 4, linear 12, log low and log high, each calibration frame followed by a discarded frame, and image frames at the five currents after a priming frame each. caplux_cal, a small Python package, extracts each pixel's conversion gain, zero level, Idark, log gain and log offset from the four measurements with the nominal 3.16 nA and ratio of 10, and corrects each read to photocurrent by inverting the output-referred response (the soft minimum of the linear and log branches). A pixel's deviation from the column mean is taken back to volts with its measured log gain and turned into decades with the model's true mean slope (gain times n phi_t times ln 10), so a calibration gain that is wrong for every pixel alike can't make the deviations look small. Such a shared gain error is judged on its own: the mean measured log gain must lie within 10% of the true slope (project row calibration_gain), and beyond that the bench prints cal_error_dec as inf with its reason. transition_sigma_dec is the sigma across pixels of the photocurrent at which Equation 1's two branches meet after 1 ms. The same calibration is also run on the transistors' own four measurements and reads, and printed as transistor_cal_error_dec for the datasheet.
+For the calibration the model is read by the sequencer itself (model/calibration_tb.sv with rtl/sequencer.sv), in whole frames: a discarded first frame, the dark frame, linear 4, linear 12, log low and log high, each calibration frame followed by a discarded frame, and image frames at the five currents after a priming frame each. caplux_cal, a small Python package, extracts each pixel's conversion gain, zero level, Idark, log gain and log offset from the four measurements with the nominal 3.16 nA and ratio of 10, and corrects each read to photocurrent by inverting the output-referred response (the soft minimum of the linear and log branches). A pixel's deviation from the column mean is taken back to volts with the column's mean measured log gain and turned into decades with the model's true mean slope (gain times n phi_t times ln 10), so a calibration gain that is wrong for every pixel alike can't make the deviations look small. The mean is used and not the pixel's own measured gain, because a pixel whose gain reads low would otherwise shrink its own deviation. Such a shared gain error is judged on its own: the mean measured log gain must lie within 10% of the true slope (project row calibration_gain), and beyond that the bench prints cal_error_dec as inf with its reason. transition_sigma_dec is the sigma across pixels of the photocurrent at which Equation 1's two branches meet after 1 ms. The same calibration is also run on the transistors' own four measurements and reads, with the slope fitted in the characterisation as the true one, and printed as transistor_cal_error_dec. The specification's row 4 is set on the model, which the calibration inverts almost exactly, so the project holds the transistors' figure to the same 0.1 decade at every corner (row transistor_calibrated_error). caplux_cal refuses measurements that no caplux column could give (the datasheet, section Calibration), and the bench then prints inf with the reason.
 
 ## Sequencer verification
 
-sim/sequencer_tb.sv drives the model's column with the sequencer through image, log low, log high, linear 4 and linear 12 frames with light from 1 pA to 1 uA, and checks every cycle against the slot tables above: the exact 2000-cycle integration, the injection held until SHS falls, cal_pre low only while an injection runs, park_n low exactly when no row is selected, one row at a time, valid and row, and an output that is finite and rises with light. A reset test in the same bench starts from unknown registers and checks each output on its own for x or z while reset is asserted and after its release, including a reset in the middle of a log injection. The bench prints its error count (sequencer.errors). scripts/sequencer_flow.sh takes rtl/sequencer.sv through the stock OpenROAD flow on sky130hd (flow/sequencer/, 2 MHz with both Liberty corners and a hold margin of 0.1 ns) and then times the routed design at the slow and the fast corner, each in its own OpenSTA session with a 5% derate.
+sim/sequencer_tb.sv drives the model's column with the sequencer through image, log low, log high, linear 4 and linear 12 frames with light from 1 pA to 1 uA, then one frame each with the codes 5, 6 and 7, which it expects to read as image. It checks every cycle against the slot tables above: the exact 2000-cycle integration, the injection held past the fall of SHS and ended at least a cycle after it, cal_pre back at least a cycle after every injection ends and low only while an injection runs or in the cycle after, park_n low exactly when no row is selected, one row at a time, valid and row, and an output that is finite and rises with light. A reset test in the same bench starts from unknown registers and checks each output on its own for x or z while reset is asserted, through the synchroniser's two edges and after them, including a reset in the middle of a log injection; a reset that the bench asserts between clock edges must make every line inactive at once. The bench prints its error count (sequencer.errors).
+
+scripts/sequencer_flow.sh takes rtl/sequencer.sv through the stock OpenROAD flow on sky130hd (flow/sequencer/, 2 MHz with both Liberty corners and a hold margin of 0.1 ns). The constraints give every input and output a 100 ns budget and a minimum delay of zero, so the hold and removal checks of the ports are timed, and they carry the 5% derate, so the flow repairs against the derated timing. The script then traces each of the 59 outputs of the routed netlist back through buffers to the flip-flop that drives it, and counts those that reach a gate, an inverter or a flip-flop that another output shares (unregistered_outputs, which must be 0). Last it times the routed design at the slow and the fast corner, each in its own OpenSTA session, without and with the derate, and each log (build/flow/sequencer/slack_slow.log and slack_fast.log) names the worst setup and hold path of each.

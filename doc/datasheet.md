@@ -40,24 +40,65 @@ The slice is drawn at the column pitch, 16 um wide and 748 um tall, so that slic
 
 ## Sequencer
 
-rtl/sequencer.sv reads one row in each slot of 126 cycles at 2 MHz, so a frame is 2016 cycles (1.008 ms), and in image mode a row integrates for exactly 2000 cycles from the release of its reset to the end of its next signal sample. The mode is taken at the first cycle of each frame, and codes 5 to 7 read as image. The first frame after reset and the frame after a calibration frame prime the pixels and are discarded. valid is high, and row gives the row, while out holds that row's value.
+rtl/sequencer.sv reads one row in each slot of 126 cycles at 2 MHz, so a frame is 2016 cycles (1.008 ms), and in image mode a row integrates for exactly 2000 cycles from the release of its reset to the end of its next signal sample. Its reset input is asserted at once and released through a two-flip-flop synchroniser, so the third clock edge after the release starts the first frame at row 0. The mode is taken at the first cycle of each frame, and codes 5 to 7 read as image. The first frame after reset and the frame after a calibration frame prime the pixels and are discarded. valid is high, and row gives the row, while out holds that row's value.
 
 | mode | code | slot |
 |---|---|---|
 | image | 0 | select and SHS at cycle 0, SHS falls at 10, reset and SHR at 11, SHR falls at 21, reset released at 26, deselect at 27, valid 27 to 125 |
-| log low, log high | 1, 2 | reset and cal_en from cycle 0, cal_pre low from 2, reset released at 4 so the injection starts, the image read from cycle 84, cal_en falls with SHS at 94, valid 111 to 125 |
-| linear 4, linear 12 | 3, 4 | as the log modes, with the injection ended 4 or 12 cycles after the release, the image read from cycle 20, valid 47 to 125 |
+| log low, log high | 1, 2 | reset and cal_en from cycle 0, cal_pre low from 2, reset released at 4 so the injection starts, the image read from cycle 84, SHS falls at 94, cal_en falls at 95, cal_pre returns at 96, valid 111 to 125 |
+| linear 4, linear 12 | 3, 4 | as the log modes, with cal_en falling 4 or 12 cycles after the release and cal_pre returning a cycle later, the image read from cycle 20, valid 47 to 125 |
+
+In the log modes the signal is sampled a cycle before the injection stops, and after every injection MPRE takes the cal line back a cycle after the pixel's switch has opened, so the level shifters' skew never decides which moves first.
 
 ## Calibration
 
-The four measurements for each pixel are a dark frame (Idark), the two linear injections (the conversion gain, from their difference, so the switch charge cancels), and the two log injections (log gain and offset). caplux_cal, a small Python package, takes them as a CSV file and corrects each later read to photocurrent in decades:
+Each pixel is calibrated from four measurements, all taken with the column in the dark, so that the calibration source gives the only current (a pixel under light reads its light as well as the injection). caplux_cal, a small Python package with no dependencies, turns them into each pixel's parameters and corrects later reads to photocurrent. It installs with pip from a clone of the repository (`pip install .`), which gives the command caplux-cal; `python3 -m caplux_cal` runs the same code without installing it.
 
 ```
-python3 -m caplux_cal extract measurements.csv parameters.csv
-python3 -m caplux_cal correct parameters.csv reads.csv corrected.csv
+caplux-cal extract measurements.csv parameters.csv
+caplux-cal correct parameters.csv reads.csv corrected.csv
 ```
 
-measurements.csv has the columns pixel, dark, linear_4, linear_12, log_low, log_high (volts at out), and reads.csv the columns pixel, label, volts. The nominal 3.16 nA and the ratio of 10 are the defaults (--i-lo-na, --ratio). A pixel whose measurements give a gain that is not positive is refused, and nothing is written.
+| measurement | mode (code) | what it gives |
+|---|---|---|
+| dark | image (0) | the dark level of an image read |
+| linear_4, linear_12 | linear 4 (3), linear 12 (4) | the conversion gain, from their difference, so the charge that the switches share cancels, and the linear zero |
+| log_low, log_high | log low (1), log high (2) | the log gain and offset, from the 3.16 nA and 31.6 nA injections |
+
+The sequence is the first frame after reset (discarded), the dark frame, linear 4, a discarded frame, linear 12, a discarded frame, log low, a discarded frame, log high and a discarded frame. A discarded frame gives every pixel a full 1 ms integration again after the shortened one of a calibration frame. Each measurement is the value of out while valid is high for that pixel's row.
+
+Every file is CSV with a header line, and lines that begin with # may come before the header. Pixels are numbered 0 to 15.
+
+| file | column | unit |
+|---|---|---|
+| measurements | pixel; dark, linear_4, linear_12, log_low, log_high | volts at out |
+| parameters | pixel | |
+| | v0, the linear zero (out with no injected charge) | V |
+| | k, the conversion gain | V/C |
+| | idark, the dark current | A |
+| | log_gain | V/decade |
+| | log_offset, out on the log branch at 1 A | V |
+| | integration | s |
+| reads | pixel; label, any text that names the read; volts | V |
+| corrected | pixel; label; volts; log10_amps, the photocurrent | V; log10 of A |
+
+The linear reads carry the charge that the pixel's injection switch leaves on pd when it opens, and the dark frame does not. The idark that the extraction gives is therefore the dark current less that charge over the integration, and where the true dark current is small it sits below zero (-1.1 pA at tt in the shipped file, about 1.1 fC of switch charge). An image read carries no switch charge, and its correction uses only the dark level, k and the log branch, so the switch charge does not enter it.
+
+A read at or below the pixel's dark level is corrected to the floor, log10_amps = -16 (1e-16 A), well below the 1 pA that the column resolves, and the summary line counts such reads. Every input is checked against what a caplux column can give, and a file that fails a check is refused with a message that names it, before anything is written:
+
+| check | range |
+|---|---|
+| every read and measurement | 0 to 3.6 V (a file in mV fails here) |
+| conversion gain | 1 to 100 mV/fC |
+| log gain | 20 to 150 mV/decade (log reads 1 mV apart give 1 mV/decade) |
+| dark current | -5 to 50 pA at 1 ms (the same charge at another integration); a dark frame taken under light fails |
+| each pixel's conversion gain and log gain | within 25% of the column median |
+| a read | at most 0.2 V below the pixel's dark level, and at most the response at 1 mA |
+| the output file | must not name an input, by any path or link |
+
+The nominal 3.16 nA, the ratio of 10, the 0.5 us cycle, the injection lengths of 4 and 12 cycles and the 1 ms integration are the defaults (--i-lo-na, --ratio, --cycle-us, --short-cycles, --long-cycles, --integration-us).
+
+doc/calibration/ holds one measurement file and the parameters extracted from it for each corner, from the model bench on the extracted column. For example, `caplux-cal extract doc/calibration/measurements_tt.csv parameters.csv` gives the parameters in doc/calibration/parameters_tt.csv.
 
 ## Results
 
@@ -69,7 +110,7 @@ Figures are output-referred with 1 ms integration. The schematic column is the C
 | least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 52.3, 41.2, 59.7 | | tt, ss_cold, ff_hot |
 | log slope of each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 67.0 to 69.2 | | tt |
 | pixel-to-pixel sigma at 100 nA before calibration, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.26 to 2.03 | | tt |
-| deviation of a calibrated pixel from the column mean, 1 nA to 100 nA | at most 0.1 decade | | 0.003 to 0.004, 0.015 to 0.018, 0.002 to 0.003 (the same calibration on the transistors' reads, not a row) | 0.00001 to 0.00009 | tt, ss_cold, ff_hot |
+| deviation of a calibrated pixel from the column mean, 1 nA to 100 nA | at most 0.1 decade | | 0.003 to 0.004, 0.015 to 0.018, 0.002 to 0.003 (the same calibration on the transistors' reads, then printed with each pixel's own gain; now held to 0.1 decade as the project's row transistor_calibrated_error) | 0.00001 to 0.00009 | tt, ss_cold, ff_hot |
 | settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.68 | 0.72 | | ss_cold |
 | buffer phase margin with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.1, 84.0, 78.4 | | tt, ss_cold, ff_hot |
 | column power | at most 200 uW | 141.1 | 140.7 | | tt |
@@ -101,7 +142,7 @@ The log slope from 1 nA to 100 nA follows absolute temperature, 53.8, 68.4 and 8
 
 ![log slope against temperature](figures/log_slope_temperature.png)
 
-The real-number model against the extracted column at tt, 16 pixels at five currents (model bench, CI run on 413b731). The model is fitted to reads at 1.78 nA and 56.2 nA and predicts these.
+The real-number model against the extracted column at tt, 16 pixels at five currents (model bench, CI run on 413b731). The model is fitted to reads at 1.78 nA and 56.2 nA and interpolates between them; 1 nA and 100 nA lie a quarter decade outside that span.
 
 ![model against transistors](figures/model_agreement.png)
 

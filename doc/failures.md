@@ -69,3 +69,10 @@ Each entry is a failure that was met while building the column, with its cause a
 **Icarus var real array ports.** An unpacked real array declared as `input var real` failed to compile ("must have a single driver, found (2)"), while `input real` works.
 
 **A failed calibration that gave no value.** The first way for the model bench to fail when the mean measured log gain was more than 10% from the model's slope was to exit non-zero. signoff takes a command that exits non-zero as a run with no value, and a fault that only stops the run is no catch, so the calibration-source fault could never be shown to fail calibrated_error; the sequencer bench's $fatal had the same effect on its fault. Fix: the model bench prints cal_error_dec = inf with the reason, which fails the row, and the sequencer bench, run by signoff, prints its error count and exits 0 (its own make target still ends in $fatal).
+
+**The model's calibration frames after the reset synchroniser.** With the two-flip-flop reset synchroniser in the sequencer, the model bench stopped with "the model's calibration run lacks ('dark', 0)": model/calibration_tb.sv started counting its frames on the first edge after the release of reset, two edges before the sequencer's first frame, and labelled the reads of the wrong frames. Releasing reset two edges earlier instead left every register unknown, because the testbench's reset started high with no edge and the synchroniser then saw no clock edge with reset high. Fix: reset stays asserted over the first clock edges, and the testbench waits out the synchroniser's two edges before its first frame. The co-simulated sequencer of the frame benches is released two edges earlier for the same reason (benches/rig/sequencer.inc), so its first frame still starts at 2.5 us.
+
+## Calibration
+
+**A dark current below zero on the extracted column.** The extraction's dark current on the extracted column at tt came out at about -1.1 pA for every pixel. The linear reads carry the charge that MCAL leaves on pd when it opens (about 1 fC, 21 mV at out), and the dark frame does not, so the linear zero sits above the dark level. A check that refused every dark current below zero would have refused every real column. Fix: the check bounds the dark charge over the integration at -5 to 50 fC (-5 to 50 pA at 1 ms), which passes the switch charge and refuses a dark frame in the light or a garbled file, and the datasheet says what idark holds.
+
