@@ -2,8 +2,9 @@
 // sixteen row slots of a frame (126 cycles a slot), and every control line is decoded
 // from them into its own flip-flop, so the lines change only on a clock edge. Whenever
 // no row is selected, park_n selects the dummy row that holds the column line. The mode
-// is taken at the first cycle of each frame and holds until the frame ends, and the
-// release of reset starts a new frame at row 0 on the next clock edge.
+// is taken at the first cycle of each frame and holds until the frame ends, and reset
+// passes a two-flip-flop synchroniser, so the third clock edge after its release starts
+// a new frame at row 0.
 
 module sequencer (
     input  logic        clk,
@@ -46,9 +47,14 @@ module sequencer (
     // injection phases, counted from the start of the slot
     localparam logic [6:0] PRECHARGE_OFF = 7'd2;
     localparam logic [6:0] INJECT_START  = 7'd4;
-    localparam logic [6:0] LOG_END       = LOG_READ + SHS_END;
     localparam logic [6:0] LINEAR_4_END  = INJECT_START + 7'd4;
     localparam logic [6:0] LINEAR_12_END = INJECT_START + 7'd12;
+
+    // A log injection ends a cycle after SHS falls, so the signal is held before the current
+    // stops, and cal_pre rises a cycle after any injection ends, so MPRE and MCAL never share
+    // the current. Level-shifter skew (up to 10 ns) would otherwise pick the order.
+    localparam logic [6:0] LOG_END       = LOG_READ + SHS_END + 7'd1;
+    localparam logic [6:0] GUARD         = 7'd1;
 
     // The counters run one cycle ahead of the outputs: the edge that loads the
     // outputs of a cycle also moves the counters on to the next one.
@@ -61,6 +67,7 @@ module sequencer (
     logic [2:0]  current;
     logic [6:0]  read_start;
     logic [6:0]  inject_end;
+    logic [6:0]  precharge_end;
     logic        calibrating;
     logic [6:0]  read_phase;
     logic        reading;
@@ -98,7 +105,8 @@ module sequencer (
                 inject_end = '0;
             end
         endcase
-        calibrating = current != IMAGE;
+        calibrating   = current != IMAGE;
+        precharge_end = calibrating ? inject_end + GUARD : '0;
     end
 
     // slot decode
@@ -113,13 +121,26 @@ module sequencer (
         reset_next     = (reading && (read_phase >= RESET_START) && (read_phase < RESET_END))
                       || (calibrating && (cycle < INJECT_START));
         inject_next    = cycle < inject_end;
-        precharge_next = !((cycle >= PRECHARGE_OFF) && (cycle < inject_end));
+        precharge_next = !((cycle >= PRECHARGE_OFF) && (cycle < precharge_end));
         valid_next     = reading && (read_phase >= SELECT_END);
     end
 
-    // counters and frame mode
+    // reset synchroniser, asserted at once and released on the second clock edge
+    logic [1:0] reset_sync;
+    logic       core_reset;
+
     always_ff @(posedge clk or posedge reset) begin
-        if (reset) begin
+        if (reset)
+            reset_sync <= 2'b11;
+        else
+            reset_sync <= {reset_sync[0], 1'b0};
+    end
+
+    assign core_reset = reset_sync[1];
+
+    // counters and frame mode
+    always_ff @(posedge clk or posedge core_reset) begin
+        if (core_reset) begin
             cycle      <= '0;
             slot       <= '0;
             frame_mode <= IMAGE;
@@ -135,8 +156,8 @@ module sequencer (
     end
 
     // registered control lines
-    always_ff @(posedge clk or posedge reset) begin
-        if (reset) begin
+    always_ff @(posedge clk or posedge core_reset) begin
+        if (core_reset) begin
             rst_n   <= '1;
             sel_n   <= '1;
             park_n  <= 1'b1;

@@ -103,8 +103,9 @@ aclock 0 d_clk clock
 .model clock d_osc cntl_array = [-1 1] freq_array = [2Meg 2Meg] duty_cycle = 0.5
 + init_phase = 180 rise_delay = 100p fall_delay = 100p
 
-* reset released in a low phase, so that the edge at 2.5 us starts frame 1 at row 0
-vreset reset 0 pwl 0 {{vddl}} 2.35u {{vddl}} 2.355u 0
+* reset released in a low phase; the synchroniser takes the edges at 1.5 and 2 us, so that the
+* edge at 2.5 us starts frame 1 at row 0
+vreset reset 0 pwl 0 {{vddl}} 1.35u {{vddl}} 1.355u 0
 astatic [mode2 mode1 mode0 reset] [d_mode2 d_mode1 d_mode0 d_reset] logic_in
 .model logic_in adc_bridge in_low = {{0.3 * vddl}} in_high = {{0.7 * vddl}}
 + rise_delay = 100p fall_delay = 100p
@@ -128,8 +129,10 @@ astatic [mode2 mode1 mode0 reset] [d_mode2 d_mode1 d_mode0 d_reset] logic_in
 
 # slot replay
 
-# mode: (read start, end of the injection), in cycles of the slot
-MODES = {"image": (0, 0), "log_low": (84, 94), "log_high": (84, 94), "linear_4": (20, 8), "linear_12": (20, 16)}
+# mode: (read start, end of the injection), in cycles of the slot. A log injection ends a cycle
+# after SHS falls, and cal_pre returns a cycle after any injection ends.
+MODES = {"image": (0, 0), "log_low": (84, 95), "log_high": (84, 95), "linear_4": (20, 8), "linear_12": (20, 16)}
+GUARD = 1
 CYCLE_US = 0.5
 DELAY_US = 0.45
 EDGE_US = 0.005
@@ -139,6 +142,7 @@ def slot_lines(mode, cycle, timing=None):
     """The levels that the sequencer gives its lines in one cycle of a row's slot (1 = high).
     timing (read start, end of the injection) shortens a slot; the sequencer's own is MODES."""
     read_start, inject_end = timing or MODES[mode]
+    precharge_end = inject_end + GUARD if mode != "image" else 0
     reading = cycle >= read_start
     phase = cycle - read_start
     select = reading and phase < 27
@@ -149,7 +153,7 @@ def slot_lines(mode, cycle, timing=None):
         "cal_en": int(cycle < inject_end),
         "shs": int(reading and phase < 10),
         "shr": int(reading and 11 <= phase < 21),
-        "cal_pre": int(not (2 <= cycle < inject_end)),
+        "cal_pre": int(not (2 <= cycle < precharge_end)),
     }
 
 

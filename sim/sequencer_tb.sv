@@ -10,6 +10,7 @@ module sequencer_tb;
     localparam int FRAME = SLOT * ROWS;
     localparam int MAX_FRAMES = 16;
     localparam int SHOWN = 25;
+    localparam int SYNC_EDGES = 2;
 
     localparam logic [2:0] IMAGE     = 3'd0;
     localparam logic [2:0] LOG_LOW   = 3'd1;
@@ -70,6 +71,8 @@ module sequencer_tb;
     int reads = 0;
     int rising_frames = 0;
     int injection_orders = 0;
+    int precharge_orders = 0;
+    int clamped_frames [8];
 
     task automatic fail(input string text);
         errors++;
@@ -90,9 +93,11 @@ module sequencer_tb;
         return (^value) === 1'bx;
     endfunction
 
-    // the sequencer's position, counted by the bench from the release of reset
+    // the sequencer's position, counted by the bench from the release of reset; the first
+    // SYNC_EDGES edges after the release belong to the reset synchroniser
     int  epoch = 0;
     bit  loaded = 1'b0;
+    int  sync_edges = 0;
     int  next_index = 0;
     int  index;
     int  frame_modes [MAX_FRAMES];
@@ -101,11 +106,18 @@ module sequencer_tb;
     always @(posedge clk) begin
         last_edge = $realtime;
         if (epoch > 0 && reset === 1'b0) begin
-            index = next_index;
-            next_index++;
-            if (index % FRAME == 0 && index / FRAME < MAX_FRAMES)
-                frame_modes[index / FRAME] = mode;
-            loaded = 1'b1;
+            if (sync_edges < SYNC_EDGES)
+                sync_edges++;
+            else begin
+                index = next_index;
+                next_index++;
+                if (index % FRAME == 0 && index / FRAME < MAX_FRAMES) begin
+                    frame_modes[index / FRAME] = taken(mode);
+                    if (mode > LINEAR_12)
+                        clamped_frames[mode]++;
+                end
+                loaded = 1'b1;
+            end
         end
     end
 
@@ -113,6 +125,14 @@ module sequencer_tb;
     always @(rst_n, sel_n, cal_en, park_n, shs, shr, cal_lo, cal_hi, cal_pre, valid, row)
         if (epoch > 0 && reset === 1'b0)
             check($realtime == last_edge, "an output changed away from a clock edge");
+
+    // codes 5 to 7 read as image
+    function automatic logic [2:0] taken(input logic [2:0] requested);
+        case (requested)
+            LOG_LOW, LOG_HIGH, LINEAR_4, LINEAR_12: return requested;
+            default:                                return IMAGE;
+        endcase
+    endfunction
 
     // slot tables: read start and the first cycle after the injection
     function automatic int read_start(input logic [2:0] frame_mode);
@@ -125,7 +145,7 @@ module sequencer_tb;
 
     function automatic int injection_end(input logic [2:0] frame_mode);
         case (frame_mode)
-            LOG_LOW, LOG_HIGH: return 94;
+            LOG_LOW, LOG_HIGH: return 95;
             LINEAR_4:          return 8;
             LINEAR_12:         return 16;
             default:           return 0;
@@ -211,13 +231,21 @@ module sequencer_tb;
               $sformatf("%s: shs %b against the table", where, shs));
         check(shr === (cycle >= start + 11 && cycle < start + 21),
               $sformatf("%s: shr %b against the table", where, shr));
-        check(cal_pre === !(calibrating && cycle >= 2 && cycle < injection_end(frame_mode)),
+        check(cal_pre === !(calibrating && cycle >= 2 && cycle < injection_end(frame_mode) + 1),
               $sformatf("%s: cal_pre %b against the table", where, cal_pre));
         check(cal_hi === (frame_mode == LOG_HIGH), $sformatf("%s: cal_hi %b", where, cal_hi));
         check(cal_lo === (frame_mode != LOG_HIGH), $sformatf("%s: cal_lo %b", where, cal_lo));
         check(valid === (cycle >= start + 27), $sformatf("%s: valid %b against the table", where, valid));
         check(row === 4'(slot), $sformatf("%s: row %0d", where, row));
     endtask
+
+    // edges since the last sample, and what they start or end
+    logic [15:0] last_rst_n;
+    logic [15:0] last_cal_en;
+    logic        last_shs;
+    logic        last_shr;
+    logic        last_cal_pre;
+    int          shs_fall_index;
 
     // line rules that hold at every cycle out of reset
     task automatic check_rules(input string where);
@@ -230,14 +258,9 @@ module sequencer_tb;
         check($countones(selected_rows) <= 1, $sformatf("%s: several rows selected (sel_n %b)", where, sel_n));
         check($countones(reset_rows) <= 1, $sformatf("%s: several rows in reset (rst_n %b)", where, rst_n));
         check($countones(cal_en) <= 1, $sformatf("%s: several rows injected (cal_en %b)", where, cal_en));
-        check(cal_en !== '0 || cal_pre === 1'b1, $sformatf("%s: cal_pre low with no injection", where));
+        check(cal_en !== '0 || last_cal_en !== '0 || cal_pre === 1'b1,
+              $sformatf("%s: cal_pre low with no injection in this cycle or the one before", where));
     endtask
-
-    // edges since the last sample, and what they start or end
-    logic [15:0] last_rst_n;
-    logic [15:0] last_cal_en;
-    logic        last_shs;
-    logic        last_shr;
 
     int          release_index [16];
     logic [2:0]  release_mode [16];
@@ -295,9 +318,9 @@ module sequencer_tb;
                           $sformatf("%s: injection into row %0d ran %0d cycles, not %0d", where, i,
                                     index - inject_start[i], injection_length(frame_mode)));
                 end else if (is_log(frame_mode))
-                    check(shs_fell && selected == i,
-                          $sformatf("%s: cal_en[%0d] fell %0d cycles into the injection, not with SHS", where,
-                                    i, index - inject_start[i]));
+                    check(!shs_fell && shs === 1'b0 && index - shs_fall_index >= 1,
+                          $sformatf("%s: cal_en[%0d] fell %0d cycles into the injection, before SHS had fallen",
+                                    where, i, index - inject_start[i]));
                 injecting[i] = 1'b0;
             end
         end
@@ -310,7 +333,15 @@ module sequencer_tb;
                     check(select_line === 1'b1 && cal_en[i] === 1'b1,
                           $sformatf("%s: injection into row %0d lost cal_en or its current select", where, i));
 
+        // the precharge returns a cycle or more after the injection ends
+        if (last_cal_pre === 1'b0 && cal_pre === 1'b1) begin
+            precharge_orders++;
+            check(last_cal_en === '0 && cal_en === '0,
+                  $sformatf("%s: cal_pre rose with cal_en %b, a cycle before %b", where, cal_en, last_cal_en));
+        end
+
         if (shs_fell) begin
+            shs_fall_index = index;
             if (selected < 0)
                 fail($sformatf("%s: SHS fell with sel_n %b", where, sel_n));
             else if (frame_mode == IMAGE && released[selected] && release_mode[selected] == IMAGE) begin
@@ -320,8 +351,8 @@ module sequencer_tb;
                                 index - release_index[selected]));
             end else if (is_log(frame_mode)) begin
                 log_holds++;
-                check(last_cal_en[selected] === 1'b1 && cal_en[selected] === 1'b0,
-                      $sformatf("%s: cal_en[%0d] not held until SHS fell", where, selected));
+                check(cal_en[selected] === 1'b1,
+                      $sformatf("%s: cal_en[%0d] not held past the fall of SHS", where, selected));
             end
         end
 
@@ -391,7 +422,7 @@ module sequencer_tb;
                       && unknown(16'(row)),
                   "outputs known before the first reset, so the power-up is not unknown");
         end else if (reset !== 1'b0 || !loaded) begin
-            where = (reset === 1'b1) ? "reset asserted" : "reset released, before the first edge";
+            where = (reset === 1'b1) ? "reset asserted" : "reset released, synchroniser not yet through";
             check_known(where);
             check_inactive(where);
             reset_checks += checks - counted;
@@ -416,6 +447,7 @@ module sequencer_tb;
         last_cal_en = cal_en;
         last_shs = shs;
         last_shr = shr;
+        last_cal_pre = cal_pre;
     end
 
     // stimulus
@@ -434,6 +466,7 @@ module sequencer_tb;
         reset = 1'b1;
         epoch++;
         loaded = 1'b0;
+        sync_edges = 0;
         next_index = 0;
         forget_rows();
         #1;
@@ -490,12 +523,16 @@ module sequencer_tb;
         at_cycle(5, 1000);
         mode = LINEAR_12;
         at_cycle(6, 1000);
-        mode = IMAGE;
+        mode = 3'd5;
+        at_cycle(7, 1000);
+        mode = 3'd6;
         at_cycle(8, 1000);
+        mode = 3'd7;
+        at_cycle(9, 1000);
         mode = LOG_LOW;
 
         // reset again in the middle of a log injection, then image frames from row 0
-        at_cycle(9, 3 * SLOT + 50);
+        at_cycle(10, 3 * SLOT + 50);
         assert_reset();
         mode = IMAGE;
         repeat (4) @(negedge clk);
@@ -511,6 +548,10 @@ module sequencer_tb;
         check(reads >= 11 * ROWS, $sformatf("only %0d reads were taken", reads));
         check(rising_frames >= 5, $sformatf("only %0d image frames were checked against light", rising_frames));
         check(injection_orders == 2, $sformatf("%0d of 2 calibration pairs were compared", injection_orders));
+        check(precharge_orders >= 4 * ROWS, $sformatf("only %0d precharge returns were checked", precharge_orders));
+        for (int code = 5; code < 8; code++)
+            check(clamped_frames[code] == 1, $sformatf("mode %0d was taken by %0d frames, not one", code,
+                                                        clamped_frames[code]));
 
         $display("%0d checks, %0d in the reset test; %0d integrations, %0d log and %0d linear injections, %0d reads",
                  checks, reset_checks, integrations, log_holds, linear_injections, reads);

@@ -315,5 +315,6 @@ class Runs(unittest.TestCase):
         self.assertEqual(lines[3], "| frame | tt | abc1234 | 120.0 | 2.00 |")
 
 
+
 if __name__ == "__main__":
     unittest.main()

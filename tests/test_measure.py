@@ -273,5 +273,6 @@ class Dark(unittest.TestCase):
             measure.dark(folder("record dark temp=27 out=1.650\n"))
 
 
+
 if __name__ == "__main__":
     unittest.main()
