@@ -15,6 +15,6 @@ XMSEL drain sel_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 XMCAL pd cal_en cal vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drawn as MPRE in the calibration source, so it conducts at the level where MPRE held cal
 
 * photodiode and integration capacitor
-XDPD vss pd sky130_fd_pr__diode_pw2nd_05v5 area=8 perim=11.32 $ small junction, about 8 pA of leakage at 85 C
-XCPD pd vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ makes up C at pd to about 35 fF with the junctions and the follower's gate
+XDPD vss pd sky130_fd_pr__diode_pw2nd_05v5 area=20.01 perim=17.9 $ 4.6 x 4.35 um open to light, a 10% fill factor in the 16 x 12 um pixel
+XCPD pd vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ over the log load; C at pd 52 fF at tt and 57 fF at ss_cold, under the 90 fF that the 40 us log injection allows
 .ends

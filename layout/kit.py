@@ -237,18 +237,15 @@ def mim(sheet, x, y, w, l):
     return bottom, top
 
 
-def diode(sheet, x, y, w, h):
-    """diode_pw2nd_05v5, n+ diff of w by h in the substrate; returns its met1 box."""
+def diode(sheet, x, y, w, h, contact_x):
+    """diode_pw2nd_05v5, n+ diff of w by h in the substrate, left open to light but for one contact
+    at its top edge centred on contact_x. Returns that contact's li, which the caller carries off."""
     sheet.box("diff", x, y, x + w, y + h)
     sheet.box("diode", x, y, x + w, y + h)
     sheet.box("nsdm", x - 0.125, y - 0.125, x + w + 0.125, y + h + 0.125)
-    xs = cuts(x, x + w, 0.17, 0.34, 0.12)
-    ys = cuts(y, y + h, 0.17, 0.34, 0.12)
-    for cx in xs:
-        for cy in ys:
-            sheet.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-    li = sheet.box("li", min(xs) - 0.165, min(ys) - 0.165, max(xs) + 0.165, max(ys) + 0.165)
-    return li_to_met1(sheet, li[0], li[1], li[2], li[3])
+    cy = y + h - 0.145
+    sheet.box("licon", contact_x - 0.085, cy - 0.085, contact_x + 0.085, cy + 0.085)
+    return sheet.box("li", contact_x - 0.085, cy - 0.165, contact_x + 0.085, y + h + 0.17)
 
 
 def column_centres(x, sizes):

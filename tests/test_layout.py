@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout import column, coverage, grid, kit, netlist  # noqa: E402
+from layout import column, coverage, grid, kit, netlist, pixel  # noqa: E402
 
 NETLIST = """* test cell
 .subckt sample a b vss
@@ -120,6 +120,46 @@ class Coverage(unittest.TestCase):
         sheet = kit.Sheet(kit.new_layout(), "empty")
         with self.assertRaises(ValueError):
             coverage.uncovered_diffusion_um2(sheet.cell)
+
+
+class Pixel(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.sheet = pixel.draw_pixel(kit.new_layout())
+        cls.box = kit.db.DBox(*cls.sheet.junction)
+        cls.opening = coverage.region(cls.sheet.cell, ["diff"]) & kit.db.Region(cls.box.to_itype(0.001))
+
+    def test_junction_box_is_the_junction(self):
+        junction = coverage.junctions(self.sheet.cell).bbox().to_dtype(0.001)
+        found = (junction.left, junction.bottom, junction.right, junction.top)
+        self.assertEqual(tuple(round(value, 3) for value in found), self.sheet.junction)
+
+    def test_junction_keeps_off_the_edges(self):
+        left, bottom, right, top = self.sheet.junction
+        for gap in (left, bottom, grid.PITCH - right, pixel.PIXEL_HEIGHT - top):
+            self.assertGreaterEqual(gap, 0.8 - 1e-9)
+
+    def test_nothing_else_in_the_junction_box(self):
+        inside = kit.db.Region(self.box.to_itype(0.001))
+        for name in ("tap", "poly"):
+            self.assertTrue((coverage.region(self.sheet.cell, [name]) & inside).is_empty(), name)
+        self.assertAlmostEqual(coverage.um2(self.sheet.cell, self.opening), self.box.area(), places=6)
+
+    def test_one_contact_and_its_li_over_the_junction(self):
+        inside = kit.db.Region(self.box.to_itype(0.001))
+        for name in ("met1", "met2", "met3", "met4", "met5", "capm"):
+            self.assertTrue((coverage.region(self.sheet.cell, [name]) & inside).is_empty(), name)
+        self.assertEqual((coverage.region(self.sheet.cell, ["licon"]) & inside).count(), 1)
+        self.assertLess(coverage.um2(self.sheet.cell, coverage.region(self.sheet.cell, ["li"]) & inside), 0.1)
+
+    def test_fill_factor(self):
+        self.assertGreaterEqual(coverage.fill_factor(self.sheet.cell), 0.10)
+
+    def test_junction_follows_the_netlist(self):
+        junction = netlist.device("pixel", "xdpd")
+        width, height = self.box.width(), self.box.height()
+        self.assertAlmostEqual(width * height, junction["area"], delta=0.01)
+        self.assertAlmostEqual(2 * (width + height), junction["perim"], delta=0.01)
 
 
 class Slice(unittest.TestCase):
