@@ -95,7 +95,7 @@ def draw_pixel(layout):
 
     # injection switch: pd on the left, cal on the right
     switch = device("pixel", "xmcal")
-    mcal = mos(sheet, "n", 7.665, 6.4, switch["w"], switch["l"])
+    mcal = mos(sheet, "n", 7.665, height - 5.6, switch["w"], switch["l"])
     via1(sheet, midpoint(TRACKS["cal"]), middle(mcal.regions[1])[1])
     hop(sheet, 8.7, middle(mcal.gate)[1], "cal_en")
 
@@ -122,7 +122,7 @@ def draw_pixel(layout):
 
     # pd: one line from the load's source over the switch to the reset drain; the diode's
     # contact, the follower's gate and the capacitor join it
-    line = (9.3, 9.6)
+    line = (height - 2.7, height - 2.4)
     pd_y = sum(line) / 2
     sheet.box("met1", PD_RISER_X - 0.16, line[0], mrst.regions[0][2], line[1])
     via1(sheet, middle(mlog.regions[1])[0], pd_y)
