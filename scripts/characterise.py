@@ -91,24 +91,62 @@ def background(pixels):
     return common, tests
 
 
+def frames(text):
+    """A crosstalk run's pixel records by read frame."""
+    found = {}
+    for entry in measure.records(text, "pixel"):
+        if "frame" not in entry:
+            raise MeasureError("a pixel record names no frame")
+        found.setdefault(int(entry["frame"]), []).append(entry)
+    if not found:
+        raise MeasureError("the run holds no pixel record")
+    return found
+
+
 def crosstalk(dark_text, bright_text):
-    """Each test pixel read among dark rows and among bright rows, ascending by its photocurrent."""
-    dark_level, dark = background(measure.records(dark_text, "pixel"))
-    bright_level, bright = background(measure.records(bright_text, "pixel"))
-    if not dark_level < bright_level:
-        raise MeasureError(f"the dark run's rows ({dark_level:g} A) are not darker than the bright run's ({bright_level:g} A)")
-    if sorted(dark) != sorted(bright) or any(dark[row]["iph"] != bright[row]["iph"] for row in dark):
-        raise MeasureError("the two runs test different rows or photocurrents")
-    found = []
-    for row in sorted(dark, key=lambda row: dark[row]["iph"]):
-        found.append({
-            "row": row,
-            "iph": dark[row]["iph"],
-            "out_dark": dark[row]["out"],
-            "difference": bright[row]["out"] - dark[row]["out"],
-            "pd_difference": bright[row]["pd"] - dark[row]["pd"],
-        })
-    return dark_level, bright_level, found
+    """Each test pixel of every read frame, read among dark rows and among bright rows, ascending by its
+    photocurrent."""
+    dark_frames, bright_frames = frames(dark_text), frames(bright_text)
+    if sorted(dark_frames) != sorted(bright_frames):
+        raise MeasureError("the two runs read different frames")
+    levels, found = set(), []
+    for frame in sorted(dark_frames):
+        dark_level, dark = background(dark_frames[frame])
+        bright_level, bright = background(bright_frames[frame])
+        levels.add((dark_level, bright_level))
+        if not dark_level < bright_level:
+            raise MeasureError(f"the dark run's rows ({dark_level:g} A) are not darker than the bright run's ({bright_level:g} A)")
+        if sorted(dark) != sorted(bright) or any(dark[row]["iph"] != bright[row]["iph"] for row in dark):
+            raise MeasureError(f"the two runs test different rows or photocurrents in frame {frame}")
+        for row in dark:
+            found.append({
+                "frame": frame,
+                "row": row,
+                "iph": dark[row]["iph"],
+                "out_dark": dark[row]["out"],
+                "difference": bright[row]["out"] - dark[row]["out"],
+                "pd_difference": bright[row]["pd"] - dark[row]["pd"],
+            })
+    if len(levels) != 1:
+        raise MeasureError("the background rows change from frame to frame")
+    found.sort(key=lambda entry: entry["iph"])
+    if any(low["iph"] >= high["iph"] for low, high in zip(found, found[1:])):
+        raise MeasureError("two test pixels share a photocurrent")
+    return *levels.pop(), found
+
+
+def sweep_slopes(found):
+    """The slope (V/decade) of the reads among dark rows at each test pixel, taken to its neighbours on
+    either side of the sweep, or to its one neighbour at an end."""
+    if len(found) < 2:
+        raise MeasureError("a slope needs two test pixels or more")
+    decades = [math.log10(entry["iph"]) for entry in found]
+    outputs = [entry["out_dark"] for entry in found]
+    slopes = []
+    for index in range(len(found)):
+        low, high = max(index - 1, 0), min(index + 1, len(found) - 1)
+        slopes.append((outputs[high] - outputs[low]) / (decades[high] - decades[low]))
+    return slopes
 
 
 # noise
@@ -270,8 +308,8 @@ def figures(bench, folder):
     """name = number lines for signoff, from one run of one of this file's benches."""
     text = read(Path(folder) / "run.log")
     if bench in ("crosstalk_dark", "crosstalk_bright"):
-        _, tests = background(measure.records(text, "pixel"))
-        return {"test_out_v": [tests[row]["out"] for row in sorted(tests, key=lambda row: tests[row]["iph"])]}
+        tests = [entry for records in frames(text).values() for entry in background(records)[1].values()]
+        return {"test_out_v": [entry["out"] for entry in sorted(tests, key=lambda entry: entry["iph"])]}
     if bench == "dark_temperature":
         entry = measure.one(measure.records(text, "dark"), "dark")
         return {"dark_out_v": entry["out"], "dark_pd_v": entry["pd"]}
@@ -282,17 +320,16 @@ def figures(bench, folder):
     raise MeasureError(f"no figures for bench {bench}")
 
 
-def crosstalk_report(crosstalk_folder, frame_folder):
-    dark = read(Path(crosstalk_folder) / "spec/crosstalk_dark/tt/run.log")
-    bright = read(Path(crosstalk_folder) / "spec/crosstalk_bright/tt/run.log")
+def crosstalk_report(folder):
+    dark = read(Path(folder) / "spec/crosstalk_dark/tt/run.log")
+    bright = read(Path(folder) / "spec/crosstalk_bright/tt/run.log")
     dark_level, bright_level, found = crosstalk(dark, bright)
-    currents, outputs = transfer(read(Path(frame_folder) / "spec/frame/tt/run.log"))
     rows = []
-    for entry in found:
-        slope = local_slope(currents, outputs, entry["iph"], 0.2)
-        rows.append([f"{entry['row']}", f"{entry['iph']:.3g}", f"{entry['out_dark']:.4f}", f"{1e3 * entry['difference']:.2f}",
-                     f"{1e3 * entry['pd_difference']:.2f}", f"{1e3 * slope:.1f}", f"{entry['difference'] / slope:.4f}"])
-    header = ["row", "photocurrent (A)", "out among dark rows (V)", "bright less dark, out (mV)",
+    for entry, slope in zip(found, sweep_slopes(found)):
+        rows.append([f"{entry['iph']:.3g}", f"{entry['frame']}", f"{entry['row']}", f"{entry['out_dark']:.4f}",
+                     f"{1e3 * entry['difference']:+.2f}", f"{1e3 * entry['pd_difference']:+.2f}", f"{1e3 * slope:.1f}",
+                     f"{entry['difference'] / slope:+.4f}"])
+    header = ["photocurrent (A)", "frame", "row", "out among dark rows (V)", "bright less dark, out (mV)",
               "bright less dark, pd (mV)", "local slope (mV/decade)", "bright less dark (decade)"]
     return f"rows around the test pixels: {dark_level:g} A against {bright_level:g} A\n\n" + table(header, rows)
 
@@ -367,7 +404,7 @@ def cpu_report(folders):
 
 
 USAGE = """usage: characterise.py figures BENCH RUN_FOLDER
-       characterise.py crosstalk CROSSTALK_OUT FRAME_OUT
+       characterise.py crosstalk CROSSTALK_OUT
        characterise.py dark DARK_OUT
        characterise.py noise NOISE_OUT SLOPE_OUT
        characterise.py cpu OUT..."""
@@ -375,7 +412,7 @@ USAGE = """usage: characterise.py figures BENCH RUN_FOLDER
 
 def main(argv):
     command, arguments = (argv[0], argv[1:]) if argv else ("", [])
-    reports = {"crosstalk": (crosstalk_report, 2), "dark": (dark_report, 1), "noise": (noise_report, 2)}
+    reports = {"crosstalk": (crosstalk_report, 1), "dark": (dark_report, 1), "noise": (noise_report, 2)}
     try:
         if command == "figures" and len(arguments) == 2:
             for name, value in figures(*arguments).items():

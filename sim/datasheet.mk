@@ -50,8 +50,8 @@ datasheet-figures: $(RUNS)/frame/run.txt $(RUNS)/slope/run.txt $(RUNS)/settle/ru
 	$(VENV)/bin/python scripts/plot_datasheet.py loop $(RUNS)/loop doc/figures/loop_gain_tt.png
 	$(PYTHON) scripts/characterise.py cpu $(RUNS)/frame $(RUNS)/slope $(RUNS)/settle $(RUNS)/loop
 
-crosstalk: $(RUNS)/crosstalk/run.txt $(RUNS)/frame/run.txt
-	$(PYTHON) scripts/characterise.py crosstalk $(RUNS)/crosstalk $(RUNS)/frame
+crosstalk: $(RUNS)/crosstalk/run.txt
+	$(PYTHON) scripts/characterise.py crosstalk $(RUNS)/crosstalk
 	$(PYTHON) scripts/characterise.py cpu $(RUNS)/crosstalk
 
 dark-temperature: $(RUNS)/dark_temperature/run.txt $(VENV)/bin/python

@@ -12,18 +12,20 @@ import characterise  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
-def crosstalk_log(level, tests, shift=0.0, pd_shift=0.0):
-    """16 rows at level, the rows in tests at their own current; tests read out 2.0 + shift."""
-    currents = [tests.get(row, level) for row in range(16)]
+def crosstalk_log(level, frames, shift=0.0, pd_shift=0.0):
+    """Read frames of 16 rows at level, the rows of each frame's tests at their own current; tests read
+    out 2.0 + shift plus 0.1 V a decade of their current."""
     lines = ""
-    for row, current in enumerate(currents):
-        out = 2.0 + shift if row in tests else 1.65
-        pd = 2.4 + pd_shift if row in tests else 3.0
-        lines += f"record pixel row={row} iph={current:g} out={out} pd={pd} col=1.2\n"
+    for frame, tests in frames.items():
+        for row in range(16):
+            current = tests.get(row, level)
+            out = 2.0 + shift + 0.1 * math.log10(current / 1e-11) if row in tests else 1.65
+            pd = 2.4 + pd_shift if row in tests else 3.0
+            lines += f"record pixel frame={frame} row={row} iph={current:g} out={out} pd={pd} col=1.2\n"
     return lines
 
 
-TESTS = {4: 3e-11, 8: 1e-10, 12: 1e-9}
+TESTS = {1: {3: 1e-11, 7: 1e-10}, 2: {3: 3e-11, 7: 1e-9}}
 
 SHARES = """onoise_total = 1.0000000000e-07
 onoise_total.m.xcolumn.x73.msky130_fd_pr__nfet_g5v0d10v5 = 2.0000000000e-08
@@ -111,7 +113,7 @@ class Crosstalk(unittest.TestCase):
         bright = crosstalk_log(1e-6, TESTS, shift=0.008, pd_shift=-0.01)
         dark_level, bright_level, found = characterise.crosstalk(dark, bright)
         self.assertEqual((dark_level, bright_level), (0, 1e-6))
-        self.assertEqual([entry["row"] for entry in found], [4, 8, 12])
+        self.assertEqual([(entry["frame"], entry["row"]) for entry in found], [(1, 3), (2, 3), (1, 7), (2, 7)])
         for entry in found:
             self.assertAlmostEqual(entry["difference"], 0.008, places=9)
             self.assertAlmostEqual(entry["pd_difference"], -0.01, places=9)
@@ -125,27 +127,62 @@ class Crosstalk(unittest.TestCase):
         with self.assertRaises(MeasureError):
             characterise.crosstalk(crosstalk_log(1e-6, TESTS), crosstalk_log(0, TESTS))
 
-    def test_sorted_by_current_whatever_the_rows(self):
-        tests = {2: 1e-9, 9: 3e-11, 14: 1e-10}
+    def test_sorted_by_current_whatever_the_rows_and_frames(self):
+        tests = {1: {2: 1e-9, 9: 3e-11}, 2: {14: 1e-10}}
         found = characterise.crosstalk(crosstalk_log(0, tests), crosstalk_log(1e-6, tests))[2]
         self.assertEqual([entry["row"] for entry in found], [9, 14, 2])
 
     def test_different_test_rows_fail(self):
         with self.assertRaises(MeasureError):
-            characterise.crosstalk(crosstalk_log(0, TESTS), crosstalk_log(1e-6, {4: 3e-11, 8: 1e-10, 13: 1e-9}))
+            characterise.crosstalk(crosstalk_log(0, TESTS), crosstalk_log(1e-6, {1: {3: 1e-11, 8: 1e-10}, 2: TESTS[2]}))
+
+    def test_different_frames_fail(self):
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk(crosstalk_log(0, TESTS), crosstalk_log(1e-6, {1: TESTS[1]}))
+
+    def test_background_that_changes_between_frames_fails(self):
+        bright = crosstalk_log(1e-6, {1: TESTS[1]}) + crosstalk_log(2e-6, {2: TESTS[2]})
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk(crosstalk_log(0, TESTS), bright)
+
+    def test_shared_photocurrent_fails(self):
+        tests = {1: {3: 1e-11}, 2: {3: 1e-11}}
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk(crosstalk_log(0, tests), crosstalk_log(1e-6, tests))
 
     def test_missing_row_fails(self):
-        dark = crosstalk_log(0, TESTS).replace("record pixel row=15 ", "record other row=15 ")
+        dark = crosstalk_log(0, TESTS).replace("record pixel frame=2 row=15 ", "record other frame=2 row=15 ")
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk(dark, crosstalk_log(1e-6, TESTS))
+
+    def test_record_without_a_frame_fails(self):
+        dark = crosstalk_log(0, TESTS).replace("record pixel frame=1 row=0 ", "record pixel row=0 ")
         with self.assertRaises(MeasureError):
             characterise.crosstalk(dark, crosstalk_log(1e-6, TESTS))
 
     def test_no_test_row_fails(self):
         with self.assertRaises(MeasureError):
-            characterise.crosstalk(crosstalk_log(0, {}), crosstalk_log(1e-6, {}))
+            characterise.crosstalk(crosstalk_log(0, {1: {}}), crosstalk_log(1e-6, {1: {}}))
 
     def test_garbled_record_fails(self):
         with self.assertRaises(MeasureError):
-            characterise.crosstalk(crosstalk_log(0, TESTS) + "record pixel row=3 out=\n", crosstalk_log(1e-6, TESTS))
+            characterise.crosstalk(crosstalk_log(0, TESTS) + "record pixel frame=1 row=3 out=\n", crosstalk_log(1e-6, TESTS))
+
+    def test_sweep_slopes_centred_and_one_sided_at_the_ends(self):
+        found = [{"iph": 1e-11, "out_dark": 2.0}, {"iph": 1e-10, "out_dark": 2.4},
+                 {"iph": 1e-9, "out_dark": 2.5}, {"iph": 1e-8, "out_dark": 2.56}]
+        slopes = characterise.sweep_slopes(found)
+        for value, expected in zip(slopes, (0.4, 0.25, 0.08, 0.06)):
+            self.assertAlmostEqual(value, expected, places=9)
+
+    def test_sweep_slope_of_a_known_line(self):
+        found = characterise.crosstalk(crosstalk_log(0, TESTS), crosstalk_log(1e-6, TESTS))[2]
+        for value in characterise.sweep_slopes(found):
+            self.assertAlmostEqual(value, 0.1, places=9)
+
+    def test_one_test_pixel_has_no_slope(self):
+        with self.assertRaises(MeasureError):
+            characterise.sweep_slopes([{"iph": 1e-11, "out_dark": 2.0}])
 
 
 class Noise(unittest.TestCase):
