@@ -35,6 +35,24 @@ save v(out) v(xcolumn.col)
 + @ipd0[current] @ipd1[current] @ipd2[current] @ipd3[current] @ipd4[current] @ipd5[current] @ipd6[current] @ipd7[current] @ipd8[current] @ipd9[current] @ipd10[current] @ipd11[current] @ipd12[current] @ipd13[current] @ipd14[current] @ipd15[current]
 tran 10n 4040u 0 0.44u
 
+* each row's photocurrent by a plain name, because $row[current] would read as a list index
+let light0 = @ipd0[current]
+let light1 = @ipd1[current]
+let light2 = @ipd2[current]
+let light3 = @ipd3[current]
+let light4 = @ipd4[current]
+let light5 = @ipd5[current]
+let light6 = @ipd6[current]
+let light7 = @ipd7[current]
+let light8 = @ipd8[current]
+let light9 = @ipd9[current]
+let light10 = @ipd10[current]
+let light11 = @ipd11[current]
+let light12 = @ipd12[current]
+let light13 = @ipd13[current]
+let light14 = @ipd14[current]
+let light15 = @ipd15[current]
+
 * each read frame starts a whole number of frames after row 0 of the priming frame (2.95 us)
 foreach frame 1 2 3
   let start = 2.95e-6 + $frame * 1008e-6
@@ -42,7 +60,7 @@ foreach frame 1 2 3
     let slot = start + $row * 63e-6
     let at_signal = slot + 4.9e-6
     let at_end = slot + 62e-6
-    meas tran m_iph find @ipd$row[current] at=$&at_signal
+    meas tran m_iph find light$row at=$&at_signal
     meas tran m_col find v(xcolumn.col) at=$&at_signal
     meas tran m_out find v(out) at=$&at_end
     meas tran m_pd find v(pd$row) at=$&at_signal
