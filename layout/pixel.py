@@ -2,7 +2,7 @@
 
 import math
 
-from .kit import Sheet, diode, li_to_met1, mim, mos, snap, stack, tap, via1, via2, via3
+from .kit import Sheet, diode, li_to_met1, mim, mos, snap, stack, tap, via1, via2
 from .netlist import device
 from .grid import PITCH, TRACKS, VSS_TRACK, middle, midpoint, outline, track
 
@@ -16,6 +16,7 @@ HOLE = 0.3
 VLOG = (10.04, 10.36)
 LOAD_X = 1.6
 CAPACITOR_X = 1.55
+# pd comes up between the log load's right column and the col track
 PD_RISER_X = 5.83
 
 
@@ -38,6 +39,8 @@ def load_finger():
 
 def pixel_height():
     """At least 12 um, taller only if the log load no longer fits above the junction."""
+    # The load's gate bar (0.63 um) stays 0.1 um inside the thick-oxide marker, and the vdd rail
+    # above the load takes 0.82 um to the top edge.
     finger, _ = load_finger()
     lowest = JUNCTION_BOTTOM + junction_height() + HOLE + 0.73 + finger + 0.82
     return max(12.0, math.ceil(round(lowest / 0.1, 6)) * 0.1)
