@@ -136,16 +136,22 @@ def crosstalk(dark_text, bright_text):
 
 
 def sweep_slopes(found):
-    """The slope (V/decade) of the reads among dark rows at each test pixel, taken to its neighbours on
-    either side of the sweep, or to its one neighbour at an end."""
+    """The slope (V/decade) of the reads among dark rows at each test pixel, on the side towards which its read
+    among bright rows moved (on the one side there is at an end of the sweep). A read that moved down is read
+    back on the segment to the dimmer neighbour, so a pixel just above the bend is not taken at the log range's
+    slope when its bright read lands on the linear side."""
     if len(found) < 2:
         raise MeasureError("a slope needs two test pixels or more")
     decades = [math.log10(entry["iph"]) for entry in found]
     outputs = [entry["out_dark"] for entry in found]
     slopes = []
-    for index in range(len(found)):
-        low, high = max(index - 1, 0), min(index + 1, len(found) - 1)
-        slopes.append((outputs[high] - outputs[low]) / (decades[high] - decades[low]))
+    for index, entry in enumerate(found):
+        side = -1 if entry["difference"] < 0 else 1
+        neighbour = index + side if 0 <= index + side < len(found) else index - side
+        slope = (outputs[neighbour] - outputs[index]) / (decades[neighbour] - decades[index])
+        if slope <= 0:
+            raise MeasureError(f"the reads among dark rows do not rise with light at {entry['iph']:g} A")
+        slopes.append(slope)
     return slopes
 
 
@@ -330,7 +336,7 @@ def crosstalk_report(folder):
                      f"{1e3 * entry['difference']:+.2f}", f"{1e3 * entry['pd_difference']:+.2f}", f"{1e3 * slope:.1f}",
                      f"{entry['difference'] / slope:+.4f}"])
     header = ["photocurrent (A)", "frame", "row", "out among dark rows (V)", "bright less dark, out (mV)",
-              "bright less dark, pd (mV)", "local slope (mV/decade)", "bright less dark (decade)"]
+              "bright less dark, pd (mV)", "slope towards the bright read (mV/decade)", "bright less dark (decade)"]
     return f"rows around the test pixels: {dark_level:g} A against {bright_level:g} A\n\n" + table(header, rows)
 
 

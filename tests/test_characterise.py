@@ -168,21 +168,35 @@ class Crosstalk(unittest.TestCase):
         with self.assertRaises(MeasureError):
             characterise.crosstalk(crosstalk_log(0, TESTS) + "record pixel frame=1 row=3 out=\n", crosstalk_log(1e-6, TESTS))
 
-    def test_sweep_slopes_centred_and_one_sided_at_the_ends(self):
-        found = [{"iph": 1e-11, "out_dark": 2.0}, {"iph": 1e-10, "out_dark": 2.4},
-                 {"iph": 1e-9, "out_dark": 2.5}, {"iph": 1e-8, "out_dark": 2.56}]
-        slopes = characterise.sweep_slopes(found)
-        for value, expected in zip(slopes, (0.4, 0.25, 0.08, 0.06)):
+    def sweep(self, differences):
+        outputs = (2.0, 2.4, 2.5, 2.56)
+        return [{"iph": 10.0 ** (index - 11), "out_dark": out, "difference": difference}
+                for index, (out, difference) in enumerate(zip(outputs, differences))]
+
+    def test_slope_on_the_side_the_read_moved_to(self):
+        slopes = characterise.sweep_slopes(self.sweep((0.001, -0.001, 0.001, -0.001)))
+        for value, expected in zip(slopes, (0.4, 0.4, 0.06, 0.06)):
+            self.assertAlmostEqual(value, expected, places=9)
+
+    def test_slope_at_the_ends_takes_the_one_neighbour(self):
+        slopes = characterise.sweep_slopes(self.sweep((-0.001, 0.001, -0.001, 0.001)))
+        for value, expected in zip(slopes, (0.4, 0.1, 0.1, 0.06)):
             self.assertAlmostEqual(value, expected, places=9)
 
     def test_sweep_slope_of_a_known_line(self):
-        found = characterise.crosstalk(crosstalk_log(0, TESTS), crosstalk_log(1e-6, TESTS))[2]
+        found = characterise.crosstalk(crosstalk_log(0, TESTS), crosstalk_log(1e-6, TESTS, shift=-0.002))[2]
         for value in characterise.sweep_slopes(found):
             self.assertAlmostEqual(value, 0.1, places=9)
 
+    def test_falling_reads_fail(self):
+        found = self.sweep((0.001, 0.001, 0.001, 0.001))
+        found[1]["out_dark"] = 1.9
+        with self.assertRaises(MeasureError):
+            characterise.sweep_slopes(found)
+
     def test_one_test_pixel_has_no_slope(self):
         with self.assertRaises(MeasureError):
-            characterise.sweep_slopes([{"iph": 1e-11, "out_dark": 2.0}])
+            characterise.sweep_slopes([{"iph": 1e-11, "out_dark": 2.0, "difference": 0.001}])
 
 
 class Noise(unittest.TestCase):
