@@ -25,7 +25,7 @@ A frame reads the rows in turn. Selecting row i connects its source follower to 
 
 Whenever no row is selected, a dummy row (a pixel held in reset, selected by park_n) holds the column at the reset level. Without it the sink pulls the idle column to 0 V, every drain-selected follower forms a channel under its gate, and selecting a row returns that charge (about 9 fC) to its pd, which a pixel in the log region below a few nA can't shed before SHS. That raised the 1 to 3.16 nA reads by 50 to 100 mV and the slope there above 150 mV/decade.
 
-The row select is a PMOS in the follower's drain. An NMOS select in the source would need its gate about 1.4 V above a column at the reset level, which a 3.0 V supply cannot give. The price is that unselected followers with a higher gate than the selected one keep a channel to the column, so column swings couple into their photodiodes through their gate capacitance (about 2 fF against 35 fF). The frame bench runs the real sequence, so this shows up in its figures.
+The row select is a PMOS in the follower's drain. An NMOS select in the source would need its gate about 1.4 V above a column at the reset level, which a 3.0 V supply cannot give. The price is that unselected followers with a higher gate than the selected one keep a channel to the column, so column swings couple into their photodiodes through their gate capacitance (about 2 fF against 52 fF). The frame bench runs the real sequence, so this shows up in its figures.
 
 ## Blocks and ports
 
@@ -33,7 +33,7 @@ Each block is one hand-written subcircuit in cells/. The column top (cells/colum
 
 | cell | ports | content and first-cut sizing intent |
 |---|---|---|
-| pixel | vdd vss vlog pd col cal rst_n sel_n cal_en | MRST pfet reset to vdd, at most 3 kOhm at ss_cold so 1 uA sags the reset level by no more than 3 mV; MLOG nfet at L of 1 um or more, gate vlog (the bench ties it to vdd); MSF nfet follower at L of 1 um or more; MSEL pfet drain select; MCAL nfet injection switch, drawn equal to MPRE; DPD diode_pw2nd_05v5 of about 8 um2 beside a cap_mim_m3_1 that makes up C at pd of about 35 fF, with every junction area given |
+| pixel | vdd vss vlog pd col cal rst_n sel_n cal_en | MRST pfet reset to vdd, at most 3 kOhm at ss_cold so 1 uA sags the reset level by no more than 3 mV; MLOG nfet at L of 1 um or more, gate vlog (the bench ties it to vdd); MSF nfet follower at L of 1 um or more; MSEL pfet drain select; MCAL nfet injection switch, drawn equal to MPRE; DPD diode_pw2nd_05v5 of 20 um2, open to light, and a cap_mim_m3_1 over the log load, about 52 fF at pd in all (see Pixel), with every junction area given |
 | column_sink | vdd col ibias vss | wide-swing cascoded nfet sink, 3 uA, from a 1 uA bench current into an internal master; compliance at most 0.25 V at ss_cold |
 | calibration_source | vdd vss cal iref cal_lo cal_hi cal_pre | subthreshold nfet mirror, common centroid, 1 unit in, 1 unit to ilo, 10 units to ihi. cal_lo and cal_hi steer ilo or ihi onto cal; an idle branch runs into a replica load (an nfet from vdd with its gate at vdd, equal to MPRE) that holds its drain at the working level. MPRE, an nfet from vdd to cal drawn equal to MCAL with its gate on cal_pre, carries the selected current whenever no pixel is injecting, so cal sits at the level at which MCAL will conduct that current. iref is 3.16 nA, so the cal currents are 3.16 and 31.6 nA |
 | sampling_pair | vdd vss col shs shs_n shr shr_n ibias vs vr | two transmission gates, two cap_mim_m3_1 of about 0.5 pF, two pfet followers (20/0.5, so vr stays over 0.3 V below vdd at ss_cold) each in its own n-well tied to its source, 6 uA each from a 1 uA bench current |
@@ -41,6 +41,25 @@ Each block is one hand-written subcircuit in cells/. The column top (cells/colum
 | level_shifter | vdd vddl vss in out out_n | cross-coupled pfet load with nfet pull-downs, input at the 1.8 V logic level, both outputs at vdd level; one for each control line |
 
 The bench supplies vdd, vddl, vlog, vref = vdd/2, the bias currents (from sources on the same vdd, so they count in power), iref, the 16 photocurrents at pd (a current source beside the kit's diode) and the 2 pF load. Every bias comes from the bench, so no block is self-biased and there is no start-up row.
+
+## Pixel
+
+The photodiode is the n+ junction of a diode_pw2nd_05v5, 4.6 x 4.35 um (20.01 um2), drawn in the gap between the vss and col tracks, 1.5 um from the pixel's left edge and 0.8 um from its bottom edge. Nothing lies over it but one contact at its top edge, whose li runs up off the junction to pd's met1, and the thick-oxide marker keeps 0.3 um away from it. The layout measures 19.96 um2 of open junction in the 16 x 12 um outline (`make gds`), a fill factor of 10.4%. The cell gives the junction's diffusion box as sheet.junction, so that the column can cut an opening in a met5 shield exactly over it. The box keeps at least 0.8 um from every edge of the pixel, so openings in neighbouring pixels and slices stay the 1.6 um apart that met5 needs, and it holds no other diffusion, poly or metal. The layout tests check all of this on the drawn cell.
+
+The log load sits above the junction, two 5 um fingers with pd as the shared source in the middle and the gates joined on a bar below, which takes vlog sideways to its own track at x 10.04 to 10.36. The MIM (2.5 x 2.5 um) lies over the log load. Its bottom plate is tied to the vss track on met3 and shields the load, and its top plate comes down to pd through a met3 island 1.5 um to its right (the rule asks for 1.34 um). The follower and the injection switch sit between the col and cal tracks, the reset and select pfets in the n-well strip that runs through every row. pd runs on one met1 line from the log load over the switch to the reset drain, and the follower's gate joins it on met2.
+
+A larger junction collects more light but leaks more. The pixel_diode bench (sim/characterisation.toml) holds one extracted pixel unselected, with the column at 1.5 V, and measures C at pd from the time that 1 nA takes to discharge it from 0.1 V to 0.6 V below vdd, and the dark current from the droop of a dark pd over the 200 us after its release. We drew four junctions of the same 4.6 um width in the same pixel, changing only the diode's area and perimeter in cells/pixel.spice; the largest no longer leaves room for the log load above it in 12 um, so its pixel grows to 12.9 um. Row 1's figure comes from the frame bench at ff_hot and dark_shift from the dark bench at tt.
+
+| junction | fill factor | C at pd, tt | C at pd, ss_cold | dark current at pd, 85 C (tt, 3.3 V) | least slope, ff_hot (row 1, at least 20) | dark_shift, tt (stretch, at most 20) | runs |
+|---|---|---|---|---|---|---|---|
+| 12.01 um2 | 6.2% (16 x 12) | 46.7 fF | 50.3 fF | 12.5 pA | 56.5 mV/decade | 240 mV | A |
+| 16.01 um2 | 8.3% (16 x 12) | 49.4 fF | 53.6 fF | 14.8 pA | 57.2 mV/decade | 265 mV | A |
+| 20.01 um2 | 10.4% (16 x 12) | 52.2 fF | 56.8 fF | 17.1 pA | 57.4 mV/decade | 287 mV | B |
+| 23.99 um2 | 11.6% (16 x 12.9) | 55.2 fF | 60.3 fF | 19.5 pA | 56.4 mV/decade | 307 mV | A |
+
+Runs A are `signoff sim sim/characterisation.toml pixel_diode --corner tt,ss_cold,ff_hot -j 1` and the same with `--corner tt --at temp=85`, `signoff sim signoff/caplux.toml frame --corner ff_hot` and `signoff sim signoff/caplux.toml dark --corner tt`, each on a copy of commit 9188d23 with only the diode's area and perimeter changed (and the layout redrawn from it). Runs B are the same benches on commit 9188d23 itself. The dark current grows by about 0.58 pA for each um2 of junction on top of about 5.6 pA from the rest of the node, so the kit's diode leaks a little over half of the 1 pA per um2 that was assumed when the 8 um2 junction was sized. At ff_hot the same figures are 12.5 to 19.3 pA.
+
+We took 20 um2, the smallest junction that opens 10% of the 16 x 12 um pixel to light. At ff_hot it leaves a dark pixel 0.34 V into its linear range after 1 ms (pd of the 1 pA pixel at 3.26 V in the frame run), and row 1's least slope there is an interval of the log range just above the bend, near 57 mV/decade for every candidate; the darkest interval, 1 to 2.5 pA, reads 65 mV/decade. C stays well under the 90 fF at ss_cold that lets the 3.16 nA log injection reach its level within its 40 us. The dark_shift stretch row goes from 199 mV with the old 8 um2 junction to 287 mV and stays unmet.
 
 ## Control lines
 
@@ -98,7 +117,7 @@ Headroom is tightest at ss_cold (ss, 3.0 V, -40 C). The nfet threshold there is 
 
 The kit's nfet_g5v0d10v5 card keeps weak inversion on BSIM4's half-slope branch, so its subthreshold swing is well over 100 mV/decade. A single MLOG (10/1, gate at 3.3 V, tt, 27 C) moves its source 91 mV/decade from 1 nA to 1 uA. With a follower gain of about 0.8, 0.98 from the pfet follower and 0.97 from the loaded resistor network, the output log slope is about 70 mV/decade. The binding limit of row log_slope is its ceiling of 85, and nothing in the chain may add gain.
 
-The linear range at tt runs from 3.3 V down to the log level near 2.45 V, so the transition sits near 30 pA. The diode's leakage rises about 150 times from 30 C to 85 C, so the pixel takes about 8 um2 of diode and the rest of C from a MIM, and every bench sets gmin to 1e-15.
+The linear range at tt runs from 3.3 V down to the log level near 2.4 V, so with 52 fF at pd the transition sits near 50 pA. The diode's leakage rises about 150 times from 30 C to 85 C, which sets the junction's size (see Pixel), and every bench sets gmin to 1e-15.
 
 | power at tt, 3.3 V | current |
 |---|---|
@@ -108,7 +127,7 @@ The linear range at tt runs from 3.3 V down to the log level near 2.45 V, so the
 | calibration source and level shifters (static) | under 0.1 uA |
 | total | 39 uA, 129 uW against 200 uW |
 
-The diode alone leaks about 8 pA at 85 C and 3.6 V, so the dark level droops about 0.2 V at pd over 1 ms at 85 C, and the dark_shift stretch row (20 mV) is expected to print unmet by a wide margin. At ff_hot that dark current uses about 0.2 V of the linear range, and row 1 still holds.
+A dark pd loses about 17 pA at 85 C, so the dark level droops about 0.39 V at pd over 1 ms at 85 C (dark bench at tt), and the dark_shift stretch row (20 mV) prints unmet by a wide margin. At ff_hot that dark current uses 0.34 V of the linear range, and row 1 still holds.
 
 Settling at ss_cold from a dark row to a 1 uA row takes about 2 us against 4 us (column slew at 3 uA, then the buffer at about 1.5 MHz). The phase margin target is 65 degrees at tt; the feedback network's pole costs about 15 degrees at 0.69 um resistor width. Mismatch at 100 nA comes from MLOG's threshold times the chain gain, about 4 mV against 20 mV.
 
@@ -124,7 +143,7 @@ The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn
 
 | cell | size (um) | what the layout gives it |
 |---|---|---|
-| pixel | 16 x 12 | one cell for all 17 rows; row lines on met3 across the top, the 2.5 um MIM over the diode, the pfets in one n-well strip that runs through every row |
+| pixel | 16 x 12 | one cell for all 17 rows; the photodiode open to light at the bottom left, the log load above it under the 2.5 um MIM, row lines on met3 across the top, the pfets in one n-well strip that runs through every row |
 | calibration_source | 16 x 88.6 | the 12 mirror units in one upright line, common centroid (reference and ilo at the centre, five ihi units each side) with a dummy at each end and one iref gate line |
 | column_sink | 16 x 46.2 | master cascode between the output cascodes in one row, mirror units in two rows below |
 | sampling_pair | 16 x 89.7 | the two branches mirrored about the centre line, hold MIMs side by side under one vss plate with a met4 shield between their top plates |
@@ -132,13 +151,13 @@ The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn
 | buffer_network | 16 x 220.9 | the four resistors as two mirrored segments each, in ten columns with a dummy at each end |
 | column | 16 x 748.4 | the blocks stacked with 3 um gaps, the tracks carried straight across |
 
-The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col at 6.2 to 6.6, cal at 9.4 to 9.8, vdd at 14.8 to 15.6, and vs and vr at 4.0 and 11.6 between the sampling pair and the buffer). Each row's rst_n, sel_n and cal_en cross the slice on met3, and the shared controls (shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre and vref) on met1, each from edge to edge. met3 and met4 are kept for the MIMs elsewhere. A MIM keeps 1.34 um from any other met3, which sets the pixel's height: its capacitor sits 1.2 um above the row lines of the pixel below. Hold and Miller capacitors stay 0.8 um inside the slice for the same rule against a neighbouring slice.
+The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col at 6.2 to 6.6, cal at 9.4 to 9.8, vdd at 14.8 to 15.6, and vs and vr at 4.0 and 11.6 between the sampling pair and the buffer). Each row's rst_n, sel_n and cal_en cross the slice on met3, and the shared controls (shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre and vref) on met1, each from edge to edge. met3 and met4 are kept for the MIMs elsewhere. A MIM keeps 1.34 um from any other met3, so the pixel's capacitor sits 1.4 um below its own row lines. The pixel's own vlog track runs on met2 at x 10.04 to 10.36, clear of the photodiode. Hold and Miller capacitors stay 0.8 um inside the slice for the same rule against a neighbouring slice.
 
-![one pixel: the row lines across the top, the follower and the switch in the middle, the reset and select pfets in the well at the right](figures/pixel_layout.png)
+![one pixel: the open photodiode at the bottom left, the log load under the MIM above it, the follower and the switch in the middle, the reset and select pfets in the well at the right, the row lines across the top](figures/pixel_layout.png)
 
-The hold capacitors are 6.3 x 38.63 um, the area of the first 15.6 um squares, so that two fit side by side; the larger perimeter adds 0.9% at tt and 1.6% at ss_cold. The Miller capacitor is 14 x 41.2 um in place of 24 x 24. The diode is a 2.83 um square, 8 um2 with the schematic's perimeter.
+The hold capacitors are 6.3 x 38.63 um, the area of the first 15.6 um squares, so that two fit side by side; the larger perimeter adds 0.9% at tt and 1.6% at ss_cold. The Miller capacitor is 14 x 41.2 um in place of 24 x 24. The photodiode takes its area and perimeter from the schematic at a fixed width of 4.6 um, and the layout refuses a schematic whose perimeter does not fit.
 
-Extraction is capacitance only, coupling included. The pixel's wiring adds about 7 fF at pd against about 35 fF of C, and the summing nodes of the buffer carry 3.8 and 4.6 fF. Magic also reports about 0.09 fF/um2 between a MIM's two plates on top of the kit's MIM device (28.5 fF on each 0.5 pF hold, 50 fF on the Miller capacitor); it is the same on both hold nodes.
+Extraction is capacitance only, coupling included. The pixel's wiring adds about 8 fF at pd against 52 fF of C (0.78 fF of it to col), and the summing nodes of the buffer carry 3.8 and 4.6 fF. Magic also reports about 0.09 fF/um2 between a MIM's two plates on top of the kit's MIM device (28.5 fF on each 0.5 pF hold, 50 fF on the Miller capacitor); it is the same on both hold nodes.
 
 In an array the row lines and the column controls are shared, so the level shifters are not part of the slice. The level_shifter cell is drawn on its own (10.8 x 10.1 um) and the bank in the benches holds only its instances.
 

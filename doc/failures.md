@@ -16,6 +16,8 @@ Each entry is a failure that was met while building the column, with its cause a
 
 ## Layout
 
+**Photodiode under metal.** The first drawn pixel put its 8 um2 junction under a full array of contacts with li and met1 plates over it, and its MIM above that: 0.06 um2 of the junction was open to light, a fill factor of 0.03%. No bench could see it, because every bench injects the photocurrent as a current source beside the diode. Fix: the junction (now 4.6 x 4.35 um) fills the gap between the vss and col tracks with one contact at its top edge, the MIM moved over the log load, vlog moved to its own track between cal and the n-well, and the layout tests check that nothing but that contact's li lies over the junction and that the fill factor stays at 10% or more.
+
 **Pixel capacitor against the row lines below.** A stack of three pixels failed KLayout's capm.2b and Magic's capm.11: the MIM sat 0.85 um above the met3 row lines of the pixel below, and the rules want 1.2 um from its bottom plate and 1.34 um from the capm. Fix: the capacitor moved up to 1.2 um above the pixel's own bottom edge, and the met3 island that takes its top plate down to pd moved above it by the same rule.
 
 **Row line pitch.** With met3 row lines 0.3 um wide at 0.6 um pitch, the 0.38 um met3 pads of the gate vias overhung their line and came 0.26 um from the next one (m3.2). Fix: 0.7 um pitch.
@@ -49,6 +51,8 @@ Each entry is a failure that was met while building the column, with its cause a
 **Icarus $isunknown on a wide concatenation.** In one testbench, $isunknown on the 58-bit concatenation of the outputs returned 1 from about 11 ms on, while each output alone returned 0. It could not be reproduced in a small module. The reset test must check each output on its own, or use the reduction `(^{...}) === 1'bx`.
 
 **Dark bench's reset slot.** The hand-written replay in the dark bench reset row 0 without selecting or sampling it, while the sequencer keeps the row selected past the release of reset. Selecting it at the release alone moved dark_shift from 167 to 186 mV on the extracted column. Fix: the dark bench's slots are written by scripts/make_rig.py from the sequencer's slot table, as the cal bench's are (199 mV at tt).
+
+**A source's current read in a loop.** The first crosstalk sweep read each row's photocurrent as `@ipd$row[current]` inside a foreach loop, and every record came out with an empty iph: ngspice took `$row[current]` for an index into a list variable and measured `@ipd3`, which does not exist. The script refused the records, so nothing wrong was printed, but a 10-minute run was lost. Fix: the decks copy each source's current into a plain vector (light3) after the transient and measure that.
 
 **Measures across two operating points.** The first reset and ratio benches kept a vector from one `op` and read it after the next, and ngspice reported the vector missing, because each `op` opens a new plot. Fix: the first plot's name is kept and its vector read as plot.vector.
 
