@@ -1,10 +1,11 @@
 # caplux characterisation
 
-These are the caplux column's datasheet curves, with the figures that a designer needs to place the column in an array: crosstalk between rows, the dark level over temperature and an estimate of the read noise. Every figure comes from the extracted column (capacitance with coupling) at the named corner. The runs sit outside CI. sim/characterisation.toml includes the sign-off configuration, so its frame, slope, settle and loop benches are exactly those of CI, and it adds four benches of its own:
+These are the caplux column's datasheet curves, with the figures that a designer needs to place the column in an array: crosstalk between rows, the dark level over temperature and an estimate of the read noise. Every figure comes from the extracted column (capacitance with coupling) at the named corner. The runs sit outside CI. sim/characterisation.toml includes the sign-off configuration, so its frame, slope, settle and loop benches are exactly those of CI, and it adds benches of its own:
 
 | bench | what it runs |
 |---|---|
-| crosstalk_dark, crosstalk_bright | one frame with the sequencer after a priming frame, rows 4, 8 and 12 at 30 pA, 100 pA and 1 nA, every other row at 0 (dark) or at 1 uA (bright) |
+| crosstalk_dark, crosstalk_bright | a priming frame and three read frames with the sequencer; rows 3, 7, 11 and 15 swept from 10 pA to 1.58 nA in steps of 0.2 decade, every other row at 0 (dark) or at 1 uA (bright) |
+| pixel_diode | one pixel alone: C at pd from a linear discharge and the dark current at pd (the architecture document, section Pixel) |
 | dark_temperature | the dark bench's row 0 read after a full 1 ms in the dark, at the temperature of the run |
 | noise | the column held in three static states for .noise (see Noise) |
 
@@ -19,7 +20,7 @@ Each target of sim/datasheet.mk simulates its runs once, each into a folder of i
 | `make dark-temperature` | the dark output table and doc/figures/dark_temperature.png |
 | `make noise` | the noise table |
 
-Every run on this page was made on commit 00a9fb7, with this page's benches and scripts in the working tree, two simulations at a time on eight shared cores. CPU is ngspice's analysis time.
+Every run on this page but crosstalk was made on commit 00a9fb7, with this page's benches and scripts in the working tree, two simulations at a time on eight shared cores. The crosstalk runs were made on commit ed51cfd, on the pixel with its photodiode open to light, one simulation at a time (the make target runs the two side by side). CPU is ngspice's analysis time.
 
 | folder | `signoff sim sim/characterisation.toml ...` | CPU a run |
 |---|---|---|
@@ -27,7 +28,7 @@ Every run on this page was made on commit 00a9fb7, with this page's benches and 
 | slope | `slope --corner tt --at temp=-40,27,85 -j 2` | 2.42 min (-40 C), 2.22 min (27 C), 1.79 min (85 C) |
 | settle | `settle --corner ss_cold` | 0.26 min |
 | loop | `loop --corner tt` | 0.1 s |
-| crosstalk | `crosstalk_dark crosstalk_bright --corner tt -j 2` | 2.02 min (dark), 2.12 min (bright) |
+| crosstalk | `crosstalk_dark crosstalk_bright --corner tt -j 1` | 12.39 min (dark), 11.72 min (bright) |
 | dark_temperature | `dark_temperature --corner tt --at temp=-40,0,27,55,85 -j 2` | 0.23 to 0.32 min |
 | noise | `noise --corner tt` | 3.0 s |
 
@@ -73,17 +74,30 @@ The loop run at tt (folder loop, `make datasheet-figures`): the buffer in its di
 
 ## Crosstalk between rows
 
-The crosstalk runs at tt (folder crosstalk, `make crosstalk`). The column reads a priming frame and a read frame with the sequencer, as the frame bench does. Three test pixels sit in rows 4, 8 and 12 at 30 pA, 100 pA and 1 nA, so that each has background rows on both sides and three background rows read just before it. The background rows are all dark in one run and all at 1 uA in the other, and nothing else changes. The table gives each test pixel's read among bright rows less its read among dark rows. The output is turned into decades of photocurrent with the local slope of the frame run at tt, taken over 0.2 decade either side of the level.
+The crosstalk runs at tt (folder crosstalk, `make crosstalk`, commit ed51cfd). The column reads a priming frame and three read frames with the sequencer, as the frame bench does. Rows 3, 7, 11 and 15 hold the test pixels, so that each is read after three background rows. Each test pixel takes a new photocurrent while it is in reset at the start of a frame, so every read integrates one current for the whole 1 ms, and the twelve reads sweep the bend from 10 pA to 1.58 nA in steps of 0.2 decade. The background rows are all dark in one run and all at 1 uA in the other, and nothing else changes. The table gives each test pixel's read among bright rows less its read among dark rows.
 
-| row | photocurrent | out among dark rows | bright less dark, out | bright less dark, pd | local slope | bright less dark |
-|---|---|---|---|---|---|---|
-| 4 | 30 pA | 2.1536 V | +1.09 mV | -1.50 mV | 890 mV/decade | +0.0012 decade |
-| 8 | 100 pA | 2.3610 V | -3.62 mV | +4.92 mV | 80.6 mV/decade | -0.045 decade |
-| 12 | 1 nA | 2.4140 V | -0.21 mV | +0.30 mV | 61.6 mV/decade | -0.0034 decade |
+The output is turned into decades of photocurrent on the dark run's own sweep, which is the transfer curve with no bright neighbours. Each difference is divided by the slope of the segment from the test pixel to its neighbour on the side where the bright read landed. At the bend the two segments differ by more than ten times: the 63 pA pixel reads 8.2 mV low, which on the linear segment below it is 0.012 decade, while the log range's slope above it would make it 0.14 decade.
 
-The largest error is at 100 pA, just above the bend into the log range, where a bright array reads 0.045 decade (about 10%) less light. Each change at the output follows a change at pd of the opposite sign, scaled by the gain from pd to out (0.74), so the error is charge that reaches pd and not the column or the sampling pair. The mechanism is the one that the architecture document describes under Signal path: a row at 1 uA pulls the column to about 0.8 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. A dark row holds the column near the reset level (1.93 V), where no test pixel's follower conducts. A pixel in the log range sheds the charge with a time constant of about C nUt / I (14 us at 100 pA, 1.4 us at 1 nA), so the error falls tenfold from 100 pA to 1 nA.
+| photocurrent | out among dark rows | bright less dark, out | bright less dark, pd | slope towards the bright read | bright less dark |
+|---|---|---|---|---|---|
+| 10 pA | 1.7479 V | -0.44 mV | +0.58 mV | 462 mV/decade | -0.0010 decade |
+| 15.8 pA | 1.8404 V | -0.71 mV | +0.93 mV | 462 mV/decade | -0.0015 decade |
+| 25.1 pA | 1.9829 V | +0.87 mV | -1.18 mV | 1137 mV/decade | +0.0008 decade |
+| 39.8 pA | 2.2102 V | -1.50 mV | +1.93 mV | 1137 mV/decade | -0.0013 decade |
+| 63.1 pA | 2.3512 V | -8.17 mV | +10.88 mV | 705 mV/decade | -0.0116 decade |
+| 100 pA | 2.3626 V | -4.12 mV | +5.47 mV | 57.2 mV/decade | -0.0720 decade |
+| 158 pA | 2.3734 V | -1.63 mV | +2.15 mV | 53.6 mV/decade | -0.0304 decade |
+| 251 pA | 2.3836 V | -0.83 mV | +1.06 mV | 51.0 mV/decade | -0.0163 decade |
+| 398 pA | 2.3936 V | -0.61 mV | +0.85 mV | 50.1 mV/decade | -0.0122 decade |
+| 631 pA | 2.4038 V | -0.50 mV | +0.62 mV | 51.0 mV/decade | -0.0098 decade |
+| 1 nA | 2.4148 V | -0.23 mV | +0.38 mV | 55.3 mV/decade | -0.0042 decade |
+| 1.58 nA | 2.4271 V | -0.18 mV | +0.15 mV | 61.4 mV/decade | -0.0029 decade |
 
-The pixel at 30 pA is still in its linear range at the read (pd at 2.63 V, above the 2.41 V at which the 40 pA pixel of the frame is in the log range). Its charge stays on pd, but the local slope there is steep. The 0.2 decade window reaches across the bend, and the linear chord below it (15.8 to 39.8 pA in the frame run) is 1.08 V/decade. Either slope puts the error near 0.001 decade.
+Below the bend a bright array moves a pixel by at most 1.5 mV, about 0.001 decade, because the linear range is steep. The bend now lies between 40 and 63 pA, where the output's slope falls from about 1.1 V/decade to under 60 mV/decade. The largest change at the output is at 63 pA, the first pixel past the bend (pd at 2.36 V at its read), and the largest in photocurrent is at 100 pA, where a bright array reads 0.072 decade (15%) less light. From there it falls with the light, to 0.03 decade at 158 pA and under 0.005 decade from 1 nA up. Each change at the output follows a change at pd of the opposite sign, scaled by the gain from pd to out (about 0.75), so the error is charge that reaches pd and not the column or the sampling pair.
+
+The mechanism is the one that the architecture document describes under Signal path. A row at 1 uA pulls the column to 0.81 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. While its pd is pulled down, a pixel in the log range draws charge from its log load, and it finds itself that much high when the column returns. It sheds the excess with a time constant of about C nUt / I, which is 20 us at 100 pA and 2 us at 1 nA with 52 fF at pd, so what is left at its read falls quickly with the light. A dark row holds the column near the reset level (1.9 V), where no test pixel's follower conducts. A pixel in the linear range keeps all its charge and gets it all back, so it moves by little.
+
+On the pixel under metal (8 um2, about 40 fF, commit 00a9fb7) the same runs with three test pixels gave +1.09 mV at 30 pA, -3.62 mV at 100 pA and -0.21 mV at 1 nA, taken to decades there with the frame run's slope.
 
 ## Dark output against temperature
 

@@ -1,6 +1,6 @@
 # caplux column slice datasheet
 
-caplux is one column of a linear-logarithmic image sensor in SKY130, built from the 5 V g5v0d10v5 devices. Sixteen pixels share a column line, and each integrates its photocurrent on about 40 fF for 1 ms. A dim pixel discharges linearly, and a bright one hands its current to a subthreshold load and settles at a level that falls with the logarithm of the light, so one frame reads six decades, from 1 pA to 1 uA. A delta-reset sampling pair and a unity-gain difference buffer turn each pixel into a voltage on 2 pF that rises with light from about vdd/2 in the dark. A 1:10 calibration source injects 3.16 nA or 31.6 nA into any pixel through the pixel's own switch, so each pixel's gains and offsets can be measured electrically and removed with the caplux_cal library.
+caplux is one column of a linear-logarithmic image sensor in SKY130, built from the 5 V g5v0d10v5 devices. Sixteen pixels share a column line, and each integrates its photocurrent on about 52 fF for 1 ms. A dim pixel discharges linearly, and a bright one hands its current to a subthreshold load and settles at a level that falls with the logarithm of the light, so one frame reads six decades, from 1 pA to 1 uA. A delta-reset sampling pair and a unity-gain difference buffer turn each pixel into a voltage on 2 pF that rises with light from about vdd/2 in the dark. A 1:10 calibration source injects 3.16 nA or 31.6 nA into any pixel through the pixel's own switch, so each pixel's gains and offsets can be measured electrically and removed with the caplux_cal library.
 
 The slice is drawn at the column pitch, 16 um wide and 748 um tall, so that slices abut side by side into a column-parallel array. The row lines cross the slice on met3 and the column controls on met1, edge to edge; their level shifters belong to the array's periphery (the level_shifter cell, 10.8 x 10.1 um, one for each line).
 
@@ -79,7 +79,7 @@ Figures are output-referred with 1 ms integration. The schematic column is the C
 | sequencer bench and reset test | 0 errors | | 0 (RTL in Icarus) | | RTL |
 | sequencer on sky130hd: route violations, setup and hold slack with a 5% derate | 0; at least 0 ns | | 0; 394.08 and 0.075 ns (after place and route) | | slow and fast Liberty corners |
 
-Two mismatch samples give each model figure at each corner. The calibration on the model is near perfect because the model follows its own equations: what is left of row 4 on silicon is the model's error against the transistors (at most 4.1 mV, about 0.06 decade at 68 mV/decade) and what the calibration of the transistors' own reads shows (at most 0.018 decade). The dark shift is a stretch row and is unmet: the 8 um2 diode leaks about 8 pA at 85 C, which discharges pd by about 0.2 V in 1 ms.
+Two mismatch samples give each model figure at each corner. The calibration on the model is near perfect because the model follows its own equations: what is left of row 4 on silicon is the model's error against the transistors (at most 4.1 mV, about 0.06 decade at 68 mV/decade) and what the calibration of the transistors' own reads shows (at most 0.018 decade). The dark shift is a stretch row and is unmet. The figures in this table were taken on the previous pixel, whose 8 um2 junction lay under metal; the redrawn pixel's own runs are in the section Pixel below.
 
 | block | area (drawn) |
 |---|---|
@@ -90,6 +90,38 @@ Two mismatch samples give each model figure at each corner. The calibration on t
 | buffer | 4933 um2 |
 | column slice | 16 x 748 um, 11981 um2 |
 | level_shifter (periphery, one a line) | 10.8 x 10.1 um, 109 um2 |
+
+## Pixel
+
+Each pixel is 16 x 12 um. Its photodiode is the n+ to p-substrate junction of a diode_pw2nd_05v5, 4.6 x 4.35 um (20.01 um2), with nothing over it but one contact at its top edge: 19.96 um2 is open to light, a fill factor of 10.4% (`make gds`). The junction keeps at least 0.8 um from every edge of the pixel, so a light shield on met5 can open exactly over each junction with the 1.6 um of met5 that its rules need between openings.
+
+| at pd, one extracted pixel (pixel_diode bench, commit 9188d23) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| capacitance, 0.1 to 0.6 V below vdd | 52.2 fF | 56.8 fF | 46.2 fF |
+| dark current at the reset level | 0.07 pA | 0.02 pA | 17.0 pA |
+| dark current at 85 C, tt and 3.3 V | 17.1 pA | | |
+
+The dark current at 85 C discharges a dark pd by about 0.39 V in 1 ms, so the dark output shifts by 287 mV from 27 C to 85 C at tt (dark bench), against 20 mV in the stretch row. The architecture document (section Pixel) gives the choice of the junction's size.
+
+Every row that the pixel bears on was run again on the redrawn pixel, one bench and corner at a time on the extracted column (commit 9188d23):
+
+| row | limit | redrawn pixel | corner |
+|---|---|---|---|
+| rising steps over one frame of 16 pixels, 1 pA to 1 uA | at least 15 | 15, 15 | tt, ff_hot |
+| least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 51.0, 57.4 | tt, ff_hot |
+| column power | at most 200 uW | 140.5 | tt |
+| log slope of each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 65.0 to 69.2 | tt |
+| pixel-to-pixel sigma at 100 nA before calibration, 5 mismatch samples | at most 20 mV | 1.48 to 2.05 | tt |
+| settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.72 | ss_cold |
+| cal_ratio (the project's own) | 0.9 to 1.1 | 0.989, 0.994 | tt, ss_cold |
+| inject_linearity (the project's own) | 1.8 to 2.2 | 2.010 | tt |
+| pixel_reset_sag, the pixel alone (the project's own) | at most 3 mV | 1.75, 1.67, 1.77 | tt, ss_cold, ff_hot |
+| dark output shift, 27 C to 85 C (stretch) | at most 20 mV | 287, unmet | tt |
+| DRC in both decks and LVS, every drawn cell and the column | no error, a match | passed | |
+| model against the transistors, 1 nA to 100 nA, two mismatch samples | at most 10 mV | 2.25, 4.96 | ss_cold |
+| slot_check, the model bench's shortest 1 nA wait against a full frame (the project's own) | at most 1 mV | 0.36, 0.26 | ss_cold |
+
+The frame was not run again at ss_cold, nor the model bench at tt and ff_hot. The model bench still waits a fixed 70 fC over the current plus 2 us before each read. At ss_cold the redrawn pd holds 56.8 fF and falls about 68 fC to its log level at 1 nA, so the slot check's margin is small, but both samples held it. The same calibration on the transistors' own reads gave 0.016 and 0.076 decade at ss_cold; the larger figure comes from a single read, pixel 11 at 10 nA, 5 mV under the model.
 
 ## Curves
 
@@ -119,15 +151,19 @@ The buffer's loop gain at tt with 2 pF: 71.4 dB at low frequency, unity at 2.49 
 
 ## For the array designer
 
-**Crosstalk between rows.** A bright row pulls the column to about 0.8 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. A pixel in the log range sheds the charge with a time constant of about C n phi_t / I. On the extracted column at tt, with test pixels among rows that were all dark and then all at 1 uA (make crosstalk):
+**Crosstalk between rows.** A bright row pulls the column to about 0.8 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. A pixel in the log range sheds the charge with a time constant of about C n phi_t / I. On the extracted column at tt, with test pixels swept over the bend in steps of 0.2 decade among rows that were all dark and then all at 1 uA (make crosstalk, commit ed51cfd; every point is in the characterisation document, section Crosstalk between rows):
 
 | pixel | bright rows less dark rows, at out | in photocurrent |
 |---|---|---|
-| 30 pA | +1.09 mV | +0.001 decade |
-| 100 pA | -3.62 mV | -0.045 decade |
-| 1 nA | -0.21 mV | -0.003 decade |
+| 10 to 40 pA (linear range) | -1.50 to +0.87 mV | at most 0.0015 decade |
+| 63 pA (just past the bend) | -8.17 mV | -0.012 decade |
+| 100 pA | -4.12 mV | -0.072 decade |
+| 158 pA | -1.63 mV | -0.030 decade |
+| 251 to 631 pA | -0.83 to -0.50 mV | -0.016 to -0.010 decade |
+| 1 nA | -0.23 mV | -0.004 decade |
+| 1.58 nA | -0.18 mV | -0.003 decade |
 
-The worst case sits just above the bend into the log range. From 1 nA up it is well inside the calibrated error.
+A bright array makes a pixel just above the bend read low, by up to 0.072 decade (15%) at 100 pA. From 1 nA up it is well inside the calibrated error.
 
 **Dark level against temperature.** The dark output after 1 ms at tt and 3.3 V (make dark-temperature) is 1.589, 1.624, 1.614, 1.626 and 1.813 V at -40, 0, 27, 55 and 85 C. It stays within 37 mV up to 55 C; above that the diode's leakage takes over. In an array the dark level of each column should be taken from dark rows or a dark frame at the operating temperature, as the calibration does.
 
