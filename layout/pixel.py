@@ -9,8 +9,9 @@ from .grid import PITCH, TRACKS, VSS_TRACK, middle, midpoint, outline, track
 
 # The junction fills the gap between the vss and col tracks from 0.8 um above the
 # bottom edge, so that nothing crosses it and the shield's opening over it stays
-# 1.6 um from the next pixel's.
-JUNCTION_X = (1.5, 6.1)
+# 1.6 um from the next pixel's. It starts 1.6 um from the left edge, because the
+# shield's strip there must be 1.6 um wide in a slice of its own.
+JUNCTION_X = (1.6, 6.2)
 JUNCTION_BOTTOM = 0.8
 HOLE = 0.3
 VLOG = (10.04, 10.36)
@@ -93,6 +94,8 @@ def draw_pixel(layout):
     # follower: col on the left, drain on the right
     follower = device("pixel", "xmsf")
     msf = mos(sheet, "n", 6.8, 0.5, follower["w"], follower["l"])
+    # one n implant across the narrow gap between the junction's and the follower's
+    sheet.box("nsdm", JUNCTION_X[1], msf.diff[1] - 0.125, msf.diff[0], msf.diff[3] + 0.125)
     sheet.box("met1", 6.4, 1.35, msf.regions[0][2], 1.65)
     via1(sheet, midpoint(TRACKS["col"]), 1.5)
 
