@@ -1,7 +1,7 @@
 """The buffer: the amplifier with its resistor network on top."""
 
 from .kit import Sheet
-from .grid import VDD_TRACK, VSS_TRACK, labels, track
+from .grid import VDD_TRACK, VSS_TRACK, labels, outline, track
 from .buffer_network import draw_buffer_network
 from .buffer_amplifier import draw_buffer_amplifier
 
@@ -26,4 +26,5 @@ def draw_buffer(layout, amplifier=None, network=None):
             sheet.box(layer, x - 0.15, offset + y - 0.15, x + 0.15, offset + y + 0.15)
             sheet.label(layer, x, offset + y, name)
     sheet.height = top
+    outline(sheet, top)
     return sheet

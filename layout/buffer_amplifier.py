@@ -2,8 +2,8 @@
 
 from .kit import Sheet, diff_length, mim, mos, resistor, stack, tap, via1, via2
 from .netlist import device, split_fingers
-from .grid import (LINE, PAD, PITCH, VDD_TRACK, VSS_TRACK, WIRE, drop_via, hwire, implant, middle, reach,
-    stretch, to_vdd, to_vss, track, vwire)
+from .grid import (LINE, PAD, PITCH, VDD_TRACK, VSS_TRACK, WIRE, drop_via, hwire, implant, middle, outline,
+                   reach, stretch, to_vdd, to_vss, track, vwire)
 from .buffer_network import network_exits
 
 
@@ -225,4 +225,5 @@ def draw_buffer_amplifier(layout):
     sheet.label("met2", sum(VSS_TRACK) / 2, 0.2, "vss")
     sheet.label("met2", sum(VDD_TRACK) / 2, 0.2, "vdd")
     sheet.height = top
+    outline(sheet, top)
     return sheet

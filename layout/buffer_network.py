@@ -2,8 +2,8 @@
 
 from .kit import Sheet, cuts, resistor, tap, via1
 from .netlist import device
-from .grid import (LINE, PAD, PITCH, VR_TRACK, VSS_TRACK, VS_TRACK, WIRE, hwire, middle, midpoint, to_vss, track,
-                   vwire, wire)
+from .grid import (LINE, PAD, PITCH, VR_TRACK, VSS_TRACK, VS_TRACK, WIRE, hwire, middle, midpoint, outline,
+                   to_vss, track, vwire, wire)
 
 
 NETWORK_PITCH_SPACE = 0.69
@@ -130,4 +130,5 @@ def draw_buffer_network(layout):
     sheet.label("met2", sum(VSS_TRACK) / 2, top - 0.2, "vss")
     sheet.label("met1", 0.3, VREF_Y, "vref")
     sheet.height = top
+    outline(sheet, top)
     return sheet

@@ -148,10 +148,10 @@ def supply_tap(sheet, kind, x1, y1, x2, y2, rail):
     return box
 
 
-def outline(sheet, height, width=PITCH):
+def outline(sheet, height, width=PITCH, bottom=0.0):
     """The cell boundary (prBoundary), by default the full slice width."""
     layer = sheet.layout.layer(235, 4)
-    sheet.cell.shapes(layer).insert(db.DBox(0.0, 0.0, width, height))
+    sheet.cell.shapes(layer).insert(db.DBox(0.0, bottom, width, height))
 
 
 def frame_height(top):

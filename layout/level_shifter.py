@@ -2,7 +2,7 @@
 
 from .kit import Sheet, mos, tap, via1
 from .netlist import device
-from .grid import middle
+from .grid import middle, outline
 
 
 def draw_level_shifter(layout):
@@ -79,4 +79,5 @@ def draw_level_shifter(layout):
     sheet.label("met1", *middle(xminn.gate), "in")
     sheet.label("met1", middle(xmdp.regions[1])[0], 2.5, "out")
     sheet.label("met1", middle(xmdn.regions[1])[0], 2.5, "out_n")
+    outline(sheet, 9.9, 10.8, bottom=-0.2)
     return sheet

@@ -5,7 +5,7 @@ import math
 from .kit import END, INNER, Sheet, cuts, diff_length, mim, mos, tap, via1, via2, via3
 from .netlist import device
 from .grid import (CENTRE, COL_TRACK, LINE, PITCH, VDD_TRACK, VSS_TRACK, VS_TRACK, control_line, hwire,
-    line_via, middle, stretch, vwire)
+                   line_via, middle, outline, stretch, vwire)
 
 
 SAMPLE = "sampling_pair"
@@ -288,4 +288,5 @@ def draw_sampling_pair(layout):
     vs_x = (VS_TRACK[0] + VS_TRACK[1]) / 2
     sheet.label("met2", vs_x, 0.3, "vs")
     sheet.label("met2", flip(vs_x), 0.3, "vr")
+    outline(sheet, top)
     return sheet

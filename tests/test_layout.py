@@ -263,6 +263,29 @@ class Slice(unittest.TestCase):
         self.assertEqual(areas, [0.0] * len(areas))
 
 
+def inside(outer, inner):
+    return outer.contains(inner.p1) and outer.contains(inner.p2)
+
+
+class Outlines(unittest.TestCase):
+    def test_every_cell_lies_inside_its_own_outline(self):
+        from layout.__main__ import CELLS
+        for name, draw in CELLS.items():
+            sheet = draw(kit.new_layout())
+            outlines = list(sheet.cell.shapes(sheet.layout.layer(*coverage.OUTLINE)).each())
+            with self.subTest(cell=name):
+                self.assertEqual(len(outlines), 1)
+                self.assertTrue(inside(outlines[0].dbox, sheet.cell.dbbox()), f"{sheet.cell.dbbox()} outside {outlines[0].dbox}")
+
+    def test_a_shape_outside_fails(self):
+        sheet = kit.Sheet(kit.new_layout(), "sample")
+        grid.outline(sheet, 10.0)
+        sheet.box("met1", 15.0, 1.0, 16.5, 2.0)
+        outline = next(iter(sheet.cell.shapes(sheet.layout.layer(*coverage.OUTLINE)).each())).dbox
+        self.assertFalse(inside(outline, sheet.cell.dbbox()))
+        self.assertTrue(inside(outline, kit.db.DBox(0.0, 0.0, 16.0, 10.0)))
+
+
 class BiasCell(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
