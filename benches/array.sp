@@ -10,6 +10,10 @@ ipd_left pd8_0 0 pwl 0 0 77u 0 77.01u 1u
 ipd_right pd8_2 0 pwl 0 0 77u 0 77.01u 1u
 
 .control
+* A dark pd just out of reset is a floating node of about 50 fF. With ngspice's default charge
+* tolerance of 10 fC the kicked level drifts by a few mV with the time steps that the other
+* columns force, which alone read as a 3 mV shift here; at 10 aC the two reads agree to 0.1 mV.
+option chgtol=1e-17
 save v(out_0) v(out_1) v(out_2)
 tran 10n 188u 0 0.44u
 meas tran m_dark find v(out_1) at=123u
