@@ -36,6 +36,12 @@ Each entry is a failure that was met while building the column, with its cause a
 
 **Notch under the buffer's bias line.** With the master gone, the line across the amplifier ran under the bar that joins the tail's and the output sink's gate bars, and the output sink's bar starts 0.09 um left of the tail's. The corner between them left a 0.07 um gap of met1 (m1.2). Fix: the joining bar starts at the leftmost of the two.
 
+**Light on the column blocks.** Before the shield, 1789 um2 of diffusion outside the photodiodes had no metal above it (the calibration mirror's weak-inversion units, the sink, the hold switches and the amplifier), so light would have added its own current to the 3.16 nA calibration reference and leaked the hold nodes. Fix: a vss plate on met5 over the column and the bias cell, open over the sixteen photodiodes only; `make gds` and the layout test measure the uncovered diffusion, 0 um2.
+
+**Shield strip at the slice edge.** With the junction 1.5 um from the pixel's left edge, the met5 between the slice edge and the opening was 1.5 um wide, which Magic's met5.1 (1.6 um) refuses in a column of its own and in the array above the bias cell. Fix: the junction starts 1.6 um from the edge, with one nsdm box across the 0.35 um gap that this left to the follower's implant (nsdm.1).
+
+**vs and vr over one resistor.** The vs and vr tracks ran down over the two segments of the xvs resistor only, so one of the four resistors had metal over it and vr coupled into the middle of the vs resistor. Fix: both tracks come down over the network's dummy columns and step across to their heads below the resistor bodies, and a substrate tap runs along both sides of the network and across its top.
+
 **Estimated wire loads in the drawn column.** LVS of the column refused the schematic's estimated wire capacitors as ideal elements that can't be drawn. Fix: they left cells/column.spice once the column was drawn; the extraction now carries the wiring.
 
 ## Benches and tools
@@ -59,6 +65,8 @@ Each entry is a failure that was met while building the column, with its cause a
 **Dark bench's reset slot.** The hand-written replay in the dark bench reset row 0 without selecting or sampling it, while the sequencer keeps the row selected past the release of reset. Selecting it at the release alone moved dark_shift from 167 to 186 mV on the extracted column. Fix: the dark bench's slots are written by scripts/make_rig.py from the sequencer's slot table, as the cal bench's are (199 mV at tt).
 
 **A source's current read in a loop.** The first crosstalk sweep read each row's photocurrent as `@ipd$row[current]` inside a foreach loop, and every record came out with an empty iph: ngspice took `$row[current]` for an index into a list variable and measured `@ipd3`, which does not exist. The script refused the records, so nothing wrong was printed, but a 10-minute run was lost. Fix: the decks copy each source's current into a plain vector (light3) after the transient and measure that.
+
+**Charge tolerance on a floating pd.** The first run of the array bench read the middle column's dark pixel 2.9 mV lower with its neighbours at 1 uA than with them dark, against 1 mV. The waveforms showed the dark pd drooping 3 mV in the 55 us after its release with dark neighbours and 0.3 mV with bright ones; with tight tolerances it drooped 0.4 mV in both. ngspice's default charge tolerance (chgtol, 10 fC) lets a 50 fF floating node drift by millivolts whenever the steps grow, and the bright neighbours held the steps short. Fix: the array bench sets chgtol to 1e-17, which gives 0.03 to 0.11 mV in the same CPU time. The frame bench ran about twice as long with it, so the other benches, whose rows are far from a millivolt, keep the default.
 
 **Measures across two operating points.** The first reset and ratio benches kept a vector from one `op` and read it after the next, and ngspice reported the vector missing, because each `op` opens a new plot. Fix: the first plot's name is kept and its vector read as plot.vector.
 
