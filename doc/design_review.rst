@@ -270,3 +270,198 @@ test pixels among rows that were all dark or all at 1 uA.
      - low
      - The architecture now gives 450 ns and 440 ns.
      - reading doc/architecture.md
+
+Review of the complete slice
+----------------------------
+
+Read once every row of the specification stood on the extracted slice: the layout and the drawn
+cells (rendered, with the metal over each diffusion measured, a net traced and two slices abutted),
+the model, the model bench, the calibration library (run on pixels made from Equation 1 of the
+LLCMOS paper and on garbled files), the sequencer with its bench (under eight mutations of the RTL)
+and its flow, and a CI run on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - what was seen
+     - severity
+     - what follows
+     - covered by
+   * - P1
+     - The photodiode lay under a full contact array, li and met1 plates and the pixel's MIM: 0.06
+       of its 8 um2 were open to light, a fill factor of 0.03%. Every bench injects the
+       photocurrent as a source, so no row could see it.
+     - high
+     - The junction is open but for one contact at its edge, and the MIM sits over the log load.
+       The junction's area was chosen from a table of four drawn candidates (C at pd, dark current
+       at 85 C, row 1 at ff_hot, dark_shift); 20 um2 opens 10.4% of the 16 x 12 um pixel.
+     - the layout test (open junction, fill factor at least 10%, nothing over the junction box);
+       `make gds` prints the fill factor; doc/architecture.md, Pixel, has the table; rows 1 and
+       dark_shift in CI
+   * - P2
+     - 648 um2 of diffusion in the calibration source, 464 in the sink and 245 in the amplifier had
+       no metal above them. A few tens of um2 of collecting area near the 3.16 nA mirror would add
+       a few % to the calibration current in light.
+     - high
+     - A vss plate on met5 over the column and the bias cell, open over the sixteen photodiodes
+       only and tied to vss in every gap between blocks.
+     - the layout test: diffusion outside the photodiodes that no metal covers is 0 um2 in the
+       column, the bias cell and the array; the blocks' rows on the re-extracted cells
+   * - P3
+     - The column line crossed the gates of all 14 mirror units on met2 (about 0.8 fF against
+       0.45 pF at the reference), so a column step moved both calibration currents for a few us,
+       and the metal over the units differed from unit to unit.
+     - medium
+     - The column line passes beside the drains, the gates join on a riser beside the sources, and
+       no metal under the shield lies over any unit's channel.
+     - the layout test (metal over each mirror channel, 0 um2 for every unit, and a known-answer
+       case); calibration_ratio and bias_cal_copy on the extracted cells
+   * - P4
+     - The vs and vr tracks lay over the xvs resistor only, so one of the four resistors had metal
+       over it and vr coupled into the middle of the vs resistor.
+     - low
+     - vs and vr come down over the dummy columns and step over to their heads below the bodies, so
+       no wire under the shield lies over any resistor; a substrate tap runs along both sides and
+       across the top.
+     - pair_offset, buffer_phase_margin and phase_margin on the re-extracted buffer
+   * - P5
+     - Every bias entered each slice on a stub at its edge into a master of its own, so N columns
+       would need 4N bias wires.
+     - high for the array
+     - A bias cell at the array's left edge holds the four masters and drives a met1 gate line for
+       each across every slice; each slice keeps only its slaves, and the calibration source keeps
+       its reference unit as a dummy with its drain on vss. A three-column array is drawn by
+       abutment.
+     - the array's DRC and LVS; rows bias_cal_copy (one slice's ilo against the reference) and
+       array_crosstalk (the middle column's dark pixel between its neighbours at 1 uA and dark, at
+       most 1 mV); the layout test of the lines' heights
+   * - P6
+     - A changed device size could place a device outside the slice, and only LVS would see a short.
+     - low
+     - LVS stands as the guard, and every cell carries its own outline.
+     - the layout test: every drawn cell lies inside its own outline
+   * - M1
+     - calibrated_error runs the library on the model, whose response is the curve the library
+       inverts, so it stays near zero. The calibration of the transistors' own reads gated nothing.
+     - high
+     - A project row on the transistors' calibrated error at every corner, at most 0.1 decade,
+       beside the specification's row on the model.
+     - row transistor_calibrated_error (model bench)
+   * - M2
+     - Each pixel's deviation was taken back to volts with its own measured gain, so a pixel whose
+       gain read low shrank its own error.
+     - medium
+     - Deviations are taken to decades with the column's mean measured log gain.
+     - the model bench's tests (a pixel whose own gain reads 20% low); caplux_cal's tests
+   * - M3
+     - caplux_cal stopped a whole image on the first read at a pixel's dark level, accepted files in
+       mV, log reads 1 mV apart and a negative dark current, and let an output overwrite an input.
+     - medium
+     - Reads at or below the dark level map to a documented floor; every parameter is checked
+       against plausible ranges and against the column; an output that names an input is refused;
+       nothing is written on any error. The datasheet says that the measurements are taken in the
+       dark, which frames are discarded, and the units of every column.
+     - tests/test_calibration.py; the datasheet's Calibration section
+   * - M4
+     - The datasheet said that the model predicts, while it interpolates between its fit currents
+       of 1.78 and 56.2 nA.
+     - low
+     - The datasheet says interpolates.
+     - reading doc/datasheet.md
+   * - S1
+     - The sequencer bench treated mode codes 5 to 7 as calibration frames and never drove them, so
+       an RTL without its clamp to image passed.
+     - medium
+     - The bench clamps as the RTL does and drives each of 5, 6 and 7 once.
+     - sequencer_bench (a mutation without the clamp gives 244 errors)
+   * - S2
+     - An output decoded after its flip-flop would glitch on a row line in silicon, and a zero-delay
+       bench cannot see it.
+     - medium
+     - The flow script traces every output port back to its own flip-flop through buffers only and
+       prints the count of outputs that are not.
+     - row sequencer_registered_outputs (0), with a known-answer test of the trace
+   * - S3
+     - Inputs had a 100 ns delay and no minimum; with 0 ns, reset to a flip-flop's removal was -0.39
+       ns at the fast corner. Reset had no synchroniser.
+     - medium
+     - Minimum input and output delays, and a two-flip-flop reset synchroniser (asynchronous assert,
+       synchronous release).
+     - sequencer_hold and sequencer_hold_margin; the sequencer bench's reset test
+   * - S4
+     - cal_en fell on the same edge as SHS in the log modes, and cal_pre rose on the edge on which
+       cal_en fell, so level-shifter skew set which switch moved first.
+     - medium
+     - SHS falls a cycle before cal_en, and cal_pre rises a cycle after cal_en falls; the slot
+       tables, the rig's replayed slots and the model bench follow.
+     - sequencer_bench (a mutation with cal_en falling with SHS gives 140 errors); cal_ratio
+   * - S5
+     - Hold slack with the derate was 0.075 ns at the fast corner, under the flow's own 0.1 ns
+       margin, and the logs showed only the two figures.
+     - low
+     - The derate is in the constraints, so the flow repairs against it; each slack log names its
+       worst path, derated and not.
+     - row sequencer_hold_margin (at least 0.1 ns)
+   * - T1
+     - The unit tests left 33 temporary folders behind in every run.
+     - low
+     - Every test removes what it makes.
+     - running make test with TMPDIR set to an empty folder leaves it empty
+   * - B1
+     - CI took 51 minutes on a fresh clone on a second machine of the same kind (20 on the first);
+       the calibration-source fault reran all six model runs for 32 of them.
+     - medium
+     - New rows are short runs (the array bench is one row slot of about a minute of CPU a corner),
+       and a new whole frame joins CI only once it is timed.
+     - CI's wall time and longest run, given with each landing
+
+Review of the plan after the specification
+------------------------------------------
+
+Read before the work after the specification: the array-ready slice, the column converter, the
+modes and the dark level, and the verification budget, worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - Q1
+     - In the log calibration modes valid lasts 7.5 us, and a 10-bit conversion at 32 MHz takes
+       32 us, so the log reads that give each pixel its gain and offset could not be converted.
+     - high
+     - The conversion of row i runs from its deselect to the next row's SHS, 99 cycles in every
+       mode.
+     - not built: it belongs to the column converter, which comes after the modes
+   * - Q2
+     - Lowering vlog by 0.5 V puts out above the ramp's top at ss_cold and the bright column under
+       the sink's compliance.
+     - high
+     - vlog stays tied to vdd, and the integration time is the mode that moves the transition.
+     - not built: it belongs to the exposure mode and the converter, which come next
+   * - Q3
+     - A 32 MHz count driven from the analog side would add 8 to 16 times a frame's time points.
+     - high for CI
+     - The count runs inside the logic simulation, and one converted frame is timed before anything
+       is built on it.
+     - not built: it belongs to the column converter
+   * - Q4
+     - A 10% fill factor raises C at pd to about 58 fF at ss_cold, past the model bench's fixed wait
+       of 70 fC over the current, and a C much larger would leave the log injection short in its
+       40 us.
+     - medium
+     - The model bench measures C at pd, the fall to the log level and n phi_t in a short run of
+       its own and sizes every wait from them; C stays under 90 fF at ss_cold (56.8 fF drawn).
+     - row slot_check at tt and ss_cold; cal_ratio; transistor_calibrated_error
+   * - Q5
+     - Row r's shutter release falls in the previous frame whenever r is below the exposure over
+       126, so an exposure raised at a frame's start integrates half the rows for the old time.
+     - medium
+     - The exposure register is double-buffered and applied by the shutter pointer one frame ahead.
+     - not built: it belongs to the exposure mode, which comes next
