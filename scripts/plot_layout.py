@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pictures of the drawn caplux slice: the whole column lying on its side, and one pixel."""
+"""Pictures of the drawn caplux slice: the column and the three-column array lying on their sides, and one pixel."""
 
 import os
 import sys
@@ -50,13 +50,14 @@ def main(argv):
         print("usage: plot_layout.py GDS_FOLDER FIGURE_FOLDER", file=sys.stderr)
         return 2
     gds, figures = Path(argv[1]), Path(argv[2])
-    for name in ("column", "pixel"):
+    for name in ("column", "pixel", "array"):
         if not (gds / f"{name}.gds").is_file():
             print(f"plot_layout: {gds / name}.gds is missing", file=sys.stderr)
             return 1
     figures.mkdir(parents=True, exist_ok=True)
     picture(gds / "column.gds", figures / "column_layout.png", 1600, 80, turn=True, texts=False)
     picture(gds / "pixel.gds", figures / "pixel_layout.png", 640, 480)
+    picture(gds / "array.gds", figures / "array_layout.png", 1600, 200, turn=True, texts=False)
     return 0
 
 
