@@ -24,38 +24,53 @@ def wrap(words, first):
     return "\n".join(lines)
 
 
-def column(root="$ROOT", netlist=True):
-    """The column with its supplies. A command bench that includes signoff's netlist itself gives
-    netlist=False and the project's absolute root, because only plain decks get $ROOT replaced."""
+BIASES = ["bias_sink", "bias_sample", "bias_buffer", "bias_cal"]
+
+
+def bank_lines():
+    """The bank's logic inputs and its outputs at vdd level, in port order."""
     logic = ([f"rst_n{row}" for row in ROWS] + [f"sel_n{row}" for row in ROWS] + [f"cal_en{row}" for row in ROWS]
              + ["shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n"])
-    lines = logic[:48] + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park_n"]
-    bank = ["vdd", "vddl", "0"] + [f"ls_{name}" for name in logic] + [f"hv_{name}" for name in lines]
-    biases = ["bias_sink", "bias_sample", "bias_buffer", "bias_cal"]
-    ports = (["vdd", "0", "vdd", "vref"] + biases + ["out"]
-             + [f"pd{row}" for row in ROWS] + [f"hv_{name}" for name in lines])
-    return f"""* caplux column with its supplies and biases (written by scripts/make_rig.py; edit the script, not this file)
+    return logic, logic[:48] + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park_n"]
 
-* supplies, and the bias cell's reference currents; every bias hangs on vdd, so it counts in the
+
+SUPPLIES = """* supplies, and the bias cell's reference currents; every bias hangs on vdd, so it counts in the
 * column's power
 * The logic supply follows the corner: 1.8 V at 3.3 V, 1.64 V at ss_cold, 1.96 V at ff_hot.
-.param vddl = {{1.8 * vdd / 3.3}}
-vdd vdd 0 {{vdd}}
-vddl vddl 0 {{vddl}}
-vref vref 0 {{vdd / 2}}
+.param vddl = {1.8 * vdd / 3.3}
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vref vref 0 {vdd / 2}
 isink vdd bias_sink 1u
 isample bias_sample 0 1u
 ibuffer vdd bias_buffer 2u
 iref vdd bias_cal 3.16n
-cload out 0 2p
+"""
+
+
+def bank(root):
+    """The level shifter bank between the logic and the column's control lines."""
+    logic, lines = bank_lines()
+    ports = ["vdd", "vddl", "0"] + [f"ls_{name}" for name in logic] + [f"hv_{name}" for name in lines]
+    return f"""* level shifters, logic inputs named ls_*, outputs at vdd level named hv_*
+.include {root}/cells/shifter_bank.spice
+{wrap(ports, "xbank")} shifter_bank
+"""
+
+
+def column(root="$ROOT", netlist=True):
+    """The column with its supplies. A command bench that includes signoff's netlist itself gives
+    netlist=False and the project's absolute root, because only plain decks get $ROOT replaced."""
+    ports = (["vdd", "0", "vdd", "vref"] + BIASES + ["out"]
+             + [f"pd{row}" for row in ROWS] + [f"hv_{name}" for name in bank_lines()[1]])
+    return f"""* caplux column with its supplies and biases (written by scripts/make_rig.py; edit the script, not this file)
+
+{SUPPLIES}cload out 0 2p
 
 * bias cell beside the column, as at the left edge of an array
-{f".include {root}/cells/bias.spice" + chr(10) if netlist else ""}{wrap(["vdd", "0"] + biases, "xbias")} bias
+{f".include {root}/cells/bias.spice" + chr(10) if netlist else ""}{wrap(["vdd", "0"] + BIASES, "xbias")} bias
 
-* level shifters, logic inputs named ls_*, outputs at vdd level named hv_*
-.include {root}/cells/shifter_bank.spice
-{wrap(bank, "xbank")} shifter_bank
-
+{bank(root)}
 * column under test
 {f".include {root}/cells/column.spice" + chr(10) if netlist else ""}{wrap(ports, "xcolumn")} column
 """
@@ -64,30 +79,15 @@ cload out 0 2p
 def array(columns=3):
     """The three-column array with its supplies, the bias currents into its bias cell and the bank.
     Every pixel's pd is a port named pd{row}_{column}; a deck hangs light only on those it needs."""
-    logic = ([f"rst_n{row}" for row in ROWS] + [f"sel_n{row}" for row in ROWS] + [f"cal_en{row}" for row in ROWS]
-             + ["shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n"])
-    lines = logic[:48] + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park_n"]
-    bank = ["vdd", "vddl", "0"] + [f"ls_{name}" for name in logic] + [f"hv_{name}" for name in lines]
-    biases = ["bias_sink", "bias_sample", "bias_buffer", "bias_cal"]
-    ports = (["vdd", "0", "vdd", "vref"] + biases + [f"out_{index}" for index in range(columns)]
-             + [f"pd{row}_{index}" for index in range(columns) for row in ROWS] + [f"hv_{name}" for name in lines])
+    ports = (["vdd", "0", "vdd", "vref"] + BIASES + [f"out_{index}" for index in range(columns)]
+             + [f"pd{row}_{index}" for index in range(columns) for row in ROWS]
+             + [f"hv_{name}" for name in bank_lines()[1]])
     loads = "\n".join(f"cload_{index} out_{index} 0 2p" for index in range(columns))
     return f"""* caplux three-column array with its supplies and biases (written by scripts/make_rig.py; edit the script, not this file)
 
-.param vddl = {{1.8 * vdd / 3.3}}
-vdd vdd 0 {{vdd}}
-vddl vddl 0 {{vddl}}
-vref vref 0 {{vdd / 2}}
-isink vdd bias_sink 1u
-isample bias_sample 0 1u
-ibuffer vdd bias_buffer 2u
-iref vdd bias_cal 3.16n
-{loads}
+{SUPPLIES}{loads}
 
-* level shifters, logic inputs named ls_*, outputs at vdd level named hv_*
-.include $ROOT/cells/shifter_bank.spice
-{wrap(bank, "xbank")} shifter_bank
-
+{bank("$ROOT")}
 * the array: bias cell and three slices
 {wrap(ports, "xarray")} array
 """

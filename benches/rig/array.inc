@@ -1,5 +1,8 @@
 * caplux three-column array with its supplies and biases (written by scripts/make_rig.py; edit the script, not this file)
 
+* supplies, and the bias cell's reference currents; every bias hangs on vdd, so it counts in the
+* column's power
+* The logic supply follows the corner: 1.8 V at 3.3 V, 1.64 V at ss_cold, 1.96 V at ff_hot.
 .param vddl = {1.8 * vdd / 3.3}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
