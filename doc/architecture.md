@@ -74,9 +74,15 @@ The calibration line is the weak one. Its master runs at 3.16 nA with a gm of ab
 
 In each slice the reference unit stays in its place at the centre of the common-centroid row, with its gate on the line and its drain on vss. Left diode-connected on a shared line, every slice's reference unit would take a share of the 3.16 nA, 0.79 nA a column in a three-slice array. The bias bench checks the copy in one slice against the reference (row bias_cal_copy); with the reference unit left diode-connected it would read about 0.5. The column-to-column spread of the calibration currents comes from the slaves' mismatch against a master in another place and is common to every pixel of a column, about 1% (0.005 decade).
 
+## The three-column array
+
+The array cell (cells/array.spice, layout/array.py) places the bias cell and three slices side by side with no wiring of its own. The bias lines, the row lines, the column controls, vref and the met5 shield join across the edges. Each slice's vdd and vlog are tracks of their own, which the array's periphery joins, so LVS takes their pieces as joined. The array passes both DRC decks and LVS with the other cells.
+
+The array bench (benches/array.sp) asks whether a column sees its neighbours. Row 8 is reset in one image slot and read in the two that follow, each after the same 55 us of integration. The middle column's pixel stays dark, and its two neighbours' pixels in the same row are dark for the first read and at 1 uA for the second, so the second read sees both neighbouring columns swing by about 1 V at the select, the reset and the release. Row array_crosstalk holds the change of the middle column's output to 1 mV, and row array_neighbour_swing (at least 500 mV) shows that the bench lit the neighbours. A dark pd just out of reset floats, so the bench tightens ngspice's charge tolerance (see doc/failures.md, Charge tolerance on a floating pd). One run takes about a minute of CPU.
+
 ## Pixel
 
-The photodiode is the n+ junction of a diode_pw2nd_05v5, 4.6 x 4.35 um (20.01 um2), drawn in the gap between the vss and col tracks, 1.5 um from the pixel's left edge and 0.8 um from its bottom edge. Nothing lies over it but one contact at its top edge, whose li runs up off the junction to pd's met1, and the thick-oxide marker keeps 0.3 um away from it. The layout measures 19.96 um2 of open junction in the 16 x 12 um outline (`make gds`), a fill factor of 10.4%. The cell gives the junction's diffusion box as sheet.junction, so that the column can cut an opening in a met5 shield exactly over it. The box keeps at least 0.8 um from every edge of the pixel, so openings in neighbouring pixels and slices stay the 1.6 um apart that met5 needs, and it holds no other diffusion, poly or metal. The layout tests check all of this on the drawn cell.
+The photodiode is the n+ junction of a diode_pw2nd_05v5, 4.6 x 4.35 um (20.01 um2), drawn in the gap between the vss and col tracks, 1.6 um from the pixel's left edge and 0.8 um from its bottom edge. Nothing lies over it but one contact at its top edge, whose li runs up off the junction to pd's met1, and the thick-oxide marker keeps 0.3 um away from it. The layout measures 19.96 um2 of open junction in the 16 x 12 um outline (`make gds`), a fill factor of 10.4%. The cell gives the junction's diffusion box as sheet.junction, so that the column can cut an opening in a met5 shield exactly over it. The box keeps at least 0.8 um from every edge of the pixel, so openings in neighbouring pixels and slices stay the 1.6 um apart that met5 needs, and it holds no other diffusion, poly or metal. The layout tests check all of this on the drawn cell.
 
 The log load sits above the junction, two 5 um fingers with pd as the shared source in the middle and the gates joined on a bar below, which takes vlog sideways to its own track at x 10.04 to 10.36. The MIM (2.5 x 2.5 um) lies over the log load. Its bottom plate is tied to the vss track on met3 and shields the load, and its top plate comes down to pd through a met3 island 1.5 um to its right (the rule asks for 1.34 um). The follower and the injection switch sit between the col and cal tracks, the reset and select pfets in the n-well strip that runs through every row. pd runs on one met1 line from the log load over the switch to the reset drain, and the follower's gate joins it on met2.
 
