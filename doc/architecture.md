@@ -192,6 +192,7 @@ The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn
 | buffer_network | 16 x 220.9 | the four resistors as two mirrored segments each, in ten columns with a dummy at each end; vs and vr come down over the dummies, so no wire lies over any resistor's body, and a substrate tap runs along both sides and across the top |
 | column | 16 x 747.7 | the blocks stacked with 3 um gaps, the tracks carried straight across |
 | bias | 14 x 528.7 | each master at its line's height with its MIM beside it; the calibration master between two dummies, drawn as the slice's units; lines out on the right edge |
+| array | 62 x 747.7 | the bias cell and three slices abutted, under one met5 shield, with no wiring of its own |
 
 The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col at 6.2 to 6.6, cal at 9.4 to 9.8, vdd at 14.8 to 15.6, and vs and vr at 4.0 and 11.6 between the sampling pair and the buffer). In the calibration source the column line turns below the mirror and passes it at x 12.75 to 13.15, beside the drains, and turns back above it. Each row's rst_n, sel_n and cal_en cross the slice on met3, and the shared controls (shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre and vref) and the four bias lines on met1, each from edge to edge. met3 and met4 are kept for the MIMs elsewhere. A MIM keeps 1.34 um from any other met3, so the pixel's capacitor sits 1.4 um below its own row lines. The pixel's own vlog track runs on met2 at x 10.04 to 10.36, clear of the photodiode. Hold and Miller capacitors stay 0.8 um inside the slice for the same rule against a neighbouring slice.
 
