@@ -44,6 +44,7 @@ LEAST_WAIT = 40.0  # us from a release to the end of the next SHS of the same ro
 WAIT_MARGIN = 1.2
 WAIT_SLACK = 2.0   # us
 SIZING_CURRENTS = (STEP_CURRENT, 100e-9)
+RATIO_RANGE = (5.0, 20.0)
 
 
 @dataclass(frozen=True)
@@ -141,8 +142,29 @@ def sizing_schedule():
         plan.probe(f"log_0/{row}", f"pd{row}", 60.0)
         plan.light(row, 60.0, SIZING_CURRENTS[1])
         plan.probe(f"log_1/{row}", f"pd{row}", 66.0)
-    plan.busy_until = 66.0
+
+    # the calibration source through the check row in the dark: ilo, then ihi, as in the
+    # characterisation
+    plan.light(CHECK_ROW, 67.0, 0.0)
+    plan.set(f"cal_en{CHECK_ROW}", 67.0, 1)
+    plan.set("cal_pre", 67.5, 0)
+    plan.probe("source_low", f"pd{CHECK_ROW}", 86.5)
+    plan.set("cal_lo", 87.0, 0)
+    plan.set("cal_hi", 87.0, 1)
+    plan.probe("source_high", f"pd{CHECK_ROW}", 96.5)
+    plan.busy_until = 97.0
     return plan
+
+
+def source_ratio(levels):
+    """ihi over ilo from the sizing run: the check row's pd under each current, taken back to
+    current through its log load, whose slope comes from its levels at 10 nA and 100 nA."""
+    first, second = levels[f"log_0/{CHECK_ROW}"], levels[f"log_1/{CHECK_ROW}"]
+    nphit = (first - second) / math.log(SIZING_CURRENTS[1] / SIZING_CURRENTS[0])
+    if nphit <= 0:
+        raise ValueError(f"sizing: pixel {CHECK_ROW}: pd did not fall from {SIZING_CURRENTS[0]:.3g} A "
+                         f"to {SIZING_CURRENTS[1]:.3g} A")
+    return math.exp((levels["source_low"] - levels["source_high"]) / nphit)
 
 
 def size_waits(levels, vdd):
@@ -577,6 +599,20 @@ def main():
     sizing_levels, sizing_cpu = transistors(folder, "sizing", sizing, header, netlist,
                                             "C at pd and log levels of the 16 pixels, for the waits")
     waits = size_waits(sizing_levels, vdd)
+
+    # The four-measurement calibration takes the source's two currents as 1 to 10. A source that
+    # is off by more than a factor of 2 cannot be calibrated with, so the bench says so at once.
+    ratio = source_ratio(sizing_levels)
+    print(f"source_ratio = {ratio:.4f}")
+    if not RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1]:
+        reason = f"the calibration source gives {ratio:.3g} to 1, not 10 to 1"
+        for name in ("model", "transistor"):
+            print(f"{name} calibration: {reason}")
+        print("cal_error_dec = inf")
+        print("transistor_cal_error_dec = inf")
+        print(f"spice_cpu_min = {sizing_cpu / 60:.3f}")
+        return
+
     plan = build_schedule(waits)
     levels, cpu = transistors(folder, "model", plan, header, netlist,
                               "characterisation, calibration slots and reads of the 16 pixels")

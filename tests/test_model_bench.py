@@ -189,9 +189,47 @@ class Sizing(unittest.TestCase):
     def test_schedule_probes_its_own_levels(self):
         plan = model_bench.sizing_schedule()
         labels = {label for label, _, _ in plan.probes}
-        self.assertEqual(len(labels), 16 * 6)
+        self.assertEqual(len(labels), 16 * 6 + 2)
         self.assertEqual(level_of(plan, "rst_n3", 21.0), 1)
         self.assertEqual([amps for time, amps in plan.lights[3]], [0.0, 10e-9, 100e-9])
+
+    def test_source_injected_into_the_dark_check_row_low_then_high(self):
+        plan = model_bench.sizing_schedule()
+        row = model_bench.CHECK_ROW
+        times = {label: time for label, _, time in plan.probes}
+        self.assertEqual([amps for time, amps in plan.lights[row]], [0.0, 10e-9, 100e-9, 0.0])
+        self.assertEqual(level_of(plan, f"cal_en{row}", times["source_low"]), 1)
+        self.assertEqual(level_of(plan, "cal_lo", times["source_low"]), 1)
+        self.assertEqual(level_of(plan, "cal_hi", times["source_high"]), 1)
+        self.assertEqual(level_of(plan, "cal_lo", times["source_high"]), 0)
+        self.assertEqual(level_of(plan, "cal_pre", times["source_low"]), 0)
+        self.assertLess(times["log_1/15"], plan.lights[row][-1][0])
+
+    def test_source_ratio_known_answer(self):
+        # pd under each current on a log load of 40 mV per e-fold, through the check row
+        levels = sizing_levels([46e-15] * 16, [0.03] * 16, [2.2] * 16, [0.04] * 16)
+        row = model_bench.CHECK_ROW
+        at_10n = levels[f"log_0/{row}"]
+        for ratio in (10.0, 1.01, 4.0):
+            levels["source_low"] = at_10n + 0.04 * math.log(10e-9 / 3.16e-9)
+            levels["source_high"] = at_10n - 0.04 * math.log(3.16e-9 * ratio / 10e-9)
+            self.assertAlmostEqual(model_bench.source_ratio(levels), ratio, places=6)
+
+    def test_swapped_source_reads_give_the_inverse(self):
+        levels = sizing_levels([46e-15] * 16, [0.03] * 16, [2.2] * 16, [0.04] * 16)
+        at_10n = levels[f"log_0/{model_bench.CHECK_ROW}"]
+        levels["source_high"] = at_10n + 0.04 * math.log(10e-9 / 3.16e-9)
+        levels["source_low"] = at_10n - 0.04 * math.log(31.6e-9 / 10e-9)
+        self.assertAlmostEqual(model_bench.source_ratio(levels), 0.1, places=6)
+
+    def test_source_ratio_needs_its_probes(self):
+        levels = sizing_levels([46e-15] * 16, [0.03] * 16, [2.2] * 16, [0.04] * 16)
+        with self.assertRaises(KeyError):
+            model_bench.source_ratio(levels)
+        levels["source_low"], levels["source_high"] = 2.3, 2.1
+        levels[f"log_1/{model_bench.CHECK_ROW}"] = levels[f"log_0/{model_bench.CHECK_ROW}"] + 0.1
+        with self.assertRaisesRegex(ValueError, "did not fall"):
+            model_bench.source_ratio(levels)
 
     def test_slowest_pixel_sets_every_wait(self):
         # the largest C, the largest fall and the largest n phi_t, each in a different row, in both orders
