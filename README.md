@@ -1,6 +1,6 @@
 # caplux
 
-caplux is a linear-logarithmic pixel column slice in SKY130, built from the 5 V g5v0d10v5 devices for a 3.0 to 3.6 V supply over -40 to 85 C. Sixteen pixels share a column line. Each pixel integrates its photocurrent on about 35 fF for 1 ms and, once its diode has fallen far enough, hands the current to a subthreshold load, so one frame covers six decades of light (1 pA to 1 uA): linear up to a few tens of pA and logarithmic above. A delta-reset sampling pair and a unity-gain difference buffer driving 2 pF turn each pixel into a voltage that rises with light from about vdd/2 in the dark. A 1:10 calibration source can inject 3.16 nA or 31.6 nA into any pixel through the pixel's own switch, so each pixel's log gain and offset can be measured electrically. A SystemVerilog sequencer at 2 MHz drives the column through a bank of level shifters. A real-number SystemVerilog model of the column, fitted to the extracted layout, and a small Python package (caplux_cal) turn the four calibration measurements into each pixel's correction to photocurrent.
+caplux is a linear-logarithmic pixel column slice in SKY130, built from the 5 V g5v0d10v5 devices for a 3.0 to 3.6 V supply over -40 to 85 C. Sixteen pixels share a column line. Each pixel integrates its photocurrent on about 52 fF for 1 ms and, once its diode has fallen far enough, hands the current to a subthreshold load, so one frame covers six decades of light (1 pA to 1 uA): linear up to a few tens of pA and logarithmic above. A delta-reset sampling pair and a unity-gain difference buffer driving 2 pF turn each pixel into a voltage that rises with light from about vdd/2 in the dark. A 1:10 calibration source can inject 3.16 nA or 31.6 nA into any pixel through the pixel's own switch, so each pixel's log gain and offset can be measured electrically. A SystemVerilog sequencer at 2 MHz drives the column through a bank of level shifters. A real-number SystemVerilog model of the column, fitted to the extracted layout, and a small Python package (caplux_cal) turn the four calibration measurements into each pixel's correction to photocurrent.
 
 ```
         16 pixels + two dummy rows               column blocks                       output
@@ -90,13 +90,14 @@ Since then the four biases come from the bias cell at the array's left edge (doc
 
 | cell | ports | what it is |
 |---|---|---|
-| pixel | vdd vss vlog pd col cal rst_n sel_n cal_en | pfet reset (4/0.5), nfet log load MLOG (10/1), nfet follower MSF (2/1) with a pfet drain select, nfet injection switch MCAL (2/1), 8 um2 diode under a 2.5 x 2.5 um MIM (about 35 fF at pd) |
+| pixel | vdd vss vlog pd col cal rst_n sel_n cal_en | pfet reset (4/0.5), nfet log load MLOG (10/1), nfet follower MSF (2/1) with a pfet drain select, nfet injection switch MCAL (2/1), a 20 um2 photodiode open to light (10.4% of the 16 x 12 um pixel) and a 2.5 x 2.5 um MIM over the log load (about 52 fF at pd at tt) |
 | column_sink | vdd col bias vss | 3 uA self-biased cascode sink, three copies of the bias cell's 1 uA master, 0.2 V compliance at ss_cold |
 | calibration_source | vdd vss cal bias cal_lo cal_hi cal_pre | twelve 4/10 units in weak inversion (the reference unit kept as a dummy with its drain on vss, 1 to ilo, 10 to ihi), steering to cal or to replica loads, MPRE holding cal |
 | sampling_pair | vdd vss col shs shs_n shr shr_n bias vs vr | two transmission gates, two 0.5 pF MIMs (6.3 x 38.63 um, so that both fit the slice), two 20/0.5 pfet followers in their own wells at 6 uA |
 | buffer | vdd vss vs vr vref bias out | two-stage Miller amplifier (22 uA, 1.15 pF Miller MIM of 14 x 41.2 um) with four 200 kOhm res_high_po resistors 0.69 um wide: out = vref + vr - vs; drawn as buffer_amplifier and buffer_network |
 | level_shifter | vdd vddl vss in out out_n | cross-coupled pfets over nfet pull-downs, input inverter on the 1.8 V logic supply |
 | bias | vdd vss bias_sink bias_sample bias_buffer bias_cal | the masters of the four biases (1 uA, 1 uA, 2 uA and 3.16 nA from the bench), one unit of their slaves each, a decoupling MIM on each gate line; one cell at the left edge of an array |
+| array | the column's ports, with out and pd once for each of three slices | the bias cell and three slices placed by abutment, for the array's own DRC, LVS and column-to-column row |
 
 cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels, a dummy row at each end and the column blocks, and takes its control lines at vdd level and its biases as the bias cell's four gate lines, which cross every slice from edge to edge. Every bench places the bias cell beside the column or the block under test. The 54 level shifters sit in a bank of their own (cells/shifter_bank.spice, from the same script) that every bench places between the sequencer and the column, because in an array the row lines and column controls are shared and their shifters belong to the periphery. doc/datasheet.md is the datasheet. doc/architecture.md describes the design, the sequencer's slot timing, the budgets, the layout, the model and the calibration; doc/design_review.rst keeps the design reviews, doc/crossings.md the crossings, doc/characterisation.md the datasheet curves and the array designer's figures, and doc/failures.md the failures met.
 

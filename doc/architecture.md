@@ -256,7 +256,7 @@ The model bench (scripts/model_bench.py, bench model) is one command bench a cor
 | reads | every row at 1, 3.16, 10, 31.6 and 100 nA, each its settling time after its last reset (below) and never less than 40 us; row 15 once more at 1 nA after a full frame | compared with the model; the slot check |
 | linear calibration and dark frame | each row's linear 4 slot, then its image read exactly 2000 cycles later in the dark, then its linear 12 slot | compared with the model; Idark from pd's droop in the dark |
 
-The wait before a read covers the linear discharge from the kicked reset level to the log level, C (vdd + kick - V_log) / I, and four time constants C n phi_t / I, with 20% and 2 us of margin. C at pd follows the pixel's drawing and the corner, so the bench measures it on the same netlist before the main run, in a sizing run of 66 us: every row is released in the dark for the kick, then under 10 nA, where pd's fall over 2 us gives C, and held there until pd sits at its log level, then stepped to 100 nA for n phi_t. The waits take the largest C, fall and n phi_t of the sixteen pixels, and the log level at another current follows from n phi_t. On today's pixel the sizing runs found at most 42.5 fF at tt (on 02e4265) and 46.8 fF at ss_cold (on 078e247), and the waits came to 64 and 75 us at 1 nA and 22 and 26 us at 3.16 nA. The bench prints both waits, and the second against the 45 us from the release to the end of SHS that a log injection gets, which sets the largest C that the sequencer's log calibration can serve. The log calibration slots keep the sequencer's 40 us injection, because at ss_cold the cal line, on which MCAL runs near the edge of saturation once pd is at the log level, settles more slowly than pd's own discharge, and a 5 us injection of 31.6 nA read up to 8 mV low.
+The wait before a read covers the linear discharge from the kicked reset level to the log level, C (vdd + kick - V_log) / I, and four time constants C n phi_t / I, with 20% and 2 us of margin. C at pd follows the pixel's drawing and the corner, so the bench measures it on the same netlist before the main run, in a sizing run of 66 us: every row is released in the dark for the kick, then under 10 nA, where pd's fall over 2 us gives C, and held there until pd sits at its log level, then stepped to 100 nA for n phi_t. The same run injects the calibration source's low and then its high current into row 15 in the dark and takes each back to current through that row's log load; the four-measurement calibration assumes a ratio of 10, so a source whose ratio lies outside 5 to 20 ends the bench at once with cal_error_dec and transistor_cal_error_dec at inf and the ratio as the reason. The waits take the largest C, fall and n phi_t of the sixteen pixels, and the log level at another current follows from n phi_t. On today's pixel the sizing runs found at most 42.5 fF at tt (on 02e4265) and 46.8 fF at ss_cold (on 078e247), and the waits came to 64 and 75 us at 1 nA and 22 and 26 us at 3.16 nA. The bench prints both waits, and the second against the 45 us from the release to the end of SHS that a log injection gets, which sets the largest C that the sequencer's log calibration can serve. The log calibration slots keep the sequencer's 40 us injection, because at ss_cold the cal line, on which MCAL runs near the edge of saturation once pd is at the log level, settles more slowly than pd's own discharge, and a 5 us injection of 31.6 nA read up to 8 mV low.
 
 The model is then driven by the same edges and light in Icarus (model/model_tb.sv), and model_error_mv is its largest difference from the transistors over the reads and the two log calibration reads, the range from 1 nA to 100 nA. The linear reads (dark, linear 4 and 12) are printed as linear_error_mv and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level, which put it 10 to 45 mV off there. The slot check compares row 15's 1 nA read after the shortest integration that any read gets (the wait at 1 nA) with its read after 1 ms.
 
