@@ -15,58 +15,64 @@ caplux is a linear-logarithmic pixel column slice in SKY130, built from the 5 V 
 
 ## Results
 
-Every transistor row below runs on the extracted layout: the layout package (layout/, one file a cell) draws each cell and the column slice, signoff extracts them (capacitance with coupling) and every bench simulates the extraction. The schematic column, with estimated wire loads, is the CI run on dd12305, before the layout. The model rows run the real-number model (model/) fitted to the extracted column in the same ngspice session and mismatch sample (two samples at each corner). The later CI runs, on b019820 and on the commit after it, gave the same figures. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low); gmin = 1e-15 in every run.
+Every transistor row below runs on the extracted layout: the layout package (layout/, one file a cell) draws each cell, the column slice and a three-column array, signoff extracts them (capacitance with coupling) and every bench simulates the extraction. The model rows run the real-number model (model/) fitted to the extracted column in the same ngspice session and mismatch sample (two samples at each corner). Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low); gmin = 1e-15 in every run.
 
-| row | limit | schematic, CI run on dd12305 | CI run on 413b731 | netlist of the CI run | corner |
-|---|---|---|---|---|---|
-| function_typical: rising steps over one frame | at least 15 | 15 | 15 | extracted | tt |
-| function_corners | at least 15 | 15, 15, 15 | 15, 15, 15 | extracted | tt, ss_cold, ff_hot |
-| monotonic: least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 52.3, 41.2, 59.7 | extracted | tt, ss_cold, ff_hot |
-| log_slope: each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 67.0 to 69.2 | extracted | tt |
-| offset_sigma at 100 nA, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.26 to 2.03 | extracted, under mismatch | tt |
-| calibrated_error, on the model | at most 0.1 decade | not run, built after the layout | 0.00001 to 0.00009 | model | tt, ss_cold, ff_hot |
-| settling, dark to 1 uA, to 1 mV | at most 4 us | 0.68 | 0.72 | extracted | ss_cold |
-| phase_margin, difference configuration with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.1, 84.0, 78.4 | extracted | tt, ss_cold, ff_hot |
-| power | at most 200 uW | 141.1 | 140.7 | extracted | tt |
-| model_agreement, model against the extracted column, 1 nA to 100 nA | at most 10 mV | not run, built after the layout | 2.5 to 2.6, 2.0 to 2.1, 4.0 to 4.1 | model against extracted | tt, ss_cold, ff_hot |
-| sequencer_bench: errors of the self-checking bench and reset test (Icarus) | 0 | not run, built after the layout | 0 | RTL with the model | RTL |
-| sequencer_routing: detailed-route violations, sky130hd | 0 | not run, built after the layout | 0 | sequencer on sky130hd, routed | the flow's slow and fast corners |
-| sequencer_setup, sequencer_hold: worst slack with a 5% derate | at least 0 ns | not run, built after the layout | 394.08, 0.075 | sequencer on sky130hd, routed with parasitics | the flow's slow and fast corners |
-| sequencer_hold_margin (the project's own): sequencer_hold against the flow's hold margin | at least 0.1 ns | not run, built after the layout | not a row yet (0.075) | sequencer on sky130hd, routed with parasitics | the flow's slow and fast corners |
-| sequencer_registered_outputs (the project's own): outputs not driven by a flip-flop of their own through buffers only | 0 | not run, built after the layout | not a row yet | sequencer on sky130hd, routed | one netlist for both corners |
-| transition_sigma (stretch, on the model) | at most 0.1 decade | not run, built after the layout | 0.0011 to 0.0042 | model | tt, ss_cold, ff_hot |
-| dark_shift (stretch), 27 C to 85 C | at most 20 mV | 212, unmet | 199, unmet | extracted | tt |
-| cal_ratio (the project's own): log high less log low over 31.6 nA less 3.16 nA of light | 0.9 to 1.1 | 0.9993, 0.9996, 0.9980 | 0.9932, 0.9968, 0.9898 | extracted | tt, ss_cold, ff_hot |
-| inject_linearity (the project's own): pd's fall over 4 us over its fall over the first 2 us of a linear injection | 1.8 to 2.2 | 2.019, 2.010, 2.024 | 2.101, 2.095, 2.106 | extracted | tt, ss_cold, ff_hot |
-| transistor_calibrated_error (the project's own): row 4's calibration on the extracted column's own reads | at most 0.1 decade | not run, built after the layout | 0.003 to 0.004, 0.015 to 0.018, 0.002 to 0.003 (printed, not yet a row, with each pixel's own gain) | extracted | tt, ss_cold, ff_hot |
-| slot_check (the project's own): the model bench's 1 nA read after its shortest wait against a full frame | at most 1 mV | not run, built after the layout | 0.17 to 0.30, 0.10 to 0.17 | extracted | tt, ss_cold |
-| calibration_gain (the project's own): mean measured log gain against the model's own slope | at most 10% | not run, built after the layout | 0.49 to 2.26, 0.50 to 1.87, 0.17 to 0.62 | model | tt, ss_cold, ff_hot |
+The column of the CI run on e1a1592 has its photodiode open to light (20 um2, a fill factor of 10.4%), a met5 light shield, and its biases from the bias cell at the array's left edge. The column of the CI run on 413b731 had an 8 um2 photodiode under the pixel's MIM and masters in every block. The schematic column, with estimated wire loads, is the CI run on dd12305, before the layout.
 
-Row 4 (calibrated_error) is set on the model, which the calibration takes back to its own equations almost exactly, so the same four-measurement calibration on the extracted column's own reads in the same runs is held to the same limit at every corner (transistor_calibrated_error). The model's linear reads (dark frame and the two linear injections) are 41 to 75 mV off the transistors and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level. The datasheet (doc/datasheet.md) has the curves.
+| row | limit | schematic, CI run on dd12305 | CI run on 413b731 | CI run on e1a1592 | netlist | corner |
+|---|---|---|---|---|---|---|
+| function_typical: rising steps over one frame | at least 15 | 15 | 15 | 15 | extracted | tt |
+| function_corners | at least 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | extracted | tt, ss_cold, ff_hot |
+| monotonic: least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 52.3, 41.2, 59.7 | 51.3, 40.0, 57.9 | extracted | tt, ss_cold, ff_hot |
+| log_slope: each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 67.0 to 69.2 | 65.1 to 69.1 | extracted | tt |
+| offset_sigma at 100 nA, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.26 to 2.03 | 1.33 to 2.08 | extracted, under mismatch | tt |
+| calibrated_error, on the model | at most 0.1 decade | not run, built after the layout | 0.00001 to 0.00009 | 0.00002, 0.00002, 0.00006 to 0.00011 | model | tt, ss_cold, ff_hot |
+| settling, dark to 1 uA, to 1 mV | at most 4 us | 0.68 | 0.72 | 0.75 | extracted | ss_cold |
+| phase_margin, difference configuration with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.1, 84.0, 78.4 | 81.3, 84.2, 78.7 | extracted | tt, ss_cold, ff_hot |
+| power | at most 200 uW | 141.1 | 140.7 | 140.5 | extracted | tt |
+| model_agreement, model against the extracted column, 1 nA to 100 nA | at most 10 mV | not run, built after the layout | 2.5 to 2.6, 2.0 to 2.1, 4.0 to 4.1 | 1.5 to 1.6, 1.9 to 2.7, 4.7 to 4.9 | model against extracted | tt, ss_cold, ff_hot |
+| sequencer_bench: errors of the self-checking bench and reset test (Icarus) | 0 | not run, built after the layout | 0 | 0 | RTL with the model | RTL |
+| sequencer_routing: detailed-route violations, sky130hd | 0 | not run, built after the layout | 0 | 0 | sequencer on sky130hd, routed | the flow's slow and fast corners |
+| sequencer_setup, sequencer_hold: worst slack with a 5% derate | at least 0 ns | not run, built after the layout | 394.08, 0.075 | 394.06, 0.120 | sequencer on sky130hd, routed with parasitics | the flow's slow and fast corners |
+| sequencer_hold_margin (the project's own): sequencer_hold against the flow's hold margin | at least 0.1 ns | not run, built after the layout | not a row (0.075) | 0.120 | sequencer on sky130hd, routed with parasitics | the flow's slow and fast corners |
+| sequencer_registered_outputs (the project's own): outputs not driven by a flip-flop of their own through buffers only | 0 | not run, built after the layout | not a row | 0 of 59 | sequencer on sky130hd, routed | one netlist for both corners |
+| transition_sigma (stretch, on the model) | at most 0.1 decade | not run, built after the layout | 0.0011 to 0.0042 | 0.0009 to 0.0045 | model | tt, ss_cold, ff_hot |
+| dark_shift (stretch), 27 C to 85 C | at most 20 mV | 212, unmet | 199, unmet | 276, unmet | extracted | tt |
+| cal_ratio (the project's own): log high less log low over 31.6 nA less 3.16 nA of light | 0.9 to 1.1 | 0.9993, 0.9996, 0.9980 | 0.9932, 0.9968, 0.9898 | 0.9877, 0.9934, 0.9843 | extracted | tt, ss_cold, ff_hot |
+| inject_linearity (the project's own): pd's fall over 4 us over its fall over the first 2 us of a linear injection | 1.8 to 2.2 | 2.019, 2.010, 2.024 | 2.101, 2.095, 2.106 | 2.014, 2.008, 2.018 | extracted | tt, ss_cold, ff_hot |
+| transistor_calibrated_error (the project's own): row 4's calibration on the extracted column's own reads | at most 0.1 decade | not run, built after the layout | 0.003 to 0.018 (printed, not a row, with each pixel's own gain) | 0.0049 to 0.0054, 0.030 to 0.044, 0.0038 to 0.0048 | extracted | tt, ss_cold, ff_hot |
+| slot_check (the project's own): the model bench's 1 nA read after its shortest wait against a full frame | at most 1 mV | not run, built after the layout | 0.17 to 0.30, 0.10 to 0.17 | 0.32 to 0.48, 0.28 to 0.33 | extracted | tt, ss_cold |
+| calibration_gain (the project's own): mean measured log gain against the model's own slope | at most 10% | not run, built after the layout | 0.49 to 2.26, 0.50 to 1.87, 0.17 to 0.62 | 0.47 to 1.02, 0.05 to 0.27, 0.90 to 1.23 | model | tt, ss_cold, ff_hot |
 
-Row 3 (offset_sigma) asks for the schematic under mismatch. With the column drawn, the offset bench simulates the extracted column under the same mismatch, which keeps the devices' mismatch and adds the layout's parasitics; the schematic figure is the one from dd12305. The schematic cal_ratio came from four whole frames, the extracted one from the replayed slots (see Benches).
+Row 4 (calibrated_error) is set on the model, which the calibration takes back to its own equations almost exactly, so the same four-measurement calibration on the extracted column's own reads in the same runs is held to the same limit at every corner (transistor_calibrated_error). The model's linear reads (dark frame and the two linear injections) are 42 to 99 mV off the transistors and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level. The datasheet (doc/datasheet.md) has the curves.
+
+Row 3 (offset_sigma) asks for the schematic under mismatch. With the column drawn, the offset bench simulates the extracted column under the same mismatch, which keeps the devices' mismatch and adds the layout's parasitics; the schematic figure is the one from dd12305. The dark_shift stretch row grew from 199 to 276 mV with the photodiode that light can reach, which leaks about twice as much at 85 C; it stays unmet and listed in signoff/pending.
 
 Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (signoff/caplux_layout.toml), which also holds one short row on each block alone:
 
-| cell | area (layout) | row on the block alone | limit | extracted layout, CI run on 413b731, tt / ss_cold / ff_hot |
+| cell | size, area (layout) | row on the block alone | limit | extracted layout, CI run on e1a1592, tt / ss_cold / ff_hot |
 |---|---|---|---|---|
 | pixel | 16 x 12 um, 192 um2 | reset level's fall at 1 uA of light | at most 3 mV | 1.75, 1.67, 1.77 |
-| calibration_source | 1418 um2 | high current over low current | 9.5 to 10.5 | 9.99, 9.99, 9.99 |
-| column_sink | 739 um2 | current; compliance (ss_cold) | 2.9 to 3.1 uA; at most 0.25 V | 3.00 uA; 0.20 V |
-| sampling_pair | 1436 um2 | vr less vs, one level sampled in both | within 2 mV | 0.03, 0.00, -0.14 |
-| buffer | 4933 um2 | phase margin | at least 55 deg | 81.1, 84.0, 78.4 |
-| level_shifter | 109 um2 | delay, rising and falling | at most 10 ns | 1.2 and 1.5, 2.1 and 2.4, 1.0 and 0.7 |
-| column | 16 x 748 um, 11975 um2 | settling | at most 4 us | 0.67 to 0.72 |
+| calibration_source | 16 x 91.1 um, 1458 um2 | high current over low current | 9.5 to 10.5 | 9.99, 9.99, 9.99 |
+| column_sink | 16 x 46.2 um, 739 um2 | current; compliance (ss_cold) | 2.9 to 3.1 uA; at most 0.25 V | 3.00 uA; 0.20 V |
+| sampling_pair | 16 x 74.1 um, 1185 um2 | vr less vs, one level sampled in both | within 2 mV | 0.03, 0.00, -0.14 |
+| buffer | 16 x 308.3 um, 4933 um2 | phase margin | at least 55 deg | 81.3, 84.2, 78.7 |
+| level_shifter | 10.8 x 10.1 um, 109 um2 | delay, rising and falling | at most 10 ns | 1.2 and 1.5, 2.1 and 2.4, 1.0 and 0.7 |
+| bias | 14 x 528.7 um, 7401 um2 | one slice's low calibration current over the 3.16 nA reference (bias_cal_copy) | 0.95 to 1.05 | 1.020, 1.016, 1.024 |
+| column | 16 x 747.7 um, 11962 um2 | settling | at most 4 us | 0.76, 0.75, 0.74 |
+| array (bias cell and three slices) | 62 x 747.7 um, 46355 um2 | the middle column's dark pixel, its neighbours dark and then at 1 uA, one row slot each (array_crosstalk) | at most 1 mV | 0.107, 0.031, 0.112 |
 
-Run: `.ci/run` on commit 413b731 in a fresh clone with an empty HOME, 2026-12-21, 18.8 minutes on 8 cores, verdict SIGNOFF PASS for both configurations; signoff/pending then also listed the datasheet, which the next commit adds with these figures. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md.
+The layout test measures the drawn shapes: the pixel's photodiode has 19.96 um2 of junction open to light, a fill factor of 10.4% of the 16 x 12 um outline, and no diffusion outside the photodiodes lies uncovered by metal in the column, the bias cell or the array (0 um2, against 1789 um2 before the met5 shield). `make gds` prints both.
 
-Since then the four biases come from the bias cell at the array's left edge (doc/architecture.md, Biases across the array), and the column has a dummy row at each end. On commit 21936bf, outside CI, `signoff run signoff/caplux_layout.toml` passed (both DRC decks, LVS and extraction for all ten cells, every block row at tt, ss_cold and ff_hot, and the layout fault). The bias cell is 14 x 528.7 um (7401 um2) and the column 16 x 747.7 um (11963 um2). The bias cell's own row, bias_cal_copy (one slice's low calibration current over the 3.16 nA reference, 0.95 to 1.05), read 1.020, 1.016 and 1.024; calibration_ratio 9.99 at each corner, column_settling 0.73 to 0.75 us, buffer_phase_margin 81.3, 84.2 and 78.6 deg, sink_current 3.00 uA and sink_compliance 0.20 V at ss_cold. In caplux.toml, `signoff sim` on the same commit gave: frame at tt 15 rising steps, 52.3 mV/decade at the least and 140.7 uW; settle at ss_cold 0.74 us; loop at ss_cold 84.2 deg; cal at tt 0.993; the model bench at tt, calibrated_error 0.00001 decade, model_agreement 1.08 to 1.35 mV and slot_check 0.30 mV (13.9 to 14.1 minutes of ngspice CPU a sample on a shared machine). The other corners of caplux.toml, its faults and the offset, slope, dark and inject benches were not run on it.
+Run: `.ci/run` on commit e1a1592 in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 25 minutes on 8 cores (of a machine on which a model bench run takes 14 to 16 minutes of CPU), verdict SIGNOFF PASS for both configurations. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md; they were run on the column before the pixel was opened to light and not since.
 
-![the drawn column, lying on its side with the pixels at the left and the buffer at the right](doc/figures/column_layout.png)
+![the drawn column, lying on its side with the pixels at the left and the buffer at the right; the met5 shield covers everything but the sixteen photodiodes](doc/figures/column_layout.png)
 
-![transfer curve at tt on the extracted column, from the frame run of the CI run on 413b731](doc/figures/transfer_tt.png)
+![the three-column array, lying on its side: the bias cell along the bottom edge and three slices above it](doc/figures/array_layout.png)
 
-![the model against the extracted column at tt, 16 pixels at five currents, from the model bench of the CI run on 413b731](doc/figures/model_agreement.png)
+![transfer curve at tt on the extracted column, from the frame run of the CI run on e1a1592](doc/figures/transfer_tt.png)
+
+![the model against the extracted column at tt, 16 pixels at five currents, from the model bench of the CI run on e1a1592](doc/figures/model_agreement.png)
 
 ## Commands
 
@@ -105,26 +111,27 @@ cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels,
 
 | bench | what it runs | rows | CPU a run (tt) |
 |---|---|---|---|
-| frame | the column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame | function_typical, function_corners, monotonic, power | 1.8 min |
-| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps; the slope over each half decade from 1 to 100 nA and the gain of each stage | log_slope | 1.7 min |
-| offset | one frame, 16 pixels at 100 nA, five mismatch samples | offset_sigma | 0.9 to 1.0 min a sample |
-| settle | a dark row just out of reset, then a row at 1 uA, the signal branch tracking | settling | 0.2 min (ss_cold) |
+| frame | the column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame | function_typical, function_corners, monotonic, power | 6.9 min |
+| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps; the slope over each half decade from 1 to 100 nA and the gain of each stage | log_slope | 6.8 min |
+| offset | one frame, 16 pixels at 100 nA, five mismatch samples | offset_sigma | 3.1 to 4.0 min a sample |
+| settle | a dark row just out of reset, then a row at 1 uA, the signal branch tracking | settling | 0.8 min (ss_cold) |
 | loop | the buffer with 2 pF, loop broken by a Tian probe | phase_margin | under 0.01 min |
-| dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, its two slots replayed as sources with the sequencer's timing | dark_shift (stretch) | 0.4 min |
-| cal | row 15 reset, read at 3.16 nA and 31.6 nA of light, then in its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | cal_ratio (0.9 to 1.1) | 0.3 to 0.4 min |
-| inject | a 12-cycle linear injection into one pixel | inject_linearity (1.8 to 2.2) | 0.1 to 0.2 min |
-| model | one ngspice session a corner and mismatch sample on the extracted column: characterisation, the four calibration measurements and reads of every pixel at five currents, then the real-number model fitted in Icarus, driven by the same edges and calibrated by caplux_cal through the sequencer's own frames (scripts/model_bench.py); a short run before it measures C at pd for the waits | calibrated_error, model_agreement, transition_sigma, transistor_calibrated_error, slot_check, calibration_gain | 3.6 to 3.9 min (4.1 to 5.0 at ss_cold and ff_hot) |
+| dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, its two slots replayed as sources with the sequencer's timing | dark_shift (stretch) | 2.1 min |
+| cal | row 15 reset, read at 3.16 nA and 31.6 nA of light, then in its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | cal_ratio (0.9 to 1.1) | 0.9 min |
+| inject | a 12-cycle linear injection into one pixel | inject_linearity (1.8 to 2.2) | 0.5 min |
+| model | one ngspice session a corner and mismatch sample on the extracted column: characterisation, the four calibration measurements and reads of every pixel at five currents, then the real-number model fitted in Icarus, driven by the same edges and calibrated by caplux_cal through the sequencer's own frames (scripts/model_bench.py); a short run before it measures C at pd for the waits and the calibration source's ratio | calibrated_error, model_agreement, transition_sigma, transistor_calibrated_error, slot_check, calibration_gain | 15.3 to 16.4 min (14.1 to 16.0 at ss_cold, 15.2 to 15.6 at ff_hot) |
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus (sim/sequencer_tb.sv) | sequencer_bench | a few seconds |
-| sequencer_flow | the stock OpenROAD flow on sky130hd, the output trace, then OpenSTA at each corner with and without a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold, sequencer_hold_margin, sequencer_registered_outputs | 2.1 min on two cores |
+| sequencer_flow | the stock OpenROAD flow on sky130hd, the output trace, then OpenSTA at each corner with and without a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold, sequencer_hold_margin, sequencer_registered_outputs | about 5 min on two cores |
 | reset, sink, ratio, pair, shifter, bias | one block alone on its extracted layout, beside the bias cell (signoff/caplux_layout.toml) | the blocks' own rows above | under a second each |
+| array | the drawn three-column array: row 8 reset, then read twice, with the neighbouring columns' row 8 dark and then at 1 uA (signoff/caplux_layout.toml) | array_crosstalk, array_neighbour_swing | 0.9 min |
 
-CPU times are ngspice's analysis time on the extracted layout in the CI run on 413b731, with the runs sharing eight cores; the whole `.ci/run` took 18.8 minutes, and the longest single run was the model bench at ff_hot (5.0 min of CPU). The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay, tests/test_layout.py those of the layout script, tests/test_model.py those of the model in Icarus, tests/test_model_bench.py those of the model bench's schedule, fit and calibration, tests/test_calibration.py those of caplux_cal, tests/test_characterise.py those of the characterisation scripts and tests/test_sequencer_flow.py those of the flow's output trace.
+CPU times are ngspice's analysis time on the extracted layout in the CI run on e1a1592, with the runs sharing eight cores; the whole `.ci/run` took 25 minutes, and the longest single run was the model bench at tt (16.4 min of CPU). The same benches took about a third of that on the machine of the CI run on 413b731 (18.8 minutes in all, 5.0 min for the longest run). The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay, tests/test_layout.py those of the layout script, tests/test_model.py those of the model in Icarus, tests/test_model_bench.py those of the model bench's schedule, fit and calibration, tests/test_calibration.py those of caplux_cal, tests/test_characterise.py those of the characterisation scripts and tests/test_sequencer_flow.py those of the flow's output trace; tests/test_layout.py also holds the measures of the open junction, the uncovered diffusion, the metal over the mirror's channels and each cell's outline.
 
-Four planted faults run in CI, and each was caught in the run on 413b731:
+Four planted faults run in CI, and each was caught in the run on e1a1592:
 
 | fault | slip | caught by |
 |---|---|---|
 | tests/faults/buffer_miller_tenth.patch | the Miller capacitor entered a tenth of its size, and drawn so | phase_margin on the extracted buffer |
-| tests/faults/calibration_source_short_unit.patch | the ilo mirror unit entered with l=1 in place of l=10, and drawn so; the 1:10 ratio falls to about 1.01 | calibrated_error: the mean measured log gain is 82 to 111% from the model's slope at every run, so the bench prints inf |
+| tests/faults/calibration_source_short_unit.patch | the ilo mirror unit entered with l=1 in place of l=10, and drawn so; the 1:10 ratio falls to about 1.01 | calibrated_error: the model bench's sizing run finds the source at 0.76 to 1.39 to 1 in the six runs, so the bench prints inf without calibrating |
 | tests/faults/layout_column_gap.patch | the column track left out of one gap of the slice | the column's LVS |
 | tests/faults/sequencer_log_injection_short.patch | the log injection ended one cycle before SHS falls | the sequencer's bench (row sequencer_bench) |
