@@ -2,7 +2,7 @@
 
 caplux is one column of a linear-logarithmic image sensor in SKY130, built from the 5 V g5v0d10v5 devices. Sixteen pixels share a column line, and each integrates its photocurrent on about 52 fF for 1 ms. A dim pixel discharges linearly, and a bright one hands its current to a subthreshold load and settles at a level that falls with the logarithm of the light, so one frame reads six decades, from 1 pA to 1 uA. A delta-reset sampling pair and a unity-gain difference buffer turn each pixel into a voltage on 2 pF that rises with light from about vdd/2 in the dark. A 1:10 calibration source injects 3.16 nA or 31.6 nA into any pixel through the pixel's own switch, so each pixel's gains and offsets can be measured electrically and removed with the caplux_cal library.
 
-The slice is drawn at the column pitch, 16 um wide and 748 um tall, so that slices abut side by side into a column-parallel array. The row lines cross the slice on met3 and the column controls on met1, edge to edge; their level shifters belong to the array's periphery (the level_shifter cell, 10.8 x 10.1 um, one for each line).
+The slice is drawn at the column pitch, 16 um wide and 747.7 um tall, under a met5 light shield that is open over the sixteen photodiodes only, so that slices abut side by side into a column-parallel array. The row lines cross the slice on met3 and the column controls on met1, edge to edge; their level shifters belong to the array's periphery (the level_shifter cell, 10.8 x 10.1 um, one for each line).
 
 ![the drawn column slice, lying on its side with the pixels at the left and the buffer at the right](figures/column_layout.png)
 
@@ -102,34 +102,36 @@ doc/calibration/ holds one measurement file and the parameters extracted from it
 
 ## Results
 
-Figures are output-referred with 1 ms integration. The schematic column is the CI run on dd12305, before the layout; every other figure is from the CI run on 413b731, on the extracted column (capacitance with coupling) or on the model fitted to it in the same ngspice session and mismatch sample. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low).
+Figures are output-referred with 1 ms integration, from the CI run on e1a1592, on the extracted column (capacitance with coupling) or on the model fitted to it in the same ngspice session. That column has its photodiode open to light, the met5 shield and its biases from the bias cell. The schematic column is the CI run on dd12305, before the layout.
 
-| row | limit | schematic (dd12305) | extracted (413b731) | model (413b731) | corner |
+| row | limit | schematic (dd12305) | extracted (e1a1592) | model (e1a1592) | corner |
 |---|---|---|---|---|---|
 | rising steps over one frame of 16 pixels, 1 pA to 1 uA | at least 15 | 15, 15, 15 | 15, 15, 15 | | tt, ss_cold, ff_hot |
-| least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 52.3, 41.2, 59.7 | | tt, ss_cold, ff_hot |
-| log slope of each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 67.0 to 69.2 | | tt |
-| pixel-to-pixel sigma at 100 nA before calibration, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.26 to 2.03 | | tt |
-| deviation of a calibrated pixel from the column mean, 1 nA to 100 nA | at most 0.1 decade | | 0.003 to 0.004, 0.015 to 0.018, 0.002 to 0.003 (the same calibration on the transistors' reads, then printed with each pixel's own gain; now held to 0.1 decade as the project's row transistor_calibrated_error) | 0.00001 to 0.00009 | tt, ss_cold, ff_hot |
-| settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.68 | 0.72 | | ss_cold |
-| buffer phase margin with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.1, 84.0, 78.4 | | tt, ss_cold, ff_hot |
-| column power | at most 200 uW | 141.1 | 140.7 | | tt |
-| model against the transistors, 1 nA to 100 nA | at most 10 mV | | | 2.5 to 2.6, 2.0 to 2.1, 4.0 to 4.1 | tt, ss_cold, ff_hot |
-| transition sigma across pixels (stretch) | at most 0.1 decade | | | 0.0011 to 0.0013, 0.0013, 0.0036 to 0.0042 | tt, ss_cold, ff_hot |
-| dark output shift, 27 C to 85 C (stretch) | at most 20 mV | 212, unmet | 199, unmet | | tt |
+| least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 51.3, 40.0, 57.9 | | tt, ss_cold, ff_hot |
+| log slope of each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 65.1 to 69.1 | | tt |
+| pixel-to-pixel sigma at 100 nA before calibration, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.33 to 2.08 | | tt |
+| deviation of a calibrated pixel from the column mean, 1 nA to 100 nA | at most 0.1 decade | | 0.0049 to 0.0054, 0.030 to 0.044, 0.0038 to 0.0048 (the same calibration on the transistors' own reads) | 0.00002, 0.00002, 0.00006 to 0.00011 | tt, ss_cold, ff_hot |
+| settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.68 | 0.75 | | ss_cold |
+| buffer phase margin with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.3, 84.2, 78.7 | | tt, ss_cold, ff_hot |
+| column power | at most 200 uW | 141.1 | 140.5 | | tt |
+| model against the transistors, 1 nA to 100 nA | at most 10 mV | | | 1.5 to 1.6, 1.9 to 2.7, 4.7 to 4.9 | tt, ss_cold, ff_hot |
+| transition sigma across pixels (stretch) | at most 0.1 decade | | | 0.0009 to 0.0016, 0.0009 to 0.0015, 0.0034 to 0.0045 | tt, ss_cold, ff_hot |
+| dark output shift, 27 C to 85 C (stretch) | at most 20 mV | 212, unmet | 276, unmet | | tt |
 | sequencer bench and reset test | 0 errors | | 0 (RTL in Icarus) | | RTL |
-| sequencer on sky130hd: route violations, setup and hold slack with a 5% derate | 0; at least 0 ns | | 0; 394.08 and 0.075 ns (after place and route) | | slow and fast Liberty corners |
+| sequencer on sky130hd: route violations, setup and hold slack with a 5% derate, outputs not straight from a flip-flop | 0; at least 0 ns; 0 | | 0; 394.06 and 0.120 ns (after place and route); 0 of 59 | | slow and fast Liberty corners |
+| the middle column of three, its dark pixel with the neighbours' pixels of the same row dark and at 1 uA | at most 1 mV | | 0.107, 0.031, 0.112 (drawn three-column array) | | tt, ss_cold, ff_hot |
 
-Two mismatch samples give each model figure at each corner. The calibration on the model is near perfect because the model follows its own equations: what is left of row 4 on silicon is the model's error against the transistors (at most 4.1 mV, about 0.06 decade at 68 mV/decade) and what the calibration of the transistors' own reads shows (at most 0.018 decade). The dark shift is a stretch row and is unmet. The figures in this table were taken on the previous pixel, whose 8 um2 junction lay under metal; the redrawn pixel's own runs are in the section Pixel below.
+Two mismatch samples give each model figure at each corner. The calibration on the model is near perfect because the model follows its own equations: what is left of row 4 on silicon is the model's error against the transistors (at most 4.9 mV, about 0.07 decade at 68 mV/decade) and what the calibration of the transistors' own reads shows (at most 0.044 decade, at ss_cold). The dark shift is a stretch row and is unmet.
 
 | block | area (drawn) |
 |---|---|
 | pixel | 16 x 12 um, 192 um2 |
-| calibration_source | 1418 um2 |
-| column_sink | 739 um2 |
-| sampling_pair | 1436 um2 |
-| buffer | 4933 um2 |
-| column slice | 16 x 748 um, 11981 um2 |
+| calibration_source | 16 x 91.1 um, 1458 um2 |
+| column_sink | 16 x 46.2 um, 739 um2 |
+| sampling_pair | 16 x 74.1 um, 1185 um2 |
+| buffer | 16 x 308.3 um, 4933 um2 |
+| column slice | 16 x 747.7 um, 11962 um2 |
+| bias cell (periphery, one an array) | 14 x 528.7 um, 7401 um2 |
 | level_shifter (periphery, one a line) | 10.8 x 10.1 um, 109 um2 |
 
 ## Pixel
@@ -142,27 +144,9 @@ Each pixel is 16 x 12 um. Its photodiode is the n+ to p-substrate junction of a 
 | dark current at the reset level | 0.07 pA | 0.02 pA | 17.0 pA |
 | dark current at 85 C, tt and 3.3 V | 17.1 pA | | |
 
-The dark current at 85 C discharges a dark pd by about 0.39 V in 1 ms, so the dark output shifts by 287 mV from 27 C to 85 C at tt (dark bench), against 20 mV in the stretch row. The architecture document (section Pixel) gives the choice of the junction's size.
+The dark current at 85 C discharges a dark pd by about 0.39 V in 1 ms, so the dark output shifts by 276 mV from 27 C to 85 C at tt (dark bench, CI run on e1a1592), against 20 mV in the stretch row. The architecture document (section Pixel) gives the choice of the junction's size.
 
-Every row that the pixel bears on was run again on the redrawn pixel, one bench and corner at a time on the extracted column (commit 9188d23):
-
-| row | limit | redrawn pixel | corner |
-|---|---|---|---|
-| rising steps over one frame of 16 pixels, 1 pA to 1 uA | at least 15 | 15, 15 | tt, ff_hot |
-| least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 51.0, 57.4 | tt, ff_hot |
-| column power | at most 200 uW | 140.5 | tt |
-| log slope of each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 65.0 to 69.2 | tt |
-| pixel-to-pixel sigma at 100 nA before calibration, 5 mismatch samples | at most 20 mV | 1.48 to 2.05 | tt |
-| settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.72 | ss_cold |
-| cal_ratio (the project's own) | 0.9 to 1.1 | 0.989, 0.994 | tt, ss_cold |
-| inject_linearity (the project's own) | 1.8 to 2.2 | 2.010 | tt |
-| pixel_reset_sag, the pixel alone (the project's own) | at most 3 mV | 1.75, 1.67, 1.77 | tt, ss_cold, ff_hot |
-| dark output shift, 27 C to 85 C (stretch) | at most 20 mV | 287, unmet | tt |
-| DRC in both decks and LVS, every drawn cell and the column | no error, a match | passed | |
-| model against the transistors, 1 nA to 100 nA, two mismatch samples | at most 10 mV | 2.25, 4.96 | ss_cold |
-| slot_check, the model bench's shortest 1 nA wait against a full frame (the project's own) | at most 1 mV | 0.36, 0.26 | ss_cold |
-
-The frame was not run again at ss_cold, nor the model bench at tt and ff_hot. The model bench still waits a fixed 70 fC over the current plus 2 us before each read. At ss_cold the redrawn pd holds 56.8 fF and falls about 68 fC to its log level at 1 nA, so the slot check's margin is small, but both samples held it. The same calibration on the transistors' own reads gave 0.016 and 0.076 decade at ss_cold; the larger figure comes from a single read, pixel 11 at 10 nA, 5 mV under the model.
+Every row of the section Results was taken on this pixel.
 
 ## Curves
 
@@ -205,6 +189,12 @@ The buffer's loop gain at tt with 2 pF: 71.4 dB at low frequency, unity at 2.49 
 | 1.58 nA | -0.18 mV | -0.003 decade |
 
 A bright array makes a pixel just above the bend read low, by up to 0.072 decade (15%) at 100 pA. From 1 nA up it is well inside the calibrated error.
+
+**Biases across the array.** The bias cell (14 x 528.7 um) sits at the array's left edge and holds the four masters, one unit of their slaves each. Each master drives a gate line on met1 that crosses every slice from edge to edge, so an array of any width takes four bias currents: 1 uA into bias_sink, 1 uA out of bias_sample, 2 uA into bias_buffer and 3.16 nA into bias_cal, from sources on vdd. The calibration line runs in weak inversion and settles with a time constant of about 50 us with one slice and about 85 us with three (its MIM in the bias cell and twelve mirror gates a slice), so allow a few hundred us after power-up, and more for a wide array, before the first calibration frame. One slice's low calibration current reads 1.016 to 1.024 times the reference (row bias_cal_copy, CI run on e1a1592); the column-to-column spread of the calibration currents, about 1%, is common to every pixel of a column.
+
+**Columns side by side.** The three-column array (bias cell and three slices, abutted, no other wiring) passes both DRC decks and LVS. Its middle column's dark pixel moves by 0.107, 0.031 and 0.112 mV at tt, ss_cold and ff_hot when the pixels of the same row in both neighbouring columns go from dark to 1 uA (row array_crosstalk, at most 1 mV, one row slot each, CI run on e1a1592). The bench tightens ngspice's charge tolerance for it, because a dark pd just out of reset is a floating node whose level drifts with the time steps at the default.
+
+**Light.** A vss plate on met5 covers the column and the bias cell, open over the sixteen photodiodes only, so no diffusion outside the photodiodes is left uncovered by metal (0 um2 in the column, the bias cell and the array, against 1789 um2 in the column before the shield). Both dummy rows have their photodiode under the plate, so the top one can serve as a black reference row.
 
 **Dark level against temperature.** The dark output after 1 ms at tt and 3.3 V (make dark-temperature) is 1.589, 1.624, 1.614, 1.626 and 1.813 V at -40, 0, 27, 55 and 85 C. It stays within 37 mV up to 55 C; above that the diode's leakage takes over. In an array the dark level of each column should be taken from dark rows or a dark frame at the operating temperature, as the calibration does.
 
