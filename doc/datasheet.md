@@ -202,6 +202,6 @@ A bright array makes a pixel just above the bend read low, by up to 0.072 decade
 
 **Temperature and calibration.** The log gain moves by about 0.3% per kelvin, so a system that calibrates once must allow for it, or calibrate at its operating temperature.
 
-**Power.** 140.7 uW at tt and 3.3 V for the whole slice with its bias currents (frame bench), 126.6 uW at ss_cold and 155.8 uW at ff_hot. The level shifters and the sequencer are not included.
+**Power.** 140.5 uW at tt and 3.3 V for the whole slice with the bias cell and its bias currents (frame bench, CI run on e1a1592), 126.4 uW at ss_cold and 156.2 uW at ff_hot. The level shifters and the sequencer are not included.
 
-**What the model leaves out.** The model is within 4.1 mV of the transistors from 1 nA to 100 nA at every corner. Its linear-range reads (the dark frame and the two linear injections) are 41 to 75 mV off, because it leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level; the calibration takes both out of a real column, since it measures them.
+**What the model leaves out.** The model is within 4.9 mV of the transistors from 1 nA to 100 nA at every corner (CI run on e1a1592). Its linear-range reads (the dark frame and the two linear injections) are 42 to 99 mV off, because it leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level; the calibration takes both out of a real column, since it measures them.
