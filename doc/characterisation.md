@@ -146,4 +146,4 @@ Results at tt and 27 C, from folder noise for the states and folder slope for th
 
 The noise of a read is about 0.4 mV rms at out, or 0.006 to 0.007 decade, three to five times below the pixel-to-pixel offset before calibration (1.3 to 2.0 mV sigma). The chain after the hold capacitors is the largest term. Its density at out is 359 nV/rtHz at 10 kHz and 133 nV/rtHz at 1 MHz, and the buffer's poly resistors give 234 uV of its 324 uV, most of it from the four 200 kOhm resistors. The largest single MOS shares at 10 nA are one of MLOG's two fingers in the signal state (113 uV at the hold), the follower MSF in the reset state (101 uV at the hold) and the buffer's bias master in the chain (115 uV at out). The bias master's share is its own channel noise, mirrored into the tail and output currents (the bench current into it is noiseless). A capacitor on ibias_buffer in the array's bias distribution would filter it.
 
-In the linear range the pixel keeps the kT/C of its reset at pd from the release to the read. With 35 fF and the follower's gain (0.794) that adds 256 uV at out. In the log range pd forgets it within a few time constants of C nUt / I, so it is not in the totals above.
+In the linear range the pixel keeps the kT/C of its reset at pd from the release to the read. With 35 fF and the follower's gain (0.794) that adds 256 uV at out; the pixel opened to light holds 52 fF at tt, which gives 210 uV by the same formula (make noise was not run again on it). In the log range pd forgets it within a few time constants of C nUt / I, so it is not in the totals above.

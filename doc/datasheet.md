@@ -198,7 +198,7 @@ A bright array makes a pixel just above the bend read low, by up to 0.072 decade
 
 **Dark level against temperature.** The dark output after 1 ms at tt and 3.3 V (make dark-temperature) is 1.589, 1.624, 1.614, 1.626 and 1.813 V at -40, 0, 27, 55 and 85 C. It stays within 37 mV up to 55 C; above that the diode's leakage takes over. In an array the dark level of each column should be taken from dark rows or a dark frame at the operating temperature, as the calibration does.
 
-**Noise (an estimate).** ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in three static states (the signal sample, the reset sample, and the followers and buffer with both switches open), with kT/C of each 0.5 pF hold capacitor added by hand (make noise). At tt it is about 0.4 mV rms at out, 0.0067 decade at 1 nA and 0.0059 decade at 100 nA (1.4 to 1.6% of the photocurrent). The followers and the buffer give the largest part (324 uV), most of it the buffer's four 200 kOhm resistors. In the linear range the reset kT/C at pd adds about 256 uV at out. doc/characterisation.md has the breakdown.
+**Noise (an estimate).** ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in three static states (the signal sample, the reset sample, and the followers and buffer with both switches open), with kT/C of each 0.5 pF hold capacitor added by hand (make noise). At tt it is about 0.4 mV rms at out, 0.0067 decade at 1 nA and 0.0059 decade at 100 nA (1.4 to 1.6% of the photocurrent). The followers and the buffer give the largest part (324 uV), most of it the buffer's four 200 kOhm resistors. In the linear range the reset kT/C at pd adds about 256 uV at out with the earlier 35 fF pixel, about 210 uV by the same formula with the 52 fF of the pixel open to light. doc/characterisation.md has the breakdown.
 
 **Temperature and calibration.** The log gain moves by about 0.3% per kelvin, so a system that calibrates once must allow for it, or calibrate at its operating temperature.
 
