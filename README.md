@@ -64,7 +64,7 @@ Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (sign
 
 The layout test measures the drawn shapes: the pixel's photodiode has 19.96 um2 of junction open to light, a fill factor of 10.4% of the 16 x 12 um outline, and no diffusion outside the photodiodes lies uncovered by metal in the column, the bias cell or the array (0 um2, against 1789 um2 before the met5 shield). `make gds` prints both.
 
-Run: `.ci/run` on commit e1a1592 in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 25 minutes on 8 cores (of a machine on which a model bench run takes 14 to 16 minutes of CPU), verdict SIGNOFF PASS for both configurations. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md; they were run on the column before the pixel was opened to light and not since.
+Run: `.ci/run` on commit e1a1592 in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 21 minutes on 8 cores (on a machine on which a model bench run takes 11 to 13 minutes of CPU, about three times as long as on the machine of the run on 413b731), verdict SIGNOFF PASS for both configurations. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md; they were run on the column before the pixel was opened to light and not since.
 
 ![the drawn column, lying on its side with the pixels at the left and the buffer at the right; the met5 shield covers everything but the sixteen photodiodes](doc/figures/column_layout.png)
 
@@ -111,21 +111,21 @@ cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels,
 
 | bench | what it runs | rows | CPU a run (tt) |
 |---|---|---|---|
-| frame | the column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame | function_typical, function_corners, monotonic, power | 6.9 min |
-| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps; the slope over each half decade from 1 to 100 nA and the gain of each stage | log_slope | 6.8 min |
-| offset | one frame, 16 pixels at 100 nA, five mismatch samples | offset_sigma | 3.1 to 4.0 min a sample |
-| settle | a dark row just out of reset, then a row at 1 uA, the signal branch tracking | settling | 0.8 min (ss_cold) |
+| frame | the column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame | function_typical, function_corners, monotonic, power | 5.4 min |
+| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps; the slope over each half decade from 1 to 100 nA and the gain of each stage | log_slope | 5.4 min |
+| offset | one frame, 16 pixels at 100 nA, five mismatch samples | offset_sigma | 2.5 to 3.4 min a sample |
+| settle | a dark row just out of reset, then a row at 1 uA, the signal branch tracking | settling | 0.7 min (ss_cold) |
 | loop | the buffer with 2 pF, loop broken by a Tian probe | phase_margin | under 0.01 min |
-| dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, its two slots replayed as sources with the sequencer's timing | dark_shift (stretch) | 2.1 min |
+| dark | row 0 read after a full 1 ms in the dark, at 27 C and 85 C, its two slots replayed as sources with the sequencer's timing | dark_shift (stretch) | 2.0 min |
 | cal | row 15 reset, read at 3.16 nA and 31.6 nA of light, then in its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | cal_ratio (0.9 to 1.1) | 0.9 min |
 | inject | a 12-cycle linear injection into one pixel | inject_linearity (1.8 to 2.2) | 0.5 min |
-| model | one ngspice session a corner and mismatch sample on the extracted column: characterisation, the four calibration measurements and reads of every pixel at five currents, then the real-number model fitted in Icarus, driven by the same edges and calibrated by caplux_cal through the sequencer's own frames (scripts/model_bench.py); a short run before it measures C at pd for the waits and the calibration source's ratio | calibrated_error, model_agreement, transition_sigma, transistor_calibrated_error, slot_check, calibration_gain | 15.3 to 16.4 min (14.1 to 16.0 at ss_cold, 15.2 to 15.6 at ff_hot) |
+| model | one ngspice session a corner and mismatch sample on the extracted column: characterisation, the four calibration measurements and reads of every pixel at five currents, then the real-number model fitted in Icarus, driven by the same edges and calibrated by caplux_cal through the sequencer's own frames (scripts/model_bench.py); a short run before it measures C at pd for the waits and the calibration source's ratio | calibrated_error, model_agreement, transition_sigma, transistor_calibrated_error, slot_check, calibration_gain | 11.3 to 12.8 min (11.9 to 13.0 at ss_cold, 12.8 at ff_hot) |
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus (sim/sequencer_tb.sv) | sequencer_bench | a few seconds |
 | sequencer_flow | the stock OpenROAD flow on sky130hd, the output trace, then OpenSTA at each corner with and without a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold, sequencer_hold_margin, sequencer_registered_outputs | about 5 min on two cores |
 | reset, sink, ratio, pair, shifter, bias | one block alone on its extracted layout, beside the bias cell (signoff/caplux_layout.toml) | the blocks' own rows above | under a second each |
-| array | the drawn three-column array: row 8 reset, then read twice, with the neighbouring columns' row 8 dark and then at 1 uA (signoff/caplux_layout.toml) | array_crosstalk, array_neighbour_swing | 0.9 min |
+| array | the drawn three-column array: row 8 reset, then read twice, with the neighbouring columns' row 8 dark and then at 1 uA (signoff/caplux_layout.toml) | array_crosstalk, array_neighbour_swing | 1.1 to 1.3 min |
 
-CPU times are ngspice's analysis time on the extracted layout in the CI run on e1a1592, with the runs sharing eight cores; the whole `.ci/run` took 25 minutes, and the longest single run was the model bench at tt (16.4 min of CPU). The same benches took about a third of that on the machine of the CI run on 413b731 (18.8 minutes in all, 5.0 min for the longest run). The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay, tests/test_layout.py those of the layout script, tests/test_model.py those of the model in Icarus, tests/test_model_bench.py those of the model bench's schedule, fit and calibration, tests/test_calibration.py those of caplux_cal, tests/test_characterise.py those of the characterisation scripts and tests/test_sequencer_flow.py those of the flow's output trace; tests/test_layout.py also holds the measures of the open junction, the uncovered diffusion, the metal over the mirror's channels and each cell's outline.
+CPU times are ngspice's analysis time on the extracted layout in the CI run on e1a1592, with the runs sharing eight cores; the whole `.ci/run` took 21 minutes, and the longest single run was the model bench at ss_cold (13.0 min of CPU). The same benches took about a third of that on the machine of the CI run on 413b731 (18.8 minutes in all, 5.0 min for the longest run). The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the cal bench's slot replay, tests/test_layout.py those of the layout script, tests/test_model.py those of the model in Icarus, tests/test_model_bench.py those of the model bench's schedule, fit and calibration, tests/test_calibration.py those of caplux_cal, tests/test_characterise.py those of the characterisation scripts and tests/test_sequencer_flow.py those of the flow's output trace; tests/test_layout.py also holds the measures of the open junction, the uncovered diffusion, the metal over the mirror's channels and each cell's outline.
 
 Four planted faults run in CI, and each was caught in the run on e1a1592:
 

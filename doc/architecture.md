@@ -208,19 +208,19 @@ In an array the row lines and the column controls are shared, so the level shift
 
 ## Verification
 
-signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml and lists every drawn cell with its layout; the column is listed too, so every column bench simulates the extracted column, and a block instantiated alone (the buffer's two halves in the loop bench) simulates its own extraction. signoff/caplux_layout.toml (kind analog) lists the same cells for DRC in both decks, LVS and extraction, with one short row on each block alone. The CPU times are ngspice's analysis time on the extracted layout in the CI run on e1a1592, with the runs sharing eight cores; the whole of CI took 25 minutes, most of it the model bench's six runs, and the longest single run was the model bench at tt (16.4 min). The same benches took about a third of that in the CI run on 413b731, on a faster machine of the same kind (18.8 minutes in all). The calibration-source fault used to rerun the model bench six times, two at a time, for over half an hour on this machine; the model bench's sizing run now measures the source's ratio and stops at once when it is off by more than a factor of 2, so the fault is caught in seconds.
+signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml and lists every drawn cell with its layout; the column is listed too, so every column bench simulates the extracted column, and a block instantiated alone (the buffer's two halves in the loop bench) simulates its own extraction. signoff/caplux_layout.toml (kind analog) lists the same cells for DRC in both decks, LVS and extraction, with one short row on each block alone. The CPU times are ngspice's analysis time on the extracted layout in the CI run on e1a1592, with the runs sharing eight cores; the whole of CI took 21 minutes, most of it the model bench's six runs, and the longest single run was the model bench at ss_cold (13.0 min). The same benches took about a third of that in the CI run on 413b731, on a faster machine of the same kind (18.8 minutes in all). The calibration-source fault used to rerun the model bench six times, two at a time, for over half an hour on this machine; the model bench's sizing run now measures the source's ratio and stops at once when it is off by more than a factor of 2, so the fault is caught in half a minute.
 
 | bench | what it runs | rows | CPU per run (tt) |
 |---|---|---|---|
-| frame | whole column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame; also prints the headroom of vr below vdd at the reset sample and the lowest column level | function_typical, function_corners, monotonic, power | 6.9 min |
-| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps, the log slope for each half decade from 1 to 100 nA, and the slope at pd, col, vs and out | log_slope | 6.8 min |
-| offset | one frame, all pixels at 100 nA (a log pixel needs no priming frame), sigma over the 16 outputs, 5 mismatch samples | offset_sigma | 3.1 to 4.0 min a sample |
-| settle | the column with sources on its logic inputs: a dark row just out of reset, then a row at 1 uA, SHS closed | settling | 0.8 min (ss_cold) |
+| frame | whole column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame; also prints the headroom of vr below vdd at the reset sample and the lowest column level | function_typical, function_corners, monotonic, power | 5.4 min |
+| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps, the log slope for each half decade from 1 to 100 nA, and the slope at pd, col, vs and out | log_slope | 5.4 min |
+| offset | one frame, all pixels at 100 nA (a log pixel needs no priming frame), sigma over the 16 outputs, 5 mismatch samples | offset_sigma | 2.5 to 3.4 min a sample |
+| settle | the column with sources on its logic inputs: a dark row just out of reset, then a row at 1 uA, SHS closed | settling | 0.7 min (ss_cold) |
 | loop | buffer in its difference configuration with 2 pF, loop gain by a Tian probe | phase_margin | under 0.01 min |
-| dark | row 0 read after a full 1 ms in the dark at 27 C and at 85 C, its two slots replayed as sources with the sequencer's timing because d_cosim can't start twice in one deck | dark_shift (stretch) | 2.1 min |
+| dark | row 0 read after a full 1 ms in the dark at 27 C and at 85 C, its two slots replayed as sources with the sequencer's timing because d_cosim can't start twice in one deck | dark_shift (stretch) | 2.0 min |
 | cal | row 15 reset, read at 3.16 nA and at 31.6 nA, then through its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | the project's own row cal_ratio (0.9 to 1.1) | 0.9 min |
 | inject | a 12-cycle linear injection into one pixel with cal held beforehand; pd's fall over 4 us against its fall over 2 us | the project's own row inject_linearity (1.8 to 2.2) | 0.5 min |
-| model | a short ngspice run for the waits, then one ngspice session a corner and mismatch sample on the extracted column, then the model and the calibration (see Model and calibration) | calibrated_error, model_agreement, transition_sigma; the project's own rows transistor_calibrated_error, slot_check and calibration_gain | 15.3 to 16.4 min |
+| model | a short ngspice run for the waits, then one ngspice session a corner and mismatch sample on the extracted column, then the model and the calibration (see Model and calibration) | calibrated_error, model_agreement, transition_sigma; the project's own rows transistor_calibrated_error, slot_check and calibration_gain | 11.3 to 13.0 min |
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus | sequencer_bench | a few seconds |
 | sequencer_flow | the stock OpenROAD flow on sky130hd, a trace of every output to its flip-flop, and OpenSTA at each corner with a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold; the project's own rows sequencer_registered_outputs and sequencer_hold_margin | about 5 min on two cores |
 

@@ -82,7 +82,7 @@ Each entry is a failure that was met while building the column, with its cause a
 
 **Reset level taken as MRST's drop.** The model's reset level was vdd less a resistance times the light, and the first fit took that resistance from the reset level at 56 nA alone. The reset sample sits about 0.8 mV under vdd whatever the light, so the fit gave 16 kOhm and the model read 1.3 mV low at 100 nA, 0.014 decade after calibration. A fit from each pixel's two reset levels then turned one disturbed probe into 33 kOhm. Fix: the light-dependent part is the column's median over the sixteen pixels, and the rest goes into the readout offset.
 
-**The calibration-source fault past the CI budget.** On the machine of the CI run on e1a1592 a model bench run took 14 to 16 minutes of CPU, and signoff reran the calibration-source fault's six model runs two at a time after the main runs, so the first CI run of the redrawn column was heading for about 65 minutes against 60. Fix: the sizing run before the main run also injects the source's low and high current into row 15 and takes the ratio through that row's log load; a ratio outside 5 to 20, which the four-measurement calibration can't use, ends the bench with cal_error_dec and transistor_cal_error_dec at inf. The fault is now caught in 26 s, and CI took 25 minutes.
+**The calibration-source fault past the CI budget.** On the machine of the CI runs of the redrawn column a model bench run took 11 to 16 minutes of CPU, and signoff reran the calibration-source fault's six model runs two at a time after the main runs, so the first CI run of the redrawn column was heading for about 65 minutes against 60. Fix: the sizing run before the main run also injects the source's low and high current into row 15 and takes the ratio through that row's log load; a ratio outside 5 to 20, which the four-measurement calibration can't use, ends the bench with cal_error_dec and transistor_cal_error_dec at inf. The fault is now caught in 30 s, and CI took 21 minutes (run on e1a1592).
 
 **Icarus case on a string.** The model's parameter reader used a case statement on a string, which matched the first entry and then compared every later one wrongly (and printed "%load/v error" lines). Fix: an if chain with ==.
 
