@@ -98,7 +98,7 @@ A read at or below the pixel's dark level is corrected to the floor, log10_amps 
 
 The nominal 3.16 nA, the ratio of 10, the 0.5 us cycle, the injection lengths of 4 and 12 cycles and the 1 ms integration are the defaults (--i-lo-na, --ratio, --cycle-us, --short-cycles, --long-cycles, --integration-us).
 
-doc/calibration/ holds one measurement file and the parameters extracted from it for each corner, from the model bench on the extracted column. For example, `caplux-cal extract doc/calibration/measurements_tt.csv parameters.csv` gives the parameters in doc/calibration/parameters_tt.csv.
+doc/calibration/ holds one measurement file and the parameters extracted from it for each corner, from the model bench on the extracted column (first mismatch sample of the CI run on e1a1592, written by `make calibration-files`). For example, `caplux-cal extract doc/calibration/measurements_tt.csv parameters.csv` gives the parameters in doc/calibration/parameters_tt.csv.
 
 ## Results
 
@@ -158,11 +158,11 @@ The log slope from 1 nA to 100 nA follows absolute temperature, 53.8, 68.4 and 8
 
 ![log slope against temperature](figures/log_slope_temperature.png)
 
-The real-number model against the extracted column at tt, 16 pixels at five currents (model bench, CI run on 413b731). The model is fitted to reads at 1.78 nA and 56.2 nA and interpolates between them; 1 nA and 100 nA lie a quarter decade outside that span.
+The real-number model against the extracted column at tt, 16 pixels at five currents (model bench, CI run on e1a1592). The model is fitted to reads at 1.78 nA and 56.2 nA and interpolates between them; 1 nA and 100 nA lie a quarter decade outside that span.
 
 ![model against transistors](figures/model_agreement.png)
 
-The calibrated error per pixel at the three corners, on the model (the specification's row 4) and on the transistors' own reads with the same calibration (model bench, CI run on 413b731).
+The calibrated error per pixel at the three corners, on the model (the specification's row 4) and on the transistors' own reads with the same calibration (model bench, CI run on e1a1592, first mismatch sample at each corner).
 
 ![calibrated error per pixel](figures/calibrated_error.png)
 
