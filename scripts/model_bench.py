@@ -143,17 +143,22 @@ def sizing_schedule():
         plan.light(row, 60.0, SIZING_CURRENTS[1])
         plan.probe(f"log_1/{row}", f"pd{row}", 66.0)
 
-    # the calibration source through the check row in the dark: ilo, then ihi, as in the
-    # characterisation
+    # the calibration source through the check row in the dark, as in the characterisation
     plan.light(CHECK_ROW, 67.0, 0.0)
-    plan.set(f"cal_en{CHECK_ROW}", 67.0, 1)
-    plan.set("cal_pre", 67.5, 0)
-    plan.probe("source_low", f"pd{CHECK_ROW}", 86.5)
-    plan.set("cal_lo", 87.0, 0)
-    plan.set("cal_hi", 87.0, 1)
-    plan.probe("source_high", f"pd{CHECK_ROW}", 96.5)
-    plan.busy_until = 97.0
+    plan.busy_until = inject_source(plan, 67.0)
     return plan
+
+
+def inject_source(plan, start):
+    """ilo for 20 us, then ihi for 10 us, into the dark check row's released pd, each probed at its
+    end; returns the end (us)."""
+    plan.set(f"cal_en{CHECK_ROW}", start, 1)
+    plan.set("cal_pre", start + 0.5, 0)
+    plan.probe("source_low", f"pd{CHECK_ROW}", start + 20.0)
+    plan.set("cal_lo", start + 20.0, 0)
+    plan.set("cal_hi", start + 20.0, 1)
+    plan.probe("source_high", f"pd{CHECK_ROW}", start + 30.0)
+    return start + 30.0
 
 
 def source_ratio(levels):
@@ -219,12 +224,7 @@ def build_schedule(waits):
     # calibration source through row 0 in the dark: ilo, then ihi, each held into a released pd
     for row in rows:
         plan.light(row, 24.0, 0.0 if row == CHECK_ROW else CHARACTERISATION_CURRENTS[0])
-    plan.set(f"cal_en{CHECK_ROW}", 24.0, 1)
-    plan.set("cal_pre", 24.5, 0)
-    plan.probe("source_low", f"pd{CHECK_ROW}", 44.0)
-    plan.set("cal_lo", 44.0, 0)
-    plan.set("cal_hi", 44.0, 1)
-    plan.probe("source_high", f"pd{CHECK_ROW}", 54.0)
+    inject_source(plan, 24.0)
     plan.set(f"cal_en{CHECK_ROW}", 54.0, 0)
     plan.set("cal_pre", 54.0, 1)
     plan.set("cal_hi", 54.0, 0)

@@ -198,11 +198,13 @@ class Sizing(unittest.TestCase):
         row = model_bench.CHECK_ROW
         times = {label: time for label, _, time in plan.probes}
         self.assertEqual([amps for time, amps in plan.lights[row]], [0.0, 10e-9, 100e-9, 0.0])
-        self.assertEqual(level_of(plan, f"cal_en{row}", times["source_low"]), 1)
-        self.assertEqual(level_of(plan, "cal_lo", times["source_low"]), 1)
-        self.assertEqual(level_of(plan, "cal_hi", times["source_high"]), 1)
-        self.assertEqual(level_of(plan, "cal_lo", times["source_high"]), 0)
-        self.assertEqual(level_of(plan, "cal_pre", times["source_low"]), 0)
+        # the levels just before each probe, which sits on the next edge
+        low, high = times["source_low"] - 0.1, times["source_high"] - 0.1
+        self.assertEqual(level_of(plan, f"cal_en{row}", low), 1)
+        self.assertEqual(level_of(plan, "cal_lo", low), 1)
+        self.assertEqual(level_of(plan, "cal_hi", high), 1)
+        self.assertEqual(level_of(plan, "cal_lo", high), 0)
+        self.assertEqual(level_of(plan, "cal_pre", low), 0)
         self.assertLess(times["log_1/15"], plan.lights[row][-1][0])
 
     def test_source_ratio_known_answer(self):
