@@ -64,7 +64,7 @@ Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (sign
 
 The layout test measures the drawn shapes: the pixel's photodiode has 19.96 um2 of junction open to light, a fill factor of 10.4% of the 16 x 12 um outline, and no diffusion outside the photodiodes lies uncovered by metal in the column, the bias cell or the array (0 um2, against 1789 um2 before the met5 shield). `make gds` prints both.
 
-Run: `.ci/run` on commit e1a1592 in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 21 minutes on 8 cores (on a machine on which a model bench run takes 11 to 13 minutes of CPU, about three times as long as on the machine of the run on 413b731), verdict SIGNOFF PASS for both configurations. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md; they were run on the column before the pixel was opened to light and not since.
+Run: `.ci/run` on commit e1a1592 in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 21 minutes on 8 cores (on a machine on which a model bench run takes 11 to 13 minutes of CPU, about three times as long as on the machine of the run on 413b731), verdict SIGNOFF PASS for both configurations. The CI run on 937ad55, whose model bench takes the source's ratio at slightly other times of its sizing run and whose documents follow these figures, gave every figure of both configurations the same, in 23.6 minutes (longest run the model bench at ss_cold, 14.6 min of CPU). The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) are in doc/crossings.md; they were run on the column before the pixel was opened to light and not since.
 
 ![the drawn column, lying on its side with the pixels at the left and the buffer at the right; the met5 shield covers everything but the sixteen photodiodes](doc/figures/column_layout.png)
 
