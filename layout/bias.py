@@ -1,11 +1,8 @@
 """The bias cell at the array's left edge: each line's master at its line's height, and its decoupling MIM."""
 
-import klayout.db as db
-
-from .coverage import OUTLINE
 from .kit import Sheet, mim, mos, tap, via1, via2, via3
 from .netlist import device, w_and_l
-from .grid import HALF_PAD, LINE, TAP_HEIGHT, hwire, middle, midpoint, stretch, vwire
+from .grid import HALF_PAD, LINE, TAP_HEIGHT, hwire, middle, midpoint, outline, stretch, vwire
 from .calibration_source import BIAS_Y, GATE_RISER_X, MIRROR_GAP, MIRROR_TAP, MIRROR_X, MIRROR_Y, mirror_unit
 from .column import bias_frame
 from .shield import free_ties, shield
@@ -179,7 +176,7 @@ def draw_bias(layout):
         sheet.box("met2", rail[0], 0.0, rail[1], height)
         sheet.label("met2", midpoint(rail), 0.4, name)
     sheet.box("hvi", 0.40, 0.30, WIDTH - 0.40, height - 0.30)
-    sheet.cell.shapes(layout.layer(*OUTLINE)).insert(db.DBox(0.0, 0.0, WIDTH, height))
+    outline(sheet, height, WIDTH)
     if sheet.cell.dbbox().top > height:
         raise ValueError("bias: the cell reaches above the column's blocks")
 

@@ -7,7 +7,7 @@ from .kit import LAYERS
 # li and every metal and MIM plate keep light off a junction; a shield is metal alone
 OBSTRUCTIONS = ("li", "met1", "met2", "met3", "met4", "met5", "capm")
 SHIELDS = ("met1", "met2", "met3", "met4", "met5")
-OUTLINE = (235, 4)
+OUTLINE = LAYERS["outline"]
 
 
 def region(cell, layers):

@@ -150,7 +150,7 @@ def supply_tap(sheet, kind, x1, y1, x2, y2, rail):
 
 def outline(sheet, height, width=PITCH, bottom=0.0):
     """The cell boundary (prBoundary), by default the full slice width."""
-    layer = sheet.layout.layer(235, 4)
+    layer = sheet.layout.layer(*LAYERS["outline"])
     sheet.cell.shapes(layer).insert(db.DBox(0.0, bottom, width, height))
 
 

@@ -2,10 +2,10 @@
 
 import klayout.db as db
 
+from .coverage import OUTLINE
 from .kit import LAYERS, via2, via3, via4
 from .grid import VSS_TRACK, midpoint
 
-OUTLINE = (235, 4)
 # a tie's via stack keeps this far from any other met3, met4 or MIM
 TIE_CLEARANCE = 2.0
 
