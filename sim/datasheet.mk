@@ -8,7 +8,7 @@ FRAME_RUN := frame --corner tt,ss_cold,ff_hot -j 2
 SLOPE_RUN := slope --corner tt --at temp=-40,27,85 -j 2
 SETTLE_RUN := settle --corner ss_cold
 LOOP_RUN := loop --corner tt
-CROSSTALK_RUN := crosstalk_dark crosstalk_bright --corner tt -j 2
+CROSSTALK_RUN := crosstalk_dark crosstalk_bright --corner tt,ss_cold,ff_hot -j 6
 DARK_RUN := dark_temperature --corner tt --at temp=-40,0,27,55,85 -j 2
 NOISE_RUN := noise --corner tt
 
