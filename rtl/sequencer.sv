@@ -1,7 +1,7 @@
 // Readout sequencer of the caplux column. A cycle counter and a row counter walk the
 // sixteen row slots of a frame (126 cycles a slot), and every control line is decoded
 // from them into its own flip-flop, so the lines change only on a clock edge. Whenever
-// no row is selected, park_n selects the dummy row that holds the column line. The mode
+// no row is selected, reset included, park_n selects the dummy row that holds the column line. The mode
 // is taken at the first cycle of each frame and holds until the frame ends, and reset
 // passes a two-flip-flop synchroniser, so the third clock edge after its release starts
 // a new frame at row 0.
@@ -160,7 +160,9 @@ module sequencer (
         if (core_reset) begin
             rst_n   <= '1;
             sel_n   <= '1;
-            park_n  <= 1'b1;
+            // The dummy row holds the column in reset too: an idle column falls towards 0 V,
+            // where every pixel's native select conducts.
+            park_n  <= 1'b0;
             cal_en  <= '0;
             shs     <= 1'b0;
             shr     <= 1'b0;

@@ -194,7 +194,7 @@ module sequencer_tb;
         check(rst_n === '1, $sformatf("%s: rst_n %b, no row may be in reset", when, rst_n));
         check(sel_n === '1, $sformatf("%s: sel_n %b, no row may be selected", when, sel_n));
         check(cal_en === '0, $sformatf("%s: cal_en %b, no injection may run", when, cal_en));
-        check(park_n === 1'b1, $sformatf("%s: park_n %b, the dummy row must be off", when, park_n));
+        check(park_n === 1'b0, $sformatf("%s: park_n %b, the dummy row must hold the column", when, park_n));
         check(shs === 1'b0, $sformatf("%s: shs %b", when, shs));
         check(shr === 1'b0, $sformatf("%s: shr %b", when, shr));
         check(cal_lo === 1'b0, $sformatf("%s: cal_lo %b", when, cal_lo));

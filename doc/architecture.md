@@ -113,7 +113,7 @@ The sequencer is standard-cell logic on 1.8 V (sky130hd), while every switch of 
 | cal_lo, cal_hi | high | steer ilo or ihi onto cal |
 | cal_pre | high | MPRE, which holds cal |
 
-While its reset is asserted the sequencer drives every line inactive: no row selected (park_n high too), no pixel in reset, no injection, both sampling switches open, cal_pre low, cal_lo and cal_hi low. Reset reaches the registers through a two-flip-flop synchroniser, so the lines go inactive as soon as reset is asserted, and its release reaches every register on the same clock edge, two edges after the release.
+While its reset is asserted the sequencer selects the dummy row (park_n low) and drives every other line inactive: no row selected, no pixel in reset, no injection, both sampling switches open, cal_pre low, cal_lo and cal_hi low. The dummy row holds the column at its reset level, because an idle column would fall towards 0 V, where every pixel's native select conducts and every follower's channel forms. Reset reaches the registers through a two-flip-flop synchroniser, so the lines take these levels as soon as reset is asserted, and its release reaches every register on the same clock edge, two edges after the release.
 
 ## Sequencer
 
