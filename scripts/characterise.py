@@ -337,18 +337,35 @@ def figures(bench, folder):
     raise MeasureError(f"no figures for bench {bench}")
 
 
+def crosstalk_corners(folder):
+    """The dark and bright run of each corner in a crosstalk folder, tt first and the rest from cold to hot."""
+    dark, bright = runs(folder, "crosstalk_dark"), runs(folder, "crosstalk_bright")
+    if sorted(dark) != sorted(bright):
+        raise MeasureError(f"the dark runs ({', '.join(sorted(dark))}) and the bright runs ({', '.join(sorted(bright))}) differ")
+    found = []
+    for name in dark:
+        dark_text, bright_text = read(dark[name] / "run.log"), read(bright[name] / "run.log")
+        celsius = temperature(dark_text)
+        if temperature(bright_text) != celsius:
+            raise MeasureError(f"the dark and bright runs of {name} ran at different temperatures")
+        found.append((name != "tt", celsius, name, dark_text, bright_text))
+    return [(name, celsius, dark_text, bright_text) for _, celsius, name, dark_text, bright_text in sorted(found)]
+
+
 def crosstalk_report(folder):
-    dark = read(Path(folder) / "spec/crosstalk_dark/tt/run.log")
-    bright = read(Path(folder) / "spec/crosstalk_bright/tt/run.log")
-    dark_level, bright_level, found = crosstalk(dark, bright)
-    rows = []
-    for entry, slope in zip(found, sweep_slopes(found)):
-        rows.append([f"{entry['iph']:.3g}", f"{entry['frame']}", f"{entry['row']}", f"{entry['out_dark']:.4f}",
-                     f"{1e3 * entry['difference']:+.2f}", f"{1e3 * entry['pd_difference']:+.2f}", f"{1e3 * slope:.1f}",
-                     f"{entry['difference'] / slope:+.4f}"])
     header = ["photocurrent (A)", "frame", "row", "out among dark rows (V)", "bright less dark, out (mV)",
               "bright less dark, pd (mV)", "slope towards the bright read (mV/decade)", "bright less dark (decade)"]
-    return f"rows around the test pixels: {dark_level:g} A against {bright_level:g} A\n\n" + table(header, rows)
+    tables = []
+    for name, celsius, dark, bright in crosstalk_corners(folder):
+        dark_level, bright_level, found = crosstalk(dark, bright)
+        rows = []
+        for entry, slope in zip(found, sweep_slopes(found)):
+            rows.append([f"{entry['iph']:.3g}", f"{entry['frame']}", f"{entry['row']}", f"{entry['out_dark']:.4f}",
+                         f"{1e3 * entry['difference']:+.2f}", f"{1e3 * entry['pd_difference']:+.2f}", f"{1e3 * slope:.1f}",
+                         f"{entry['difference'] / slope:+.4f}"])
+        tables.append(f"{name} ({celsius:g} C), rows around the test pixels: {dark_level:g} A against {bright_level:g} A\n\n"
+                      + table(header, rows))
+    return "\n\n".join(tables)
 
 
 def dark_report(folder):

@@ -211,6 +211,80 @@ class Crosstalk(unittest.TestCase):
             characterise.sweep_slopes([{"iph": 1e-11, "out_dark": 2.0, "difference": 0.001}])
 
 
+def crosstalk_folder(corners):
+    """A crosstalk output folder: for each corner (name: (temperature, bright shift in V)), a dark and a
+    bright run of TESTS."""
+    files = {}
+    for name, (celsius, shift) in corners.items():
+        head = f"Doing analysis at TEMP = {celsius:f} and TNOM = 27.000000\n"
+        files[f"spec/crosstalk_dark/{name}/run.log"] = head + crosstalk_log(0, TESTS)
+        files[f"spec/crosstalk_bright/{name}/run.log"] = head + crosstalk_log(1e-6, TESTS, shift=shift)
+    return folder(files)
+
+
+class CrosstalkCorners(unittest.TestCase):
+    CORNERS = {"ss_cold": (-40, -0.004), "ff_hot": (85, -0.002), "tt": (27, -0.008)}
+
+    def tables(self, report):
+        """Each table's title line and its out differences (mV), by the table's order in the report."""
+        found = []
+        for block in report.split("\n\n"):
+            if block.startswith("|"):
+                found[-1][1].extend(float(line.split(" | ")[4]) for line in block.splitlines()[2:])
+            else:
+                found.append((block, []))
+        return found
+
+    def test_one_table_a_corner_tt_first_then_cold_to_hot(self):
+        tables = self.tables(characterise.crosstalk_report(crosstalk_folder(self.CORNERS)))
+        self.assertEqual([title.split()[0] for title, _ in tables], ["tt", "ss_cold", "ff_hot"])
+        self.assertEqual(tables[1][0], "ss_cold (-40 C), rows around the test pixels: 0 A against 1e-06 A")
+        for (_, differences), expected in zip(tables, (-8.0, -4.0, -2.0)):
+            self.assertEqual(differences, [expected] * 4)
+
+    def test_order_does_not_follow_the_names(self):
+        corners = {"a_hot": (85, -0.001), "b_cold": (-40, -0.003)}
+        tables = self.tables(characterise.crosstalk_report(crosstalk_folder(corners)))
+        self.assertEqual([title.split()[0] for title, _ in tables], ["b_cold", "a_hot"])
+        self.assertEqual([differences[0] for _, differences in tables], [-3.0, -1.0])
+
+    def test_typical_corner_alone(self):
+        tables = self.tables(characterise.crosstalk_report(crosstalk_folder({"tt": (27, 0.002)})))
+        self.assertEqual(len(tables), 1)
+        self.assertEqual(tables[0][1], [2.0] * 4)
+
+    def test_corner_without_its_bright_run_fails(self):
+        run = crosstalk_folder(self.CORNERS)
+        (run / "spec/crosstalk_bright/ff_hot/run.log").unlink()
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk_report(run)
+
+    def test_runs_at_different_temperatures_fail(self):
+        run = crosstalk_folder({"tt": (27, -0.008)})
+        log = run / "spec/crosstalk_bright/tt/run.log"
+        log.write_text(log.read_text().replace("TEMP = 27.0", "TEMP = 85.0"))
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk_report(run)
+
+    def test_run_without_a_temperature_fails(self):
+        run = crosstalk_folder({"tt": (27, -0.008)})
+        log = run / "spec/crosstalk_dark/tt/run.log"
+        log.write_text(log.read_text().split("\n", 1)[1])
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk_report(run)
+
+    def test_garbled_run_fails(self):
+        run = crosstalk_folder(self.CORNERS)
+        log = run / "spec/crosstalk_dark/ss_cold/run.log"
+        log.write_text(log.read_text().replace("out=", "out=x", 1))
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk_report(run)
+
+    def test_empty_folder_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.crosstalk_report(folder({}))
+
+
 class Noise(unittest.TestCase):
     def test_switch_devices_in_either_terminal_order(self):
         found = characterise.switch_devices(NETLIST, "xsample_hold_s")
