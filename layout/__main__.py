@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-from .coverage import fill_factor, open_junction_um2, uncovered_diffusion_um2
+from .coverage import (fill_factor, open_junction_um2, open_met5_off_junctions_um2, open_met5_over_instances, open_met5_um2,
+                       uncovered_diffusion_um2)
 from .kit import new_layout
 from .netlist import ROOT
 from .pixel import draw_pixel
@@ -48,6 +49,12 @@ def main(argv):
         if name in ("column", "bias", "array"):
             print(f"{name}: diffusion outside the photodiodes that no metal covers "
                   f"{uncovered_diffusion_um2(sheet.cell):.2f} um2")
+            print(f"{name}: met5 open over {open_met5_um2(sheet.cell):.2f} um2 of the outline, "
+                  f"{open_met5_off_junctions_um2(sheet.cell):.2f} um2 of it off the photodiodes")
+        if name == "column":
+            pixels = open_met5_over_instances(sheet.cell, "pixel")
+            print(f"column: met5 open inside each pixel's outline {min(pixels[1:-1]):.2f} to {max(pixels[1:-1]):.2f} um2, "
+                  f"inside the dummy rows' {pixels[0]:.2f} and {pixels[-1]:.2f} um2")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 """The bias cell at the array's left edge: each line's master at its line's height, and its decoupling MIM."""
 
-from .kit import Sheet, mim, mos, tap, via1, via2, via3
+from .kit import Sheet, mim, mos, new_layout, tap, via1, via2, via3
 from .netlist import device, w_and_l
 from .grid import HALF_PAD, LINE, TAP_HEIGHT, hwire, middle, midpoint, outline, stretch, vwire
 from .calibration_source import BIAS_Y, GATE_RISER_X, MIRROR_GAP, MIRROR_TAP, MIRROR_X, MIRROR_Y, mirror_unit
-from .column import bias_frame
-from .shield import free_ties, shield
+from .column import bias_frame, draw_column
+from .shield import TIE_CLEARANCE, free_ties, own_outline, shield
 
 
 BIAS = "bias"
@@ -144,9 +144,15 @@ def cal_master(sheet, y):
     return top_dummy[3]
 
 
+def column_height():
+    """Top of the column's outline, from the column as it is drawn now."""
+    return own_outline(draw_column(new_layout())).top
+
+
 def draw_bias(layout):
     sheet = Sheet(layout, BIAS)
-    heights, height = bias_frame()
+    heights, blocks_top = bias_frame()
+    height = column_height()
 
     # masters on their lines, each MIM beside its master
     buffer_y = heights["bias_buffer"]
@@ -171,15 +177,19 @@ def draw_bias(layout):
     top = cal_master(sheet, cal_y)
     decap(sheet, "xcal_decap", cal_y, top + 0.5 + STACK_RISE, "vss")
 
-    # supply rails, 5 V marker and the boundary
+    if sheet.cell.dbbox().top > blocks_top:
+        raise ValueError("bias: a master or a MIM reaches above the column's blocks")
+
+    # Beside the pixels the cell holds its two rails and the shield alone, so the row lines can
+    # cross it on met3 from the array's left edge, and a supply strap on any metal but met2 can
+    # reach a rail at any height.
     for rail, name in ((VSS_RAIL, "vss"), (VDD_RAIL, "vdd")):
         sheet.box("met2", rail[0], 0.0, rail[1], height)
         sheet.label("met2", midpoint(rail), 0.4, name)
-    sheet.box("hvi", 0.40, 0.30, WIDTH - 0.40, height - 0.30)
+    sheet.box("hvi", 0.40, 0.30, WIDTH - 0.40, blocks_top - 0.30)
     outline(sheet, height, WIDTH)
-    if sheet.cell.dbbox().top > height:
-        raise ValueError("bias: the cell reaches above the column's blocks")
 
-    # light shield, tied down wherever the rail is clear of the MIMs
-    shield(sheet, ties=free_ties(sheet, 40.0))
+    # light shield over the whole outline, tied down beside the blocks wherever the rail is
+    # clear of the MIMs; a tie's met3 beside the pixels would meet a row line
+    shield(sheet, ties=[y for y in free_ties(sheet, 40.0) if y < blocks_top - TIE_CLEARANCE])
     return sheet

@@ -59,3 +59,37 @@ def uncovered_diffusion_um2(cell):
         raise ValueError(f"{cell.name}: no diffusion")
     outside = diffusion - (region(cell, ["diff"]) & region(cell, ["diode"]))
     return um2(cell, outside - region(cell, SHIELDS))
+
+
+def open_met5(cell):
+    """The part of the cell's outline that met5 leaves open."""
+    outline = region(cell, [OUTLINE])
+    if outline.is_empty():
+        raise ValueError(f"{cell.name}: no outline (prBoundary)")
+    return outline - region(cell, ["met5"])
+
+
+def open_met5_um2(cell):
+    return um2(cell, open_met5(cell))
+
+
+def open_met5_off_junctions_um2(cell):
+    """Open met5 that lies over no photodiode junction."""
+    return um2(cell, open_met5(cell) - (region(cell, ["diff"]) & region(cell, ["diode"])))
+
+
+def open_met5_over_instances(cell, child):
+    """Open met5 (um2) inside the outline of each instance of a child cell, bottom to top, left to right."""
+    layout = cell.layout()
+    if not layout.has_cell(child):
+        raise ValueError(f"{cell.name}: no {child} cell")
+    found = layout.cell_by_name(child)
+    outline = region(layout.cell(found), [OUTLINE])
+    if outline.is_empty():
+        raise ValueError(f"{child}: no outline (prBoundary)")
+    boxes = [outline.transformed(instance.cplx_trans) for instance in cell.each_inst() if instance.cell_index == found]
+    if not boxes:
+        raise ValueError(f"{cell.name}: no instance of {child}")
+    boxes.sort(key=lambda box: (box.bbox().bottom, box.bbox().left))
+    opened = open_met5(cell)
+    return [um2(cell, opened & box) for box in boxes]

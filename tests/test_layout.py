@@ -309,18 +309,126 @@ class BiasCell(unittest.TestCase):
         print(f"\nbias: diffusion that no metal covers {uncovered:.3f} um2")
         self.assertEqual(uncovered, 0.0)
 
-    def test_inside_its_outline_and_below_the_pixels(self):
+    def test_inside_its_outline_as_tall_as_the_column_and_its_devices_below_the_pixels(self):
         outline = coverage.region(self.bias.cell, [coverage.OUTLINE]).bbox()
         self.assertEqual(self.bias.cell.bbox(), outline)
         self.assertLess(outline.width() * self.drawn.dbu, grid.PITCH)
+        self.assertEqual(outline.top, coverage.region(self.column.cell, [coverage.OUTLINE]).bbox().top)
         pixel = min(instance.dcplx_trans.disp.y for instance in self.column.cell.each_inst()
                     if self.drawn.cell(instance.cell_index).name == "pixel")
-        self.assertLess(outline.top * self.drawn.dbu, pixel)
+        devices = coverage.region(self.bias.cell, ["diff", "tap", "poly", "capm"]).bbox()
+        self.assertLess(devices.top * self.drawn.dbu, pixel)
 
     def test_reference_unit_drawn_as_the_slices(self):
         length = netlist.device("bias", "xcal")["l"]
         self.assertEqual(length, netlist.device("calibration_source", "xmlo")["l"])
         self.assertEqual(metal_over_channels(self.bias.cell, length), [0.0, 0.0, 0.0])
+
+
+class LightShield(unittest.TestCase):
+    """Open met5 inside each outline: the photodiodes' openings and nothing else."""
+
+    def sample(self, outline=True):
+        """A 10 x 10 um outline under met5 with a 2 x 2 um hole over a junction and a 1 x 1 um hole
+        over bare silicon; the plate is drawn in two abutting pieces."""
+        sheet = kit.Sheet(kit.new_layout(), "sample")
+        sheet.box("diff", 1.0, 1.0, 3.0, 3.0)
+        sheet.box("diode", 1.0, 1.0, 3.0, 3.0)
+        plate = kit.db.Region(kit.db.DBox(0, 0, 10, 10).to_itype(sheet.layout.dbu))
+        for hole in ((1.0, 1.0, 3.0, 3.0), (6.0, 6.0, 7.0, 7.0)):
+            plate -= kit.db.Region(kit.db.DBox(*hole).to_itype(sheet.layout.dbu))
+        metal = sheet.layout.layer(*kit.LAYERS["met5"])
+        sheet.cell.shapes(metal).insert(plate & kit.db.Region(kit.db.DBox(0, 0, 10, 5).to_itype(sheet.layout.dbu)))
+        sheet.cell.shapes(metal).insert(plate & kit.db.Region(kit.db.DBox(0, 5, 10, 10).to_itype(sheet.layout.dbu)))
+        if outline:
+            grid.outline(sheet, 10.0, 10.0)
+        return sheet
+
+    def test_known_openings(self):
+        sheet = self.sample()
+        self.assertAlmostEqual(coverage.open_met5_um2(sheet.cell), 5.0, places=6)
+        self.assertAlmostEqual(coverage.open_met5_off_junctions_um2(sheet.cell), 1.0, places=6)
+
+    def test_without_met5_the_whole_outline_is_open(self):
+        sheet = kit.Sheet(kit.new_layout(), "bare")
+        grid.outline(sheet, 10.0, 4.0)
+        self.assertAlmostEqual(coverage.open_met5_um2(sheet.cell), 40.0, places=6)
+
+    def test_no_outline_fails(self):
+        sheet = self.sample(outline=False)
+        with self.assertRaises(ValueError):
+            coverage.open_met5_um2(sheet.cell)
+
+    def parent(self, open_row):
+        """Two instances of the sample, one above the other, under a parent whose met5 covers both
+        but over the junction of the instance in open_row (0 bottom, 1 top)."""
+        child = self.sample()
+        sheet = kit.Sheet(child.layout, "parent")
+        sheet.place(child, 0.0, 0.0)
+        sheet.place(child, 0.0, 10.0)
+        grid.outline(sheet, 20.0, 10.0)
+        plate = kit.db.Region(kit.db.DBox(0, 0, 10, 20).to_itype(sheet.layout.dbu))
+        plate -= kit.db.Region(kit.db.DBox(1.0, 1.0 + 10 * open_row, 3.0, 3.0 + 10 * open_row).to_itype(sheet.layout.dbu))
+        sheet.cell.shapes(sheet.layout.layer(*kit.LAYERS["met5"])).insert(plate)
+        return sheet
+
+    def test_each_instance_bottom_to_top_in_either_order(self):
+        for row, expected in ((0, [4.0, 0.0]), (1, [0.0, 4.0])):
+            with self.subTest(open_row=row):
+                sheet = self.parent(row)
+                found = coverage.open_met5_over_instances(sheet.cell, "sample")
+                self.assertEqual(len(found), 2)
+                for value, answer in zip(found, expected):
+                    self.assertAlmostEqual(value, answer, places=6)
+
+    def test_missing_child_fails(self):
+        sheet = self.parent(0)
+        with self.assertRaises(ValueError):
+            coverage.open_met5_over_instances(sheet.cell, "pixel")
+
+    @classmethod
+    def setUpClass(cls):
+        from layout import array
+        cls.drawn = kit.new_layout()
+        cls.array = array.draw_array(cls.drawn)
+        cls.column = drawn(cls.drawn, "column")
+        cls.bias = drawn(cls.drawn, "bias")
+        cls.pixel = drawn(cls.drawn, "pixel")
+        cls.opening = coverage.um2(cls.pixel.cell, coverage.junctions(cls.pixel.cell))
+
+    def test_open_over_the_sixteen_photodiodes_of_the_column_alone(self):
+        self.assertAlmostEqual(coverage.open_met5_um2(self.column.cell), column.ROWS * self.opening, places=3)
+        self.assertEqual(coverage.open_met5_off_junctions_um2(self.column.cell), 0.0)
+
+    def test_every_pixel_open_over_its_junction_and_the_dummies_closed(self):
+        found = coverage.open_met5_over_instances(self.column.cell, "pixel")
+        self.assertEqual(len(found), column.ROWS + 2)
+        self.assertEqual((found[0], found[-1]), (0.0, 0.0))
+        for row, value in enumerate(found[1:-1]):
+            with self.subTest(row=row):
+                self.assertAlmostEqual(value, self.opening, places=3)
+
+    def test_bias_cell_closed(self):
+        self.assertEqual(coverage.open_met5_um2(self.bias.cell), 0.0)
+
+    def test_array_open_over_the_photodiodes_alone(self):
+        opened = coverage.open_met5_um2(self.array.cell)
+        print(f"\narray: met5 open over {opened:.2f} um2")
+        self.assertAlmostEqual(opened, 3 * column.ROWS * self.opening, places=3)
+        self.assertEqual(coverage.open_met5_off_junctions_um2(self.array.cell), 0.0)
+        self.assertEqual(coverage.open_met5_over_instances(self.array.cell, "bias"), [0.0])
+
+    def test_beside_the_pixels_only_the_rails_and_the_plate(self):
+        base = min(instance.dcplx_trans.disp.y for instance in self.column.cell.each_inst()
+                   if self.drawn.cell(instance.cell_index).name == "pixel")
+        top = coverage.region(self.column.cell, [coverage.OUTLINE]).bbox().top * self.drawn.dbu
+        upper = kit.db.Region(kit.db.DBox(0.0, base, bias.WIDTH, top).to_itype(self.drawn.dbu))
+        for name in ("diff", "tap", "poly", "li", "met1", "met3", "met4", "capm"):
+            with self.subTest(layer=name):
+                self.assertTrue((coverage.region(self.bias.cell, [name]) & upper).is_empty())
+        rails = [box for box in shapes(self.bias, "met2") if box[3] > base]
+        self.assertEqual(sorted(rails), [(bias.VSS_RAIL[0], 0.0, bias.VSS_RAIL[1], top),
+                                         (bias.VDD_RAIL[0], 0.0, bias.VDD_RAIL[1], top)])
 
 
 if __name__ == "__main__":
