@@ -38,6 +38,7 @@ generated:
 	@mkdir -p build/generated/rig
 	$(PYTHON) scripts/make_column.py build/generated
 	$(PYTHON) scripts/make_rig.py build/generated/rig
+	$(PYTHON) scripts/make_row_crosstalk.py build/generated/rig
 	diff -u cells/column.spice build/generated/column.spice
 	diff -u cells/array.spice build/generated/array.spice
 	diff -u cells/shifter_bank.spice build/generated/shifter_bank.spice
@@ -47,6 +48,7 @@ generated:
 	diff -u benches/rig/dark_slots.inc build/generated/rig/dark_slots.inc
 	diff -u benches/rig/array.inc build/generated/rig/array.inc
 	diff -u benches/rig/array_slots.inc build/generated/rig/array_slots.inc
+	diff -u benches/rig/row_crosstalk_slots.inc build/generated/rig/row_crosstalk_slots.inc
 
 test:
 	$(PYTHON) -m unittest tests.test_measure tests.test_rig tests.test_calibration tests.test_characterise tests.test_model tests.test_model_bench tests.test_sequencer_flow tests.test_package

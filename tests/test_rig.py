@@ -1,4 +1,4 @@
-"""Known-answer tests of the slot replay that the cal bench drives from sources."""
+"""Known-answer tests of the slot replays that the cal and row crosstalk benches drive from sources."""
 
 import re
 import sys
@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import make_rig  # noqa: E402
+import make_row_crosstalk  # noqa: E402
 
 
 def edges(text, target):
@@ -78,6 +79,146 @@ class Replay(unittest.TestCase):
         self.assertIn("rhold_rst_n0 hold_high ls_rst_n0 1k", text)
         self.assertIn("rhold_cal_en14 hold_low ls_cal_en14 1k", text)
         self.assertNotIn("rhold_rst_n15 ", text)
+
+
+def pwl(text, name, cast=float):
+    """(time in us, level after the edge) of a PWL source of any values, by its instance name."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"{name} "))
+    body = lines[start].split(" pwl ", 1)[1]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        body += " " + line[1:]
+    values = body.split()
+    points = [(float(time.rstrip("u")), cast(level)) for time, level in zip(values[::2], values[1::2])]
+    return [(time, level) for (_, level), (time, before) in zip(points[1:], points) if level != before]
+
+
+def light(text, row):
+    return pwl(text, f"ipd{row}")
+
+
+def level_at(changes, time, start):
+    for edge, level in changes:
+        if edge <= time:
+            start = level
+    return start
+
+
+class RowCrosstalkSlots(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.text = make_row_crosstalk.slots()
+        cls.tests = sorted(make_row_crosstalk.TEST_ROWS)
+        cls.background = sorted(set(range(16)) - set(cls.tests))
+
+    def releases(self, row):
+        return [time for time, level in edges(self.text, f"rst_n{row}") if level == 1]
+
+    def selects(self, row):
+        return [time for time, level in edges(self.text, f"sel_n{row}") if level == 0]
+
+    def deselects(self, row):
+        return [time for time, level in edges(self.text, f"sel_n{row}") if level == 1]
+
+    def test_five_frames_and_two_slots_from_the_first_test_row(self):
+        slots = make_row_crosstalk.schedule()
+        self.assertEqual(len(slots), 82)
+        self.assertEqual(slots[0], (5.0, 7))
+        self.assertEqual([row for _, row in slots], [(7 + index) % 16 for index in range(82)])
+        self.assertEqual({round(b - a, 6) for (a, _), (b, _) in zip(slots, slots[1:])}, {63.0})
+
+    def test_every_row_read_on_the_sequencers_timing(self):
+        for row in range(16):
+            with self.subTest(row=row):
+                selects = self.selects(row)
+                self.assertEqual(len(selects), 6 if row in self.tests else 5)
+                starts = [start for start, other in make_row_crosstalk.schedule() if other == row]
+                self.assertEqual(selects, [round(start + 0.45, 3) for start in starts])
+                self.assertEqual(self.releases(row)[1:], [round(start + 13.45, 3) for start in starts])
+                self.assertEqual(self.deselects(row), [round(start + 13.95, 3) for start in starts])
+
+    def test_all_rows_held_in_reset_until_2_us(self):
+        for row in (0, 7, 15):
+            self.assertEqual(edges(self.text, f"rst_n{row}")[0], (2.0, 1))
+            self.assertIn(f"vreplay_rst_n{row} replay_rst_n{row} 0 pwl 0 {{vddl*0}}", self.text)
+
+    def windows(self, row):
+        """(release, end of the read) of each of a test row's four measured integrations."""
+        shs_falls = [time for time, level in edges(self.text, "shs") if level == 0]
+        ends = [next(fall for fall in shs_falls if fall > select) for select in self.selects(row)[2:]]
+        return list(zip(self.releases(row)[2:], ends))
+
+    def test_test_rows_integrate_exactly_2000_cycles_four_times(self):
+        for row in self.tests:
+            with self.subTest(row=row):
+                self.assertEqual([round(end - release, 3) for release, end in self.windows(row)], [1000.0] * 4)
+
+    def test_each_background_row_read_once_in_each_integration(self):
+        for row in self.background:
+            for test in self.tests:
+                for release, end in self.windows(test):
+                    with self.subTest(row=row, test=test, window=release):
+                        self.assertEqual(len([time for time in self.selects(row) if release < time < end]), 1)
+
+    def test_background_dark_bright_bright_then_dark_at_its_reads_and_dark_bright_dark_dark_at_its_releases(self):
+        for row in self.background:
+            changes = light(self.text, row)
+            with self.subTest(row=row):
+                self.assertEqual([level_at(changes, time, 0.0) for time in self.selects(row)], [0.0, 0.0, 1e-6, 1e-6, 0.0])
+                self.assertEqual([level_at(changes, time, 0.0) for time in self.releases(row)[2:]], [0.0, 1e-6, 0.0, 0.0])
+
+    def test_light_changes_in_reset_or_deselected(self):
+        for row in self.background:
+            resets = edges(self.text, f"rst_n{row}")
+            selects = edges(self.text, f"sel_n{row}")
+            for time, _ in light(self.text, row):
+                with self.subTest(row=row, time=time):
+                    in_reset = level_at(resets, time, 0) == 0
+                    deselected = level_at(selects, time - 0.1, 1) == 1
+                    self.assertTrue(in_reset or deselected)
+
+    def test_test_rows_steady_at_their_parameters(self):
+        self.assertIn("ipd7 pd7 0 {light_second}", self.text)
+        self.assertIn("ipd8 pd8 0 {light_first}", self.text)
+
+    def test_marks_a_cycle_before_the_next_slot(self):
+        shs_rises = [time for time, level in edges(self.text, "shs") if level == 1]
+        for row, name in make_row_crosstalk.TEST_ROWS.items():
+            mark = name.replace("light_", "mark_")
+            rises = [time for time, level in pwl(self.text, f"v{mark}", int) if level == 1]
+            with self.subTest(row=row):
+                self.assertEqual(rises, [round(select - 0.45 + 62.0, 3) for select in self.selects(row)[2:]])
+                for rise in rises[:-1]:
+                    self.assertTrue(any(rise < time < rise + 2.0 for time in shs_rises))
+
+    def test_every_line_of_the_bank_driven(self):
+        driven = set(re.findall(r"^rreplay_(\S+) ", self.text, re.M))
+        self.assertEqual(driven, set(make_rig.bank_lines()[0]))
+
+    def test_rows_that_are_not_adjacent_fail(self):
+        saved = make_row_crosstalk.TEST_ROWS
+        make_row_crosstalk.TEST_ROWS = {3: "light_second", 7: "light_first"}
+        try:
+            with self.assertRaises(ValueError):
+                make_row_crosstalk.schedule()
+        finally:
+            make_row_crosstalk.TEST_ROWS = saved
+
+    def test_light_that_a_release_can_not_give_fails(self):
+        saved = make_row_crosstalk.INTEGRATIONS
+        make_row_crosstalk.INTEGRATIONS = (("dark", "dark"), ("bright", "bright"), ("dark", "dark"))
+        try:
+            with self.assertRaises(ValueError):
+                make_row_crosstalk.background_light(0)
+        finally:
+            make_row_crosstalk.INTEGRATIONS = saved
+
+    def test_points_out_of_order_fail(self):
+        with self.assertRaises(ValueError):
+            make_row_crosstalk.source("vx", "x", [(0.0, 0), (5.0, 1), (5.0, 0)], "u", str)
+
 
 
 if __name__ == "__main__":
