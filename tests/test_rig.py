@@ -112,15 +112,18 @@ class RowCrosstalkSlots(unittest.TestCase):
         cls.text = make_row_crosstalk.slots()
         cls.tests = sorted(make_row_crosstalk.TEST_ROWS)
         cls.background = sorted(set(range(16)) - set(cls.tests))
+        # the row's select, whatever the pixel calls it and whichever level asserts it
+        cls.select = next(name for name in make_row_crosstalk.row_lines() if 0 in make_row_crosstalk.busy(name))
+        cls.idle = make_rig.IDLE[cls.select]
 
     def releases(self, row):
         return [time for time, level in edges(self.text, f"rst_n{row}") if level == 1]
 
     def selects(self, row):
-        return [time for time, level in edges(self.text, f"sel_n{row}") if level == 0]
+        return [time for time, level in edges(self.text, f"{self.select}{row}") if level != self.idle]
 
     def deselects(self, row):
-        return [time for time, level in edges(self.text, f"sel_n{row}") if level == 1]
+        return [time for time, level in edges(self.text, f"{self.select}{row}") if level == self.idle]
 
     def test_five_frames_and_two_slots_from_the_first_test_row(self):
         slots = make_row_crosstalk.schedule()
@@ -172,11 +175,11 @@ class RowCrosstalkSlots(unittest.TestCase):
     def test_light_changes_in_reset_or_deselected(self):
         for row in self.background:
             resets = edges(self.text, f"rst_n{row}")
-            selects = edges(self.text, f"sel_n{row}")
+            selects = edges(self.text, f"{self.select}{row}")
             for time, _ in light(self.text, row):
                 with self.subTest(row=row, time=time):
                     in_reset = level_at(resets, time, 0) == 0
-                    deselected = level_at(selects, time - 0.1, 1) == 1
+                    deselected = level_at(selects, time - 0.1, self.idle) == self.idle
                     self.assertTrue(in_reset or deselected)
 
     def test_test_rows_steady_at_their_parameters(self):
@@ -196,6 +199,31 @@ class RowCrosstalkSlots(unittest.TestCase):
     def test_every_line_of_the_bank_driven(self):
         driven = set(re.findall(r"^rreplay_(\S+) ", self.text, re.M))
         self.assertEqual(driven, set(make_rig.bank_lines()[0]))
+
+    def test_an_active_high_select_and_park(self):
+        """The same slots from a rig whose pixels take sel0 to sel15 and park, asserted high."""
+        saved = make_rig.slot_lines, make_rig.IDLE, make_rig.bank_lines
+        rename = {"sel_n": "sel", "park_n": "park"}
+
+        def slot_lines(mode, cycle, timing=None):
+            return {rename.get(name, name): 1 - level if name in rename else level
+                    for name, level in saved[0](mode, cycle, timing).items()}
+
+        def bank_lines():
+            logic, lines = saved[2]()
+            swap = lambda name: name.replace("sel_n", "sel").replace("park_n", "park")
+            return [swap(name) for name in logic], [swap(name) for name in lines]
+
+        make_rig.slot_lines, make_rig.bank_lines = slot_lines, bank_lines
+        make_rig.IDLE = {rename.get(name, name): 1 - level if name in rename else level for name, level in saved[1].items()}
+        try:
+            text = make_row_crosstalk.slots()
+        finally:
+            make_rig.slot_lines, make_rig.IDLE, make_rig.bank_lines = saved
+        self.assertEqual(set(re.findall(r"^rreplay_(\S+) ", text, re.M)), set(bank_lines()[0]))
+        self.assertEqual([time for time, level in edges(text, "sel7") if level == 1], self.selects(7))
+        self.assertEqual(edges(text, "park"), [(time, 1 - level) for time, level in edges(self.text, "park_n")])
+        self.assertEqual(light(text, 3), light(self.text, 3))
 
     def test_rows_that_are_not_adjacent_fail(self):
         saved = make_row_crosstalk.TEST_ROWS
