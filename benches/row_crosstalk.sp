@@ -3,8 +3,8 @@ caplux row crosstalk: two test pixels integrated among dark rows, among rows at 
 .include $ROOT/benches/rig/column.inc
 
 * The test photocurrents are the first two 0.2-decade points above the bend of the transfer curve
-* at tt, where a bright background moves the output most (doc/characterisation.md, Crosstalk
-* between rows). They follow the pixel's C at pd, so they are set from that pixel's sweep.
+* at tt, where a bright background moves the output most (caplux characterisation, section
+* Crosstalk between rows). They follow the pixel's C at pd, so they are set from that pixel's sweep.
 .param light_first = 63.0957p light_second = 100p
 
 * Rows 7 and 8 hold the test pixels. The sequencer's image slots are replayed as sources on its
@@ -24,7 +24,7 @@ caplux row crosstalk: two test pixels integrated among dark rows, among rows at 
 .control
 * The test pds float for much of a frame. At ngspice's default charge tolerance (10 fC) their
 * levels drift with the time steps that the bright rows force, by about as much as the effect;
-* 10 aC takes that below 0.1 mV (doc/failures.md, Charge tolerance on a floating pd).
+* 10 aC takes that below 0.1 mV (Design failures, section Charge tolerance on a floating pd).
 option chgtol=1e-17
 save v(out) v(pd7) v(pd8) v(mark_first) v(mark_second)
 tran 10n 5172u 0 0.44u

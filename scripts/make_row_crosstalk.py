@@ -7,7 +7,8 @@ from pathlib import Path
 import make_rig
 
 # Two adjacent test rows, so that every background read falls in the same integration of both.
-# The first row is read straight after a background row, the second after the first.
+# Row 7 is read straight after a background row and row 8 a slot later. The brighter point sheds a
+# swing's charge faster, so it takes row 7; the point nearer the bend keeps more of it for a slot.
 TEST_ROWS = {7: "light_second", 8: "light_first"}
 BRIGHT = 1e-6
 
@@ -27,7 +28,7 @@ LEVELS = {"dark": 0.0, "bright": BRIGHT}
 # The bank's lines that no slot of the image mode moves.
 SELECTS = {"cal_lo": 1, "cal_hi": 0}
 
-# A test row's out is taken a cycle before the next slot starts.
+# A test row's out is taken a microsecond before the next slot starts.
 READ_US = 62.0
 MARK_US = 0.01
 

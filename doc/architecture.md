@@ -78,6 +78,8 @@ In each slice the reference unit stays in its place at the centre of the common-
 
 The array cell (cells/array.spice, layout/array.py) places the bias cell and three slices side by side with no wiring of its own. The bias lines, the row lines, the column controls, vref and the met5 shield join across the edges. Each slice's vdd and vlog are tracks of their own, which the array's periphery joins, so LVS takes their pieces as joined. The array passes both DRC decks and LVS with the other cells.
 
+The bias cell is as tall as the column, so the met5 plate covers the array's whole outline and is open over the 48 photodiodes alone. Beside the pixels the bias cell holds nothing but its vss and vdd rails on met2, which run its whole height, and the plate. The row lines therefore reach column 0 from the array's left edge on met3 over it, drawn by the periphery that drives them, and a supply strap that leaves a slice at any pixel row on met1, met3 or met4 can end on either rail with a via.
+
 The array bench (benches/array.sp) asks whether a column sees its neighbours. Row 8 is reset in one image slot and read in the two that follow, each after the same 55 us of integration. The middle column's pixel stays dark, and its two neighbours' pixels in the same row are dark for the first read and at 1 uA for the second, so the second read sees both neighbouring columns swing by about 1 V at the select, the reset and the release. Row array_crosstalk holds the change of the middle column's output to 1 mV, and row array_neighbour_swing (at least 500 mV) shows that the bench lit the neighbours. A dark pd just out of reset floats, so the bench tightens ngspice's charge tolerance (see doc/failures.md, Charge tolerance on a floating pd). One run takes about a minute of CPU.
 
 ## Pixel
@@ -178,7 +180,7 @@ Calibration charge: with cal held at the working level by MPRE, MCAL conducts fr
 
 The layout package draws every cell with klayout.db into build/gds/ (`python -m layout`). Each cell has its own short file under layout/, named as its netlist under cells/, with its wires placed by hand; layout/kit.py draws the kit's devices (5 V nfet and pfet, res_high_po, cap_mim_m3_1, diode_pw2nd_05v5, taps, contacts and vias), layout/grid.py holds the slice's pitch, through tracks and wiring helpers, and layout/netlist.py reads each device's size from the cells' SPICE files. Every device takes its size from the cell's SPICE file, so a changed netlist is drawn as it stands; this is what lets a planted fault in a netlist move the extracted figures. The GDS is rebuilt by `make gds` and never committed.
 
-The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn to that width so that slices abut into an array. From the top down it holds the 18 pixels (16 rows with a dummy row at each end, the bottom one the park row), the calibration source, the column sink, the sampling pair and the buffer, with the output at the bottom edge. The bias cell is 14 um wide and as tall as the column's blocks, and stops below the pixels so that the row lines can reach the array from the left.
+The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn to that width so that slices abut into an array. From the top down it holds the 18 pixels (16 rows with a dummy row at each end, the bottom one the park row), the calibration source, the column sink, the sampling pair and the buffer, with the output at the bottom edge. The bias cell is 14 um wide and as tall as the column, with its masters and MIMs beside the column's blocks. It takes its height from the column as drawn, and beside the pixels it holds only its two rails and the plate, so the row lines can cross it on met3 from the array's left edge.
 
 ![the drawn column, lying on its side with the pixels at the left](figures/column_layout.png)
 
@@ -191,7 +193,7 @@ The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn
 | buffer_amplifier | 16 x 87.5 | input pair as a common-centroid quad (A B B A), matched loads, Miller MIM beside the output stage |
 | buffer_network | 16 x 220.9 | the four resistors as two mirrored segments each, in ten columns with a dummy at each end; vs and vr come down over the dummies, so no wire lies over any resistor's body, and a substrate tap runs along both sides and across the top |
 | column | 16 x 747.7 | the blocks stacked with 3 um gaps, the tracks carried straight across |
-| bias | 14 x 528.7 | each master at its line's height with its MIM beside it; the calibration master between two dummies, drawn as the slice's units; lines out on the right edge |
+| bias | 14 x 747.7 | each master at its line's height with its MIM beside it; the calibration master between two dummies, drawn as the slice's units; lines out on the right edge; beside the pixels only the vss and vdd rails on met2 and the met5 plate |
 | array | 62 x 747.7 | the bias cell and three slices abutted, under one met5 shield, with no wiring of its own |
 
 The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col at 6.2 to 6.6, cal at 9.4 to 9.8, vdd at 14.8 to 15.6, and vs and vr at 4.0 and 11.6 between the sampling pair and the buffer). In the calibration source the column line turns below the mirror and passes it at x 12.75 to 13.15, beside the drains, and turns back above it. Each row's rst_n, sel_n and cal_en cross the slice on met3, and the shared controls (shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre and vref) and the four bias lines on met1, each from edge to edge. met3 and met4 are kept for the MIMs elsewhere. A MIM keeps 1.34 um from any other met3, so the pixel's capacitor sits 1.4 um below its own row lines. The pixel's own vlog track runs on met2 at x 10.04 to 10.36, clear of the photodiode. Hold and Miller capacitors stay 0.8 um inside the slice for the same rule against a neighbouring slice.
@@ -202,7 +204,17 @@ The hold capacitors are 6.3 x 38.63 um, the area of the first 15.6 um squares, s
 
 Extraction is capacitance only, coupling included. The pixel's wiring adds about 8 fF at pd against 52 fF of C (0.78 fF of it to col), and the summing nodes of the buffer carry 3.8 and 4.6 fF. Magic also reports about 0.09 fF/um2 between a MIM's two plates on top of the kit's MIM device (28.5 fF on each 0.5 pF hold, 50 fF on the Miller capacitor); it is the same on both hold nodes.
 
-A vss plate on met5 covers the whole column, with an opening over each of the sixteen photodiodes and nothing else, so no transistor, tap or hold switch sees light and the dummy row's diode stays dark. It is tied to the vss track by a stack of vias in each gap between two blocks. met5 is free because the MIMs use met3 and met4. The layout test measures the diffusion outside the photodiodes that no metal covers on the drawn column and requires it to be zero; `make gds` prints it with the pixel's open junction area and fill factor (layout/coverage.py). The plate adds capacitance to every net under it, which the extraction carries.
+A vss plate on met5 covers the whole column, with an opening over each of the sixteen photodiodes and nothing else, so no transistor, tap or hold switch sees light and the dummy row's diode stays dark. It is tied to the vss track by a stack of vias in each gap between two blocks. met5 is free because the MIMs use met3 and met4. The bias cell carries its own plate over its whole outline, tied to its vss rail beside the blocks only, because a tie's met3 beside the pixels would meet a row line. The plate adds capacitance to every net under it, which the extraction carries.
+
+The layout test measures what light can reach (layout/coverage.py), and `make gds` prints each figure (those in the table are from `make gds` on commit 375e781):
+
+| measure | cells | required | drawn |
+|---|---|---|---|
+| junction open to light (no li, metal or MIM over it) | pixel | printed, with the fill factor | 19.96 um2, 10.39% |
+| diffusion outside the photodiodes that no metal covers | column, bias, array | 0 | 0 |
+| outline that met5 leaves open | each pixel placed in the column, column, bias, array | the photodiodes' openings alone, all of it over a junction | 20.01 um2 over each of the sixteen pixels and none over the dummy rows; 320.16, 0 and 960.48 um2 |
+
+The open met5 is the measure that sees a bare strip with no diffusion in it. Before the bias cell ran the column's full height, the array's outline had 3066 um2 of it beside column 0's pixels ((0, 528.655) to (14, 747.655)), which the diffusion measure could not see.
 
 In an array the row lines and the column controls are shared, so the level shifters are not part of the slice. The level_shifter cell is drawn on its own (10.8 x 10.1 um) and the bank in the benches holds only its instances.
 
@@ -220,9 +232,12 @@ signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml
 | dark | row 0 read after a full 1 ms in the dark at 27 C and at 85 C, its two slots replayed as sources with the sequencer's timing because d_cosim can't start twice in one deck | dark_shift (stretch) | 2.0 min |
 | cal | row 15 reset, read at 3.16 nA and at 31.6 nA, then through its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | the project's own row cal_ratio (0.9 to 1.1) | 0.9 min |
 | inject | a 12-cycle linear injection into one pixel with cal held beforehand; pd's fall over 4 us against its fall over 2 us | the project's own row inject_linearity (1.8 to 2.2) | 0.5 min |
+| row_crosstalk | the column on the sequencer's image slots replayed as sources for five frames: test pixels at 100 pA (row 7) and 63.1 pA (row 8) integrated four times, the other rows dark, at 1 uA, read at 1 uA and released dark, then dark again | the project's own rows row_crosstalk_first and row_crosstalk_second (at most 1 mV each) and row_crosstalk_null (at most 0.1 mV) | 4.0 min |
 | model | a short ngspice run for the waits, then one ngspice session a corner and mismatch sample on the extracted column, then the model and the calibration (see Model and calibration) | calibrated_error, model_agreement, transition_sigma; the project's own rows transistor_calibrated_error, slot_check and calibration_gain | 11.3 to 13.0 min |
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus | sequencer_bench | a few seconds |
 | sequencer_flow | the stock OpenROAD flow on sky130hd, a trace of every output to its flip-flop, and OpenSTA at each corner with a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold; the project's own rows sequencer_registered_outputs and sequencer_hold_margin | about 5 min on two cores |
+
+The row crosstalk bench holds the coupling of the Signal path section to 1 mV at tt. Its test pixels are the first two 0.2-decade points of the transfer curve above the bend, set as parameters in the deck from the pixel's own sweep (caplux characterisation, section Crosstalk between rows). Each row compares a test pixel's read among rows at 1 uA with the mean of its two reads among dark rows, and the null row holds those two dark reads within 0.1 mV of each other, so a solver's drift at a floating pd can't pass for the figure or hide it. The deck sets chgtol to 1e-17 for that reason (Design failures, section Charge tolerance on a floating pd). The two test rows must be adjacent, because only then does every background read fall in the same integration of both. Row 7 follows a background row and row 8 follows row 7, so row 8 sees the bright rows' swings a slot later and reads less of them: on the drain-selected pixel, 4.74 mV at 100 pA in row 7 and 1.52 mV at 63.1 pA in row 8. With the two currents swapped, 63.1 pA in row 7 read 8.63 mV and 100 pA in row 8 only 0.33 mV, and the null row read 0.15 and 0.19 mV, so the brighter point takes row 7. Both rows stand in signoff/pending until the source-selected pixel is drawn. scripts/make_row_crosstalk.py writes the slots and the light (benches/rig/row_crosstalk_slots.inc) from make_rig's slot table, so they follow the pixel's own row lines.
 
 The cal bench used to read its pixel in four whole frames (13.6 minutes a corner on the schematic). A pixel at 3.16 nA reaches its log level within about 16 us of a release at ss_cold, so its image reads now follow the reset by two slots, and each log slot holds its own injection and read. scripts/make_rig.py writes the slots as PWL sources (benches/rig/cal_slots.inc, and dark_slots.inc for the dark bench) from the sequencer's slot table, with the 450 ns output delay of the co-simulated sequencer.
 

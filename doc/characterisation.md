@@ -74,7 +74,7 @@ The loop run at tt (folder loop, `make datasheet-figures`): the buffer in its di
 
 ## Crosstalk between rows
 
-The crosstalk runs at tt (folder crosstalk, `make crosstalk`, commit ed51cfd). The column reads a priming frame and three read frames with the sequencer, as the frame bench does. Rows 3, 7, 11 and 15 hold the test pixels, so that each is read after three background rows. Each test pixel takes a new photocurrent while it is in reset at the start of a frame, so every read integrates one current for the whole 1 ms, and the twelve reads sweep the bend from 10 pA to 1.58 nA in steps of 0.2 decade. The background rows are all dark in one run and all at 1 uA in the other, and nothing else changes. The table gives each test pixel's read among bright rows less its read among dark rows.
+`make crosstalk` runs both crosstalk benches at tt, ss_cold and ff_hot with ngspice's charge tolerance at 10 aC (folder crosstalk), and scripts/characterise.py prints one table for each corner that the folder holds, tt first and then from cold to hot. The table below is the earlier run at tt alone, at the default charge tolerance (commit ed51cfd). The column reads a priming frame and three read frames with the sequencer, as the frame bench does. Rows 3, 7, 11 and 15 hold the test pixels, so that each is read after three background rows. Each test pixel takes a new photocurrent while it is in reset at the start of a frame, so every read integrates one current for the whole 1 ms, and the twelve reads sweep the bend from 10 pA to 1.58 nA in steps of 0.2 decade. The background rows are all dark in one run and all at 1 uA in the other, and nothing else changes. The table gives each test pixel's read among bright rows less its read among dark rows.
 
 The output is turned into decades of photocurrent on the dark run's own sweep, which is the transfer curve with no bright neighbours. Each difference is divided by the slope of the segment from the test pixel to its neighbour on the side where the bright read landed. At the bend the two segments differ by more than ten times: the 63 pA pixel reads 8.2 mV low, which on the linear segment below it is 0.012 decade, while the log range's slope above it would make it 0.14 decade.
 
@@ -95,7 +95,9 @@ The output is turned into decades of photocurrent on the dark run's own sweep, w
 
 Below the bend a bright array moves a pixel by at most 1.5 mV, about 0.001 decade, because the linear range is steep. The bend now lies between 40 and 63 pA, where the output's slope falls from about 1.1 V/decade to under 60 mV/decade. The largest change at the output is at 63 pA, the first pixel past the bend (pd at 2.36 V at its read), and the largest in photocurrent is at 100 pA, where a bright array reads 0.072 decade (15%) less light. From there it falls with the light, to 0.03 decade at 158 pA and under 0.005 decade from 1 nA up. Each change at the output follows a change at pd of the opposite sign, scaled by the gain from pd to out (about 0.75), so the error is charge that reaches pd and not the column or the sampling pair.
 
-The mechanism is the one that the architecture document describes under Signal path. A row at 1 uA pulls the column to 0.81 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. While its pd is pulled down, a pixel in the log range draws charge from its log load, and it finds itself that much high when the column returns. It sheds the excess with a time constant of about C nUt / I, which is 20 us at 100 pA and 2 us at 1 nA with 52 fF at pd, so what is left at its read falls quickly with the light. A dark row holds the column near the reset level (1.9 V), where no test pixel's follower conducts. A pixel in the linear range keeps all its charge and gets it all back, so it moves by little.
+The mechanism is the one that the architecture document describes under Signal path. A row at 1 uA pulls the column to 0.81 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. While its pd is pulled down, a pixel in the log range draws charge from its log load, and it finds itself that much high when the column returns. It sheds the excess with a time constant of about C nUt / I, which is 20 us at 100 pA and 2 us at 1 nA with 52 fF at pd, so what is left at its read falls quickly with the light. A bright row pulls the column down once more in the half cycle between its release from reset and its deselect. Those pulls alone, with the rows' reads dark, moved a 100 pA pixel by about 2 mV in the first runs of the row crosstalk bench (Design failures, section Light switched on in reset). A dark row holds the column near the reset level (1.9 V), where no test pixel's follower conducts. A pixel in the linear range keeps all its charge and gets it all back, so it moves by little.
+
+A short bench of the same kind runs in CI (row_crosstalk, the architecture document, section Verification). Two test pixels just above the bend, 100 pA in row 7 and 63.1 pA in row 8, are each integrated among dark rows, among rows at 1 uA and among dark rows again, on the sequencer's slots replayed as sources. Each row compares the read among bright rows with the mean of the two dark reads, and a null row holds the two dark reads together. On the drain-selected pixel the bench reads 4.74 mV at 100 pA and 1.52 mV at 63.1 pA, against the project's 1 mV, and its null row 0.03 and 0.05 mV. Row 8 reads less than the sweep because it follows row 7, a test pixel, so the last bright read before it is two slots back. When the pixel changes, the deck's two currents are set to the first two 0.2-decade points above the bend of the new pixel's sweep.
 
 On the pixel under metal (8 um2, about 40 fF, commit 00a9fb7) the same runs with three test pixels gave +1.09 mV at 30 pA, -3.62 mV at 100 pA and -0.21 mV at 1 nA, taken to decades there with the frame run's slope.
 
