@@ -78,7 +78,7 @@ In each slice the reference unit stays in its place at the centre of the common-
 
 The array cell (cells/array.spice, layout/array.py) places the bias cell and three slices side by side with no wiring of its own. The bias lines, the row lines, the column controls, vref and the met5 shield join across the edges. Each slice's vdd and vlog are tracks of their own, which the array's periphery joins, so LVS takes their pieces as joined. The array passes both DRC decks and LVS with the other cells.
 
-The bias cell is as tall as the column, so the met5 plate covers the array's whole outline and is open over the 48 photodiodes alone. Beside the pixels the bias cell holds nothing but its vss and vdd rails on met2, which run its whole height, and the plate. The row lines therefore reach column 0 from the array's left edge on met3 over it, drawn by the periphery that drives them, and a supply strap that leaves a slice at any pixel row on met1, met3 or met4 can end on either rail with a via.
+The bias cell is as tall as the column, so the met5 plate covers the array's whole outline and is open over the 48 photodiodes alone. Beside the pixels the bias cell holds nothing but its vss and vdd rails on met2, which run its whole height, and the plate. The row lines therefore reach column 0 from the array's left edge on met3 over it, drawn by the periphery that drives them, and a supply strap that leaves a slice at any pixel row on met1, met3 or met4 can end on either rail through a via stack.
 
 The array bench (benches/array.sp) asks whether a column sees its neighbours. Row 8 is reset in one image slot and read in the two that follow, each after the same 55 us of integration. The middle column's pixel stays dark, and its two neighbours' pixels in the same row are dark for the first read and at 1 uA for the second, so the second read sees both neighbouring columns swing by about 1 V at the select, the reset and the release. Row array_crosstalk holds the change of the middle column's output to 1 mV, and row array_neighbour_swing (at least 500 mV) shows that the bench lit the neighbours. A dark pd just out of reset floats, so the bench tightens ngspice's charge tolerance (see doc/failures.md, Charge tolerance on a floating pd). One run takes about a minute of CPU.
 
@@ -232,12 +232,12 @@ signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml
 | dark | row 0 read after a full 1 ms in the dark at 27 C and at 85 C, its two slots replayed as sources with the sequencer's timing because d_cosim can't start twice in one deck | dark_shift (stretch) | 2.0 min |
 | cal | row 15 reset, read at 3.16 nA and at 31.6 nA, then through its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | the project's own row cal_ratio (0.9 to 1.1) | 0.9 min |
 | inject | a 12-cycle linear injection into one pixel with cal held beforehand; pd's fall over 4 us against its fall over 2 us | the project's own row inject_linearity (1.8 to 2.2) | 0.5 min |
-| row_crosstalk | the column on the sequencer's image slots replayed as sources for five frames: test pixels at 100 pA (row 7) and 63.1 pA (row 8) integrated four times, the other rows dark, at 1 uA, read at 1 uA and released dark, then dark again | the project's own rows row_crosstalk_first and row_crosstalk_second (at most 1 mV each) and row_crosstalk_null (at most 0.1 mV) | 4.0 min |
+| row_crosstalk | the column on the sequencer's image slots replayed as sources for five frames: test pixels at 100 pA (row 7) and 63.1 pA (row 8) integrated four times, the other rows dark, at 1 uA, read at 1 uA and released dark, then dark again | the project's own rows row_crosstalk_first and row_crosstalk_second (at most 1 mV each) and row_crosstalk_null (at most 0.1 mV) | 3.7 min (one run on d4b711f, outside CI) |
 | model | a short ngspice run for the waits, then one ngspice session a corner and mismatch sample on the extracted column, then the model and the calibration (see Model and calibration) | calibrated_error, model_agreement, transition_sigma; the project's own rows transistor_calibrated_error, slot_check and calibration_gain | 11.3 to 13.0 min |
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus | sequencer_bench | a few seconds |
 | sequencer_flow | the stock OpenROAD flow on sky130hd, a trace of every output to its flip-flop, and OpenSTA at each corner with a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold; the project's own rows sequencer_registered_outputs and sequencer_hold_margin | about 5 min on two cores |
 
-The row crosstalk bench holds the coupling of the Signal path section to 1 mV at tt. Its test pixels are the first two 0.2-decade points of the transfer curve above the bend, set as parameters in the deck from the pixel's own sweep (caplux characterisation, section Crosstalk between rows). Each row compares a test pixel's read among rows at 1 uA with the mean of its two reads among dark rows, and the null row holds those two dark reads within 0.1 mV of each other, so a solver's drift at a floating pd can't pass for the figure or hide it. The deck sets chgtol to 1e-17 for that reason (Design failures, section Charge tolerance on a floating pd). The two test rows must be adjacent, because only then does every background read fall in the same integration of both. Row 7 follows a background row and row 8 follows row 7, so row 8 sees the bright rows' swings a slot later and reads less of them: on the drain-selected pixel, 4.74 mV at 100 pA in row 7 and 1.52 mV at 63.1 pA in row 8. With the two currents swapped, 63.1 pA in row 7 read 8.63 mV and 100 pA in row 8 only 0.33 mV, and the null row read 0.15 and 0.19 mV, so the brighter point takes row 7. Both rows stand in signoff/pending until the source-selected pixel is drawn. scripts/make_row_crosstalk.py writes the slots and the light (benches/rig/row_crosstalk_slots.inc) from make_rig's slot table, so they follow the pixel's own row lines.
+The row crosstalk bench holds the coupling of the Signal path section to 1 mV at tt. Its test pixels are the first two 0.2-decade points of the transfer curve above the bend, set as parameters in the deck from the pixel's own sweep (caplux characterisation, section Crosstalk between rows). Each row compares a test pixel's read among rows at 1 uA with the mean of its two reads among dark rows, and the null row holds those two dark reads within 0.1 mV of each other, so a solver's drift at a floating pd can't pass for the figure or hide it. The deck sets chgtol to 1e-17 for that reason (Design failures, section Charge tolerance on a floating pd). The two test rows must be adjacent, because only then does every background read fall in the same integration of both. Row 7 follows a background row and row 8 follows row 7, so row 8 sees the bright rows' swings a slot later and reads less of them. On the drain-selected pixel the bench reads 4.74 mV at 100 pA in row 7 and 1.52 mV at 63.1 pA in row 8, with 0.03 and 0.05 mV in the null row (`signoff sim signoff/caplux.toml row_crosstalk --corner tt` on commit d4b711f). With the two currents swapped in the same deck (one run at tt on commit 0f2399e), 63.1 pA in row 7 read 8.63 mV and 100 pA in row 8 only 0.33 mV, and the null row read 0.15 and 0.19 mV, so the brighter point takes row 7. Both rows stand in signoff/pending until the source-selected pixel is drawn. scripts/make_row_crosstalk.py writes the slots and the light (benches/rig/row_crosstalk_slots.inc) from make_rig's slot table, so they follow the pixel's own row lines.
 
 The cal bench used to read its pixel in four whole frames (13.6 minutes a corner on the schematic). A pixel at 3.16 nA reaches its log level within about 16 us of a release at ss_cold, so its image reads now follow the reset by two slots, and each log slot holds its own injection and read. scripts/make_rig.py writes the slots as PWL sources (benches/rig/cal_slots.inc, and dark_slots.inc for the dark bench) from the sequencer's slot table, with the 450 ns output delay of the co-simulated sequencer.
 

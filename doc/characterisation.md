@@ -97,7 +97,7 @@ Below the bend a bright array moves a pixel by at most 1.5 mV, about 0.001 decad
 
 The mechanism is the one that the architecture document describes under Signal path. A row at 1 uA pulls the column to 0.81 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. While its pd is pulled down, a pixel in the log range draws charge from its log load, and it finds itself that much high when the column returns. It sheds the excess with a time constant of about C nUt / I, which is 20 us at 100 pA and 2 us at 1 nA with 52 fF at pd, so what is left at its read falls quickly with the light. A bright row pulls the column down once more in the half cycle between its release from reset and its deselect. Those pulls alone, with the rows' reads dark, moved a 100 pA pixel by about 2 mV in the first runs of the row crosstalk bench (Design failures, section Light switched on in reset). A dark row holds the column near the reset level (1.9 V), where no test pixel's follower conducts. A pixel in the linear range keeps all its charge and gets it all back, so it moves by little.
 
-A short bench of the same kind runs in CI (row_crosstalk, the architecture document, section Verification). Two test pixels just above the bend, 100 pA in row 7 and 63.1 pA in row 8, are each integrated among dark rows, among rows at 1 uA and among dark rows again, on the sequencer's slots replayed as sources. Each row compares the read among bright rows with the mean of the two dark reads, and a null row holds the two dark reads together. On the drain-selected pixel the bench reads 4.74 mV at 100 pA and 1.52 mV at 63.1 pA, against the project's 1 mV, and its null row 0.03 and 0.05 mV. Row 8 reads less than the sweep because it follows row 7, a test pixel, so the last bright read before it is two slots back. When the pixel changes, the deck's two currents are set to the first two 0.2-decade points above the bend of the new pixel's sweep.
+A short bench of the same kind runs in CI (row_crosstalk, the architecture document, section Verification). Two test pixels just above the bend, 100 pA in row 7 and 63.1 pA in row 8, are each integrated among dark rows, among rows at 1 uA and among dark rows again, on the sequencer's slots replayed as sources. Each row compares the read among bright rows with the mean of the two dark reads, and a null row holds the two dark reads together. On the drain-selected pixel the bench reads 4.74 mV at 100 pA and 1.52 mV at 63.1 pA, against the project's 1 mV, and its null row 0.03 and 0.05 mV (`signoff sim signoff/caplux.toml row_crosstalk --corner tt` on commit d4b711f, 3.7 min of CPU). Row 8 reads less than the sweep because it follows row 7, a test pixel, so the last bright read before it is two slots back. When the pixel changes, the deck's two currents are set to the first two 0.2-decade points above the bend of the new pixel's sweep.
 
 On the pixel under metal (8 um2, about 40 fF, commit 00a9fb7) the same runs with three test pixels gave +1.09 mV at 30 pA, -3.62 mV at 100 pA and -0.21 mV at 1 nA, taken to decades there with the frame run's slope.
 
