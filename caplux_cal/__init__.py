@@ -7,7 +7,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-MEASUREMENT_COLUMNS = ["pixel", "dark", "linear_4", "linear_12", "log_low", "log_high"]
+MEASUREMENTS = ["dark", "linear_4", "linear_12", "log_low", "log_high"]
+MEASUREMENT_COLUMNS = ["pixel"] + MEASUREMENTS
+FRAME_COLUMNS = ["pixel", "frame"] + MEASUREMENTS
 PARAMETER_COLUMNS = ["pixel", "v0", "k", "idark", "log_gain", "log_offset", "integration"]
 READ_COLUMNS = ["pixel", "label", "volts"]
 CORRECTED_COLUMNS = ["pixel", "label", "volts", "log10_amps"]
@@ -30,6 +32,12 @@ CONVERSION_GAIN = (1e12, 1e14)   # V/C, 1 to 100 mV/fC
 LOG_GAIN = (0.02, 0.15)          # V/decade
 DARK_CHARGE = (-5e-15, 50e-15)   # C over the integration, -5 to 50 pA at 1 ms
 COLUMN_SPREAD = 0.25             # a pixel's gains against the column median
+
+# Frames of one measurement must agree within FRAME_SPREAD times the read noise (V rms at out) of
+# the median of that pixel's frames. A Gaussian read lies outside it about 2 times in 1e9.
+READ_NOISE = (1e-6, 0.01)        # V rms, 1 uV to 10 mV
+FRAME_SPREAD = 6.0
+SETTINGS = ("frames", "read_noise")
 
 
 class CalibrationError(ValueError):
@@ -120,7 +128,9 @@ def _pixel(text, where):
         raise CalibrationError(f"{where}: pixel '{text}' is not an integer") from None
 
 
-def _rows(path, columns):
+def _table(path, headers, settings=False):
+    """The settings, header and data rows of a CSV file. Comment lines may lead, then (where
+    settings is true) lines of a setting's name and value, then a header from headers."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -142,26 +152,48 @@ def _rows(path, columns):
     if comments == len(raw):
         raise CalibrationError(f"{path}: no header line")
     lines = list(csv.reader(raw[comments:]))
+
+    found = {}
+    while settings and lines and lines[0] and lines[0][0].strip() != "pixel":
+        fields = [field.strip() for field in lines.pop(0)]
+        where = f"{path}:{comments + len(found) + 1}"
+        if fields[0] not in SETTINGS:
+            raise CalibrationError(f"{where}: unknown setting '{fields[0]}' (the settings are "
+                                   f"{' and '.join(SETTINGS)}, and the header begins with pixel)")
+        if len(fields) != 2:
+            raise CalibrationError(f"{where}: setting {fields[0]} needs one value, got {len(fields) - 1}")
+        if fields[0] in found:
+            raise CalibrationError(f"{where}: setting {fields[0]} appears twice")
+        found[fields[0]] = (where, fields[1])
+    if not lines:
+        raise CalibrationError(f"{path}: no header line")
+    start = comments + len(found)
+
     header = [name.strip() for name in lines[0]]
-    if header != columns:
+    if header not in headers:
+        columns = min(headers, key=lambda each: len(set(each) ^ set(header)))
         missing = [name for name in columns if name not in header]
         extra = [name for name in header if name not in columns]
         detail = "; ".join(part for part in (missing and f"missing {', '.join(missing)}",
                                              extra and f"unexpected {', '.join(extra)}") if part)
-        raise CalibrationError(f"{path}: header must be '{','.join(columns)}'"
+        raise CalibrationError(f"{path}: header must be " + " or ".join(f"'{','.join(each)}'" for each in headers)
                                + (f" ({detail})" if detail else ""))
 
     rows = []
-    for number, fields in enumerate(lines[1:], start=comments + 2):
+    for number, fields in enumerate(lines[1:], start=start + 2):
         where = f"{path}:{number}"
         if not fields:
             raise CalibrationError(f"{where}: blank line")
-        if len(fields) != len(columns):
-            raise CalibrationError(f"{where}: {len(fields)} fields, expected {len(columns)}")
+        if len(fields) != len(header):
+            raise CalibrationError(f"{where}: {len(fields)} fields, expected {len(header)}")
         rows.append((where, [field.strip() for field in fields]))
     if not rows:
         raise CalibrationError(f"{path}: no data rows")
-    return rows
+    return found, header, rows
+
+
+def _rows(path, columns):
+    return _table(path, [columns])[2]
 
 
 def _complete(path, pixels, expected):
@@ -174,16 +206,92 @@ def _complete(path, pixels, expected):
         raise CalibrationError(f"{path}: pixel {extra[0]} outside 0 to {count - 1}")
 
 
-def read_measurements(path, pixels=None):
-    measurements = {}
-    for where, fields in _rows(path, MEASUREMENT_COLUMNS):
+@dataclass(frozen=True)
+class MeasurementFile:
+    frames: int
+    read_noise: float         # V rms at out, or None for one frame
+    measurements: dict        # pixel: Measurement, the mean of its frames
+
+
+def _frame_count(where, text):
+    if not (text.isascii() and text.isdigit()) or int(text) < 1:
+        raise CalibrationError(f"{where}: frames '{text}' is not a whole number of 1 or more")
+    return int(text)
+
+
+def _read_noise(where, text):
+    value = _number(text, f"{where} read_noise")
+    if not READ_NOISE[0] <= value <= READ_NOISE[1]:
+        raise CalibrationError(f"{where}: read_noise {value:.4g} V lies outside {READ_NOISE[0] * 1e6:g} uV to "
+                               f"{READ_NOISE[1] * 1e3:g} mV (rms at out, in volts)")
+    return value
+
+
+def _median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
+
+
+def read_measurement_file(path, pixels=None):
+    """A measurement file with one frame of each measurement, or frames of each stated in the file,
+    every frame checked against the median of its pixel's frames and the frames then averaged."""
+    settings, header, rows = _table(path, [MEASUREMENT_COLUMNS, FRAME_COLUMNS], settings=True)
+    framed = header == FRAME_COLUMNS
+    if not framed and settings:
+        raise CalibrationError(f"{path}: settings before the header ({', '.join(settings)}) need the frame column "
+                               f"(header '{','.join(FRAME_COLUMNS)}')")
+    if framed and "frames" not in settings:
+        raise CalibrationError(f"{path}: a file with a frame column must state its frames (a line 'frames,N' "
+                               "before the header)")
+    count = _frame_count(*settings["frames"]) if framed else 1
+    noise = _read_noise(*settings["read_noise"]) if "read_noise" in settings else None
+    if count > 1 and noise is None:
+        raise CalibrationError(f"{path}: {count} frames need the read noise against which they are judged "
+                               "(a line 'read_noise,VOLTS' before the header)")
+
+    frames = {}
+    for where, fields in rows:
         pixel = _pixel(fields[0], where)
-        if pixel in measurements:
-            raise CalibrationError(f"{where}: pixel {pixel} appears twice")
-        values = [_volts(field, f"{where} {name}") for name, field in zip(MEASUREMENT_COLUMNS[1:], fields[1:])]
-        measurements[pixel] = Measurement(pixel, *values)
-    _complete(path, measurements, pixels)
-    return measurements
+        frame = 0
+        if framed:
+            try:
+                frame = int(fields[1])
+            except ValueError:
+                raise CalibrationError(f"{where}: frame '{fields[1]}' is not an integer") from None
+            if not 0 <= frame < count:
+                raise CalibrationError(f"{where}: pixel {pixel} frame {frame} lies outside 0 to {count - 1} "
+                                       f"(the file states frames,{count})")
+        entry = frames.setdefault(pixel, {})
+        if frame in entry:
+            raise CalibrationError(f"{where}: pixel {pixel} " + (f"frame {frame} " if framed else "") + "appears twice")
+        entry[frame] = [_volts(field, f"{where} {name}") for name, field in zip(MEASUREMENTS, fields[-5:])]
+    _complete(path, frames, pixels)
+
+    measurements = {}
+    for pixel in sorted(frames):
+        missing = sorted(set(range(count)) - set(frames[pixel]))
+        if missing:
+            raise CalibrationError(f"{path}: pixel {pixel} has {len(frames[pixel])} of its {count} frames "
+                                   f"(frame {missing[0]} missing)")
+        means = []
+        for index, name in enumerate(MEASUREMENTS):
+            values = [frames[pixel][frame][index] for frame in range(count)]
+            if count > 1:
+                median = _median(values)
+                worst = max(range(count), key=lambda frame: abs(values[frame] - median))
+                if abs(values[worst] - median) > FRAME_SPREAD * noise:
+                    raise CalibrationError(
+                        f"{path}: pixel {pixel} {name}: frame {worst} reads {1e3 * (values[worst] - median):+.3f} mV "
+                        f"from the median of the pixel's {count} frames, more than {FRAME_SPREAD:g} times the "
+                        f"read noise of {1e3 * noise:.3g} mV")
+            means.append(math.fsum(values) / count)
+        measurements[pixel] = Measurement(pixel, *means)
+    return MeasurementFile(count, noise, measurements)
+
+
+def read_measurements(path, pixels=None):
+    return read_measurement_file(path, pixels).measurements
 
 
 def read_parameters(path):

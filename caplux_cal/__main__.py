@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import (CORRECTED_COLUMNS, FLOOR, CalibrationError, Settings, correct, extract, read_measurements,
+from . import (CORRECTED_COLUMNS, FLOOR, CalibrationError, Settings, correct, extract, read_measurement_file,
                read_parameters, read_reads, worst_deviation, write_parameters, write_rows)
 
 PROGRAM = "caplux_cal"
@@ -54,9 +54,11 @@ def run_extract(options):
     settings = Settings(integration=options.integration_us * 1e-6, cycle=options.cycle_us * 1e-6,
                         short_cycles=options.short_cycles, long_cycles=options.long_cycles,
                         i_lo=options.i_lo_na * 1e-9, ratio=options.ratio)
-    parameters = extract(read_measurements(options.measurements, options.pixels), settings)
+    measured = read_measurement_file(options.measurements, options.pixels)
+    parameters = extract(measured.measurements, settings)
     write_parameters(options.parameters, parameters)
-    print(f"{PROGRAM}: {len(parameters)} pixels written to {options.parameters}")
+    frames = f"the mean of {measured.frames} frames" if measured.frames > 1 else "one frame"
+    print(f"{PROGRAM}: {len(parameters)} pixels, {frames} of each measurement, written to {options.parameters}")
 
 
 def run_correct(options):

@@ -106,6 +106,22 @@ def measurement_text(rows):
     return "\n".join(lines) + "\n"
 
 
+NOISE = 0.4e-3
+
+
+def frame_text(rows, count, noise=NOISE, offsets=None):
+    """The measurements as count frames each, frame f of a pixel's measurement moved by
+    offsets[(pixel, name, f)] volts."""
+    lines = [f"frames,{count}"] + ([f"read_noise,{noise!r}"] if noise is not None else [])
+    lines.append("pixel,frame,dark,linear_4,linear_12,log_low,log_high")
+    for m in rows.values():
+        for frame in range(count):
+            values = [getattr(m, name) + (offsets or {}).get((m.pixel, name, frame), 0.0)
+                      for name in caplux_cal.MEASUREMENTS]
+            lines.append(f"{m.pixel},{frame}," + ",".join(repr(value) for value in values))
+    return "\n".join(lines) + "\n"
+
+
 class KnownAnswer(unittest.TestCase):
     def setUp(self):
         self.parameters = caplux_cal.extract(measurements(), Settings())
@@ -516,6 +532,116 @@ class CommandLine(unittest.TestCase):
         fields[column] = text
         lines[line] = ",".join(fields)
         return "\n".join(lines) + "\n"
+
+
+class Frames(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="caplux_cal_frames_"))
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def read(self, text):
+        path = self.folder / "m.csv"
+        path.write_text(text)
+        return caplux_cal.read_measurement_file(path, 16)
+
+    def refused(self, text, pattern):
+        with self.assertRaisesRegex(CalibrationError, pattern):
+            self.read(text)
+
+    def test_frames_are_averaged(self):
+        # Pixel 5's log high reads 3 sigma high in one frame of four, so the mean sits 0.75 sigma
+        # high (the median would not move) and the log gain gains 0.75 sigma a decade.
+        found = self.read(frame_text(measurements(), 4, offsets={(5, "log_high", 2): 3 * NOISE}))
+        self.assertEqual((found.frames, found.read_noise), (4, NOISE))
+        self.assertAlmostEqual(found.measurements[5].log_high, measurements()[5].log_high + 0.75 * NOISE, delta=1e-12)
+        parameters = caplux_cal.extract(found.measurements)
+        truth = caplux_cal.extract(measurements())
+        self.assertAlmostEqual(parameters[5].log_gain - truth[5].log_gain, 0.75 * NOISE, delta=1e-12)
+        self.assertAlmostEqual(parameters[4].log_gain, truth[4].log_gain, delta=1e-12)
+
+    def test_frames_that_cancel_give_the_one_frame_answer(self):
+        offsets = {}
+        for pixel in range(16):
+            for index, name in enumerate(caplux_cal.MEASUREMENTS):
+                step = (pixel + index) % 3 * NOISE
+                offsets.update({(pixel, name, 0): step, (pixel, name, 1): -step})
+        found = self.read(frame_text(measurements(), 2, offsets=offsets)).measurements
+        for pixel, truth in measurements().items():
+            for name in caplux_cal.MEASUREMENTS:
+                self.assertAlmostEqual(getattr(found[pixel], name), getattr(truth, name), delta=1e-12)
+
+    def test_one_frame_in_either_form(self):
+        old = self.read(measurement_text(measurements()))
+        self.assertEqual((old.frames, old.read_noise), (1, None))
+        self.assertEqual(old.measurements, measurements())
+        for noise in (None, NOISE):
+            new = self.read(frame_text(measurements(), 1, noise))
+            self.assertEqual(new.measurements, measurements())
+
+    def test_a_frame_past_the_read_noise_is_refused(self):
+        for count in (3, 8):
+            for sign in (1, -1):
+                text = frame_text(measurements(), count, offsets={(9, "linear_12", count - 1): sign * 7 * NOISE})
+                self.refused(text, rf"pixel 9 linear_12: frame {count - 1} reads {'[+]' if sign > 0 else '-'}2\.8\d* mV "
+                                   rf"from the median of the pixel's {count} frames, more than 6 times the read noise")
+            self.read(frame_text(measurements(), count, offsets={(9, "linear_12", 0): 5 * NOISE}))
+
+    def test_two_frames_judged_against_their_mean(self):
+        self.read(frame_text(measurements(), 2, offsets={(2, "dark", 1): 11 * NOISE}))
+        self.refused(frame_text(measurements(), 2, offsets={(2, "dark", 1): 13 * NOISE}), "pixel 2 dark: frame [01] reads")
+
+    def test_the_stated_noise_sets_the_limit(self):
+        text = frame_text(measurements(), 4, noise=2 * NOISE, offsets={(1, "log_low", 3): 7 * NOISE})
+        self.read(text)
+        self.refused(frame_text(measurements(), 4, noise=NOISE / 2, offsets={(1, "log_low", 3): 4 * NOISE}),
+                     "pixel 1 log_low: frame 3")
+
+    def test_garbled_frame_counts(self):
+        good = frame_text(measurements(), 4)
+        for count, pattern in (("x", "frames 'x' is not a whole number"), ("0", "frames '0'"), ("2.5", "frames '2.5'"),
+                               ("-4", "frames '-4'"), ("", "frames ''")):
+            self.refused(good.replace("frames,4", f"frames,{count}"), pattern)
+        self.refused(good.replace("frames,4", "frames,5"), "pixel 0 has 4 of its 5 frames")
+        self.refused(good.replace("frames,4", "frames,3"), "pixel 0 frame 3 lies outside 0 to 2")
+        self.refused(good.replace("frames,4\n", ""), "must state its frames")
+        self.refused(good.replace("frames,4", "frames,4,4"), "setting frames needs one value")
+        self.refused(good.replace("frames,4", "frames,4\nframes,4"), "frames appears twice")
+        self.refused(good.replace("frames,4", "frame,4"), "unknown setting 'frame'")
+        lines = good.splitlines()
+        self.refused("\n".join(lines[:3] + [lines[3].replace("0,0,", "0,1,", 1)] + lines[4:]) + "\n",
+                     "pixel 0 frame 1 appears twice")
+        self.refused("\n".join(lines[:4] + [lines[4].replace("0,1,", "0,one,", 1)] + lines[5:]) + "\n",
+                     "frame 'one' is not an integer")
+        self.refused("\n".join(lines[:4] + lines[5:]) + "\n", "pixel 0 has 3 of its 4 frames")
+
+    def test_the_read_noise_must_be_stated_in_volts(self):
+        good = frame_text(measurements(), 4)
+        self.refused(good.replace(f"read_noise,{NOISE!r}\n", ""), "4 frames need the read noise")
+        for value in ("0.4", "0", "-0.0004", "nan", "0.4m"):
+            self.refused(good.replace(f"read_noise,{NOISE!r}", f"read_noise,{value}"), "read_noise")
+
+    def test_settings_need_the_frame_column(self):
+        self.refused("frames,1\n" + measurement_text(measurements()), "need the frame column")
+
+    def test_a_refused_file_writes_nothing(self):
+        source, output = self.folder / "m.csv", self.folder / "p.csv"
+        for text in (frame_text(measurements(), 4, offsets={(7, "log_high", 1): -10 * NOISE}),
+                     frame_text(measurements(), 4).replace("frames,4", "frames,four")):
+            source.write_text(text)
+            result = subprocess.run([sys.executable, "-m", "caplux_cal", "extract", str(source), str(output)],
+                                    cwd=ROOT, capture_output=True, text=True)
+            self.assertEqual(result.returncode, 1, result.stderr)
+            self.assertRegex(result.stderr, r"^caplux_cal: error: .*(pixel 7 log_high|frames 'four')")
+            self.assertEqual(sorted(path.name for path in self.folder.iterdir()), ["m.csv"])
+
+    def test_command_line_averages(self):
+        source, output = self.folder / "m.csv", self.folder / "p.csv"
+        source.write_text(frame_text(measurements(), 4, offsets={(5, "log_high", 2): 3 * NOISE}))
+        result = subprocess.run([sys.executable, "-m", "caplux_cal", "extract", str(source), str(output)],
+                                cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("the mean of 4 frames", result.stdout)
+        self.assertEqual(caplux_cal.read_parameters(output), caplux_cal.extract(caplux_cal.read_measurements(source)))
 
 
 class ShippedFiles(unittest.TestCase):

@@ -23,8 +23,8 @@ class Wheel(unittest.TestCase):
                 cls.files = {name: archive.read(name) for name in archive.namelist()}
 
     def test_name_and_contents(self):
-        self.assertEqual(self.name, "caplux_cal-1.0.0-py3-none-any.whl")
-        info = "caplux_cal-1.0.0.dist-info"
+        self.assertEqual(self.name, "caplux_cal-1.1.0-py3-none-any.whl")
+        info = "caplux_cal-1.1.0.dist-info"
         self.assertEqual(set(self.files), {"caplux_cal/__init__.py", "caplux_cal/__main__.py",
                                            f"{info}/METADATA", f"{info}/RECORD", f"{info}/WHEEL",
                                            f"{info}/entry_points.txt"})
@@ -35,7 +35,7 @@ class Wheel(unittest.TestCase):
         self.assertNotIn("Requires-Dist", metadata)
 
     def test_record_matches_every_file(self):
-        record = self.files["caplux_cal-1.0.0.dist-info/RECORD"].decode().splitlines()
+        record = self.files["caplux_cal-1.1.0.dist-info/RECORD"].decode().splitlines()
         self.assertEqual(len(record), len(self.files))
         for line in record:
             path, digest, size = line.rsplit(",", 2)
