@@ -76,6 +76,9 @@ foreach level 1e-9 1e-8 1e-7
   let col = v(xcolumn.col)
   let at_node = v(xcolumn.xsample_hold_s)
   echo "record signal iph=$level pd=$&pd col=$&col node=$&at_node"
+  ac lin 1 10k 10k
+  let hold_to_out = mag(v(out)) / mag(v(xcolumn.xsample_hold_s))
+  echo "record signal_gain iph=$level f=1e4 hold_to_out=$&hold_to_out"
   noise v(xcolumn.xsample_hold_s) ipd0 dec 20 1k 1g 1
   print all > noise_signal_{$level}.txt
   noise v(xcolumn.xsample_hold_s) ipd0 lin 2 9.9k 10.1k

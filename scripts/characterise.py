@@ -9,21 +9,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from noise import read, temperature  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
-HOLD_FARAD = 0.5e-12
 PD_FARAD = 52e-15  # C at pd at tt, pixel_diode bench
 
 
 # run folders
-
-def read(path):
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error.strerror}") from None
-
 
 def runs(folder, bench):
     """The run folders of one bench in a signoff sim output folder, by name (tt, tt_temp_85.0, ...)."""
@@ -31,14 +24,6 @@ def runs(folder, bench):
     if not found:
         raise MeasureError(f"{folder} holds no run of {bench}")
     return found
-
-
-def temperature(text):
-    """The one temperature at which ngspice ran every analysis of a log."""
-    found = set(re.findall(r"^Doing analysis at TEMP = (\S+)", text, re.M))
-    if len(found) != 1:
-        raise MeasureError(f"expected one analysis temperature, found {sorted(found) or 'none'}")
-    return float(found.pop())
 
 
 def analysis_seconds(text):
@@ -157,127 +142,6 @@ def sweep_slopes(found):
 
 # noise
 
-def switch_devices(netlist, hold):
-    """MOS instances of the column whose drain and source join col and the hold node, as (name, model)."""
-    devices, inside = [], False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "column"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Xx" and len(words) > 5 and "fet" in words[5]:
-            if {words[1], words[3]} == {"col", hold}:
-                devices.append((words[0].lower(), words[5].lower()))
-    if not devices:
-        raise MeasureError(f"no switch joins col and {hold} in the column's netlist")
-    return devices
-
-
-def noise_summary(text):
-    """Integrated output noise (V2) and each MOS's own share, from ngspice's 'print all' of a noise run."""
-    totals = re.findall(r"^onoise_total = (\S+)$", text, re.M)
-    if len(totals) != 1:
-        raise MeasureError(f"expected one onoise_total, found {len(totals)}")
-    shares = {}
-    for name, value in re.findall(r"^onoise_total\.m\.(\S+?\.m[a-z0-9_]+) = (\S+)$", text, re.M):
-        try:
-            shares[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"noise share {name} = {value!r} is no number") from None
-    total = float(totals[0])
-    if not math.isfinite(total) or total <= 0:
-        raise MeasureError(f"onoise_total is {totals[0]}")
-    if not shares:
-        raise MeasureError("the noise run lists no device's share")
-    return total, shares
-
-
-def resistor_share(text):
-    """The resistors' part of a noise run's integral (V2): each resistor's parts, summed."""
-    found = [float(value) for name, value in re.findall(r"^onoise_total_r\.(\S+) = (\S+)$", text, re.M)
-             if not name.endswith(("_thermal", "_1overf"))]
-    if any(not math.isfinite(value) for value in found):
-        raise MeasureError("a resistor's noise share is no number")
-    return sum(found)
-
-
-def terminals(netlist, share):
-    """Drain, gate and source of the MOS instance that a noise share names (xcolumn.x105.m...).
-
-    Extracted cells number their devices from X0 each, so the instance is looked up in the
-    subcircuit of the deck's instance (xcolumn in column, xbias in bias)."""
-    top, name = share.lower().split(".")[:2]
-    cell, inside = top[1:], False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and len(words) > 5 and words[0].lower() == name:
-            return words[1:4]
-    raise MeasureError(f"{name} is not in the netlist of {cell}")
-
-
-def sampled(total, shares, switches):
-    """The noise on a node less the sampling switch's own share, with every other share that the kit's
-    models made negative put back to zero, and the count of those."""
-    keys = {f"xcolumn.{name}.m{model}" for name, model in switches}
-    for key in keys:
-        if key not in shares:
-            raise MeasureError(f"the noise run lists no share for {key}")
-    for key, value in shares.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"noise share {key} is {value}")
-    negative = [value for key, value in shares.items() if value < 0 and key not in keys]
-    left = total - sum(shares[key] for key in keys) - sum(negative)
-    if left <= 0:
-        raise MeasureError("the switch's share is the whole of the noise")
-    return left, len(negative)
-
-
-def noise_runs(folder):
-    """Each static state of a noise run by (state, photocurrent): its integrated noise on the node with the
-    sampling switch's share taken out, the count of shares put back to zero, and its densities."""
-    folder = Path(folder)
-    text = read(folder / "run.log")
-    netlist = read(folder / "cells.spice")
-    switches = {"signal": switch_devices(netlist, "xsample_hold_s"),
-                "reset": switch_devices(netlist, "xsample_hold_r"), "chain": []}
-    states = {}
-    for state, devices in switches.items():
-        levels = measure.column(measure.records(text, state), "iph", f"{state} record")
-        densities = measure.records(text, f"{state}_density")
-        files = {}
-        for path in folder.glob(f"noise_{state}_*.txt"):
-            try:
-                files[float(path.stem.rpartition("_")[2])] = path
-            except ValueError:
-                raise MeasureError(f"{path.name} names no photocurrent") from None
-        if sorted(levels) != sorted(files):
-            raise MeasureError(f"the {state} records and noise files name different photocurrents")
-        for level in levels:
-            text_of_level = read(files[level])
-            total, shares = noise_summary(text_of_level)
-            left, zeroed = sampled(total, shares, devices)
-            spots = [(entry["f"], entry["v2_per_hz"]) for entry in densities if entry["iph"] == level]
-            if sorted(frequency for frequency, _ in spots) != [1e4, 1e6]:
-                raise MeasureError(f"the {state} state at {level:g} A needs one density at 10 kHz and one at 1 MHz")
-            largest = max(shares, key=shares.get)
-            states[state, level] = {"v2": left, "zeroed": zeroed, "density": dict(spots), "resistors": resistor_share(text_of_level),
-                                    "largest": (largest, shares[largest], terminals(netlist, largest))}
-    return states, temperature(text)
-
-
-def kt_over_c(celsius, farad):
-    return BOLTZMANN * (celsius + 273.15) / farad
-
-
 def slope_run_at(folder, celsius):
     """The slope run at one temperature among those of a slope sweep."""
     for path in runs(folder, "slope").values():
@@ -286,30 +150,16 @@ def slope_run_at(folder, celsius):
     raise MeasureError(f"{folder} holds no slope run at {celsius:g} C")
 
 
-def noise_estimate(states, celsius, gains, slopes):
-    """Output-referred noise of one read at each photocurrent, from the static states, the hold capacitors'
-    kT/C and the chain's gains, and the same input-referred in decades with the local log slope (V/decade)."""
-    hold_to_out = gains["gain_sample"] * gains["gain_buffer"]
-    hold_kt = kt_over_c(celsius, HOLD_FARAD)
-    found = []
-    for level in sorted({level for _, level in states}):
-        try:
-            signal, reset, chain = (states[name, level]["v2"] for name in ("signal", "reset", "chain"))
-        except KeyError:
-            raise MeasureError(f"a state at {level:g} A is missing") from None
+def noise_estimate(states, celsius, slopes):
+    """The output-referred estimate of each photocurrent with its local log slope (V/decade), and the
+    same input-referred in decades."""
+    found = noise.estimate(states, celsius)
+    for entry in found:
+        level = entry["iph"]
         if level not in slopes or slopes[level] <= 0:
             raise MeasureError(f"no rising log slope at {level:g} A")
-        total = hold_to_out ** 2 * (signal + reset + 2 * hold_kt) + chain
-        found.append({
-            "iph": level,
-            "signal": hold_to_out * math.sqrt(signal),
-            "reset": hold_to_out * math.sqrt(reset),
-            "holds": hold_to_out * math.sqrt(2 * hold_kt),
-            "chain": math.sqrt(chain),
-            "total": math.sqrt(total),
-            "slope": slopes[level],
-            "decades": math.sqrt(total) / slopes[level],
-        })
+        entry["slope"] = slopes[level]
+        entry["decades"] = entry["total"] / slopes[level]
     return found
 
 
@@ -331,9 +181,9 @@ def figures(bench, folder):
         entry = measure.one(measure.records(text, "dark"), "dark")
         return {"dark_out_v": entry["out"], "dark_pd_v": entry["pd"]}
     if bench == "noise":
-        states, _ = noise_runs(folder)
+        states, _ = noise.noise_runs(folder)
         return {f"{state}_uv": [1e6 * math.sqrt(states[key]["v2"]) for key in sorted(states) if key[0] == state]
-                for state in ("signal", "reset", "chain")}
+                for state in noise.STATES}
     raise MeasureError(f"no figures for bench {bench}")
 
 
@@ -370,13 +220,13 @@ def noise_report(noise_folder, slope_folder):
     found = runs(noise_folder, "noise")
     if len(found) != 1:
         raise MeasureError(f"expected one noise run, found {sorted(found)}")
-    states, celsius = noise_runs(*found.values())
+    states, celsius = noise.noise_runs(*found.values())
     slope_folder = slope_run_at(slope_folder, celsius)
     gains = measure.slope(slope_folder)
     currents, outputs = transfer(read(slope_folder / "run.log"))
     levels = sorted({level for _, level in states})
     slopes = {level: local_slope(currents, outputs, level, 1 / 6) for level in levels}
-    found = noise_estimate(states, celsius, gains, slopes)
+    found = noise_estimate(states, celsius, slopes)
     header = ["at out"] + [f"{level:.3g} A" for level in levels]
     rows = [["signal sample, pixel side (uV)"] + [f"{1e6 * entry['signal']:.0f}" for entry in found],
             ["reset sample, pixel side (uV)"] + [f"{1e6 * entry['reset']:.0f}" for entry in found],
@@ -386,8 +236,9 @@ def noise_report(noise_folder, slope_folder):
             ["local log slope (mV/decade)"] + [f"{1e3 * entry['slope']:.1f}" for entry in found],
             ["total, input-referred (decade)"] + [f"{entry['decades']:.4f}" for entry in found],
             ["total, input-referred (% of the photocurrent)"] + [f"{100 * (10 ** entry['decades'] - 1):.2f}" for entry in found]]
-    hold_to_out = gains["gain_sample"] * gains["gain_buffer"]
-    reset_pd = math.sqrt(kt_over_c(celsius, PD_FARAD)) * gains["gain_follower"] * hold_to_out
+    # pd's reset kT/C stays on a pixel in its linear range, below the darkest state
+    hold_to_out = found[0]["hold_to_out"]
+    reset_pd = math.sqrt(noise.kt_over_c(celsius, PD_FARAD)) * gains["gain_follower"] * hold_to_out
     density = [["chain at out, 10 kHz (nV/rtHz)"] + [f"{1e9 * math.sqrt(states['chain', level]['density'][1e4]):.0f}" for level in levels],
                ["chain at out, 1 MHz (nV/rtHz)"] + [f"{1e9 * math.sqrt(states['chain', level]['density'][1e6]):.0f}" for level in levels],
                ["signal state at the hold, 10 kHz (nV/rtHz)"] + [f"{1e9 * math.sqrt(states['signal', level]['density'][1e4]):.0f}" for level in levels]]
@@ -400,7 +251,8 @@ def noise_report(noise_folder, slope_folder):
     zeroed = sum(state["zeroed"] for state in states.values())
     return (table(header, rows) + "\n\n" + table(["density"] + header[1:], density)
             + f"\n\nlargest MOS share at {middle:.3g} A\n\n" + table(["state", "device", "drain gate source", "uV"], largest)
-            + f"\n\nat {celsius:g} C; hold to out {hold_to_out:.3f}, pd to col {gains['gain_follower']:.3f};"
+            + f"\n\nat {celsius:g} C; hold to out " + ", ".join(f"{entry['hold_to_out']:.3f}" for entry in found)
+            + f" (10 kHz, signal state), pd to col {gains['gain_follower']:.3f};"
             f" resistors in the chain {1e6 * math.sqrt(chain['resistors']):.0f} uV of {1e6 * math.sqrt(chain['v2']):.0f} uV;"
             f" pd's reset kT/C at out (linear region only) {1e6 * reset_pd:.0f} uV;"
             f" device shares below zero, put back to zero: {zeroed}")

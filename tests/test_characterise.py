@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import characterise  # noqa: E402
+import noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -69,6 +70,8 @@ def noise_folder(levels=(1e-9, 1e-7), files=None):
     for level in levels:
         for state in ("signal", "reset", "chain"):
             log += f"record {state} iph={level:g} pd=2.2 col=1.0 node=1.0\n"
+            if state == "signal":
+                log += f"record signal_gain iph={level:g} f=1e4 hold_to_out=0.4\n"
             log += f"record {state}_density iph={level:g} f=1e4 v2_per_hz=4e-14\n"
             log += f"record {state}_density iph={level:g} f=1e6 v2_per_hz=1e-16\n"
             shares = SHARES if state == "signal" else SHARES.replace("x73.", "x8.").replace("x217.", "x131.")
@@ -213,55 +216,55 @@ class Crosstalk(unittest.TestCase):
 
 class Noise(unittest.TestCase):
     def test_switch_devices_in_either_terminal_order(self):
-        found = characterise.switch_devices(NETLIST, "xsample_hold_s")
+        found = noise.switch_devices(NETLIST, "xsample_hold_s")
         self.assertEqual(sorted(found), [("x217", "sky130_fd_pr__pfet_g5v0d10v5"), ("x73", "sky130_fd_pr__nfet_g5v0d10v5")])
 
     def test_no_switch_fails(self):
         with self.assertRaises(MeasureError):
-            characterise.switch_devices(NETLIST, "xsample_hold_x")
+            noise.switch_devices(NETLIST, "xsample_hold_x")
 
     def test_switch_taken_out_and_negative_share_zeroed(self):
-        total, shares = characterise.noise_summary(SHARES)
+        total, shares = noise.noise_summary(SHARES)
         self.assertEqual(len(shares), 4)
-        switches = characterise.switch_devices(NETLIST, "xsample_hold_s")
-        left, zeroed = characterise.sampled(total, shares, switches)
+        switches = noise.switch_devices(NETLIST, "xsample_hold_s")
+        left, zeroed = noise.sampled(total, shares, switches)
         self.assertAlmostEqual(left, 1e-7 - 3e-8 + 4e-9, delta=1e-15)
         self.assertEqual(zeroed, 1)
 
     def test_missing_switch_share_fails(self):
-        total, shares = characterise.noise_summary(SHARES)
+        total, shares = noise.noise_summary(SHARES)
         with self.assertRaises(MeasureError):
-            characterise.sampled(total, shares, [("x999", "sky130_fd_pr__nfet_g5v0d10v5")])
+            noise.sampled(total, shares, [("x999", "sky130_fd_pr__nfet_g5v0d10v5")])
 
     def test_nan_share_fails(self):
-        total, shares = characterise.noise_summary(SHARES.replace("7.4000000000e-08", "nan"))
+        total, shares = noise.noise_summary(SHARES.replace("7.4000000000e-08", "nan"))
         with self.assertRaises(MeasureError):
-            characterise.sampled(total, shares, [])
+            noise.sampled(total, shares, [])
 
     def test_missing_total_fails(self):
         with self.assertRaises(MeasureError):
-            characterise.noise_summary(SHARES.replace("onoise_total = ", "onoise_totl = "))
+            noise.noise_summary(SHARES.replace("onoise_total = ", "onoise_totl = "))
 
     def test_resistor_share_counts_each_part_once(self):
-        self.assertAlmostEqual(characterise.resistor_share(RESISTORS), 4e-9, delta=1e-18)
+        self.assertAlmostEqual(noise.resistor_share(RESISTORS), 4e-9, delta=1e-18)
 
     def test_terminals(self):
-        self.assertEqual(characterise.terminals(NETLIST, "xcolumn.x105.msky130_fd_pr__nfet_g5v0d10v5"),
+        self.assertEqual(noise.terminals(NETLIST, "xcolumn.x105.msky130_fd_pr__nfet_g5v0d10v5"),
                          ["vdd", "vlog", "pd0"])
         with self.assertRaises(MeasureError):
-            characterise.terminals(NETLIST, "xcolumn.x999.msky130_fd_pr__nfet_g5v0d10v5")
+            noise.terminals(NETLIST, "xcolumn.x999.msky130_fd_pr__nfet_g5v0d10v5")
 
     def test_terminals_in_the_instances_own_cell_in_either_order(self):
         for netlist in (NETLIST + BIAS, BIAS + NETLIST):
-            self.assertEqual(characterise.terminals(netlist, "xbias.x105.msky130_fd_pr__nfet_g5v0d10v5"),
+            self.assertEqual(noise.terminals(netlist, "xbias.x105.msky130_fd_pr__nfet_g5v0d10v5"),
                              ["bias_buffer", "bias_buffer", "vss"])
-            self.assertEqual(characterise.terminals(netlist, "xcolumn.x105.msky130_fd_pr__nfet_g5v0d10v5"),
+            self.assertEqual(noise.terminals(netlist, "xcolumn.x105.msky130_fd_pr__nfet_g5v0d10v5"),
                              ["vdd", "vlog", "pd0"])
         with self.assertRaises(MeasureError):
-            characterise.terminals(NETLIST, "xbias.x105.msky130_fd_pr__nfet_g5v0d10v5")
+            noise.terminals(NETLIST, "xbias.x105.msky130_fd_pr__nfet_g5v0d10v5")
 
     def test_states_of_a_run(self):
-        states, celsius = characterise.noise_runs(noise_folder())
+        states, celsius = noise.noise_runs(noise_folder())
         self.assertEqual(celsius, 27.0)
         self.assertEqual(sorted(states), [(state, level) for state in ("chain", "reset", "signal") for level in (1e-9, 1e-7)])
         self.assertAlmostEqual(states["signal", 1e-9]["v2"], 1e-7 - 3e-8 + 4e-9, delta=1e-15)
@@ -275,43 +278,75 @@ class Noise(unittest.TestCase):
         path = noise_folder()
         (path / "noise_reset_1e-07.txt").unlink()
         with self.assertRaises(MeasureError):
-            characterise.noise_runs(path)
+            noise.noise_runs(path)
 
     def test_missing_density_fails(self):
         path = noise_folder()
         log = (path / "run.log").read_text().replace("record chain_density iph=1e-07 f=1e6 v2_per_hz=1e-16\n", "")
         (path / "run.log").write_text(log)
         with self.assertRaises(MeasureError):
-            characterise.noise_runs(path)
+            noise.noise_runs(path)
 
     def test_repeated_density_fails(self):
         path = noise_folder()
         log = (path / "run.log").read_text().replace("f=1e6 v2_per_hz=1e-16", "f=1e4 v2_per_hz=1e-16", 1)
         (path / "run.log").write_text(log)
         with self.assertRaises(MeasureError):
-            characterise.noise_runs(path)
+            noise.noise_runs(path)
 
     def test_largest_share_in_either_order(self):
         lines = SHARES.splitlines()
         for text in ("\n".join(lines), "\n".join(lines[:1] + lines[:0:-1])):
             path = noise_folder(files={"noise_chain_1e-09.txt": text + "\n"})
-            states, _ = characterise.noise_runs(path)
+            states, _ = noise.noise_runs(path)
             self.assertEqual(states["chain", 1e-9]["largest"][0], "xcolumn.x105.msky130_fd_pr__nfet_g5v0d10v5")
 
+    def test_states_carry_the_gain_of_their_level(self):
+        path = noise_folder()
+        log = (path / "run.log").read_text().replace("iph=1e-07 f=1e4 hold_to_out=0.4", "iph=1e-07 f=1e4 hold_to_out=0.8")
+        (path / "run.log").write_text(log)
+        states, _ = noise.noise_runs(path)
+        self.assertEqual((states["signal", 1e-9]["hold_to_out"], states["signal", 1e-7]["hold_to_out"]), (0.4, 0.8))
+
+    def test_missing_or_garbled_gain_fails(self):
+        for old, new in (("record signal_gain iph=1e-07 f=1e4 hold_to_out=0.4\n", ""),
+                         ("hold_to_out=0.4", "hold_to_out=-0.4"), ("hold_to_out=0.4", "hold_to_out=nan"),
+                         ("record signal_gain iph=1e-07", "record signal_gain iph=1e-09")):
+            path = noise_folder()
+            (path / "run.log").write_text((path / "run.log").read_text().replace(old, new, 1))
+            with self.assertRaises(MeasureError, msg=new):
+                noise.noise_runs(path)
+
     def test_estimate(self):
-        states = {("signal", 1e-9): {"v2": 4e-8}, ("reset", 1e-9): {"v2": 1e-8}, ("chain", 1e-9): {"v2": 2e-8}}
-        gains = {"gain_sample": 0.8, "gain_buffer": 0.5, "gain_follower": 0.9}
-        found = characterise.noise_estimate(states, 27.0, gains, {1e-9: 0.07})
+        states = {("signal", 1e-9): {"v2": 4e-8, "hold_to_out": 0.4}, ("reset", 1e-9): {"v2": 1e-8},
+                  ("chain", 1e-9): {"v2": 2e-8}}
+        found = characterise.noise_estimate(states, 27.0, {1e-9: 0.07})
         hold_kt = 1.380649e-23 * 300.15 / 0.5e-12
         total = 0.16 * (5e-8 + 2 * hold_kt) + 2e-8
         self.assertAlmostEqual(found[0]["total"], math.sqrt(total), delta=1e-12)
         self.assertAlmostEqual(found[0]["decades"], math.sqrt(total) / 0.07, delta=1e-9)
         self.assertAlmostEqual(found[0]["holds"], 0.4 * math.sqrt(2 * hold_kt), delta=1e-12)
+        self.assertAlmostEqual(found[0]["signal"], 0.4 * math.sqrt(4e-8), delta=1e-12)
+        self.assertAlmostEqual(found[0]["chain"], math.sqrt(2e-8), delta=1e-12)
+
+    def test_estimate_grows_with_temperature(self):
+        states = {("signal", 1e-9): {"v2": 0.0, "hold_to_out": 1.0}, ("reset", 1e-9): {"v2": 0.0},
+                  ("chain", 1e-9): {"v2": 0.0}}
+        cold, hot = (noise.estimate(states, celsius)[0]["total"] for celsius in (-40.0, 85.0))
+        self.assertAlmostEqual(hot / cold, math.sqrt(358.15 / 233.15), places=9)
 
     def test_missing_state_fails(self):
-        states = {("signal", 1e-9): {"v2": 4e-8}, ("chain", 1e-9): {"v2": 2e-8}}
+        states = {("signal", 1e-9): {"v2": 4e-8, "hold_to_out": 1.0}, ("chain", 1e-9): {"v2": 2e-8}}
         with self.assertRaises(MeasureError):
-            characterise.noise_estimate(states, 27.0, {"gain_sample": 1, "gain_buffer": 1}, {1e-9: 0.07})
+            characterise.noise_estimate(states, 27.0, {1e-9: 0.07})
+        with self.assertRaises(MeasureError):
+            noise.estimate({}, 27.0)
+
+    def test_falling_slope_fails(self):
+        states = {("signal", 1e-9): {"v2": 4e-8, "hold_to_out": 1.0}, ("reset", 1e-9): {"v2": 1e-8},
+                  ("chain", 1e-9): {"v2": 2e-8}}
+        with self.assertRaises(MeasureError):
+            characterise.noise_estimate(states, 27.0, {1e-9: -0.07})
 
 
 class Dark(unittest.TestCase):
