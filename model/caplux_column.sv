@@ -25,6 +25,8 @@ module caplux_column (
     input  real              offset [16],
     input  real              low,
     input  real              high,
+    input  real              noise,        // read noise at out, V rms
+    input  wire logic [31:0] seed,         // of the read noise
     output var  real         pd [16],
     output var  real         out
 );
@@ -45,6 +47,6 @@ module caplux_column (
         );
     end
 
-    caplux_readout readout (.sel_n, .park_n, .shs, .shr, .pd, .gain, .offset, .out);
+    caplux_readout readout (.sel_n, .park_n, .shs, .shr, .pd, .gain, .offset, .noise, .seed, .out);
 
 endmodule

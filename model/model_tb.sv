@@ -17,7 +17,7 @@ module model_tb;
     caplux_column column (
         .rst_n, .sel_n, .cal_en, .park_n, .shs, .shr, .cal_lo, .cal_hi, .cal_pre, .refresh,
         .vdd, .light, .capacitance, .dark, .nphit, .vlog, .kick, .ron, .gain, .offset,
-        .low, .high, .pd, .out
+        .low, .high, .noise (0.0), .seed (32'd0), .pd, .out
     );
 
     integer events;

@@ -2,11 +2,16 @@
 
 import math
 import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import noise  # noqa: E402
+
 MODEL = [ROOT / "model" / name for name in
          ("caplux_pixel.sv", "caplux_calibration_source.sv", "caplux_readout.sv", "caplux_column.sv")]
 
@@ -55,6 +60,82 @@ class Pixel(unittest.TestCase):
         signal = 2.3 - 0.04 * math.log(10)
         reset = 3.3 - 1000 * 10e-9
         self.check("out", 1.6 + 0.8 * (reset - signal))
+
+
+def noise_reads(rms, seed, reads):
+    result = run("noise_check", [ROOT / "model" / "caplux_readout.sv", ROOT / "tests" / "cases" / "model" / "noise_check.sv"],
+                 [f"+noise={rms!r}", f"+seed={seed}", f"+reads={reads}"])
+    found = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words and words[0] == "read":
+            found[int(words[1]), int(words[2])] = float(words[3])
+    if len(found) != 3 * reads:
+        raise AssertionError(f"noise_check gave {len(found)} reads: {result.stdout[-300:]}{result.stderr[-300:]}")
+    return found
+
+
+class ReadNoise(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.reads = noise_reads(0.4e-3, 7, 2000)
+
+    def test_the_model_draws_what_the_bench_draws(self):
+        for (row, index), value in self.reads.items():
+            if index < 100:
+                self.assertAlmostEqual(value, 0.4e-3 * noise.gaussian(7, row, index), delta=1e-15, msg=(row, index))
+
+    def test_rms_over_many_reads_is_the_asked_rms(self):
+        for row in (0, 1, 5):
+            values = [self.reads[row, index] for index in range(2000)]
+            rms = math.sqrt(sum(value * value for value in values) / len(values))
+            self.assertLess(abs(rms / 0.4e-3 - 1), 0.05, msg=row)
+            self.assertLess(abs(sum(values) / len(values)), 3 * 0.4e-3 / math.sqrt(len(values)), msg=row)
+
+    def test_every_read_and_row_draws_anew(self):
+        values = list(self.reads.values())
+        self.assertEqual(len(set(values)), len(values))
+        for row, other in ((0, 1), (1, 5)):
+            first = [self.reads[row, index] for index in range(2000)]
+            second = [self.reads[other, index] for index in range(2000)]
+            correlation = sum(a * b for a, b in zip(first, second)) / math.sqrt(
+                sum(a * a for a in first) * sum(b * b for b in second))
+            self.assertLess(abs(correlation), 0.1)
+
+    def test_a_seed_repeats_and_another_seed_differs(self):
+        again, other = noise_reads(0.4e-3, 7, 50), noise_reads(0.4e-3, 8, 50)
+        self.assertEqual(again, {key: value for key, value in self.reads.items() if key[1] < 50})
+        self.assertTrue(all(other[key] != again[key] for key in again))
+
+    def test_zero_rms_gives_silent_reads(self):
+        self.assertTrue(all(value == 0.0 for value in noise_reads(0.0, 7, 50).values()))
+
+
+class Gaussian(unittest.TestCase):
+    def test_standard_normal_over_many_draws(self):
+        values = [noise.gaussian(11, stream, index) for stream in range(4) for index in range(10000)]
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
+        self.assertLess(abs(mean), 0.02)
+        self.assertLess(abs(sigma - 1), 0.02)
+        beyond = sum(abs(value) > 2 for value in values) / len(values)
+        self.assertAlmostEqual(beyond, 0.0455, delta=0.005)
+
+    def test_neighbouring_keys_are_independent(self):
+        for step in ((0, 1), (1, 0)):
+            first = [noise.gaussian(3, stream, index) for stream in range(50) for index in range(100)]
+            second = [noise.gaussian(3, stream + step[0], index + step[1]) for stream in range(50) for index in range(100)]
+            correlation = sum(a * b for a, b in zip(first, second)) / len(first)
+            self.assertLess(abs(correlation), 0.05, msg=step)
+        self.assertNotEqual(noise.gaussian(3, 0, 0), noise.gaussian(4, 0, 0))
+
+    def test_repeatable(self):
+        self.assertEqual(noise.gaussian(5, 2, 9), noise.gaussian(5, 2, 9))
+
+    def test_a_key_past_64_bits_fails(self):
+        for key in ((-1, 0, 0), (0, 1 << 64, 0)):
+            with self.assertRaises(ValueError):
+                noise.gaussian(*key)
 
 
 class Parameters(unittest.TestCase):
