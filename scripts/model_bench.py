@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,7 +15,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 
 import make_rig  # noqa: E402
+import noise  # noqa: E402
 import caplux_cal  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 ROWS = range(16)
 CYCLE = make_rig.CYCLE_US
@@ -45,6 +48,14 @@ WAIT_MARGIN = 1.2
 WAIT_SLACK = 2.0   # us
 SIZING_CURRENTS = (STEP_CURRENT, 100e-9)
 RATIO_RANGE = (5.0, 20.0)
+
+# The calibration takes FRAMES frames of each measurement; the first N of them are averaged for
+# each N of FRAME_COUNTS, and CALIBRATION_FRAMES is the one that the datasheet recommends and the
+# rows judge. The reads that the calibration corrects are one frame each, as an image's are.
+FRAMES = 16
+FRAME_COUNTS = (1, 2, 4, 8, 16)
+CALIBRATION_FRAMES = 8
+LABELS = caplux_cal.MEASUREMENTS + [f"read_{index}" for index in range(len(READ_CURRENTS))]
 
 
 @dataclass(frozen=True)
@@ -494,20 +505,21 @@ def model_samples(text, count):
     return values
 
 
-def calibration_reads(text):
-    """The calibration run's reads by (label, row), and each pixel's true slope and transition."""
+def calibration_reads(text, frames=FRAMES):
+    """The calibration run's reads by (label, frame, row), frames of each measurement and one of each
+    read, and each pixel's true slope and transition."""
     reads, slopes, transitions = {}, {}, {}
     for line in text.splitlines():
         words = line.split()
         if not words:
             continue
         if words[0] == "read":
-            if len(words) != 4:
+            if len(words) != 5:
                 raise ValueError(f"garbled model read: {line!r}")
-            key = (words[1], int(words[2]))
+            key = (words[1], int(words[2]), int(words[3]))
             if key in reads:
                 raise ValueError(f"model read {key} twice")
-            reads[key] = float(words[3])
+            reads[key] = float(words[4])
         elif words[0] == "pixel":
             if len(words) != 6 or words[2] != "slope" or words[4] != "transition":
                 raise ValueError(f"garbled model pixel line: {line!r}")
@@ -516,39 +528,62 @@ def calibration_reads(text):
     for value in list(reads.values()) + list(slopes.values()) + list(transitions.values()):
         if not math.isfinite(value):
             raise ValueError("the model gave a value that is not finite")
-    labels = ["dark", "linear_4", "linear_12", "log_low", "log_high"] + [f"read_{index}" for index in range(5)]
-    missing = [(label, row) for label in labels for row in ROWS if (label, row) not in reads]
-    if missing or sorted(slopes) != list(ROWS) or sorted(transitions) != list(ROWS):
-        raise ValueError(f"the model's calibration run lacks {missing[:3]} or a pixel's slope")
+    expected = {(label, frame, row) for label in LABELS for row in ROWS
+                for frame in range(frames if label in caplux_cal.MEASUREMENTS else 1)}
+    missing, extra = sorted(expected - set(reads)), sorted(set(reads) - expected)
+    if missing or extra or sorted(slopes) != list(ROWS) or sorted(transitions) != list(ROWS):
+        raise ValueError(f"the model's calibration run lacks {missing[:3]}, has {extra[:3]} too many, "
+                         "or lacks a pixel's slope")
     return reads, slopes, transitions
+
+
+def noisy_frames(reads, read_noise, seed, frames=FRAMES):
+    """Frames of the transistors' silent reads, keyed by (label, row): frames of each measurement and one
+    of each read, every one with its own draw of read noise (V rms)."""
+    found = {}
+    for (label, row), volts in reads.items():
+        position = LABELS.index(label)
+        for frame in range(frames if label in caplux_cal.MEASUREMENTS else 1):
+            found[label, frame, row] = volts + read_noise * noise.gaussian(seed, row, position * frames + frame)
+    return found
+
+
+def noise_seeds(corner, sample):
+    """Fixed seeds of the read noise, one for the model's reads and one for the transistors'."""
+    return {role: zlib.crc32(f"{corner} {sample} {role}".encode()) for role in ("model", "transistors")}
 
 
 # calibration of the model
 
-def calibrate(reads, slopes, folder, name="calibrated"):
-    """The library's four-measurement extraction and correction on one set of reads. Deviations
-    from the column mean are taken back to volts with the column's mean measured log gain and turned
-    into decades with the true mean slope, so a calibration gain that is wrong for every pixel alike
-    can't shrink them; such a gain is judged on its own against the true slope. The mean, not each
-    pixel's own gain, because a pixel whose gain reads low would shrink its own deviation. Returns
-    the worst deviation (inf when the library refuses the measurements, with its reason) and the
-    gain error."""
+def calibrate(reads, slopes, folder, name="calibrated", frames=1, read_noise=None):
+    """The library's four-measurement extraction and correction on one set of reads, from the first
+    frames frames of each measurement (keyed by label, frame and row). Deviations from the column mean
+    are taken back to volts with the column's mean measured log gain and turned into decades with the
+    true mean slope, so a calibration gain that is wrong for every pixel alike can't shrink them; such
+    a gain is judged on its own against the true slope. The mean, not each pixel's own gain, because a
+    pixel whose gain reads low would shrink its own deviation. Returns the worst deviation (inf when
+    the library refuses the measurements, with its reason) and the gain error."""
     settings = caplux_cal.Settings()
+    averaged = {(label, row): math.fsum(reads[label, frame, row] for frame in range(frames)) / frames
+                for label in caplux_cal.MEASUREMENTS for row in ROWS}
     true_slope = sum(slopes.values()) / len(slopes)
-    measured_slope = sum(reads[("log_high", row)] - reads[("log_low", row)] for row in ROWS) / (
+    measured_slope = sum(averaged["log_high", row] - averaged["log_low", row] for row in ROWS) / (
         len(ROWS) * math.log10(settings.ratio))
     gain_error = measured_slope / true_slope - 1.0
 
     table = Path(folder) / f"{name}_measurements.csv"
     with open(table, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["pixel", "dark", "linear_4", "linear_12", "log_low", "log_high"])
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["frames", frames])
+        if read_noise is not None:
+            writer.writerow(["read_noise", f"{read_noise:.4e}"])
+        writer.writerow(caplux_cal.FRAME_COLUMNS)
         for row in ROWS:
-            writer.writerow([row] + [f"{reads[(label, row)]:.9e}" for label in
-                                     ("dark", "linear_4", "linear_12", "log_low", "log_high")])
+            for frame in range(frames):
+                writer.writerow([row, frame] + [f"{reads[label, frame, row]:.9e}" for label in caplux_cal.MEASUREMENTS])
     try:
         parameters = caplux_cal.extract(caplux_cal.read_measurements(table), settings)
-        corrected = {(row, index): caplux_cal.correct(parameters[row], reads[(f"read_{index}", row)])
+        corrected = {(row, index): caplux_cal.correct(parameters[row], reads[f"read_{index}", 0, row])
                      for index in range(len(READ_CURRENTS)) for row in ROWS}
     except caplux_cal.CalibrationError as error:
         return math.inf, gain_error, f"the calibration refused the measurements: {error}"
@@ -568,6 +603,20 @@ def calibrate(reads, slopes, folder, name="calibrated"):
         return math.inf, gain_error, (f"the mean measured log gain is {100 * gain_error:+.1f}% from the true "
                                       "slope, so no calibrated deviation can be trusted")
     return worst, gain_error, ""
+
+
+def calibrate_frames(reads, slopes, folder, name, read_noise):
+    """The calibration with each count of FRAME_COUNTS, by count: (worst, gain error, reason). The
+    count that the rows judge writes name's files, every other count name_frames_N's."""
+    found = {}
+    for count in FRAME_COUNTS:
+        label = name if count == CALIBRATION_FRAMES else f"{name}_frames_{count}"
+        found[count] = calibrate(reads, slopes, folder, label, count, read_noise)
+    return found
+
+
+def decades(value):
+    return f"{value:.5f}" if math.isfinite(value) else "inf"
 
 
 def spice_cpu(text):
@@ -613,10 +662,16 @@ def main():
         print(f"spice_cpu_min = {sizing_cpu / 60:.3f}")
         return
 
+    # The read noise at this corner: the noise bench's static states on the same netlist, and the
+    # largest of its photocurrents' estimates on every read.
+    estimate, celsius, noise_cpu = noise.simulate(folder / "noise", header, netlist)
+    read_noise = max(entry["total"] for entry in estimate)
+    seeds = noise_seeds(os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_SEED", ""))
+
     plan = build_schedule(waits)
     levels, cpu = transistors(folder, "model", plan, header, netlist,
                               "characterisation, calibration slots and reads of the 16 pixels")
-    cpu += sizing_cpu
+    cpu += sizing_cpu + noise_cpu
     with open(folder / "transistors.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["probe", "volts"])
@@ -647,21 +702,25 @@ def main():
                 writer.writerow([label, f"{levels[label]:.6f}", f"{replay[number]:.6f}",
                                  f"{1000 * (replay[number] - levels[label]):.3f}"])
 
-    # the model through the sequencer's own frames, calibrated by the library
+    # the model through the sequencer's own frames, with read noise, calibrated by the library
     text = icarus(folder, "calibration_tb", MODEL + [ROOT / "rtl" / "sequencer.sv",
                                                      ROOT / "model" / "calibration_tb.sv"],
-                  ["+parameters=model_parameters.txt"])
+                  ["+parameters=model_parameters.txt", f"+frames={FRAMES}", f"+noise={read_noise:.6e}",
+                   f"+seed={seeds['model']}"])
     reads, slopes, transitions = calibration_reads(text)
-    worst, gain_error, reason = calibrate(reads, slopes, folder)
+    model_table = calibrate_frames(reads, slopes, folder, "calibrated", read_noise)
+    worst, gain_error, reason = model_table[CALIBRATION_FRAMES]
     logs = [math.log10(value) for value in transitions.values()]
     mean = sum(logs) / len(logs)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in logs) / (len(logs) - 1))
 
-    # the same calibration on the transistors' own reads, for the datasheet
+    # the same calibration on the transistors' own reads, each frame with its own read noise
     measured = {(label.split("/")[0], int(label.split("/")[1])): value for label, value in levels.items()
                 if label.endswith("/out") and not label.startswith(("characterise", "check"))}
     fitted = {row: values["gain"] * values["nphit"] * math.log(10) for row, values in pixels.items()}
-    transistor_worst, _, transistor_reason = calibrate(measured, fitted, folder, "transistors_calibrated")
+    transistor_table = calibrate_frames(noisy_frames(measured, read_noise, seeds["transistors"]), fitted,
+                                        folder, "transistors_calibrated", read_noise)
+    transistor_worst, _, transistor_reason = transistor_table[CALIBRATION_FRAMES]
 
     check = abs(levels[f"check/{CHECK_ROW}/out"] - levels[f"read_0/{CHECK_ROW}/out"])
     print(f"sizing: C at pd up to {waits.capacitance * 1e15:.2f} fF, fall to the log level at 10 nA up to "
@@ -669,6 +728,20 @@ def main():
     print(f"waits from a release to the end of SHS: {waits.settle(1e-9):.1f} us at 1 nA, "
           f"{waits.settle(3.16e-9):.1f} us at 3.16 nA (the log injection gives 45 us)")
     print(f"source currents from the characterisation: {source[0]:.4e} A and {source[1]:.4e} A")
+    print(f"read noise at out at {celsius:g} C (noise bench's static states, {noise_cpu:.1f} s): " + "; ".join(
+        f"{1e6 * entry['total']:.1f} uV at {entry['iph']:.3g} A (signal {1e6 * entry['signal']:.0f}, reset "
+        f"{1e6 * entry['reset']:.0f}, holds {1e6 * entry['holds']:.0f}, chain {1e6 * entry['chain']:.0f}, "
+        f"hold to out {entry['hold_to_out']:.3f})" for entry in estimate))
+    print(f"read_noise_uv = {1e6 * read_noise:.2f}")
+    print(f"read noise seeds: model {seeds['model']}, transistors {seeds['transistors']}")
+    print("calibrated error against frames averaged of each measurement, model and transistors (decade):")
+    for count in FRAME_COUNTS:
+        print(f"  {count:2d} frames: {decades(model_table[count][0])}  {decades(transistor_table[count][0])}"
+              + ("  (judged)" if count == CALIBRATION_FRAMES else ""))
+    for count in FRAME_COUNTS:
+        print(f"frames_{count}_cal_error_dec = {decades(model_table[count][0])}")
+        print(f"frames_{count}_transistor_cal_error_dec = {decades(transistor_table[count][0])}")
+    print(f"calibration_frames = {CALIBRATION_FRAMES}")
     print(f"model_error_mv = {1000 * max(log_region):.3f}")
     print(f"linear_error_mv = {1000 * max(linear_region):.3f}")
     print(f"check_error_mv = {1000 * check:.3f}")
@@ -687,6 +760,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, RuntimeError, KeyError) as error:
+    except (OSError, ValueError, RuntimeError, KeyError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

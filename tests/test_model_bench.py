@@ -8,7 +8,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
+import caplux_cal  # noqa: E402
 import model_bench  # noqa: E402
+import noise  # noqa: E402
 
 # the extracted column at ss_cold: 46.5 fF at pd, 1.2 V to the log level at 10 nA
 WAITS = model_bench.Waits(capacitance=46.5e-15, span=1.2, nphit=0.031)
@@ -376,18 +378,28 @@ class Fit(unittest.TestCase):
 
 
 class ModelOutput(unittest.TestCase):
-    def test_calibration_reads_need_every_read(self):
+    def test_calibration_reads_need_every_read_and_frame(self):
         lines = [f"pixel {row} slope 7.0e-02 transition 3.0e-11" for row in model_bench.ROWS]
-        labels = ["dark", "linear_4", "linear_12", "log_low", "log_high"] + [f"read_{index}" for index in range(5)]
-        lines += [f"read {label} {row} 1.7" for label in labels for row in model_bench.ROWS]
-        reads, slopes, transitions = model_bench.calibration_reads("\n".join(lines))
-        self.assertEqual(len(reads), 160)
+        labels = ["dark", "linear_4", "linear_12", "log_low", "log_high"]
+        lines += [f"read {label} {frame} {row} 1.7" for label in labels for frame in range(3) for row in model_bench.ROWS]
+        lines += [f"read read_{index} 0 {row} 1.7" for index in range(5) for row in model_bench.ROWS]
+        reads, slopes, transitions = model_bench.calibration_reads("\n".join(lines), 3)
+        self.assertEqual(len(reads), 16 * (5 * 3 + 5))
+        self.assertEqual(reads["log_high", 2, 15], 1.7)
         with self.assertRaises(ValueError):
-            model_bench.calibration_reads("\n".join(lines[:-1]))
+            model_bench.calibration_reads("\n".join(lines[:-1]), 3)
         with self.assertRaises(ValueError):
-            model_bench.calibration_reads("\n".join(lines + ["read dark 3 nan"]))
+            model_bench.calibration_reads("\n".join(lines), 4)
         with self.assertRaises(ValueError):
-            model_bench.calibration_reads("\n".join(lines[:-1] + ["read read_4 15 1.7 extra"]))
+            model_bench.calibration_reads("\n".join(lines + ["read dark 3 0 1.7"]), 3)
+        with self.assertRaises(ValueError):
+            model_bench.calibration_reads("\n".join(lines + ["read read_0 1 0 1.7"]), 3)
+        with self.assertRaises(ValueError):
+            model_bench.calibration_reads("\n".join(lines + ["read dark 0 3 nan"]), 3)
+        with self.assertRaises(ValueError):
+            model_bench.calibration_reads("\n".join(lines[:-1] + ["read read_4 0 15 1.7 extra"]), 3)
+        with self.assertRaises(ValueError):
+            model_bench.calibration_reads("\n".join(lines[:-1] + ["read read_4 15 1.7"]), 3)
 
     def test_samples_must_all_arrive(self):
         self.assertEqual(model_bench.model_samples("sample 0 1.5\nsample 1 2.5\n", 2), {0: 1.5, 1: 2.5})
@@ -401,9 +413,6 @@ class ModelOutput(unittest.TestCase):
         with self.assertRaises(ValueError):
             model_bench.spice_cpu("no time here\n")
 
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 def ideal_reads(ratio=10.0, nudge=None):
@@ -427,10 +436,21 @@ def ideal_reads(ratio=10.0, nudge=None):
     return reads, slopes
 
 
+def framed(reads, frames=1, offsets=None):
+    """Reads keyed by (label, row) as frames of each measurement and one frame of each read, frame f of a
+    measurement moved by offsets[(label, f, row)] volts."""
+    found = {}
+    for (label, row), volts in reads.items():
+        for frame in range(frames if label in caplux_cal.MEASUREMENTS else 1):
+            found[label, frame, row] = volts + (offsets or {}).get((label, frame, row), 0.0)
+    return found
+
+
 class Calibrate(unittest.TestCase):
-    def run_calibration(self, reads, slopes):
+    def run_calibration(self, reads, slopes, frames=1, read_noise=None, offsets=None):
         with tempfile.TemporaryDirectory() as folder:
-            return model_bench.calibrate(reads, slopes, folder)
+            return model_bench.calibrate(framed(reads, frames, offsets), slopes, folder, frames=frames,
+                                         read_noise=read_noise)
 
     def test_ideal_pixels_calibrate_to_nothing(self):
         worst, gain_error, reason = self.run_calibration(*ideal_reads())
@@ -479,3 +499,89 @@ class Calibrate(unittest.TestCase):
         self.assertEqual(worst, math.inf)
         self.assertLess(gain_error, -0.9)
         self.assertIn("refused", reason)
+
+    def test_frames_are_averaged(self):
+        # three of pixel 3's eight log high frames read 8, -2 and 2 mV off, so the mean sits 1 mV high,
+        # as one frame 1 mV high would
+        reads, slopes = ideal_reads()
+        offsets = {("log_high", 5, 3): 0.008, ("log_high", 6, 3): -0.002, ("log_high", 7, 3): 0.002}
+        worst, gain_error, reason = self.run_calibration(reads, slopes, 8, 0.002, offsets)
+        self.assertEqual(reason, "")
+        self.assertAlmostEqual(gain_error, 0.001 / 16 / (sum(slopes.values()) / 16), places=9)
+        shifted = dict(reads)
+        shifted["log_high", 3] += 0.001
+        expected, _, _ = self.run_calibration(shifted, slopes)
+        self.assertGreater(expected, 1e-3)
+        self.assertAlmostEqual(worst, expected, places=9)
+        self.assertLess(abs(expected - self.run_calibration(shifted, slopes, 8, 0.002)[0]), 1e-9)
+
+    def test_a_frame_past_the_read_noise_is_refused(self):
+        reads, slopes = ideal_reads()
+        worst, _, reason = self.run_calibration(reads, slopes, 4, 0.4e-3, {("log_low", 2, 11): 0.003})
+        self.assertEqual(worst, math.inf)
+        self.assertIn("pixel 11 log_low", reason)
+
+    def test_every_count_of_frames_and_the_judged_files(self):
+        reads, slopes = ideal_reads()
+        with tempfile.TemporaryDirectory() as folder:
+            found = model_bench.calibrate_frames(framed(reads, model_bench.FRAMES), slopes, folder, "calibrated", 0.4e-3)
+            names = sorted(path.name for path in Path(folder).iterdir())
+        self.assertEqual(sorted(found), list(model_bench.FRAME_COUNTS))
+        self.assertTrue(all(value[0] < 1e-6 for value in found.values()))
+        self.assertIn("calibrated_measurements.csv", names)
+        others = [count for count in model_bench.FRAME_COUNTS if count != model_bench.CALIBRATION_FRAMES]
+        for count in others:
+            self.assertIn(f"calibrated_frames_{count}_measurements.csv", names)
+        self.assertNotIn(f"calibrated_frames_{model_bench.CALIBRATION_FRAMES}.csv", names)
+        self.assertIn(model_bench.CALIBRATION_FRAMES, model_bench.FRAME_COUNTS)
+        self.assertEqual(max(model_bench.FRAME_COUNTS), model_bench.FRAMES)
+
+    def test_noise_shrinks_with_the_frames_averaged(self):
+        reads, slopes = ideal_reads()
+        silent = {(label, row): volts for (label, row), volts in reads.items()}
+        frames = model_bench.noisy_frames(silent, 0.4e-3, 12345)
+        with tempfile.TemporaryDirectory() as folder:
+            found = model_bench.calibrate_frames(frames, slopes, folder, "calibrated", 0.4e-3)
+        errors = [found[count][0] for count in model_bench.FRAME_COUNTS]
+        self.assertTrue(all(0.005 < error < 0.1 for error in errors), errors)
+        self.assertGreater(errors[0], 1.5 * errors[-1])
+
+
+class ReadNoise(unittest.TestCase):
+    def silent(self):
+        return {(label, row): 1.6 + 0.01 * row + 0.1 * index
+                for index, label in enumerate(model_bench.LABELS) for row in model_bench.ROWS}
+
+    def test_frames_and_reads_each_draw_anew(self):
+        silent = self.silent()
+        found = model_bench.noisy_frames(silent, 0.4e-3, 99)
+        self.assertEqual(len(found), 16 * (5 * model_bench.FRAMES + 5))
+        draws = [value - silent[label, row] for (label, _, row), value in found.items()]
+        self.assertEqual(len(set(draws)), len(draws))
+        rms = math.sqrt(sum(value * value for value in draws) / len(draws))
+        self.assertLess(abs(rms / 0.4e-3 - 1), 0.05)
+
+    def test_seeded_and_repeatable(self):
+        silent = self.silent()
+        first = model_bench.noisy_frames(silent, 0.4e-3, 99)
+        self.assertEqual(first, model_bench.noisy_frames(silent, 0.4e-3, 99))
+        other = model_bench.noisy_frames(silent, 0.4e-3, 100)
+        self.assertTrue(all(other[key] != first[key] for key in first))
+        self.assertAlmostEqual(first["dark", 3, 7] - silent["dark", 7], 0.4e-3 * noise.gaussian(99, 7, 3), delta=1e-15)
+
+    def test_zero_rms_leaves_the_reads_silent(self):
+        silent = self.silent()
+        found = model_bench.noisy_frames(silent, 0.0, 99)
+        self.assertTrue(all(value == silent[label, row] for (label, _, row), value in found.items()))
+
+    def test_seeds_are_fixed_and_differ(self):
+        seeds = model_bench.noise_seeds("tt", "1")
+        self.assertEqual(seeds, model_bench.noise_seeds("tt", "1"))
+        self.assertNotEqual(seeds["model"], seeds["transistors"])
+        self.assertNotEqual(seeds, model_bench.noise_seeds("ss_cold", "1"))
+        self.assertNotEqual(seeds, model_bench.noise_seeds("tt", "2"))
+        self.assertTrue(all(0 <= value < 1 << 32 for value in seeds.values()))
+
+
+if __name__ == "__main__":
+    unittest.main()
