@@ -736,7 +736,8 @@ def main():
     print(f"read noise seeds: model {seeds['model']}, transistors {seeds['transistors']}")
     print("calibrated error against frames averaged of each measurement, model and transistors (decade):")
     for count in FRAME_COUNTS:
-        print(f"  {count:2d} frames: {decades(model_table[count][0])}  {decades(transistor_table[count][0])}"
+        print(f"  {count:2d} frame{'s' if count > 1 else ' '}: {decades(model_table[count][0])}  "
+              f"{decades(transistor_table[count][0])}"
               + ("  (judged)" if count == CALIBRATION_FRAMES else ""))
     for count in FRAME_COUNTS:
         print(f"frames_{count}_cal_error_dec = {decades(model_table[count][0])}")
