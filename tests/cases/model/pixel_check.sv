@@ -15,7 +15,7 @@ module pixel_check;
     caplux_column column (
         .rst_n, .sel_n, .cal_en, .park_n, .shs, .shr, .cal_lo, .cal_hi, .cal_pre, .refresh,
         .vdd, .light, .capacitance, .dark, .nphit, .vlog, .kick, .ron, .gain, .offset,
-        .low, .high, .pd, .out
+        .low, .high, .noise (0.0), .seed (32'd0), .pd, .out
     );
 
     // pd is brought up to date first; row -1 shows out
