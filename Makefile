@@ -57,16 +57,23 @@ calibration-files:
 	@for run in $(MODEL_RUNS); do test -f $$run/transistors_calibrated_measurements.csv || { echo "no model bench run in $$run; run make check first" >&2; exit 1; }; done
 	$(PYTHON) scripts/calibration_files.py doc/calibration $(MODEL_RUNS)
 
-# caplux_cal installed with pip into a throwaway venv, then run on the shipped tt measurements.
-# Its build backend is the project's own (scripts/wheel_backend.py), so nothing is fetched.
+# caplux_cal installed with pip into a throwaway venv, then run on the shipped tt measurements,
+# on their first frame alone in the one-frame form, and on a copy whose frame count is wrong,
+# which must be refused with nothing written. Its build backend is the project's own
+# (scripts/wheel_backend.py), so nothing is fetched.
 PACKAGE := build/package
+SHIPPED := doc/calibration/measurements_tt.csv
 package-check:
 	rm -rf $(PACKAGE)
 	$(PYTHON) -m venv --without-pip $(PACKAGE)/venv
 	$(PYTHON) -m pip --python $(PACKAGE)/venv/bin/python install --quiet --no-index .
 	cd $(PACKAGE) && venv/bin/caplux-cal --help >/dev/null
-	cd $(PACKAGE) && venv/bin/caplux-cal extract $(CURDIR)/doc/calibration/measurements_tt.csv parameters_tt.csv
+	cd $(PACKAGE) && venv/bin/caplux-cal extract $(CURDIR)/$(SHIPPED) parameters_tt.csv
 	diff <(grep -v '^#' $(PACKAGE)/parameters_tt.csv) <(grep -v '^#' doc/calibration/parameters_tt.csv)
+	grep -v -e '^#' -e '^frames,' -e '^read_noise,' $(SHIPPED) | awk -F, 'NR == 1 || $$2 == 0' | cut -d, -f1,3- > $(PACKAGE)/one_frame.csv
+	cd $(PACKAGE) && venv/bin/caplux-cal extract one_frame.csv parameters_one_frame.csv
+	sed 's/^frames,\([0-9]*\)$$/frames,\10/' $(SHIPPED) > $(PACKAGE)/garbled.csv
+	cd $(PACKAGE) && ! venv/bin/caplux-cal extract garbled.csv refused.csv && test ! -e refused.csv
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)

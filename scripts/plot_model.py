@@ -28,6 +28,14 @@ def corner_of(folder):
     return Path(folder).name.split("_sample_")[0]
 
 
+def frames_of(folder):
+    """The frames of each measurement that a run's judged calibration averaged."""
+    for line in (Path(folder) / "calibrated_measurements.csv").read_text().splitlines():
+        if line.startswith("frames,"):
+            return int(line.split(",")[1])
+    raise SystemExit(f"plot_model: {folder} names no frames")
+
+
 def main():
     if len(sys.argv) < 3:
         raise SystemExit(__doc__)
@@ -61,8 +69,12 @@ def main():
     # same calibration on the transistors' own reads
     figure, axes = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True, dpi=100)
     markers = {"tt": "o", "ss_cold": "v", "ff_hot": "^"}
-    for axis, name, title in ((axes[0], "calibrated.csv", "on the model (row calibrated_error)"),
-                              (axes[1], "transistors_calibrated.csv", "on the extracted column's own reads")):
+    frames = {frames_of(folder) for folder in folders}
+    if len(frames) != 1:
+        raise SystemExit("plot_model: the runs averaged different frames")
+    noisy = f"read noise on, {frames.pop()} frames averaged"
+    for axis, name, title in ((axes[0], "calibrated.csv", f"on the model, {noisy} (calibrated_error)"),
+                              (axes[1], "transistors_calibrated.csv", f"on the transistors' reads, {noisy}")):
         for folder in folders:
             corner = corner_of(folder)
             deviations = rows(Path(folder) / name)
@@ -73,7 +85,7 @@ def main():
                           markersize=3, color=f"C{index}",
                           label=f"{current * 1e9:g} nA" if folder == folders[0] else None)
         axis.set_ylabel("deviation (mdecade)")
-        axis.set_title(f"calibrated error per pixel {title}", fontsize=9)
+        axis.set_title(f"calibrated error per pixel {title}", fontsize=8)
     axes[0].legend(fontsize=7, ncol=5, loc="lower center")
     axes[1].set_xlabel("pixel (" + ", ".join(f"{corner_of(f)} {markers.get(corner_of(f), 'o')}" for f in folders)
                        + "); the specification's limit is 100 mdecade")
