@@ -143,7 +143,7 @@ The current select is high for the whole frame: cal_hi in log high mode, cal_lo 
 | 96 | cal_pre high | |
 | valid | 111 to 125 | 47 to 125 |
 
-In the log modes the injection runs from the release at cycle 4 and is held until a cycle after SHS falls, because MLOG recharges a released pd towards the dark level within a microsecond; the signal sample ends 90 cycles (45 us) after the release. The two linear modes read at the same cycle, so the dark integration and the charge that the switches inject are equal in both and cancel in their difference. The frame after a calibration frame primes the pixels and is discarded, as is the first frame after reset. The four measurements are a dark frame (Idark), the two linear injections (the conversion gain), and the two log injections (log gain and offset).
+In the log modes the injection runs from the release at cycle 4 and is held until a cycle after SHS falls, because MLOG recharges a released pd towards the dark level within a microsecond; the signal sample ends 90 cycles (45 us) after the release. The two linear modes read at the same cycle, so the dark integration and the charge that the switches inject are equal in both and cancel in their difference. The frame that ends a run of calibration frames primes the pixels and is discarded, as is the first frame after reset. Frames of one calibration mode may follow each other with nothing between them, because each slot resets its row before it injects. The four measurements are a dark frame (Idark), the two linear injections (the conversion gain), and the two log injections (log gain and offset).
 
 ## Budgets
 
@@ -220,7 +220,7 @@ signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml
 | dark | row 0 read after a full 1 ms in the dark at 27 C and at 85 C, its two slots replayed as sources with the sequencer's timing because d_cosim can't start twice in one deck | dark_shift (stretch) | 2.0 min |
 | cal | row 15 reset, read at 3.16 nA and at 31.6 nA, then through its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | the project's own row cal_ratio (0.9 to 1.1) | 0.9 min |
 | inject | a 12-cycle linear injection into one pixel with cal held beforehand; pd's fall over 4 us against its fall over 2 us | the project's own row inject_linearity (1.8 to 2.2) | 0.5 min |
-| model | a short ngspice run for the waits, then one ngspice session a corner and mismatch sample on the extracted column, then the model and the calibration (see Model and calibration) | calibrated_error, model_agreement, transition_sigma; the project's own rows transistor_calibrated_error, slot_check and calibration_gain | 11.3 to 13.0 min |
+| model | a short ngspice run for the waits, the noise bench's static states for the read noise, then one ngspice session a corner and mismatch sample on the extracted column, then the model and the calibration with read noise on every read (see Model and calibration) | calibrated_error, model_agreement, transition_sigma; the project's own rows transistor_calibrated_error, slot_check and calibration_gain | 11.3 to 13.0 min, before the noise run (3.5 to 6.5 s) |
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus | sequencer_bench | a few seconds |
 | sequencer_flow | the stock OpenROAD flow on sky130hd, a trace of every output to its flip-flop, and OpenSTA at each corner with a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold; the project's own rows sequencer_registered_outputs and sequencer_hold_margin | about 5 min on two cores |
 
@@ -246,7 +246,7 @@ The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V 
 
 ## Model and calibration
 
-The real-number model (model/) is four SystemVerilog modules that run in Icarus. caplux_pixel holds the voltage at pd as the LLCMOS paper's Equation 1 gives it, in C, Idark, n phi_t and the log level at 1 nA (R0 in the paper's terms), with the reset release kick as a term of its own and the reset switch's resistance. Equation 1 is the exact solution of C dV/dt = R0 exp(-V / n phi_t) - I for a constant I, so the pixel restarts it at every event (a change of light or injection, a reset, a sampling edge) from the level it has reached. caplux_calibration_source steers ilo or ihi into the pixel whose cal_en is high, shared with MPRE while cal_pre is high. caplux_readout holds pd of the selected row at the falls of SHS and SHR, and gives out = offset + gain * (reset - signal) with that pixel's own offset and gain, the readout chain of the paper's Equation 4. caplux_column joins sixteen pixels, the source and the readout, and takes the sequencer's lines as they are. Its parameters come in as real arrays, which model/model_parameters.svh reads from a file, one line a pixel.
+The real-number model (model/) is four SystemVerilog modules that run in Icarus. caplux_pixel holds the voltage at pd as the LLCMOS paper's Equation 1 gives it, in C, Idark, n phi_t and the log level at 1 nA (R0 in the paper's terms), with the reset release kick as a term of its own and the reset switch's resistance. Equation 1 is the exact solution of C dV/dt = R0 exp(-V / n phi_t) - I for a constant I, so the pixel restarts it at every event (a change of light or injection, a reset, a sampling edge) from the level it has reached. caplux_calibration_source steers ilo or ihi into the pixel whose cal_en is high, shared with MPRE while cal_pre is high. caplux_readout holds pd of the selected row at the falls of SHS and SHR, and gives out = offset + gain * (reset - signal) with that pixel's own offset and gain, the readout chain of the paper's Equation 4, plus a Gaussian read noise of a given rms. Each read takes its own draw from a seed, the row and the count of that row's reads (splitmix64 over the three, then Box-Muller), so every read and frame has a draw of its own and a run repeats exactly; scripts/noise.py draws the same numbers in Python. An rms of zero leaves the reads silent, and the replay against the transistors (model_tb) runs that way. caplux_column joins sixteen pixels, the source and the readout, and takes the sequencer's lines as they are. Its parameters come in as real arrays, which model/model_parameters.svh reads from a file, one line a pixel.
 
 The model bench (scripts/model_bench.py, bench model) is one command bench a corner and mismatch sample. It writes its ngspice decks on the signed-off column netlist (the extracted column and the level shifter bank) and runs its characterisation, calibration and reads in one session, so the model is fitted to the same mismatch draws as the reads that it is compared with. Every logic line comes from a PWL source that follows the sequencer's own cycles inside each slot, with the 450 ns output delay. Only the waits are shorter than in a frame: a slot ends one cycle after its row is deselected, and a row is read again as soon as it has settled rather than a frame later. The main run takes about 5.3 ms:
 
@@ -259,9 +259,11 @@ The model bench (scripts/model_bench.py, bench model) is one command bench a cor
 
 The wait before a read covers the linear discharge from the kicked reset level to the log level, C (vdd + kick - V_log) / I, and four time constants C n phi_t / I, with 20% and 2 us of margin. C at pd follows the pixel's drawing and the corner, so the bench measures it on the same netlist before the main run, in a sizing run of 66 us: every row is released in the dark for the kick, then under 10 nA, where pd's fall over 2 us gives C, and held there until pd sits at its log level, then stepped to 100 nA for n phi_t. The same run injects the calibration source's low and then its high current into row 15 in the dark and takes each back to current through that row's log load; the four-measurement calibration assumes a ratio of 10, so a source whose ratio lies outside 5 to 20 ends the bench at once with cal_error_dec and transistor_cal_error_dec at inf and the ratio as the reason. The waits take the largest C, fall and n phi_t of the sixteen pixels, and the log level at another current follows from n phi_t. On today's pixel the sizing runs found at most 42.5 fF at tt (on 02e4265) and 46.8 fF at ss_cold (on 078e247), and the waits came to 64 and 75 us at 1 nA and 22 and 26 us at 3.16 nA. The bench prints both waits, and the second against the 45 us from the release to the end of SHS that a log injection gets, which sets the largest C that the sequencer's log calibration can serve. The log calibration slots keep the sequencer's 40 us injection, because at ss_cold the cal line, on which MCAL runs near the edge of saturation once pd is at the log level, settles more slowly than pd's own discharge, and a 5 us injection of 31.6 nA read up to 8 mV low.
 
+Between the sizing run and the main run the bench runs the noise bench's three static states (benches/noise.sp, see the characterisation document, section Noise) on the same netlist, corner and mismatch sample, with signoff's header and netlist in place of the deck's own copies of the cells. scripts/noise.py holds the estimate that the characterisation uses too: each state's integrated noise with the sampling switch's own share replaced by kT/C of its hold capacitor, referred to out with the gain from the S hold node to out that the same deck measures at 10 kHz. The largest of its three photocurrents' totals is the read noise of every read that the calibration takes or judges. The run takes 3.5 to 6.5 s of CPU, and it gave 393 to 396 uV at tt, 357 to 360 uV at ss_cold and 405 to 411 uV at ff_hot (model bench runs on 3abacba). The estimate leaves out pd's own reset kT/C, which only a read in the linear range carries.
+
 The model is then driven by the same edges and light in Icarus (model/model_tb.sv), and model_error_mv is its largest difference from the transistors over the reads and the two log calibration reads, the range from 1 nA to 100 nA. The linear reads (dark, linear 4 and 12) are printed as linear_error_mv and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level, which put it 10 to 45 mV off there. The slot check compares row 15's 1 nA read after the shortest integration that any read gets (the wait at 1 nA) with its read after 1 ms.
 
-For the calibration the model is read by the sequencer itself (model/calibration_tb.sv with rtl/sequencer.sv), in whole frames: a discarded first frame, the dark frame, linear 4, linear 12, log low and log high, each calibration frame followed by a discarded frame, and image frames at the five currents after a priming frame each. caplux_cal, a small Python package, extracts each pixel's conversion gain, zero level, Idark, log gain and log offset from the four measurements with the nominal 3.16 nA and ratio of 10, and corrects each read to photocurrent by inverting the output-referred response (the soft minimum of the linear and log branches). A pixel's deviation from the column mean is taken back to volts with the column's mean measured log gain and turned into decades with the model's true mean slope (gain times n phi_t times ln 10), so a calibration gain that is wrong for every pixel alike can't make the deviations look small. The mean is used and not the pixel's own measured gain, because a pixel whose gain reads low would otherwise shrink its own deviation. Such a shared gain error is judged on its own: the mean measured log gain must lie within 10% of the true slope (project row calibration_gain), and beyond that the bench prints cal_error_dec as inf with its reason. transition_sigma_dec is the sigma across pixels of the photocurrent at which Equation 1's two branches meet after 1 ms. The same calibration is also run on the transistors' own four measurements and reads, with the slope fitted in the characterisation as the true one, and printed as transistor_cal_error_dec. The specification's row 4 is set on the model, which the calibration inverts almost exactly, so the project holds the transistors' figure to the same 0.1 decade at every corner (row transistor_calibrated_error). caplux_cal refuses measurements that no caplux column could give (the datasheet, section Calibration), and the bench then prints inf with the reason.
+For the calibration the model is read by the sequencer itself (model/calibration_tb.sv with rtl/sequencer.sv), in whole frames with the read noise on: a discarded first frame, 16 dark frames, 16 of linear 4, 16 of linear 12, 16 of log low and 16 of log high, each run of calibration frames followed by a discarded frame, and image frames at the five currents after a priming frame each, 95 frames in about 3 s. caplux_cal, a small Python package, averages the first N frames of each measurement, extracts each pixel's conversion gain, zero level, Idark, log gain and log offset from the four means with the nominal 3.16 nA and ratio of 10, and corrects each read to photocurrent by inverting the output-referred response (the soft minimum of the linear and log branches). Each read that it corrects is one frame, as in an image. The bench does this for N of 1, 2, 4, 8 and 16 and prints the table of the datasheet's section Calibration (frames_N_cal_error_dec and frames_N_transistor_cal_error_dec); N = 8, the datasheet's recommendation, gives the figures that the rows judge and the files that doc/calibration/ ships. A pixel's deviation from the column mean is taken back to volts with the column's mean measured log gain and turned into decades with the model's true mean slope (gain times n phi_t times ln 10), so a calibration gain that is wrong for every pixel alike can't make the deviations look small. The mean is used and not the pixel's own measured gain, because a pixel whose gain reads low would otherwise shrink its own deviation. Such a shared gain error is judged on its own: the mean measured log gain must lie within 10% of the true slope (project row calibration_gain), and beyond that the bench prints cal_error_dec as inf with its reason. transition_sigma_dec is the sigma across pixels of the photocurrent at which Equation 1's two branches meet after 1 ms. The same calibration is also run on the transistors' own four measurements and reads, with the slope fitted in the characterisation as the true one, and printed as transistor_cal_error_dec. ngspice's devices are silent in transient, so the bench puts the same read noise on the transistors' reads, from a seed of their own: each measurement's one silent read becomes 16 frames, each with its own draw, and each read that is corrected gets one draw, so both rows see a read as a real column would give it. The seeds follow from the corner, the mismatch sample and the kind of read, and the bench prints them. The specification's row 4 is set on the model, which the calibration inverts almost exactly when its reads are silent, so the project holds the transistors' figure to the same 0.1 decade at every corner (row transistor_calibrated_error). caplux_cal refuses measurements that no caplux column could give (the datasheet, section Calibration), and the bench then prints inf with the reason.
 
 ## Sequencer verification
 

@@ -20,7 +20,7 @@ Each target of sim/datasheet.mk simulates its runs once, each into a folder of i
 | `make dark-temperature` | the dark output table and doc/figures/dark_temperature.png |
 | `make noise` | the noise table |
 
-Every run on this page but crosstalk was made on commit 00a9fb7, with this page's benches and scripts in the working tree, two simulations at a time on eight shared cores. The crosstalk runs were made on commit ed51cfd, on the pixel with its photodiode open to light, one simulation at a time (the make target runs the two side by side). CPU is ngspice's analysis time.
+Every run on this page but crosstalk and noise was made on commit 00a9fb7, with this page's benches and scripts in the working tree, two simulations at a time on eight shared cores. The crosstalk runs were made on commit ed51cfd, on the pixel with its photodiode open to light, one simulation at a time (the make target runs the two side by side). The noise run and the slope run at 27 C that its slopes come from were made on commit c43da58, on the pixel open to light, as `signoff sim sim/characterisation.toml noise --corner tt --out build/runs/noise` and `signoff sim sim/characterisation.toml slope --corner tt --out build/runs/slope`, then `python3 scripts/characterise.py noise build/runs/noise build/runs/slope` (the slope run at 27 C took 1.65 min). CPU is ngspice's analysis time.
 
 | folder | `signoff sim sim/characterisation.toml ...` | CPU a run |
 |---|---|---|
@@ -30,7 +30,7 @@ Every run on this page but crosstalk was made on commit 00a9fb7, with this page'
 | loop | `loop --corner tt` | 0.1 s |
 | crosstalk | `crosstalk_dark crosstalk_bright --corner tt -j 1` | 12.39 min (dark), 11.72 min (bright) |
 | dark_temperature | `dark_temperature --corner tt --at temp=-40,0,27,55,85 -j 2` | 0.23 to 0.32 min |
-| noise | `noise --corner tt` | 3.0 s |
+| noise | `noise --corner tt` | 4.2 s |
 
 ## Transfer curve
 
@@ -125,25 +125,27 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | reset | row 0 in reset, SHR closed | the R hold node | what C_R holds when SHR opens: the pixel in reset, the follower and the sink |
 | chain | both switches open | out | the two pfet followers, their loads and the buffer with its resistors |
 
-A hold node's noise in its tracking state, integrated over all frequencies, is what the capacitor keeps when its switch opens. The two samples of a read are taken 5.5 us apart by different states, so they are added as independent. The noise is integrated from 1 kHz (about the frame rate) to 1 GHz. The two sampled terms are referred to out with the gain from a hold node to out (0.938, from the slope run at 27 C).
+A hold node's noise in its tracking state, integrated over all frequencies, is what the capacitor keeps when its switch opens. The two samples of a read are taken 5.5 us apart by different states, so they are added as independent. The noise is integrated from 1 kHz (about the frame rate) to 1 GHz. The two sampled terms are referred to out with the gain from the S hold node to out, which the bench measures in the signal state with a small signal at 10 kHz (0.932 to 0.936 at tt; the R hold node floats there and its capacitor holds it still). The slope run's large-signal gains give 0.937 from 1 to 100 nA.
 
-The sampling switches' own noise is taken by hand as kT/C of 0.5 pF for each hold capacitor (91 uV each at 27 C). The bench prints every device's share (ngspice's `set sqrnoise`, V2), and scripts/characterise.py takes the switch devices' shares out of the signal and reset states before the kT/C terms go in, so no switch's model noise enters the total. This also keeps the kit's noise model of a fully-on nfet_g5v0d10v5 out of the figures. In these runs the sampling switches' nfets came out positive, and one device in every state came out negative: the nfet of the calibration source's cal_lo inverter, fully on with its drain at 0 V. Its share was below 1e-17 V2 and was counted as zero.
+The sampling switches' own noise is taken by hand as kT/C of 0.5 pF for each hold capacitor (91 uV each at 27 C). The bench prints every device's share (ngspice's `set sqrnoise`, V2), and the estimate takes the switch devices' shares out of the signal and reset states before the kT/C terms go in, so no switch's model noise enters the total. This also keeps the kit's noise model of a fully-on nfet_g5v0d10v5 out of the figures. In these runs the sampling switches' nfets came out positive, and one device in every state came out negative: the nfet of the calibration source's cal_lo inverter, fully on with its drain at 0 V. Its share was below 1e-17 V2 and was counted as zero.
+
+The estimate lives in scripts/noise.py, and scripts/characterise.py and the model bench both use it. The model bench runs the same three states at every corner and mismatch sample of its own, and puts the largest of the three totals on every read that its calibration takes or judges (the architecture document, section Model and calibration): 393 to 396 uV at tt, 357 to 360 uV at ss_cold and 405 to 411 uV at ff_hot (model bench runs on 3abacba).
 
 The light's own shot noise is not included, because the photocurrent source is ideal. In the log range it is about as large as MLOG's own share at pd.
 
-Results at tt and 27 C, from folder noise for the states and folder slope for the gains and the local slope (`make noise`):
+Results at tt and 27 C, from folder noise for the states and the gain and folder slope for the local slope (runs on c43da58, see Runs):
 
 | at out | 1 nA | 10 nA | 100 nA |
 |---|---|---|---|
-| signal sample, pixel side | 202 uV | 191 uV | 158 uV |
-| reset sample, pixel side | 118 uV | 118 uV | 118 uV |
-| kT/C of both hold capacitors | 121 uV | 121 uV | 121 uV |
-| followers and buffer | 324 uV | 324 uV | 324 uV |
-| total | 418 uV | 412 uV | 398 uV |
-| local log slope (slope run, 1/6 decade either side) | 61.9 mV/decade | 68.8 mV/decade | 67.9 mV/decade |
-| total, input-referred | 0.0067 decade | 0.0060 decade | 0.0059 decade |
-| the same in photocurrent | 1.6% | 1.4% | 1.4% |
+| signal sample, pixel side | 184 uV | 176 uV | 151 uV |
+| reset sample, pixel side | 113 uV | 113 uV | 113 uV |
+| kT/C of both hold capacitors | 120 uV | 120 uV | 120 uV |
+| followers and buffer | 314 uV | 314 uV | 313 uV |
+| total | 399 uV | 396 uV | 385 uV |
+| local log slope (slope run, 1/6 decade either side) | 59.1 mV/decade | 69.1 mV/decade | 67.9 mV/decade |
+| total, input-referred | 0.0067 decade | 0.0057 decade | 0.0057 decade |
+| the same in photocurrent | 1.6% | 1.3% | 1.3% |
 
-The noise of a read is about 0.4 mV rms at out, or 0.006 to 0.007 decade, three to five times below the pixel-to-pixel offset before calibration (1.3 to 2.0 mV sigma). The chain after the hold capacitors is the largest term. Its density at out is 359 nV/rtHz at 10 kHz and 133 nV/rtHz at 1 MHz, and the buffer's poly resistors give 234 uV of its 324 uV, most of it from the four 200 kOhm resistors. The largest single MOS shares at 10 nA are one of MLOG's two fingers in the signal state (113 uV at the hold), the follower MSF in the reset state (101 uV at the hold) and the buffer's bias master in the chain (115 uV at out). The bias master's share is its own channel noise, mirrored into the tail and output currents (the bench current into it is noiseless). A capacitor on ibias_buffer in the array's bias distribution would filter it.
+The noise of a read is about 0.4 mV rms at out, or 0.006 to 0.007 decade, three to five times below the pixel-to-pixel offset before calibration (1.3 to 2.0 mV sigma). The chain after the hold capacitors is the largest term. Its density at out is 359 nV/rtHz at 10 kHz and 133 nV/rtHz at 1 MHz, and the buffer's poly resistors give 234 uV of its 314 uV, most of it from the four 200 kOhm resistors. The largest single MOS shares at 10 nA are one of MLOG's two fingers in the signal state (103 uV at the hold), the follower MSF in the reset state (101 uV at the hold) and the buffer's bias master in the bias cell in the chain (78 uV at out). The bias master's share is its own channel noise, mirrored into the tail and output currents (the bench current into it is noiseless).
 
-In the linear range the pixel keeps the kT/C of its reset at pd from the release to the read. With 35 fF and the follower's gain (0.794) that adds 256 uV at out; the pixel opened to light holds 52 fF at tt, which gives 210 uV by the same formula (make noise was not run again on it). In the log range pd forgets it within a few time constants of C nUt / I, so it is not in the totals above.
+In the linear range the pixel keeps the kT/C of its reset at pd from the release to the read. With 52 fF at tt and the follower's gain (0.794) that adds 209 uV at out. In the log range pd forgets it within a few time constants of C nUt / I, so it is not in the totals above.

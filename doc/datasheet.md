@@ -40,7 +40,7 @@ The slice is drawn at the column pitch, 16 um wide and 747.7 um tall, under a me
 
 ## Sequencer
 
-rtl/sequencer.sv reads one row in each slot of 126 cycles at 2 MHz, so a frame is 2016 cycles (1.008 ms), and in image mode a row integrates for exactly 2000 cycles from the release of its reset to the end of its next signal sample. Its reset input is asserted at once and released through a two-flip-flop synchroniser, so the third clock edge after the release starts the first frame at row 0. The mode is taken at the first cycle of each frame, and codes 5 to 7 read as image. The first frame after reset and the frame after a calibration frame prime the pixels and are discarded. valid is high, and row gives the row, while out holds that row's value.
+rtl/sequencer.sv reads one row in each slot of 126 cycles at 2 MHz, so a frame is 2016 cycles (1.008 ms), and in image mode a row integrates for exactly 2000 cycles from the release of its reset to the end of its next signal sample. Its reset input is asserted at once and released through a two-flip-flop synchroniser, so the third clock edge after the release starts the first frame at row 0. The mode is taken at the first cycle of each frame, and codes 5 to 7 read as image. The first frame after reset primes the pixels and is discarded, and so is the frame that ends a run of calibration frames (see Calibration). valid is high, and row gives the row, while out holds that row's value.
 
 | mode | code | slot |
 |---|---|---|
@@ -65,13 +65,39 @@ caplux-cal correct parameters.csv reads.csv corrected.csv
 | linear_4, linear_12 | linear 4 (3), linear 12 (4) | the conversion gain, from their difference, so the charge that the switches share cancels, and the linear zero |
 | log_low, log_high | log low (1), log high (2) | the log gain and offset, from the 3.16 nA and 31.6 nA injections |
 
-The sequence is the first frame after reset (discarded), the dark frame, linear 4, a discarded frame, linear 12, a discarded frame, log low, a discarded frame, log high and a discarded frame. A discarded frame gives every pixel a full 1 ms integration again after the shortened one of a calibration frame. Each measurement is the value of out while valid is high for that pixel's row.
+Every read carries the column's read noise, about 0.4 mV rms at out (see For the array designer, Noise), so each measurement is taken in N frames and caplux_cal averages them. We recommend N = 8. The sequence is then the first frame after reset (discarded), N dark frames, N linear 4 frames, a discarded frame, N linear 12 frames, a discarded frame, N log low frames, a discarded frame, N log high frames and a discarded frame, 5N + 5 frames in all (45 frames, 45.4 ms, for N = 8). Frames of one calibration mode follow each other with no discarded frame between them, because every calibration slot resets its row before it injects and reads it. A discarded frame gives every pixel a full 1 ms integration again after the shortened one of a calibration frame. Each measurement is the value of out while valid is high for that pixel's row.
 
-Every file is CSV with a header line, and lines that begin with # may come before the header. Pixels are numbered 0 to 15.
+The calibrated error falls with N until the noise of the one frame of the read being corrected sets it. The table gives the largest deviation of a calibrated pixel from the column mean, 1 nA to 100 nA, with the read noise of the corner's estimate on every read, on the model and on the same calibration of the extracted column's own reads. Each read that is corrected is one frame, as in an image. Each entry is the range over the two mismatch samples of one model bench run at that corner (`signoff sim signoff/caplux.toml model --corner tt`, and ss_cold and ff_hot, on commit 3abacba), which prints the table:
 
-| file | column | unit |
+| frames of each measurement (N) | 1 | 2 | 4 | 8 | 16 |
+|---|---|---|---|---|---|
+| tt, model (read noise 393 and 396 uV) | 0.020 to 0.027 | 0.017 to 0.018 | 0.016 to 0.019 | 0.017 | 0.016 to 0.018 |
+| tt, extracted column | 0.018 to 0.028 | 0.020 | 0.017 to 0.021 | 0.017 to 0.021 | 0.016 to 0.017 |
+| ss_cold, model (357 and 360 uV) | 0.019 to 0.030 | 0.022 to 0.026 | 0.016 to 0.022 | 0.014 to 0.016 | 0.017 to 0.018 |
+| ss_cold, extracted column | 0.036 to 0.040 | 0.024 to 0.040 | 0.022 to 0.040 | 0.023 to 0.039 | 0.025 to 0.038 |
+| ff_hot, model (405 and 411 uV) | 0.021 to 0.025 | 0.016 to 0.018 | 0.014 to 0.016 | 0.012 to 0.017 | 0.013 to 0.017 |
+| ff_hot, extracted column | 0.018 to 0.025 | 0.015 to 0.016 | 0.015 | 0.014 to 0.016 | 0.012 to 0.016 |
+
+All figures are in decades, against the specification's 0.1. One frame of each measurement leaves up to 0.030 decade on the model. From N = 8 on, the model's figure no longer falls with N: it lies between 0.012 and 0.018 decade at N = 8 and 16 at every corner, about what the one read being corrected gives alone (0.36 to 0.41 mV rms is 0.005 to 0.007 decade at each corner's log slope, and the worst of the 80 reads lies near 2.7 times that). The extracted column at ss_cold stays near 0.04 decade at every N, because there the calibration's own error against the transistors (0.030 to 0.044 decade with silent reads, CI run on e1a1592) is larger than the noise. N = 8 leaves the worst corner 2.5 times inside the limit and costs 45 ms, and it is what the rows calibrated_error and transistor_calibrated_error judge.
+
+Every file is CSV with a header line, and lines that begin with # may come before the header. Pixels are numbered 0 to 15. A measurement file of N frames states N and the read noise against which its frames are judged, in two lines before its header, and gives each frame of a pixel its own line:
+
+```
+frames,8
+read_noise,3.9313e-04
+pixel,frame,dark,linear_4,linear_12,log_low,log_high
+0,0,1.623777959e+00,1.761481991e+00,1.959938850e+00,2.449363447e+00,2.518479180e+00
+0,1,1.623080239e+00,1.761080913e+00,1.959751513e+00,2.448377409e+00,2.517828680e+00
+...
+```
+
+A file of one frame may leave out both lines and the frame column, as in the first release of caplux_cal.
+
+| file | line or column | unit |
 |---|---|---|
-| measurements | pixel; dark, linear_4, linear_12, log_low, log_high | volts at out |
+| measurements | frames,N: the frames of each measurement, before the header (needed with the frame column) | |
+| | read_noise,V: the read noise at out, rms, before the header (needed for N of 2 or more) | V |
+| | pixel; frame, 0 to N - 1 (left out with one frame); dark, linear_4, linear_12, log_low, log_high | volts at out |
 | parameters | pixel | |
 | | v0, the linear zero (out with no injected charge) | V |
 | | k, the conversion gain | V/C |
@@ -82,13 +108,16 @@ Every file is CSV with a header line, and lines that begin with # may come befor
 | reads | pixel; label, any text that names the read; volts | V |
 | corrected | pixel; label; volts; log10_amps, the photocurrent | V; log10 of A |
 
-The linear reads carry the charge that the pixel's injection switch leaves on pd when it opens, and the dark frame does not. The idark that the extraction gives is therefore the dark current less that charge over the integration, and where the true dark current is small it sits below zero (-1.1 pA at tt in the shipped file, about 1.1 fC of switch charge). An image read carries no switch charge, and its correction uses only the dark level, k and the log branch, so the switch charge does not enter it.
+The linear reads carry the charge that the pixel's injection switch leaves on pd when it opens, and the dark frame does not. The idark that the extraction gives is therefore the dark current less that charge over the integration, and where the true dark current is small it sits below zero (-2.43 to -2.84 pA at tt and -2.20 to -2.50 pA at ss_cold in the shipped files, about 2.5 fC of switch charge, against the check's floor of -5 pA). An image read carries no switch charge, and its correction uses only the dark level, k and the log branch, so the switch charge does not enter it.
 
 A read at or below the pixel's dark level is corrected to the floor, log10_amps = -16 (1e-16 A), well below the 1 pA that the column resolves, and the summary line counts such reads. Every input is checked against what a caplux column can give, and a file that fails a check is refused with a message that names it, before anything is written:
 
 | check | range |
 |---|---|
 | every read and measurement | 0 to 3.6 V (a file in mV fails here) |
+| frames | a whole number of 1 or more, and every pixel has frames 0 to N - 1 once each |
+| read_noise | 1 uV to 10 mV (a figure in mV fails here) |
+| each frame of a measurement | within 6 times read_noise of the median of the pixel's frames of that measurement; the message names the pixel, the measurement and the frame |
 | conversion gain | 1 to 100 mV/fC |
 | log gain | 20 to 150 mV/decade (log reads 1 mV apart give 1 mV/decade) |
 | dark current | -5 to 50 pA at 1 ms (the same charge at another integration); a dark frame taken under light fails |
@@ -98,7 +127,7 @@ A read at or below the pixel's dark level is corrected to the floor, log10_amps 
 
 The nominal 3.16 nA, the ratio of 10, the 0.5 us cycle, the injection lengths of 4 and 12 cycles and the 1 ms integration are the defaults (--i-lo-na, --ratio, --cycle-us, --short-cycles, --long-cycles, --integration-us).
 
-doc/calibration/ holds one measurement file and the parameters extracted from it for each corner, from the model bench on the extracted column (first mismatch sample of the CI run on e1a1592, written by `make calibration-files`). For example, `caplux-cal extract doc/calibration/measurements_tt.csv parameters.csv` gives the parameters in doc/calibration/parameters_tt.csv.
+doc/calibration/ holds one measurement file of 8 frames and the parameters extracted from it for each corner, from the model bench on the extracted column, each frame with its own read noise (first mismatch sample of the model bench runs on commit 3abacba above, written by `make calibration-files`). For example, `caplux-cal extract doc/calibration/measurements_tt.csv parameters.csv` gives the parameters in doc/calibration/parameters_tt.csv.
 
 ## Results
 
@@ -110,7 +139,7 @@ Figures are output-referred with 1 ms integration, from the CI run on e1a1592, o
 | least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 51.3, 40.0, 57.9 | | tt, ss_cold, ff_hot |
 | log slope of each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 65.1 to 69.1 | | tt |
 | pixel-to-pixel sigma at 100 nA before calibration, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.33 to 2.08 | | tt |
-| deviation of a calibrated pixel from the column mean, 1 nA to 100 nA | at most 0.1 decade | | 0.0049 to 0.0054, 0.030 to 0.044, 0.0038 to 0.0048 (the same calibration on the transistors' own reads) | 0.00002, 0.00002, 0.00006 to 0.00011 | tt, ss_cold, ff_hot |
+| deviation of a calibrated pixel from the column mean, 1 nA to 100 nA, with read noise and 8 frames of each measurement (model bench runs on 3abacba) | at most 0.1 decade | | 0.0172 to 0.0212, 0.0235 to 0.0391, 0.0136 to 0.0158 (the same calibration on the transistors' own reads) | 0.0170 to 0.0171, 0.0141 to 0.0164, 0.0116 to 0.0166 | tt, ss_cold, ff_hot |
 | settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.68 | 0.75 | | ss_cold |
 | buffer phase margin with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.3, 84.2, 78.7 | | tt, ss_cold, ff_hot |
 | column power | at most 200 uW | 141.1 | 140.5 | | tt |
@@ -121,7 +150,7 @@ Figures are output-referred with 1 ms integration, from the CI run on e1a1592, o
 | sequencer on sky130hd: route violations, setup and hold slack with a 5% derate, outputs not straight from a flip-flop | 0; at least 0 ns; 0 | | 0; 394.06 and 0.120 ns (after place and route); 0 of 59 | | slow and fast Liberty corners |
 | the middle column of three, its dark pixel with the neighbours' pixels of the same row dark and at 1 uA | at most 1 mV | | 0.107, 0.031, 0.112 (drawn three-column array) | | tt, ss_cold, ff_hot |
 
-Two mismatch samples give each model figure at each corner. The calibration on the model is near perfect because the model follows its own equations: what is left of row 4 on silicon is the model's error against the transistors (at most 4.9 mV, about 0.07 decade at 68 mV/decade) and what the calibration of the transistors' own reads shows (at most 0.044 decade, at ss_cold). The dark shift is a stretch row and is unmet.
+Two mismatch samples give each model figure at each corner. Row 4 is judged with the read noise of each corner's .noise estimate on every read, and with 8 frames of each calibration measurement averaged (see Calibration). With silent reads the calibration took the model back to its own equations within 0.00011 decade (CI run on e1a1592), so what row 4 shows now is the read noise. What is left of row 4 on silicon is that noise, the model's error against the transistors (at most 4.9 mV, about 0.07 decade at 68 mV/decade) and what the calibration of the transistors' own reads shows (at most 0.039 decade with read noise and 0.044 decade with silent reads, both at ss_cold). The dark shift is a stretch row and is unmet.
 
 | block | area (drawn) |
 |---|---|
@@ -162,7 +191,7 @@ The real-number model against the extracted column at tt, 16 pixels at five curr
 
 ![model against transistors](figures/model_agreement.png)
 
-The calibrated error per pixel at the three corners, on the model (the specification's row 4) and on the transistors' own reads with the same calibration (model bench, CI run on e1a1592, first mismatch sample at each corner).
+The calibrated error per pixel at the three corners, on the model (the specification's row 4) and on the transistors' own reads with the same calibration, with read noise on every read and 8 frames of each measurement averaged (model bench runs on 3abacba, first mismatch sample at each corner).
 
 ![calibrated error per pixel](figures/calibrated_error.png)
 
@@ -198,10 +227,10 @@ A bright array makes a pixel just above the bend read low, by up to 0.072 decade
 
 **Dark level against temperature.** The dark output after 1 ms at tt and 3.3 V (make dark-temperature) is 1.589, 1.624, 1.614, 1.626 and 1.813 V at -40, 0, 27, 55 and 85 C. It stays within 37 mV up to 55 C; above that the diode's leakage takes over. In an array the dark level of each column should be taken from dark rows or a dark frame at the operating temperature, as the calibration does.
 
-**Noise (an estimate).** ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in three static states (the signal sample, the reset sample, and the followers and buffer with both switches open), with kT/C of each 0.5 pF hold capacitor added by hand (make noise). At tt it is about 0.4 mV rms at out, 0.0067 decade at 1 nA and 0.0059 decade at 100 nA (1.4 to 1.6% of the photocurrent). The followers and the buffer give the largest part (324 uV), most of it the buffer's four 200 kOhm resistors. In the linear range the reset kT/C at pd adds about 256 uV at out with the earlier 35 fF pixel, about 210 uV by the same formula with the 52 fF of the pixel open to light. doc/characterisation.md has the breakdown.
+**Noise (an estimate).** ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in three static states (the signal sample, the reset sample, and the followers and buffer with both switches open), with kT/C of each 0.5 pF hold capacitor added by hand (make noise). At tt it is about 0.4 mV rms at out, 0.0067 decade at 1 nA and 0.0057 decade at 100 nA (1.3 to 1.6% of the photocurrent, noise and slope runs on c43da58; the characterisation document, section Runs). The followers and the buffer give the largest part (314 uV), most of it the buffer's four 200 kOhm resistors. In the linear range the reset kT/C at pd adds about 209 uV at out with 52 fF at pd. The model bench makes the same estimate at every corner, 393 to 396 uV at tt, 357 to 360 uV at ss_cold and 405 to 411 uV at ff_hot (runs on 3abacba), and its calibration runs with it on every read, so the calibration averages 8 frames of each measurement (see Calibration). doc/characterisation.md has the breakdown.
 
 **Temperature and calibration.** The log gain moves by about 0.3% per kelvin, so a system that calibrates once must allow for it, or calibrate at its operating temperature.
 
 **Power.** 140.5 uW at tt and 3.3 V for the whole slice with the bias cell and its bias currents (frame bench, CI run on e1a1592), 126.4 uW at ss_cold and 156.2 uW at ff_hot. The level shifters and the sequencer are not included.
 
-**What the model leaves out.** The model is within 4.9 mV of the transistors from 1 nA to 100 nA at every corner (CI run on e1a1592). Its linear-range reads (the dark frame and the two linear injections) are 42 to 99 mV off, because it leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level; the calibration takes both out of a real column, since it measures them.
+**What the model leaves out.** The model is within 4.9 mV of the transistors from 1 nA to 100 nA at every corner (CI run on e1a1592). Its linear-range reads (the dark frame and the two linear injections) are 42 to 99 mV off, because it leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level; the calibration takes both out of a real column, since it measures them. Its read noise is independent from read to read at the rms of the log-range estimate. It carries no noise below about 1 kHz, which would be shared by neighbouring frames and would not average away over N frames, and no reset kT/C at pd, which a linear-range read also carries (about 0.2 mV at out) and which does not reach reads from 1 nA up.

@@ -94,5 +94,7 @@ Each entry is a failure that was met while building the column, with its cause a
 
 ## Calibration
 
+**Calibrated error on silent reads.** calibrated_error read 0.00002 to 0.00011 decade at every corner (CI run on e1a1592), because the model's reads carried no noise and the calibration took the model back to its own equations. It could not say how many frames a real calibration needs: with the read noise of the .noise estimate (about 0.4 mV rms at out) on every read, one frame of each measurement leaves up to 0.030 decade on the model and 0.040 on the transistors' reads at ss_cold (model bench runs on 3abacba). Fix: the model bench runs the noise bench's static states at its own corner and sample and puts that rms on every read of the model and of the transistors, each read with its own seeded draw; caplux_cal averages N frames of each measurement, stated in the file with the read noise against which they are judged; and the rows are judged at N = 8, where the calibration's share falls below the noise of the one read that is corrected.
+
 **A dark current below zero on the extracted column.** The extraction's dark current on the extracted column at tt came out at about -1.1 pA for every pixel. The linear reads carry the charge that MCAL leaves on pd when it opens (about 1 fC, 21 mV at out), and the dark frame does not, so the linear zero sits above the dark level. A check that refused every dark current below zero would have refused every real column. Fix: the check bounds the dark charge over the integration at -5 to 50 fC (-5 to 50 pA at 1 ms), which passes the switch charge and refuses a dark frame in the light or a garbled file, and the datasheet says what idark holds.
 
