@@ -263,7 +263,7 @@ Between the sizing run and the main run the bench runs the noise bench's three s
 
 The model is then driven by the same edges and light in Icarus (model/model_tb.sv), and model_error_mv is its largest difference from the transistors over the reads and the two log calibration reads, the range from 1 nA to 100 nA. The linear reads (dark, linear 4 and 12) are printed as linear_error_mv and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level, which put it 10 to 45 mV off there. The slot check compares row 15's 1 nA read after the shortest integration that any read gets (the wait at 1 nA) with its read after 1 ms.
 
-For the calibration the model is read by the sequencer itself (model/calibration_tb.sv with rtl/sequencer.sv), in whole frames with the read noise on: a discarded first frame, 16 dark frames, 16 of linear 4, 16 of linear 12, 16 of log low and 16 of log high, each run of calibration frames followed by a discarded frame, and image frames at the five currents after a priming frame each, 95 frames in about 3 s. caplux_cal, a small Python package, averages the first N frames of each measurement, extracts each pixel's conversion gain, zero level, Idark, log gain and log offset from the four means with the nominal 3.16 nA and ratio of 10, and corrects each read to photocurrent by inverting the output-referred response (the soft minimum of the linear and log branches). Each read that it corrects is one frame, as in an image. The bench does this for N of 1, 2, 4, 8 and 16 and prints the table of the datasheet's section Calibration (frames_N_cal_error_dec and frames_N_transistor_cal_error_dec); N = 8, the datasheet's recommendation, gives the figures that the rows judge and the files that doc/calibration/ ships. A pixel's deviation from the column mean is taken back to volts with the column's mean measured log gain and turned into decades with the model's true mean slope (gain times n phi_t times ln 10), so a calibration gain that is wrong for every pixel alike can't make the deviations look small. The mean is used and not the pixel's own measured gain, because a pixel whose gain reads low would otherwise shrink its own deviation. Such a shared gain error is judged on its own: the mean measured log gain must lie within 10% of the true slope (project row calibration_gain), and beyond that the bench prints cal_error_dec as inf with its reason. transition_sigma_dec is the sigma across pixels of the photocurrent at which Equation 1's two branches meet after 1 ms. The same calibration is also run on the transistors' own four measurements and reads, with the slope fitted in the characterisation as the true one, and printed as transistor_cal_error_dec. ngspice's devices are silent in transient, so the bench puts the same read noise on the transistors' reads, from a seed of their own: each measurement's one silent read becomes 16 frames, each with its own draw, and each read that is corrected gets one draw, so both rows see a read as a real column would give it. The seeds follow from the corner, the mismatch sample and the kind of read, and the bench prints them. The specification's row 4 is set on the model, which the calibration inverts almost exactly when its reads are silent, so the project holds the transistors' figure to the same 0.1 decade at every corner (row transistor_calibrated_error). caplux_cal refuses measurements that no caplux column could give (the datasheet, section Calibration), and the bench then prints inf with the reason.
+For the calibration the model is read by the sequencer itself (model/calibration_tb.sv with rtl/sequencer.sv), in whole frames with the read noise on: a discarded first frame, 16 dark frames, 16 of linear 4, 16 of linear 12, 16 of log low and 16 of log high, each run of injection frames followed by a discarded frame, and image frames at the five currents after a priming frame each, 95 frames in about 3 s. caplux_cal, a small Python package, averages the first N frames of each measurement, extracts each pixel's conversion gain, zero level, Idark, log gain and log offset from the four means with the nominal 3.16 nA and ratio of 10, and corrects each read to photocurrent by inverting the output-referred response (the soft minimum of the linear and log branches). Each read that it corrects is one frame, as in an image. The bench does this for N of 1, 2, 4, 8 and 16 and prints the table of the datasheet's section Calibration (frames_N_cal_error_dec and frames_N_transistor_cal_error_dec); N = 8, the datasheet's recommendation, gives the figures that the rows judge and the files that doc/calibration/ ships. A pixel's deviation from the column mean is taken back to volts with the column's mean measured log gain and turned into decades with the model's true mean slope (gain times n phi_t times ln 10), so a calibration gain that is wrong for every pixel alike can't make the deviations look small. The mean is used and not the pixel's own measured gain, because a pixel whose gain reads low would otherwise shrink its own deviation. Such a shared gain error is judged on its own: the mean measured log gain must lie within 10% of the true slope (project row calibration_gain), and beyond that the bench prints cal_error_dec as inf with its reason. transition_sigma_dec is the sigma across pixels of the photocurrent at which Equation 1's two branches meet after 1 ms. The same calibration is also run on the transistors' own four measurements and reads, with the slope fitted in the characterisation as the true one, and printed as transistor_cal_error_dec. ngspice's devices are silent in transient, so the bench puts the same read noise on the transistors' reads, from a seed of their own: each measurement's one silent read becomes 16 frames, each with its own draw, and each read that is corrected gets one draw, so both rows see a read as a real column would give it. The seeds follow from the corner, the mismatch sample and the kind of read, and the bench prints them. The specification's row 4 is set on the model, which the calibration inverts almost exactly when its reads are silent, so the project holds the transistors' figure to the same 0.1 decade at every corner (row transistor_calibrated_error). caplux_cal refuses measurements that no caplux column could give (the datasheet, section Calibration), and the bench then prints inf with the reason.
 
 ## Sequencer verification
 
