@@ -349,6 +349,25 @@ class Noise(unittest.TestCase):
             characterise.noise_estimate(states, 27.0, {1e-9: -0.07})
 
 
+class CommandDeck(unittest.TestCase):
+    def test_the_noise_deck_takes_signoffs_header_and_netlist(self):
+        deck = noise.command_deck(noise.DECK.read_text(), "/run/header.spice", "/run/cells.spice")
+        lines = deck.splitlines()
+        self.assertEqual(lines[0], noise.DECK.read_text().splitlines()[0])
+        self.assertEqual(lines[2:4], [".include /run/header.spice", ".include /run/cells.spice"])
+        self.assertNotIn("$ROOT", deck)
+        self.assertEqual(lines[lines.index(".control") + 1], "set num_threads=1")
+        self.assertIn("record signal_gain", deck)
+
+    def test_a_deck_without_its_cells_fails(self):
+        text = noise.DECK.read_text()
+        stripped = "\n".join(line for line in text.splitlines() if "$ROOT/cells/" not in line)
+        with self.assertRaises(MeasureError):
+            noise.command_deck(stripped, "h", "n")
+        with self.assertRaises(MeasureError):
+            noise.command_deck(text + "\n.include $ROOT/other.spice\n", "h", "n")
+
+
 class Dark(unittest.TestCase):
     def dark_folder(self, outputs):
         return folder({f"spec/dark_temperature/tt_temp_{celsius:.1f}/run.log":
