@@ -22,7 +22,7 @@ vhigh high 0 {vdd}
 vlow low 0 0
 
 * row 0 selected, every other row idle; cal_lo and cal_pre high, cal_hi low, dummy row parked
-vsel sel_n0 0 0
+vsel sel0 0 {vdd}
 vrst rst_n0 0 {vdd}
 vshs shs 0 0
 vshs_n shs_n 0 {vdd}
@@ -50,9 +50,9 @@ ipd15 pd15 0 0
 .include $ROOT/cells/column.spice
 xcolumn vdd 0 vdd vref bias_sink bias_sample bias_buffer bias_cal out pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 + pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 rst_n0 high high high high high high high high high high
-+ high high high high high sel_n0 high high high high high high high high high high high high high
-+ high high low low low low low low low low low low low low low low low low shs shs_n shr shr_n high
-+ low high high column
++ high high high high high sel0 low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low low low shs shs_n shr shr_n high
++ low high low column
 
 .control
 set sqrnoise

@@ -4,13 +4,13 @@ caplux pixel diode: capacitance at pd from a linear discharge, and the dark curr
 * column at a reset level (the dummy row holds it there), the cal line held. Reset is released
 * at 2 us through the driver's resistance.
 vsupply vdd 0 {vdd}
-xpixel vdd 0 vdd pd col cal rst_n sel_n cal_en pixel
+xpixel vdd 0 vdd pd col cal rst_n sel cal_en pixel
 vcol col 0 1.5
 vcal cal 0 {vdd / 2}
-vsel sel_drive 0 {vdd}
+vsel sel_drive 0 0
 vcal_en cal_en_drive 0 0
 vrst rst_drive 0 pwl 0 0 2u 0 2.005u {vdd}
-rsel sel_drive sel_n 1k
+rsel sel_drive sel 1k
 rcal_en cal_en_drive cal_en 1k
 rrst rst_drive rst_n 1k
 ipd pd 0 0

@@ -1,5 +1,5 @@
-* caplux pixel: linear-logarithmic, pfet reset to vdd, pfet drain select
-.subckt pixel vdd vss vlog pd col cal rst_n sel_n cal_en
+* caplux pixel: linear-logarithmic, pfet reset to vdd, native nfet select in the follower's source
+.subckt pixel vdd vss vlog pd col cal rst_n sel cal_en
 
 * reset
 XMRST pd rst_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.7 kOhm at ss_cold, so 1 uA sags the reset sample by under 2 mV
@@ -8,13 +8,12 @@ XMRST pd rst_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd
 XMLOG vdd vlog pd vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ log level 2.39 V at 30 pA (tt), 91 mV/decade; L = 1 for slope and matching
 
 * follower and row select
-XMSF drain pd col vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 1 keeps the reset column near 1.53 V at ss_cold, below the sampling pair's ceiling
-XMSEL drain sel_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain select, a few mV at 3 uA
+XMSF vdd pd mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drawn as two fingers of 1 um, so the diffusion stays 1 um tall and 3 um below the junction
+XMSEL mid sel col vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native, so a gate at vdd passes a column at the reset level; off with the gate at vss down to a 0.4 V column
 
 * calibration injection
 XMCAL pd cal_en cal vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drawn as MPRE in the calibration source, so it conducts at the level where MPRE held cal
 
-* photodiode and integration capacitor
-XDPD vss pd sky130_fd_pr__diode_pw2nd_05v5 area=20.01 perim=17.9 $ 4.6 x 4.35 um open to light, a 10% fill factor in the 16 x 12 um pixel
-XCPD pd vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ over the log load; C at pd 52 fF at tt and 57 fF at ss_cold, under the 90 fF that the 40 us log injection allows
+* photodiode, which is also the integration capacitor
+XDPD vss pd sky130_fd_pr__diode_pw2nd_05v5 area=39.0625 perim=25 $ 6.25 um square, centred and open to light; with no MIM, C at pd is about that of the 20 um2 junction and its MIM
 .ends

@@ -3,10 +3,10 @@
 import sys
 from pathlib import Path
 
-from .coverage import fill_factor, open_junction_um2, uncovered_diffusion_um2
+from .coverage import fill_factor, foreign_n_plus, open_junction_um2, uncovered_diffusion_um2
 from .kit import new_layout
 from .netlist import ROOT
-from .pixel import draw_pixel
+from .pixel import PIXEL_HEIGHT, draw_pixel
 from .level_shifter import draw_level_shifter
 from .calibration_source import draw_calibration_source
 from .column_sink import draw_column_sink
@@ -43,8 +43,14 @@ def main(argv):
         sheet = CELLS[name](layout)
         layout.write(str(folder / f"{name}.gds"))
         if name == "pixel":
-            print(f"pixel: open junction {open_junction_um2(sheet.cell):.2f} um2, "
-                  f"fill factor {100 * fill_factor(sheet.cell):.2f} %")
+            box = sheet.cell.dbbox()
+            left, bottom, right, top = sheet.junction
+            print(f"pixel: {box.width():g} x {box.height():g} um, opening centred at "
+                  f"({(left + right) / 2:g}, {(bottom + top) / 2:g}), open junction "
+                  f"{open_junction_um2(sheet.cell):.2f} um2, fill factor {100 * fill_factor(sheet.cell):.2f} %")
+            distances = foreign_n_plus(sheet.cell, sheet.junction, (box.width(), PIXEL_HEIGHT))
+            print("pixel: n+ of other nodes from the opening: "
+                  + ", ".join(f"{net} {gap:.2f} um" for net, gap in sorted(distances.items(), key=lambda item: item[1])))
         if name in ("column", "bias", "array"):
             print(f"{name}: diffusion outside the photodiodes that no metal covers "
                   f"{uncovered_diffusion_um2(sheet.cell):.2f} um2")

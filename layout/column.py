@@ -2,7 +2,7 @@
 
 from .kit import Sheet, new_layout, via2
 from .grid import CAL_TRACK, COL_TRACK, VDD_TRACK, VR_TRACK, VSS_TRACK, VS_TRACK, labels, midpoint, outline, track
-from .pixel import PIXEL_HEIGHT, ROW_LINES, draw_pixel
+from .pixel import PIXEL_HEIGHT, ROW_LINES, TRACKS as PIXEL_TRACKS, draw_pixel
 from .calibration_source import draw_calibration_source
 from .column_sink import draw_column_sink
 from .sampling_pair import draw_sampling_pair
@@ -55,7 +55,7 @@ def draw_column(layout):
 
     # blocks, with the tracks carried straight across each gap
     passing = {"sampling_pair": (VS_TRACK, VR_TRACK), "column_sink": (COL_TRACK,),
-               "calibration_source": (COL_TRACK,), "pixel": (COL_TRACK, CAL_TRACK)}
+               "calibration_source": (COL_TRACK,), "pixel": ()}
     gaps = []
     for block, above in zip(blocks, blocks[1:] + [pixel]):
         below = origin[block.name] + block.cell.dbbox().top
@@ -64,18 +64,26 @@ def draw_column(layout):
         sheet.place(block, 0.0, origin[block.name])
         gaps.append((below + origin[above.name]) / 2)
 
+    # The pixels carry col and cal in their left band, clear of the junction, so both jog there
+    # in the gap below the pixels: col lower, so that the two never cross.
+    below = origin["calibration_source"] + blocks[-1].cell.dbbox().top
+    for span, target, y in ((COL_TRACK, PIXEL_TRACKS["col"], below + 1.0), (CAL_TRACK, PIXEL_TRACKS["cal"], below + 2.0)):
+        track(sheet, span, below, y + 0.2)
+        sheet.box("met2", target[0], y - 0.2, span[1], y + 0.2)
+        track(sheet, target, y - 0.2, origin["pixel"])
+
     # 18 pixels in one orientation: the dummy row at the bottom, rows 0 to 15, the top dummy
     base = origin["pixel"]
     for row in range(ROWS + 2):
         sheet.place(pixel, 0.0, base + row * PIXEL_HEIGHT)
     top = base + (ROWS + 1) * PIXEL_HEIGHT
 
-    # Both dummies are held in reset with their switch off. The bottom one's select is park_n;
+    # Both dummies are held in reset with their switch off. The bottom one's select is park;
     # the top one is never selected.
     for line in ("rst_n", "cal_en"):
         for y in (base, top):
             via2(sheet, midpoint(VSS_TRACK), y + midpoint(ROW_LINES[line]))
-    via2(sheet, midpoint(VDD_TRACK), top + midpoint(ROW_LINES["sel_n"]))
+    via2(sheet, midpoint(VSS_TRACK), top + midpoint(ROW_LINES["sel"]))
 
     # light shield, open over the sixteen photodiodes and tied to vss in every gap
     x1, y1, x2, y2 = pixel.junction
@@ -87,11 +95,11 @@ def draw_column(layout):
     marks = labels(pixel)
     for row in range(ROWS):
         offset = base + (row + 1) * PIXEL_HEIGHT
-        for name in ("pd", "rst_n", "sel_n", "cal_en"):
+        for name in ("pd", "rst_n", "sel", "cal_en"):
             metal, x, y = marks[name][0]
             sheet.label(metal, x, offset + y, f"{name}{row}")
-    metal, x, y = marks["sel_n"][0]
-    sheet.label(metal, x, base + y, "park_n")
+    metal, x, y = marks["sel"][0]
+    sheet.label(metal, x, base + y, "park")
     for name in ("vdd", "vss", "vlog", "col", "cal"):
         metal, x, y = marks[name][0]
         sheet.label(metal, x, top - PIXEL_HEIGHT + y, name)

@@ -17,7 +17,7 @@ LAYERS = {
     "met4": (71, 20), "met4.label": (71, 5), "met4.pin": (71, 16), "via4": (71, 44),
     "met5": (72, 20), "met5.label": (72, 5), "met5.pin": (72, 16),
     "capm": (89, 44), "hvi": (75, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20), "diode": (81, 23), "subcut": (81, 53), "outline": (235, 4),
+    "rpm": (86, 20), "diode": (81, 23), "subcut": (81, 53), "lvtn": (125, 44), "outline": (235, 4),
 }
 
 
@@ -126,6 +126,8 @@ def stack(sheet, x, y, top):
 
 END, INNER = 0.54, 0.79
 HALF_COLUMN = 0.145
+# lvtn around a native gate; Magic's 0.35 um halo around a normal gate must not reach it
+NATIVE_MARGIN = 0.18
 
 
 class Mos:
@@ -255,13 +257,14 @@ def column_centres(x, sizes):
     return [round(value, 3) for value in centres]
 
 
-def chain(sheet, kind, x, y, sizes, gate_side="top"):
+def chain(sheet, kind, x, y, sizes, gate_side="top", native=()):
     """Transistors in one diffusion, left to right, each sharing a source/drain column with the next.
 
     A variant of mos(): sizes holds one (w, l) per transistor, diffusions are bottom aligned, a shared
     column is contacted over the narrower neighbour, and every gate has its own contact and met1, so
-    neighbouring gates may be on different nets. Returns a Mos with one region per column and one
-    gate per transistor."""
+    neighbouring gates may be on different nets. The transistors whose indices are in native get
+    lvtn around their gate, which makes them the native nfet_05v0_nvt. Returns a Mos with one region
+    per column and one gate per transistor."""
     shapes = Mos()
     centres = column_centres(x, sizes)
     tallest = max(w for w, _ in sizes)
@@ -293,6 +296,8 @@ def chain(sheet, kind, x, y, sizes, gate_side="top"):
         gate_right = left + length
         far = y - 0.13 if gate_side == "top" else y + w + 0.13
         sheet.box("poly", left, min(far, bar_low), gate_right, max(far, bar_high))
+        if index in native:
+            sheet.box("lvtn", left - NATIVE_MARGIN, y - NATIVE_MARGIN, gate_right + NATIVE_MARGIN, y + w + NATIVE_MARGIN)
         contacts = cuts(left, gate_right, 0.17, 0.34, 0.05)
         for cx in contacts:
             sheet.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)

@@ -1,176 +1,186 @@
-"""The pixel, one cell for every row."""
+"""The pixel, one cell for every row: a centred junction with every device around it."""
 
 import math
 
-from .kit import Sheet, diode, li_to_met1, mim, mos, snap, stack, tap, via1, via2
+from .kit import Sheet, chain, diode, li_to_met1, mos, snap, tap, via1, via2, via3
 from .netlist import device
-from .grid import PITCH, TRACKS, VSS_TRACK, middle, midpoint, outline, track
+from .grid import PITCH, VDD_TRACK, VSS_TRACK, middle, midpoint, outline, supply_tap
 
 
-# The junction fills the gap between the vss and col tracks from 0.8 um above the
-# bottom edge, so that nothing crosses it and the shield's opening over it stays
-# 1.6 um from the next pixel's. It starts 1.6 um from the left edge, because the
-# shield's strip there must be 1.6 um wide in a slice of its own.
-JUNCTION_X = (1.6, 6.2)
-JUNCTION_BOTTOM = 0.8
+PIXEL_HEIGHT = PITCH
+
+# Through tracks on met2. vss and vdd are the slice's; col runs in the left band and cal in the
+# right, clear of the junction and of each other, and the column jogs both to the blocks' tracks
+# below the pixels.
+TRACKS = {"vss": VSS_TRACK, "col": (1.35, 1.75), "vlog": (11.20, 11.52), "cal": (12.79, 13.19), "vdd": VDD_TRACK}
+
+# Row lines on met3, each at the height of the gate contact that it drives
+ROW_LINES = {"sel": (1.615, 1.915), "rst_n": (4.015, 4.315), "cal_en": (13.235, 13.535)}
+
+# Supply straps on met4 from edge to edge, so that slices side by side join their supplies
+STRAPS = {"vss": ("met4", 2.30, 3.10), "vdd": ("met4", 14.05, 14.80), "vlog": ("met4", 15.10, 15.80)}
+
+# Foreign n+ (col, cal and the follower's source) keeps this far from the opening
+KEEP_OUT = 3.0
 HOLE = 0.3
-VLOG = (10.04, 10.36)
-LOAD_X = 1.6
-CAPACITOR_X = 1.55
-# pd comes up between the log load's right column and the col track
-PD_RISER_X = 5.83
+
+# follower chain along the bottom edge: col | select | source | follower | vdd | follower | source
+CHAIN = (1.405, 0.30)
+SELECT_VIA_X = 2.85
+PD_RISER_X = 3.79
+# injection switch in the top right corner, cal on the far side from the junction
+SWITCH = (11.305, 13.85)
+# reset pfet beside the junction in a well of its own
+RESET = (12.80, 4.63)
+WELL = (12.45, 3.70, 15.40, 9.20)
+WELL_TAP_X = (14.75, 15.05)
+LOAD_X = 4.60
+LOAD_FINGERS = 3
+SUPPLY_VIA_Y = 14.50
 
 
-def junction_height():
-    """The junction's height for the schematic's area; its perimeter must be the schematic's too."""
+def junction_side():
+    """The square junction's side for the schematic's area; its perimeter must be the schematic's too."""
     junction = device("pixel", "xdpd")
-    width = JUNCTION_X[1] - JUNCTION_X[0]
-    height = snap(junction["area"] / width)
-    drawn = 2 * (width + height)
-    if abs(width * height - junction["area"]) > 0.01 or abs(drawn - junction["perim"]) > 0.01:
-        raise ValueError(f"pixel: a {width} um wide junction of area {junction['area']} is "
-                         f"{height} um tall with perimeter {drawn:.3f}, not {junction['perim']}")
-    return height
+    side = snap(math.sqrt(junction["area"]))
+    if abs(side * side - junction["area"]) > 0.01 or abs(4 * side - junction["perim"]) > 0.01:
+        raise ValueError(f"pixel: a square junction of area {junction['area']} is {side} um a side "
+                         f"with perimeter {4 * side:.3f}, not {junction['perim']}")
+    if round(side * 100) % 1:
+        raise ValueError(f"pixel: a {side} um junction can't be centred on the 5 nm grid")
+    return side
 
 
-def load_finger():
-    load = device("pixel", "xmlog")
-    return load["w"] / 2, load["l"]
+def junction_box():
+    side = junction_side()
+    low = snap((PITCH - side) / 2)
+    return (low, low, snap(low + side), snap(low + side))
 
 
-def pixel_height():
-    """At least 12 um, taller only if the log load no longer fits above the junction."""
-    # The load's gate bar (0.63 um) stays 0.1 um inside the thick-oxide marker, and the vdd rail
-    # above the load takes 0.82 um to the top edge.
-    finger, _ = load_finger()
-    lowest = JUNCTION_BOTTOM + junction_height() + HOLE + 0.73 + finger + 0.82
-    return max(12.0, math.ceil(round(lowest / 0.1, 6)) * 0.1)
-
-
-PIXEL_HEIGHT = pixel_height()
-ROW_LINES = {
-    "cal_en": (PIXEL_HEIGHT - 1.95, PIXEL_HEIGHT - 1.65),
-    "sel_n": (PIXEL_HEIGHT - 1.25, PIXEL_HEIGHT - 0.95),
-    "rst_n": (PIXEL_HEIGHT - 0.55, PIXEL_HEIGHT - 0.25),
-}
-
-
-def hop(sheet, x, y, line):
-    """A gate's met1 at (x, y) up to its row line on met3."""
-    low, high = ROW_LINES[line]
+def hop(sheet, x, line):
+    """A gate contact's met1 at x up to its row line on met3, which runs at the contact's height."""
+    y = midpoint(ROW_LINES[line])
     via1(sheet, x, y)
-    sheet.box("met2", x - 0.16, y, x + 0.16, (low + high) / 2)
-    via2(sheet, x, (low + high) / 2)
+    via2(sheet, x, y)
+
+
+def strap_via(sheet, x, y, from_met1=True):
+    """met1 (or met2) up to a met4 strap at one point."""
+    if from_met1:
+        via1(sheet, x, y)
+    via2(sheet, x, y)
+    via3(sheet, x, y)
+    # met3 between two vias alone is under its least area
+    sheet.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 def draw_pixel(layout):
     sheet = Sheet(layout, "pixel")
     height = PIXEL_HEIGHT
+    left, bottom, right, top = junction_box()
 
-    # through-lines and row lines
-    for name in TRACKS:
-        track(sheet, TRACKS[name], 0.0, height)
-    sheet.box("met2", VLOG[0], 0.0, VLOG[1], height)
+    # through tracks, row lines and straps
+    for span in TRACKS.values():
+        sheet.box("met2", span[0], 0.0, span[1], height)
     for low, high in ROW_LINES.values():
         sheet.box("met3", 0.0, low, PITCH, high)
+    for metal, low, high in STRAPS.values():
+        sheet.box(metal, 0.0, low, PITCH, high)
 
-    # substrate tap under vss
-    tap(sheet, "p", 0.5, 0.4, 0.98, height - 0.4)
-    for y in (1.0, 4.0, 7.0, 10.0):
+    # substrate tap under vss, and the vss strap
+    tap(sheet, "p", 0.5, 3.3, 0.98, 15.4)
+    for y in (3.6, 6.0, 8.5, 11.0, 13.5, 15.0):
         via1(sheet, midpoint(VSS_TRACK), y)
+    strap_via(sheet, midpoint(VSS_TRACK), midpoint(STRAPS["vss"][1:]), from_met1=False)
 
-    # photodiode, open but for one contact at its top right
-    bottom, top = JUNCTION_BOTTOM, snap(JUNCTION_BOTTOM + junction_height())
-    contact = diode(sheet, JUNCTION_X[0], bottom, JUNCTION_X[1] - JUNCTION_X[0], top - bottom, PD_RISER_X)
+    # photodiode, open but for one contact at its top edge
+    contact = diode(sheet, left, bottom, right - left, top - bottom, 6.335)
 
-    # log load above the junction, two fingers: vdd, pd, vdd, gates joined below
-    finger, length = load_finger()
-    load_y = height - 0.82 - finger
-    mlog = mos(sheet, "n", LOAD_X, load_y, finger, length, fingers=2, gate_side="bottom")
-    gate = mlog.gate
-    sheet.box("met1", gate[0], gate[1], VLOG[1], gate[3])
-    via1(sheet, midpoint(VLOG), middle(gate)[1])
+    # pd runs on met1 just above the junction, from the riser on the left to the reset drain
+    pd_line = (top + 0.075, top + 0.375)
+    pd_y = midpoint(pd_line)
+    sheet.box("li", contact[0], top, contact[2], pd_line[1])
+    li_to_met1(sheet, contact[0], pd_line[1] - 0.17, contact[2], pd_line[1])
 
-    # follower: col on the left, drain on the right
+    # log load above the junction, three fingers: vdd, pd, vdd, pd, gates joined above
+    load = device("pixel", "xmlog")
+    load_y = top + 0.535
+    mlog = mos(sheet, "n", LOAD_X, load_y, snap(load["w"] / LOAD_FINGERS), load["l"], fingers=LOAD_FINGERS)
+    # the junction's implant and the load's join, so no narrow gap is left between them
+    sheet.box("nsdm", left - 0.125, top + 0.125, right + 0.125, load_y - 0.125)
+    for region in mlog.regions[1::2]:
+        sheet.box("met1", region[0], pd_line[0], region[2], region[3])
+    for region in mlog.regions[0::2]:
+        strap_via(sheet, middle(region)[0], SUPPLY_VIA_Y)
+    strap_via(sheet, midpoint(VDD_TRACK), SUPPLY_VIA_Y, from_met1=False)
+    # gates up to the vlog strap, which the vlog track joins
+    strap_via(sheet, *middle(mlog.gate))
+    strap_via(sheet, midpoint(TRACKS["vlog"]), middle(mlog.gate)[1], from_met1=False)
+
+    # Follower and select along the bottom edge, every diffusion 1 um tall so that col and the
+    # follower's source stay 3 um below the junction: col | select | source | follower | vdd |
+    # follower | source.
     follower = device("pixel", "xmsf")
-    msf = mos(sheet, "n", 6.8, 0.5, follower["w"], follower["l"])
-    # one n implant across the narrow gap between the junction's and the follower's
-    sheet.box("nsdm", JUNCTION_X[1], msf.diff[1] - 0.125, msf.diff[0], msf.diff[3] + 0.125)
-    sheet.box("met1", 6.4, 1.35, msf.regions[0][2], 1.65)
-    via1(sheet, midpoint(TRACKS["col"]), 1.5)
-
-    # injection switch: pd on the left, cal on the right
-    switch = device("pixel", "xmcal")
-    mcal = mos(sheet, "n", 7.665, height - 5.6, switch["w"], switch["l"])
-    via1(sheet, midpoint(TRACKS["cal"]), middle(mcal.regions[1])[1])
-    hop(sheet, 8.7, middle(mcal.gate)[1], "cal_en")
-
-    # select and reset pfets in one well, drains on the left, vdd on the right
     select = device("pixel", "xmsel")
+    sizes = [(select["w"], select["l"]), (follower["w"] / 2, follower["l"]), (follower["w"] / 2, follower["l"])]
+    row = chain(sheet, "n", CHAIN[0], CHAIN[1], sizes, gate_side="top", native=(0,))
+    col, near, supply, far = row.regions
+    via1(sheet, midpoint(TRACKS["col"]), middle(col)[1])
+    # source: both ends of the follower joined on met2 below the gate contacts
+    source_y = col[1] + 0.255
+    via1(sheet, middle(near)[0], source_y)
+    via1(sheet, middle(far)[0], source_y)
+    sheet.box("met2", middle(near)[0] - 0.16, source_y - 0.16, middle(far)[0] + 0.16, source_y + 0.16)
+    # drain to vdd on met3 along the bottom band
+    supply_y = col[3] - 0.255
+    via1(sheet, middle(supply)[0], supply_y)
+    via2(sheet, middle(supply)[0], supply_y)
+    via2(sheet, midpoint(VDD_TRACK), supply_y)
+    sheet.box("met3", middle(supply)[0] - 0.19, supply_y - 0.19, midpoint(VDD_TRACK) + 0.19, supply_y + 0.19)
+    # select gate to its row line, clear of the cal track
+    sel_gate = row.gates[0]
+    sheet.box("met1", sel_gate[0], sel_gate[1], SELECT_VIA_X + 0.16, sel_gate[3])
+    hop(sheet, SELECT_VIA_X, "sel")
+    # follower gates joined on met2, and pd's riser up the left band
+    gates_y = middle(row.gates[1])[1]
+    via1(sheet, PD_RISER_X, gates_y)
+    via1(sheet, middle(row.gates[2])[0], gates_y)
+    sheet.box("met2", PD_RISER_X - 0.16, gates_y - 0.16, middle(row.gates[2])[0] + 0.16, gates_y + 0.16)
+
+    via1(sheet, PD_RISER_X, pd_y)
+    sheet.box("met2", PD_RISER_X - 0.16, gates_y, PD_RISER_X + 0.16, pd_y)
+
+    # injection switch: pd on the left, down to the pd line, cal on the right, gate below
+    switch = device("pixel", "xmcal")
+    mcal = mos(sheet, "n", SWITCH[0], SWITCH[1], switch["w"], switch["l"], gate_side="bottom")
+    switch_pd, cal = mcal.regions
+    via1(sheet, midpoint(TRACKS["cal"]), middle(cal)[1])
+    hop(sheet, middle(mcal.gate)[0], "cal_en")
+    sheet.box("met1", switch_pd[0], pd_line[0], switch_pd[2], switch_pd[3])
+
+    # reset pfet in the well strip, drain up to the pd line, source to the well tap and vdd
     reset = device("pixel", "xmrst")
-    msel = mos(sheet, "p", 12.2, 0.6, select["w"], select["l"], gate_side="top")
-    mrst = mos(sheet, "p", 12.2, 4.3, reset["w"], reset["l"], gate_side="bottom")
-    ntap = tap(sheet, "n", 14.1, 0.6, 14.6, 9.5)
-    sheet.box("nwell", 11.87, 0.0, 14.93, height)
-    sheet.box("met1", 11.29, msel.gate[1], msel.gate[2], msel.gate[3])
-    hop(sheet, 11.45, middle(msel.gate)[1], "sel_n")
-    sheet.box("met1", 10.59, mrst.gate[1], mrst.gate[2], mrst.gate[3])
-    hop(sheet, 10.75, middle(mrst.gate)[1], "rst_n")
-
-    # vdd: a rail along the top, joined to the track
-    rail = sheet.box("met1", mlog.regions[0][0], height - 0.5, 15.45, height - 0.2)
-    for region in (mlog.regions[0], mlog.regions[2], msel.regions[1], mrst.regions[1], ntap):
-        sheet.box("met1", region[0], region[1], region[2], rail[3])
-    via1(sheet, midpoint(TRACKS["vdd"]), middle(rail)[1])
-
-    # drain from the follower to the select
-    sheet.box("met1", msf.regions[1][0], 1.3, msel.regions[0][2], 1.6)
-
-    # pd: one line from the load's source over the switch to the reset drain; the diode's
-    # contact, the follower's gate and the capacitor join it
-    line = (height - 2.7, height - 2.4)
-    pd_y = sum(line) / 2
-    sheet.box("met1", PD_RISER_X - 0.16, line[0], mrst.regions[0][2], line[1])
-    via1(sheet, middle(mlog.regions[1])[0], pd_y)
-    sheet.box("met2", middle(mlog.regions[1])[0], pd_y - 0.16, PD_RISER_X, pd_y + 0.16)
-    stack(sheet, PD_RISER_X, pd_y, "met4")
-    sheet.box("met3", PD_RISER_X - 0.25, pd_y - 0.25, PD_RISER_X + 0.25, pd_y + 0.25)
-    strap = (contact[0], top, contact[2], load_y + 0.285)
-    sheet.box("li", *strap)
-    pad = li_to_met1(sheet, strap[0], strap[3] - 0.17, strap[2], strap[3])
-    sheet.box("met1", PD_RISER_X - 0.16, pad[1], PD_RISER_X + 0.16, line[1])
-    sheet.box("met1", mcal.regions[0][0], mcal.regions[0][1], mcal.regions[0][2], line[1])
-    x = middle(mcal.regions[0])[0]
-    via1(sheet, x, middle(msf.gate)[1])
-    sheet.box("met2", x - 0.16, middle(msf.gate)[1], x + 0.16, middle(mcal.regions[0])[1])
-    via1(sheet, x, middle(mcal.regions[0])[1])
-    sheet.box("met1", mrst.regions[0][0], mrst.regions[0][1], mrst.regions[0][2], line[1])
-
-    # integration capacitor over the log load, bottom plate to the vss track
-    capacitor = device("pixel", "xcpd")
-    # The capacitor keeps 1.34 um from every other met3: the row lines above, and the
-    # island that takes its top plate down to pd.
-    capacitor_top = ROW_LINES["cal_en"][0] - 1.4
-    plate, plate_top = mim(sheet, CAPACITOR_X, capacitor_top - capacitor["l"], capacitor["w"], capacitor["l"])
-    sheet.box("met3", VSS_TRACK[0] + 0.2, plate[1], plate[0], plate[3])
-    for y in (plate[1] + 0.5, middle(plate)[1], plate[3] - 0.5):
-        via2(sheet, midpoint(VSS_TRACK), y)
-    sheet.box("met4", plate_top[0], plate_top[3] - 0.45, PD_RISER_X + 0.19, plate_top[3])
-    sheet.box("met4", PD_RISER_X - 0.19, plate_top[3] - 0.45, PD_RISER_X + 0.19, pd_y + 0.19)
+    mrst = mos(sheet, "p", RESET[0], RESET[1], reset["w"], reset["l"], gate_side="bottom")
+    drain, source = mrst.regions
+    sheet.box("nwell", *WELL)
+    well_tap = supply_tap(sheet, "n", WELL_TAP_X[0], RESET[1], WELL_TAP_X[1], RESET[1] + reset["w"], VDD_TRACK)
+    sheet.box("met1", source[0], source[1], well_tap[0], source[3])
+    hop(sheet, middle(mrst.gate)[0], "rst_n")
+    sheet.box("met1", drain[0], drain[1], drain[2], pd_line[1])
+    sheet.box("met1", PD_RISER_X - 0.16, pd_line[0], drain[2], pd_line[1])
 
     # thick-oxide marker over everything but the junction
-    hole = (JUNCTION_X[0] - HOLE, JUNCTION_X[1] + HOLE, top + HOLE)
-    sheet.box("hvi", 0.0, hole[2], PITCH, height)
-    sheet.box("hvi", 0.0, 0.0, hole[0], hole[2])
-    sheet.box("hvi", hole[1], 0.0, PITCH, hole[2])
+    sheet.box("hvi", 0.0, top + HOLE, PITCH, height)
+    sheet.box("hvi", 0.0, 0.0, PITCH, bottom - HOLE)
+    sheet.box("hvi", 0.0, bottom - HOLE, left - HOLE, top + HOLE)
+    sheet.box("hvi", right + HOLE, bottom - HOLE, PITCH, top + HOLE)
 
     # ports
-    for name in TRACKS:
-        sheet.label("met2", sum(TRACKS[name]) / 2, height / 2, name)
-    sheet.label("met2", sum(VLOG) / 2, height / 2, "vlog")
+    for name, span in TRACKS.items():
+        sheet.label("met2", midpoint(span), height / 2, name)
     for name, (low, high) in ROW_LINES.items():
-        sheet.label("met3", 0.2, (low + high) / 2, name)
-    sheet.label("met1", *middle(mcal.regions[0]), "pd")
+        sheet.label("met3", 0.2, midpoint((low, high)), name)
+    sheet.label("met1", middle(switch_pd)[0], middle(switch_pd)[1], "pd")
     outline(sheet, height)
-    sheet.junction = (JUNCTION_X[0], bottom, JUNCTION_X[1], top)
+    sheet.junction = (left, bottom, right, top)
     return sheet

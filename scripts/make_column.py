@@ -9,15 +9,17 @@ from pathlib import Path
 import make_rig
 
 ROWS = 16
+# the sequencer's row lines, and the column's: the select is active high at the pixel
 ROW_LINES = ("rst_n", "sel_n", "cal_en")
+COLUMN_ROW_LINES = ("rst_n", "sel", "cal_en")
 SHARED_LINES = ("shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n")
 # gate lines from the bias cell at the array's left edge, in port order
 BIAS_LINES = ("bias_sink", "bias_sample", "bias_buffer", "bias_cal")
 
 def control_lines():
     """The column's control inputs at vdd level, in port order."""
-    names = [f"{line}{row}" for line in ROW_LINES for row in range(ROWS)]
-    return names + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park_n"]
+    names = [f"{line}{row}" for line in COLUMN_ROW_LINES for row in range(ROWS)]
+    return names + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park"]
 
 
 def column_ports():
@@ -41,13 +43,13 @@ def column():
 
     lines += ["", "* pixels"]
     for row in range(ROWS):
-        lines.append(f"Xpixel{row} vdd vss vlog pd{row} col cal rst_n{row} sel_n{row} cal_en{row} pixel")
+        lines.append(f"Xpixel{row} vdd vss vlog pd{row} col cal rst_n{row} sel{row} cal_en{row} pixel")
 
     lines += ["", "* dummy row, held in reset, keeps the column at the reset level while no row is selected"]
-    lines.append("Xpark vdd vss vlog park_pd col cal vss park_n vss pixel")
+    lines.append("Xpark vdd vss vlog park_pd col cal vss park vss pixel")
 
     lines += ["", "* top dummy row, held in reset and never selected, so both ends of the array are dummies"]
-    lines.append("Xtop vdd vss vlog top_pd col cal vss vdd vss pixel")
+    lines.append("Xtop vdd vss vlog top_pd col cal vss vss vss pixel")
 
     lines += ["", "* column blocks, each holding only the slaves of its bias line"]
     lines.append("Xsink vdd col bias_sink vss column_sink")
@@ -86,10 +88,14 @@ def shifter_bank():
     lines = ["* caplux level shifter bank, 1.8 V logic to vdd (written by scripts/make_column.py; edit the script, not this file)"]
     ports = ["vdd", "vddl", "vss"] + [f"ls_{name}" for name in logic_lines()] + control_lines()
     lines += wrap(ports, ".subckt shifter_bank")
-    lines.append("")
+    lines += ["", "* the selects and park are active low in the logic and active high at the pixels, so they take",
+              "* the complementary output"]
     for name in logic_lines():
         if name in ("shs", "shr"):
             outputs = f"{name} {name}_n"
+        elif name.startswith("sel_n") or name == "park_n":
+            high = name.replace("_n", "")
+            outputs = f"{name}_unused {high}"
         else:
             outputs = f"{name} {name}_unused"
         lines.append(f"Xshift_{name} vdd vddl vss ls_{name} {outputs} level_shifter")

@@ -31,7 +31,9 @@ def bank_lines():
     """The bank's logic inputs and its outputs at vdd level, in port order."""
     logic = ([f"rst_n{row}" for row in ROWS] + [f"sel_n{row}" for row in ROWS] + [f"cal_en{row}" for row in ROWS]
              + ["shs", "shr", "cal_lo", "cal_hi", "cal_pre", "park_n"])
-    return logic, logic[:48] + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park_n"]
+    lines = ([f"rst_n{row}" for row in ROWS] + [f"sel{row}" for row in ROWS] + [f"cal_en{row}" for row in ROWS]
+             + ["shs", "shs_n", "shr", "shr_n", "cal_lo", "cal_hi", "cal_pre", "park"])
+    return logic, lines
 
 
 SUPPLIES = """* supplies, and the bias cell's reference currents; every bias hangs on vdd, so it counts in the

@@ -56,7 +56,7 @@ def main(argv):
             return 1
     figures.mkdir(parents=True, exist_ok=True)
     picture(gds / "column.gds", figures / "column_layout.png", 1600, 80, turn=True, texts=False)
-    picture(gds / "pixel.gds", figures / "pixel_layout.png", 640, 480)
+    picture(gds / "pixel.gds", figures / "pixel_layout.png", 560, 560)
     picture(gds / "array.gds", figures / "array_layout.png", 1600, 200, turn=True, texts=False)
     return 0
 

@@ -139,6 +139,73 @@ class Coverage(unittest.TestCase):
             coverage.uncovered_diffusion_um2(sheet.cell)
 
 
+class ForeignDiffusion(unittest.TestCase):
+    """An n+ transistor of w 1 at (10, 0), its left region labelled, with an opening at (0, 0) to (4, 4)."""
+
+    def sheet(self, name="a"):
+        sheet = kit.Sheet(kit.new_layout(), "sample")
+        device = kit.mos(sheet, "n", 10.0, 0.0, 1.0, 1.0)
+        sheet.label("met1", *grid.middle(device.regions[0]), name)
+        return sheet
+
+    def region(self, *box):
+        return kit.db.Region(kit.db.DBox(*box).to_itype(0.001))
+
+    def test_distance_level_and_diagonal(self):
+        opening = (0.0, 0.0, 4.0, 4.0)
+        self.assertAlmostEqual(coverage.distance(opening, self.region(6.0, 1.0, 7.0, 2.0), 0.001), 2.0)
+        self.assertAlmostEqual(coverage.distance(opening, self.region(7.0, 8.0, 9.0, 9.0), 0.001), 5.0)
+        self.assertAlmostEqual(coverage.distance(opening, self.region(-3.0, -5.0, -1.0, -4.0), 0.001), (1 + 16) ** 0.5)
+        self.assertEqual(coverage.distance(opening, self.region(3.0, 3.0, 5.0, 5.0), 0.001), 0.0)
+
+    def test_nearest_of_several(self):
+        opening = (0.0, 0.0, 4.0, 4.0)
+        both = self.region(9.0, 0.0, 10.0, 1.0) + self.region(0.0, 7.0, 1.0, 8.0)
+        self.assertAlmostEqual(coverage.distance(opening, both, 0.001), 3.0)
+        both = self.region(0.0, 7.0, 1.0, 8.0) + self.region(9.0, 0.0, 10.0, 1.0)
+        self.assertAlmostEqual(coverage.distance(opening, both, 0.001), 3.0)
+
+    def test_slanted_or_empty_fails(self):
+        slanted = kit.db.Region(kit.db.Polygon([kit.db.Point(6000, 0), kit.db.Point(7000, 0), kit.db.Point(7000, 1000)]))
+        with self.assertRaises(ValueError):
+            coverage.distance((0.0, 0.0, 4.0, 4.0), slanted, 0.001)
+        with self.assertRaises(ValueError):
+            coverage.distance((0.0, 0.0, 4.0, 4.0), kit.db.Region(), 0.001)
+
+    def test_nets_of_each_region(self):
+        sheet = self.sheet()
+        found = coverage.n_plus_nets(sheet.cell)
+        self.assertEqual(len(found), 2)
+        boxes = {name: tuple(round(value, 3) for value in (region.bbox().left * 0.001, region.bbox().right * 0.001))
+                 for name, region in found.items()}
+        self.assertEqual(boxes["a"], (10.0, 10.54))
+        other, = [name for name in boxes if name != "a"]
+        self.assertTrue(other.startswith("unlabelled"))
+        self.assertEqual(boxes[other], (11.54, 12.08))
+
+    def test_own_nets_and_neighbours(self):
+        sheet = self.sheet()
+        distances = coverage.foreign_n_plus(sheet.cell, (0.0, 0.0, 4.0, 4.0), (20.0, 20.0), own=("a",))
+        other, = [name for name in distances if name.startswith("unlabelled")]
+        self.assertNotIn("a", distances)
+        self.assertAlmostEqual(distances[other], 7.54, places=3)
+        self.assertAlmostEqual(distances["neighbour a"], 9.46, places=3)
+        self.assertAlmostEqual(distances[f"neighbour {other}"], 7.92, places=3)
+
+    def test_vdd_is_nobody_else(self):
+        sheet = self.sheet("vdd")
+        distances = coverage.foreign_n_plus(sheet.cell, (0.0, 0.0, 4.0, 4.0), (20.0, 20.0))
+        self.assertNotIn("vdd", distances)
+        self.assertNotIn("neighbour vdd", distances)
+        self.assertEqual(len(distances), 2)
+
+    def test_no_n_plus_fails(self):
+        sheet = kit.Sheet(kit.new_layout(), "empty")
+        sheet.box("met1", 0.0, 0.0, 1.0, 1.0)
+        with self.assertRaises(ValueError):
+            coverage.n_plus_nets(sheet.cell)
+
+
 class Channels(unittest.TestCase):
     """Two 2 x 10 um channels, one crossed by a 0.4 um met2 line."""
 
@@ -188,7 +255,47 @@ class Pixel(unittest.TestCase):
         self.assertLess(coverage.um2(self.sheet.cell, coverage.region(self.sheet.cell, ["li"]) & inside), 0.1)
 
     def test_fill_factor(self):
-        self.assertGreaterEqual(coverage.fill_factor(self.sheet.cell), 0.10)
+        factor = coverage.fill_factor(self.sheet.cell)
+        print(f"\npixel: fill factor {100 * factor:.2f} %")
+        self.assertGreaterEqual(factor, 0.15)
+
+    def test_square_pitch_and_centred_opening(self):
+        box = self.sheet.cell.dbbox()
+        left, bottom, right, top = self.sheet.junction
+        centre = ((left + right) / 2, (bottom + top) / 2)
+        print(f"\npixel: {box.width():g} x {box.height():g} um, opening centred at ({centre[0]:g}, {centre[1]:g})")
+        self.assertEqual((box.width(), box.height()), (16.0, 16.0))
+        self.assertEqual(pixel.PIXEL_HEIGHT, grid.PITCH)
+        self.assertAlmostEqual(centre[0], 8.0, places=3)
+        self.assertAlmostEqual(centre[1], 8.0, places=3)
+
+    def test_other_nodes_keep_off_the_opening(self):
+        distances = coverage.foreign_n_plus(self.sheet.cell, self.sheet.junction, (grid.PITCH, pixel.PIXEL_HEIGHT))
+        print("\npixel: n+ of other nodes from the opening: "
+              + ", ".join(f"{net} {gap:.2f} um" for net, gap in sorted(distances.items(), key=lambda item: item[1])))
+        for net in ("col", "cal", "neighbour pd", "neighbour col", "neighbour cal"):
+            self.assertIn(net, distances)
+        # the follower's source is the one net with no label
+        self.assertEqual(len([net for net in distances if net.startswith("unlabelled")]), 1)
+        self.assertNotIn("pd", distances)
+        self.assertNotIn("vdd", distances)
+        for net, gap in distances.items():
+            with self.subTest(net=net):
+                self.assertGreaterEqual(gap, pixel.KEEP_OUT)
+
+    def test_straps_cross_both_edges(self):
+        for name, (metal, low, high) in pixel.STRAPS.items():
+            with self.subTest(strap=name):
+                self.assertTrue(any(box[0] <= 0.0 and box[2] >= grid.PITCH and box[1] <= low and box[3] >= high
+                                    for box in shapes(self.sheet, metal)))
+                ys = [y for metal_name, _, y in grid.labels(self.sheet).get(name, [])]
+                self.assertTrue(ys, name)
+        heights = sorted((low, high) for _, low, high in pixel.STRAPS.values())
+        left, bottom, right, top = self.sheet.junction
+        for (low, high), (next_low, _) in zip(heights, heights[1:]):
+            self.assertLess(high, next_low)
+        for low, high in heights:
+            self.assertTrue(high <= bottom or low >= top, "a strap over the junction")
 
     def test_junction_follows_the_netlist(self):
         junction = netlist.device("pixel", "xdpd")

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
+import make_column  # noqa: E402
 import make_rig  # noqa: E402
 
 
@@ -82,3 +83,40 @@ class Replay(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+def instances(text):
+    """{instance: [nets and the subcircuit]} of a generated netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    return {line.split()[0]: line.split()[1:] for line in joined.splitlines() if line.startswith("X")}
+
+
+class Selects(unittest.TestCase):
+    """The sequencer's selects are active low and the pixels' active high."""
+
+    def test_bank_takes_each_select_from_the_complementary_output(self):
+        bank = instances(make_column.shifter_bank())
+        # vdd vddl vss in out out_n level_shifter
+        self.assertEqual(bank["Xshift_sel_n3"][3:6], ["ls_sel_n3", "sel_n3_unused", "sel3"])
+        self.assertEqual(bank["Xshift_park_n"][3:6], ["ls_park_n", "park_n_unused", "park"])
+        self.assertEqual(bank["Xshift_rst_n3"][3:6], ["ls_rst_n3", "rst_n3", "rst_n3_unused"])
+        self.assertEqual(bank["Xshift_cal_en3"][3:6], ["ls_cal_en3", "cal_en3", "cal_en3_unused"])
+        self.assertEqual(bank["Xshift_shs"][3:6], ["ls_shs", "shs", "shs_n"])
+
+    def test_column_ports_are_active_high(self):
+        ports = make_column.column_ports()
+        self.assertIn("sel0", ports)
+        self.assertIn("sel15", ports)
+        self.assertIn("park", ports)
+        self.assertFalse([port for port in ports if port.startswith("sel_n") or port == "park_n"])
+
+    def test_dummy_rows(self):
+        column = instances(make_column.column())
+        # vdd vss vlog pd col cal rst_n sel cal_en pixel
+        self.assertEqual(column["Xpark"][6:9], ["vss", "park", "vss"])
+        self.assertEqual(column["Xtop"][6:9], ["vss", "vss", "vss"])
+        self.assertEqual(column["Xpixel7"][6:9], ["rst_n7", "sel7", "cal_en7"])
+
+    def test_rig_and_bank_agree(self):
+        logic, lines = make_rig.bank_lines()
+        self.assertEqual(logic, make_column.logic_lines())
+        self.assertEqual(lines, make_column.control_lines())

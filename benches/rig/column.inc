@@ -27,19 +27,19 @@ xbank vdd vddl 0 ls_rst_n0 ls_rst_n1 ls_rst_n2 ls_rst_n3 ls_rst_n4 ls_rst_n5 ls_
 + ls_cal_en11 ls_cal_en12 ls_cal_en13 ls_cal_en14 ls_cal_en15 ls_shs ls_shr ls_cal_lo ls_cal_hi
 + ls_cal_pre ls_park_n hv_rst_n0 hv_rst_n1 hv_rst_n2 hv_rst_n3 hv_rst_n4 hv_rst_n5 hv_rst_n6
 + hv_rst_n7 hv_rst_n8 hv_rst_n9 hv_rst_n10 hv_rst_n11 hv_rst_n12 hv_rst_n13 hv_rst_n14 hv_rst_n15
-+ hv_sel_n0 hv_sel_n1 hv_sel_n2 hv_sel_n3 hv_sel_n4 hv_sel_n5 hv_sel_n6 hv_sel_n7 hv_sel_n8
-+ hv_sel_n9 hv_sel_n10 hv_sel_n11 hv_sel_n12 hv_sel_n13 hv_sel_n14 hv_sel_n15 hv_cal_en0 hv_cal_en1
-+ hv_cal_en2 hv_cal_en3 hv_cal_en4 hv_cal_en5 hv_cal_en6 hv_cal_en7 hv_cal_en8 hv_cal_en9
-+ hv_cal_en10 hv_cal_en11 hv_cal_en12 hv_cal_en13 hv_cal_en14 hv_cal_en15 hv_shs hv_shs_n hv_shr
-+ hv_shr_n hv_cal_lo hv_cal_hi hv_cal_pre hv_park_n shifter_bank
++ hv_sel0 hv_sel1 hv_sel2 hv_sel3 hv_sel4 hv_sel5 hv_sel6 hv_sel7 hv_sel8 hv_sel9 hv_sel10 hv_sel11
++ hv_sel12 hv_sel13 hv_sel14 hv_sel15 hv_cal_en0 hv_cal_en1 hv_cal_en2 hv_cal_en3 hv_cal_en4
++ hv_cal_en5 hv_cal_en6 hv_cal_en7 hv_cal_en8 hv_cal_en9 hv_cal_en10 hv_cal_en11 hv_cal_en12
++ hv_cal_en13 hv_cal_en14 hv_cal_en15 hv_shs hv_shs_n hv_shr hv_shr_n hv_cal_lo hv_cal_hi hv_cal_pre
++ hv_park shifter_bank
 
 * column under test
 .include $ROOT/cells/column.spice
 xcolumn vdd 0 vdd vref bias_sink bias_sample bias_buffer bias_cal out pd0 pd1 pd2 pd3 pd4 pd5 pd6
 + pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 hv_rst_n0 hv_rst_n1 hv_rst_n2 hv_rst_n3 hv_rst_n4
 + hv_rst_n5 hv_rst_n6 hv_rst_n7 hv_rst_n8 hv_rst_n9 hv_rst_n10 hv_rst_n11 hv_rst_n12 hv_rst_n13
-+ hv_rst_n14 hv_rst_n15 hv_sel_n0 hv_sel_n1 hv_sel_n2 hv_sel_n3 hv_sel_n4 hv_sel_n5 hv_sel_n6
-+ hv_sel_n7 hv_sel_n8 hv_sel_n9 hv_sel_n10 hv_sel_n11 hv_sel_n12 hv_sel_n13 hv_sel_n14 hv_sel_n15
-+ hv_cal_en0 hv_cal_en1 hv_cal_en2 hv_cal_en3 hv_cal_en4 hv_cal_en5 hv_cal_en6 hv_cal_en7 hv_cal_en8
-+ hv_cal_en9 hv_cal_en10 hv_cal_en11 hv_cal_en12 hv_cal_en13 hv_cal_en14 hv_cal_en15 hv_shs hv_shs_n
-+ hv_shr hv_shr_n hv_cal_lo hv_cal_hi hv_cal_pre hv_park_n column
++ hv_rst_n14 hv_rst_n15 hv_sel0 hv_sel1 hv_sel2 hv_sel3 hv_sel4 hv_sel5 hv_sel6 hv_sel7 hv_sel8
++ hv_sel9 hv_sel10 hv_sel11 hv_sel12 hv_sel13 hv_sel14 hv_sel15 hv_cal_en0 hv_cal_en1 hv_cal_en2
++ hv_cal_en3 hv_cal_en4 hv_cal_en5 hv_cal_en6 hv_cal_en7 hv_cal_en8 hv_cal_en9 hv_cal_en10
++ hv_cal_en11 hv_cal_en12 hv_cal_en13 hv_cal_en14 hv_cal_en15 hv_shs hv_shs_n hv_shr hv_shr_n
++ hv_cal_lo hv_cal_hi hv_cal_pre hv_park column
