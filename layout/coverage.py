@@ -81,7 +81,9 @@ def n_plus_nets(cell):
     diffusion = layer("diff") - layer("poly")
     n_plus = diffusion & layer("nsdm")
     l2n.register(n_plus, "n_plus")
+    # a MIM's via3 lands on its capm, the top plate, not on the bottom plate's met3
     wiring = [layer(name) for name in WIRING]
+    wiring[WIRING.index("via3")] -= layer("capm")
     l2n.connect(n_plus)
     l2n.connect(n_plus, wiring[0])
     for lower, upper in zip(wiring, wiring[1:]):

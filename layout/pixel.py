@@ -2,8 +2,8 @@
 
 import math
 
-from .kit import Sheet, chain, diode, li_to_met1, mos, snap, tap, via1, via2, via3
-from .netlist import device
+from .kit import Sheet, chain, diode, li_to_met1, mim, mos, snap, tap, via1, via2, via3
+from .netlist import device, read_devices, ROOT
 from .grid import PITCH, VDD_TRACK, VSS_TRACK, middle, midpoint, outline, supply_tap
 
 
@@ -37,6 +37,11 @@ WELL_TAP_X = (14.75, 15.05)
 LOAD_X = 4.60
 LOAD_FINGERS = 3
 SUPPLY_VIA_Y = 14.50
+# A MIM at pd, if the schematic has one, goes in the left band beside the junction, 1.34 um
+# clear of the rst_n line below it and of the met3 island that takes its top plate to pd.
+CAPACITOR_X = 1.30
+CAPACITOR_TOP = 10.70
+ISLAND_Y = 12.35
 
 
 def junction_side():
@@ -49,6 +54,10 @@ def junction_side():
     if round(side * 100) % 1:
         raise ValueError(f"pixel: a {side} um junction can't be centred on the 5 nm grid")
     return side
+
+
+def has_capacitor():
+    return "xcpd" in read_devices(ROOT / "cells" / "pixel.spice")["pixel"]
 
 
 def junction_box():
@@ -149,6 +158,22 @@ def draw_pixel(layout):
 
     via1(sheet, PD_RISER_X, pd_y)
     sheet.box("met2", PD_RISER_X - 0.16, gates_y, PD_RISER_X + 0.16, pd_y)
+
+    # integration capacitor beside the junction, bottom plate to the vss track, top plate to pd
+    if has_capacitor():
+        capacitor = device("pixel", "xcpd")
+        plate, plate_top = mim(sheet, CAPACITOR_X, CAPACITOR_TOP - capacitor["l"], capacitor["w"], capacitor["l"])
+        if plate[2] > left or plate[1] < ROW_LINES["rst_n"][1] + 1.34:
+            raise ValueError(f"pixel: a {capacitor['w']} x {capacitor['l']} um MIM does not fit beside the junction")
+        sheet.box("met3", VSS_TRACK[0] + 0.2, plate[1], plate[0], plate[3])
+        for y in (plate[1] + 0.5, middle(plate)[1], plate[3] - 0.5):
+            via2(sheet, midpoint(VSS_TRACK), y)
+        sheet.box("met2", PD_RISER_X - 0.16, pd_y, PD_RISER_X + 0.16, ISLAND_Y)
+        via2(sheet, PD_RISER_X, ISLAND_Y)
+        via3(sheet, PD_RISER_X, ISLAND_Y)
+        sheet.box("met3", PD_RISER_X - 0.25, ISLAND_Y - 0.25, PD_RISER_X + 0.25, ISLAND_Y + 0.25)
+        sheet.box("met4", plate_top[0], plate_top[3] - 0.45, PD_RISER_X + 0.19, plate_top[3])
+        sheet.box("met4", PD_RISER_X - 0.19, plate_top[3] - 0.45, PD_RISER_X + 0.19, ISLAND_Y + 0.19)
 
     # injection switch: pd on the left, down to the pd line, cal on the right, gate below
     switch = device("pixel", "xmcal")
