@@ -14,6 +14,7 @@ XMSEL mid sel col vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2
 * calibration injection
 XMCAL pd cal_en cal vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drawn as MPRE in the calibration source, so it conducts at the level where MPRE held cal
 
-* photodiode, which is also the integration capacitor
-XDPD vss pd sky130_fd_pr__diode_pw2nd_05v5 area=39.0625 perim=25 $ 6.25 um square, centred and open to light; with no MIM, C at pd is about that of the 20 um2 junction and its MIM
+* photodiode and integration capacitor
+XDPD vss pd sky130_fd_pr__diode_pw2nd_05v5 area=39.0625 perim=25 $ 6.25 um square, centred and open to light, a 15.2% fill factor in the 16 x 16 um pixel
+XCPD pd vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ beside the junction; C at pd 62 fF at tt and 70 fF at ss_cold, under the 83 fF that the model bench's waits allow, and row 1 at ff_hot keeps 48 mV/decade
 .ends

@@ -113,7 +113,8 @@ def draw_pixel(layout):
 
     # log load above the junction, three fingers: vdd, pd, vdd, pd, gates joined above
     load = device("pixel", "xmlog")
-    load_y = top + 0.535
+    # on a 0.01 um grid, or the contact rows round unevenly
+    load_y = math.ceil(round((top + 0.535) * 100, 6)) / 100
     mlog = mos(sheet, "n", LOAD_X, load_y, snap(load["w"] / LOAD_FINGERS), load["l"], fingers=LOAD_FINGERS)
     # the junction's implant and the load's join, so no narrow gap is left between them
     sheet.box("nsdm", left - 0.125, top + 0.125, right + 0.125, load_y - 0.125)
