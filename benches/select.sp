@@ -4,11 +4,14 @@ caplux select: an unselected pixel's select against the lowest and the parked co
 * read pixel is either at 1 uA in its log range (the lowest column) or held in reset (the parked
 * column). The other pixel is unselected and in reset, so its pd and the follower's source sit as
 * high as they ever do, which gives its select the most drain voltage; its col terminal comes
-* through a 0 V source that measures the current through its select.
+* through a 0 V source that measures the current through its select. A third pixel, unselected
+* and in reset, sees a column held at 0 V, where the sink takes an idle column that nothing parks.
 vsupply vdd 0 {vdd}
 xread vdd 0 vdd pd_read col cal rst_read sel_read cal_en pixel
 xidle vdd 0 vdd pd_idle col_idle cal rst_idle sel_idle cal_en pixel
 vprobe col_idle col 0
+xfloor vdd 0 vdd pd_floor col_floor cal rst_idle sel_idle cal_en pixel
+vfloor col_floor 0 0
 xsink vdd col bias_sink 0 column_sink
 xpair vdd 0 col high low high low bias_sample vs vr sampling_pair
 
@@ -31,14 +34,17 @@ rcal_en low cal_en 1k
 vcal cal 0 {vdd / 2}
 iread pd_read 0 1u
 iidle pd_idle 0 0
+ifloor pd_floor 0 0
 
 .control
 * read pixel at 1 uA, the lowest column
 op
 let column_v = v(col)
 let leak_pa = abs(i(vprobe)) * 1e12
+let floor_na = abs(i(vfloor)) * 1e9
 echo "bright_column_v = $&column_v"
 echo "leak_low_pa = $&leak_pa"
+echo "leak_unparked_na = $&floor_na"
 
 * read pixel in reset, the parked column
 alter vrst_read dc = 0

@@ -23,12 +23,14 @@ FLOOR = SEARCH_LOW
 DARK_MARGIN = 0.2
 
 # Plausible values for a caplux column. The linear reads carry the charge that the injection
-# switch leaves on pd when it opens (about 1 fC), so the dark current that the extraction finds
-# is the true one less that charge over the integration, and it may sit a little below zero.
+# switch leaves on pd when it opens, and the charge that the follower's source returns to pd
+# when a row reset unselected is selected (3 to 7 fC in all), so the dark current that the
+# extraction finds is the true one less that charge over the integration, and it sits below zero
+# where the true dark current is small.
 VOLTS = (0.0, 3.6)
 CONVERSION_GAIN = (1e12, 1e14)   # V/C, 1 to 100 mV/fC
 LOG_GAIN = (0.02, 0.15)          # V/decade
-DARK_CHARGE = (-5e-15, 50e-15)   # C over the integration, -5 to 50 pA at 1 ms
+DARK_CHARGE = (-10e-15, 50e-15)  # C over the integration, -10 to 50 pA at 1 ms
 COLUMN_SPREAD = 0.25             # a pixel's gains against the column median
 
 

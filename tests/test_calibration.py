@@ -170,13 +170,17 @@ class Plausibility(unittest.TestCase):
         return self.parameters[pixel].k * INTEGRATION * amps
 
     def test_known_dark_current_below_zero_is_kept(self):
-        rows = shifted(self.rows, 5, dark=self.dark_shift(5, -3e-12 - self.parameters[5].idark))
-        found = caplux_cal.extract(rows)[5].idark
-        self.assertAlmostEqual(found / -3e-12, 1.0, delta=0.01)
+        for amps in (-3e-12, -7e-12):
+            rows = shifted(self.rows, 5, dark=self.dark_shift(5, amps - self.parameters[5].idark))
+            found = caplux_cal.extract(rows)[5].idark
+            self.assertAlmostEqual(found / amps, 1.0, delta=0.01)
 
     def test_negative_dark_current_is_refused(self):
         rows = shifted(self.rows, 5, dark=self.dark_shift(5, -20e-12 - self.parameters[5].idark))
-        with self.assertRaisesRegex(CalibrationError, r"pixel 5: dark current -20 pA lies outside -5 to 50 pA"):
+        with self.assertRaisesRegex(CalibrationError, r"pixel 5: dark current -20 pA lies outside -10 to 50 pA"):
+            caplux_cal.extract(rows)
+        rows = shifted(self.rows, 5, dark=self.dark_shift(5, -11e-12 - self.parameters[5].idark))
+        with self.assertRaisesRegex(CalibrationError, r"pixel 5: dark current -11 pA lies outside"):
             caplux_cal.extract(rows)
 
     def test_dark_frame_in_the_light_is_refused(self):

@@ -5,36 +5,36 @@ caplux is one column of a linear-logarithmic image sensor in SKY130, built from 
 ## Signal path
 
 ```
-              vdd   vlog                    vdd
-               |     |                       |
-     rst_n --o MRST  MLOG          sel_n --o MSEL
-               |     |                       |
-  pd (Iph) ----+-----+---- gate MSF drain ---+
-               |     |          MSF source --+-- col --+------------+----------------+
-              DPD   MCAL -- cal               (16 pixels)          |                |
-              CPD    |     |                          column_sink      sampling_pair
-               |  cal_en   |                          (cascoded)    SHS  C_S  PSF -- vs --+
-              vss          |                                         SHR  C_R  PSF -- vr --+-- buffer -- out -- 2 pF
-                calibration_source  <-- bias_cal                                            |
-                1 : 10, cal_lo / cal_hi, MPRE holds cal                                    vref
+              vdd   vlog     vdd
+               |     |        |
+     rst_n --o MRST  MLOG    MSF drain
+               |     |        |
+  pd (Iph) ----+-----+--- gate MSF source -- MSEL (native) --+-- col --+------------+----------------+
+               |     |                          | sel         (16 pixels)          |                |
+              DPD   MCAL -- cal                                            column_sink      sampling_pair
+              CPD    |     |                                               (cascoded)    SHS  C_S  PSF -- vs --+
+               |  cal_en   |                                                             SHR  C_R  PSF -- vr --+-- buffer -- out -- 2 pF
+              vss          |                                                                                    |
+                calibration_source  <-- bias_cal                                                               vref
+                1 : 10, cal_lo / cal_hi, MPRE holds cal
 
-  sequencer (RTL, 1.8 V) --> 54 level shifters (1.8 V to vdd) --> rst_n[i] sel_n[i] cal_en[i] park_n shs shs_n shr shr_n cal_lo cal_hi cal_pre
+  sequencer (RTL, 1.8 V) --> 54 level shifters (1.8 V to vdd) --> rst_n[i] sel[i] cal_en[i] park shs shs_n shr shr_n cal_lo cal_hi cal_pre
   bias cell (array's left edge) --> bias_sink bias_sample bias_buffer bias_cal, gate lines across every slice
 ```
 
 A frame reads the rows in turn. Selecting row i connects its source follower to the column line, and the S branch tracks the column until SHS opens. The pixel is then reset to the full supply, and the R branch samples the column while reset is still on, because a bright pixel discharges by volts within a microsecond of release. Releasing reset starts the next 1 ms integration. The buffer gives out = vref + vr - vs, which rises with light from vref in the dark.
 
-Whenever no row is selected, a dummy row (a pixel held in reset, selected by park_n) holds the column at the reset level. Without it the sink pulls the idle column to 0 V, every drain-selected follower forms a channel under its gate, and selecting a row returns that charge (about 9 fC) to its pd, which a pixel in the log region below a few nA can't shed before SHS. That raised the 1 to 3.16 nA reads by 50 to 100 mV and the slope there above 150 mV/decade.
+The row select is a native 5 V nfet (nfet_05v0_nvt) in the follower's source, and the follower's drain goes straight to vdd. The select used to be a pfet in the follower's drain, because an nfet_g5v0d10v5 in the source would need its gate about 1.4 V above a column at the reset level, which a 3.0 V supply can't give. That left every unselected follower tied to the column through its source. Among rows at 1 uA the column falls to 0.81 V, and the follower of a darker unselected pixel, whose gate sits higher, then forms a channel that couples the column's swing into its pd through its gate capacitance. A 100 pA pixel read 0.072 decade low among bright rows, an error that depends on the scene, so no calibration can remove it. With the select in the source, an unselected follower only sees its own source node, which the off select keeps away from the column. The native device's threshold is close to 0 V, so with its gate at vdd it passes the reset column (1.51 V at ss_cold) with room to spare, and with its gate at vss it stays off down to the lowest column, the 1 uA level (0.43 V at ss_cold). The select bench measures both ends on the extracted pixel (see Pixel).
 
-The row select is a PMOS in the follower's drain. An NMOS select in the source would need its gate about 1.4 V above a column at the reset level, which a 3.0 V supply cannot give. The price is that unselected followers with a higher gate than the selected one keep a channel to the column, so column swings couple into their photodiodes through their gate capacitance (about 2 fF against 52 fF). The frame bench runs the real sequence, so this shows up in its figures.
+Whenever no row is selected, a dummy row (a pixel held in reset, selected by park) holds the column at the reset level. Without it the sink pulls the idle column to 0 V. A native select at Vgs = 0 then conducts (about 35 nA at tt and 430 nA at ff_hot, more than the sink takes in all), every follower's channel forms, and selecting a row returns that charge (about 9 fC) to its pd, which a pixel in the log region below a few nA can't shed before SHS. The same holds while the sequencer is in reset, so park must stay asserted then too.
 
 ## Blocks and ports
 
-Each block is one hand-written subcircuit in cells/. The column top (cells/column.spice) holds the 16 pixels, a dummy row at each end and the four column blocks, and takes its control lines at vdd level and its biases as four gate lines; it is drawn, so its wiring comes from the extraction. The top dummy row is the same pixel in the same orientation, held in reset with its switch off and never selected, so it has no port; it makes both ends of the array dummies and can later serve as a black reference row. The masters of the four biases sit in the bias cell (cells/bias.spice), which benches place beside the column or the block under test, as it would sit at the array's left edge (see Biases across the array). The 54 level shifters sit in a bank of their own (cells/shifter_bank.spice), which every bench places between the sequencer and the column: in an array the row lines and the column controls are shared by every column, so their shifters belong to the periphery. Benches include both. The column is a listed cell with its layout; the bank is not, and its level shifters are the drawn level_shifter cell.
+Each block is one hand-written subcircuit in cells/. The column top (cells/column.spice) holds the 16 pixels, a dummy row at each end and the four column blocks, and takes its control lines at vdd level and its biases as four gate lines; it is drawn, so its wiring comes from the extraction. The top dummy row is the same pixel in the same orientation, held in reset with its switch off and never selected, so it has no port; it makes both ends of the array dummies and can later serve as a black reference row. The masters of the four biases sit in the bias cell (cells/bias.spice), which benches place beside the column or the block under test, as it would sit at the array's left edge (see Biases across the array). The 54 level shifters sit in a bank of their own (cells/shifter_bank.spice), which every bench places between the sequencer and the column: in an array the row lines and the column controls are shared by every column, so their shifters belong to the periphery. The sequencer's selects and park_n stay active low, as the logic and the model have them, and the bank takes each of them from its shifter's complementary output, so the column's select lines are active high. Benches include both. The column is a listed cell with its layout; the bank is not, and its level shifters are the drawn level_shifter cell.
 
 | cell | ports | content and first-cut sizing intent |
 |---|---|---|
-| pixel | vdd vss vlog pd col cal rst_n sel_n cal_en | MRST pfet reset to vdd, at most 3 kOhm at ss_cold so 1 uA sags the reset level by no more than 3 mV; MLOG nfet at L of 1 um or more, gate vlog (the bench ties it to vdd); MSF nfet follower at L of 1 um or more; MSEL pfet drain select; MCAL nfet injection switch, drawn equal to MPRE; DPD diode_pw2nd_05v5 of 20 um2, open to light, and a cap_mim_m3_1 over the log load, about 52 fF at pd in all (see Pixel), with every junction area given |
+| pixel | vdd vss vlog pd col cal rst_n sel cal_en | MRST pfet reset to vdd, at most 3 kOhm at ss_cold so 1 uA sags the reset level by no more than 3 mV; MLOG nfet at L of 1 um or more, gate vlog (the bench ties it to vdd); MSF nfet follower at L of 1 um or more, drain on vdd; MSEL native nfet_05v0_nvt select (1/0.9) in the follower's source, gate sel active high; MCAL nfet injection switch, drawn equal to MPRE; DPD diode_pw2nd_05v5 of 39.06 um2, centred and open to light, and a 2.5 x 2.5 um cap_mim_m3_1 beside it, about 62 fF at pd in all (see Pixel), with every junction area given |
 | column_sink | vdd col bias vss | wide-swing cascoded nfet sink, 3 uA, three copies of the bias cell's 1 uA master stack on the bias line; compliance at most 0.25 V at ss_cold |
 | calibration_source | vdd vss cal bias cal_lo cal_hi cal_pre | subthreshold nfet mirror on the bias line, common centroid, 1 unit to ilo, 10 units to ihi, and the reference unit kept in the row as a dummy with its drain on vss. cal_lo and cal_hi steer ilo or ihi onto cal; an idle branch runs into a replica load (an nfet from vdd with its gate at vdd, equal to MPRE) that holds its drain at the working level. MPRE, an nfet from vdd to cal drawn equal to MCAL with its gate on cal_pre, carries the selected current whenever no pixel is injecting, so cal sits at the level at which MCAL will conduct that current. The bias cell's reference is 3.16 nA, so the cal currents are 3.16 and 31.6 nA |
 | sampling_pair | vdd vss col shs shs_n shr shr_n bias vs vr | two transmission gates, two cap_mim_m3_1 of about 0.5 pF, two pfet followers (20/0.5, so vr stays over 0.3 V below vdd at ss_cold) each in its own n-well tied to its source, 6 uA each, six copies of the bias cell's 1 uA master |
@@ -52,8 +52,8 @@ The column's ports, in order:
 | bias_sink, bias_sample, bias_buffer, bias_cal | the bias cell's gate lines |
 | out | buffered output, loaded with 2 pF |
 | pd0 to pd15 | each pixel's photodiode node, where the bench's photocurrent enters |
-| rst_n0 to rst_n15, sel_n0 to sel_n15, cal_en0 to cal_en15 | row lines at vdd level |
-| shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre, park_n | shared controls at vdd level |
+| rst_n0 to rst_n15, sel0 to sel15, cal_en0 to cal_en15 | row lines at vdd level; the selects are active high |
+| shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre, park | shared controls at vdd level; park selects the bottom dummy row and is active high |
 
 The bench supplies vdd, vddl, vlog, vref = vdd/2, the bias cell's four reference currents (from sources on the same vdd, so they count in the column's power), the 16 photocurrents at pd (a current source beside the kit's diode) and the 2 pF load. Every bias is a bench current into a diode-connected master, so no block is self-biased and there is no start-up row.
 
@@ -82,38 +82,71 @@ The array bench (benches/array.sp) asks whether a column sees its neighbours. Ro
 
 ## Pixel
 
-The photodiode is the n+ junction of a diode_pw2nd_05v5, 4.6 x 4.35 um (20.01 um2), drawn in the gap between the vss and col tracks, 1.6 um from the pixel's left edge and 0.8 um from its bottom edge. Nothing lies over it but one contact at its top edge, whose li runs up off the junction to pd's met1, and the thick-oxide marker keeps 0.3 um away from it. The layout measures 19.96 um2 of open junction in the 16 x 12 um outline (`make gds`), a fill factor of 10.4%. The cell gives the junction's diffusion box as sheet.junction, so that the column can cut an opening in a met5 shield exactly over it. The box keeps at least 0.8 um from every edge of the pixel, so openings in neighbouring pixels and slices stay the 1.6 um apart that met5 needs, and it holds no other diffusion, poly or metal. The layout tests check all of this on the drawn cell.
+The pixel is 16 x 16 um, one cell in one orientation for all 18 rows, with its photodiode in the middle and every other device around it. The photodiode is the n+ junction of a diode_pw2nd_05v5, 6.25 x 6.25 um (39.06 um2), centred on the pixel, so the openings of an array sit on a square 16 um grid. Nothing lies over the junction but one contact at its top edge, whose li runs up to pd's met1 line just above the junction, and the thick-oxide marker keeps 0.3 um away from it. The layout measures 39.01 um2 of open junction in the 256 um2 outline (`make gds`), a fill factor of 15.2%. The cell gives the junction's diffusion box as sheet.junction, and the column cuts its met5 opening exactly over it.
 
-The log load sits above the junction, two 5 um fingers with pd as the shared source in the middle and the gates joined on a bar below, which takes vlog sideways to its own track at x 10.04 to 10.36. The MIM (2.5 x 2.5 um) lies over the log load. Its bottom plate is tied to the vss track on met3 and shields the load, and its top plate comes down to pd through a met3 island 1.5 um to its right (the rule asks for 1.34 um). The follower and the injection switch sit between the col and cal tracks, the reset and select pfets in the n-well strip that runs through every row. pd runs on one met1 line from the log load over the switch to the reset drain, and the follower's gate joins it on met2.
+The devices sit in the bands around the junction:
 
-A larger junction collects more light but leaks more. The pixel_diode bench (sim/characterisation.toml) holds one extracted pixel unselected, with the column at 1.5 V, and measures C at pd from the time that 1 nA takes to discharge it from 0.1 V to 0.6 V below vdd, and the dark current from the droop of a dark pd over the 200 us after its release. We drew four junctions of the same 4.6 um width in the same pixel, changing only the diode's area and perimeter in cells/pixel.spice; the largest no longer leaves room for the log load above it in 12 um, so its pixel grows to 12.9 um. Row 1's figure comes from the frame bench at ff_hot and dark_shift from the dark bench at tt.
+| where | what |
+|---|---|
+| above | MLOG, three fingers of 3.335 um with vdd and pd regions in turn and the gates joined on a bar above; pd's met1 line runs between it and the junction, from the reset drain to pd's riser |
+| along the bottom edge | MSF as two fingers of 1 um and MSEL on one diffusion 1 um tall (col, select, source, follower, vdd, follower, source), the two source ends joined on met2, the drain taken to vdd on met3 |
+| top right corner | MCAL, pd on the side of the junction and cal on the far side |
+| right | MRST in an n-well of its own with its n-tap under the vdd track |
+| left | the vss track over a substrate tap, the col track, the 2.5 x 2.5 um MIM with its bottom plate on the vss track, and pd's met2 riser from the follower's gates up to the pd line and the met3 island that takes the MIM's top plate down to pd |
 
-| junction | fill factor | C at pd, tt | C at pd, ss_cold | dark current at pd, 85 C (tt, 3.3 V) | least slope, ff_hot (row 1, at least 20) | dark_shift, tt (stretch, at most 20) | runs |
-|---|---|---|---|---|---|---|---|
-| 12.01 um2 | 6.2% (16 x 12) | 46.7 fF | 50.3 fF | 12.5 pA | 56.5 mV/decade | 240 mV | A |
-| 16.01 um2 | 8.3% (16 x 12) | 49.4 fF | 53.6 fF | 14.8 pA | 57.2 mV/decade | 265 mV | A |
-| 20.01 um2 | 10.4% (16 x 12) | 52.2 fF | 56.8 fF | 17.1 pA | 57.4 mV/decade | 287 mV | B |
-| 23.99 um2 | 11.6% (16 x 12.9) | 55.2 fF | 60.3 fF | 19.5 pA | 56.4 mV/decade | 307 mV | A |
+The row lines (rst_n, sel and cal_en) cross the pixel on met3, each at the height of the gate contact that it drives, and vss, vdd and vlog cross it on met4 straps, all clear of the junction. col runs in the left band and cal in the right one, so that a column swing doesn't reach the cal line, which only a 3.16 nA follower holds (see Design failures, Layout).
 
-Runs A are `signoff sim sim/characterisation.toml pixel_diode --corner tt,ss_cold,ff_hot -j 1` and the same with `--corner tt --at temp=85`, `signoff sim signoff/caplux.toml frame --corner ff_hot` and `signoff sim signoff/caplux.toml dark --corner tt`, each on a copy of commit 9188d23 with only the diode's area and perimeter changed (and the layout redrawn from it). Runs B are the same benches on commit 9188d23 itself. The dark current grows by about 0.58 pA for each um2 of junction on top of about 5.6 pA from the rest of the node, so the kit's diode leaks a little over half of the 1 pA per um2 that was assumed when the 8 um2 junction was sized. At ff_hot the same figures are 12.5 to 19.3 pA.
+Light that lands beside the junction must not reach another node, so no n+ diffusion of another node lies within 3 um of the opening. The layout test finds the net of every n+ region of the pixel from its contacts and wiring (layout/coverage.py, with KLayout's netlist extraction), and measures from the opening to each node's nearest region, in the pixel itself and in copies of it one pitch away on every side. pd's own diffusion and vdd's don't count, and neither does the reset pfet, whose drain on pd is p+ in a vdd well. No guard ring is needed.
 
-We took 20 um2, the smallest junction that opens 10% of the 16 x 12 um pixel to light. At ff_hot it leaves a dark pixel 0.34 V into its linear range after 1 ms (pd of the 1 pA pixel at 3.26 V in the frame run), and row 1's least slope there is an interval of the log range just above the bend, near 57 mV/decade for every candidate; the darkest interval, 1 to 2.5 pA, reads 65 mV/decade. C stays well under the 90 fF at ss_cold that lets the 3.16 nA log injection reach its level within its 40 us. The dark_shift stretch row goes from 199 mV with the old 8 um2 junction to 287 mV and stays unmet.
+| node | distance from the opening |
+|---|---|
+| cal (MCAL) | 3.22 um |
+| the follower's source (no label) | 3.58 um |
+| col (MSEL) | 4.62 um |
+| a neighbouring pixel's pd | 5.03 um |
+| a neighbouring pixel's follower source, cal and col | 5.18, 5.31 and 5.95 um |
+
+The met5 opening equals the junction. An opening set inside the junction would keep oblique light on it, but for a given junction it only takes light away. The shield lies 5.37 um above the junction, so an inset of 0.3 um holds the whole beam on the junction only up to about 3 degrees, while it would take the fill factor from 15.2% to 12.5%. Light that comes in further off the normal lands beside the junction, where only pd's and vdd's diffusions lie within 3 um, so it adds to the pixel's own signal or goes to vdd. The angle response and the optical crosstalk are estimates, not simulations.
+
+pd couples to col by 0.27 fF in the extraction (`signoff extract signoff/caplux_layout.toml pixel` on commit d26c0dd, and the same for each pixel in the column's), against the project's bar of about 1.2 fF.
+
+A larger junction collects more light but leaks more, and without its MIM the pixel's C falls, which lets the dark current move a dark pixel further in 1 ms. The pixel_diode bench (sim/characterisation.toml) holds one extracted pixel unselected, with the column at 1.5 V, and measures C at pd from the time that 1 nA takes to discharge it from 0.1 V to 0.6 V below vdd, and the dark current from the droop of a dark pd over the 200 us after its release. We drew three square junctions centred in the same pixel, with and without the MIM, changing only the diode's area and perimeter and the MIM in cells/pixel.spice. Row 1's figure comes from the frame bench at ff_hot and dark_shift from the dark bench at tt. The fill factor is the open junction over the 256 um2 outline.
+
+| junction | MIM | open junction | fill factor | C at pd, tt | C at pd, ss_cold | dark current at pd, 85 C (tt, 3.3 V) | least slope, ff_hot (row 1, at least 20) | dark_shift, tt (stretch, at most 20) |
+|---|---|---|---|---|---|---|---|---|
+| 36.00 um2 | none | 35.95 um2 | 14.0% | 44.6 fF | 49.3 fF | 26.5 pA | 40.3 mV/decade | 439 mV |
+| 39.06 um2 | none | 39.01 um2 | 15.2% | 46.7 fF | 51.7 fF | 28.2 pA | 39.9 mV/decade | 446 mV |
+| 42.25 um2 | none | 41.87 um2 | 16.4% | 48.9 fF | 54.3 fF | 29.9 pA | 39.7 mV/decade | 452 mV |
+| 39.06 um2 | 2.5 x 2.5 um | 39.01 um2 | 15.2% | 62.3 fF | 70.1 fF | 28.1 pA | 48.4 mV/decade | 332 mV |
+| 42.25 um2 | 2.5 x 2.5 um | 41.87 um2 | 16.4% | 64.5 fF | 72.7 fF | 29.8 pA | 47.4 mV/decade | 340 mV |
+
+Every row is `signoff sim sim/characterisation.toml pixel_diode --corner tt,ss_cold -j 1` and the same with `--corner tt --at temp=85`, `signoff sim signoff/caplux.toml frame --corner ff_hot` and `signoff sim signoff/caplux.toml dark --corner tt`, each on a copy of commit d26c0dd with only the diode and the MIM changed (and the layout redrawn from it); the 39.06 um2 junction with its MIM is d26c0dd itself. At 42.25 um2 the vlog track covers 0.05 um of the junction's right edge, so that pixel would need its vlog track moved. The dark current grows by about 0.55 pA for each um2 of junction on top of about 6.7 pA from the rest of the node.
+
+We took 39.06 um2 with the MIM: the smallest square junction that opens 15% of the pixel. Without the MIM, C at pd is 47 fF at tt and 40 fF at ff_hot, so the 28 pA of dark current at 85 C takes a dark pd 0.62 V down in 1 ms at ff_hot, and row 1's least slope there falls to about 40 mV/decade at the bend between 16 and 40 pA. The MIM brings C to 62 fF at tt and 70 fF at ss_cold, 13 fF under the 83 fF at which the model bench's wait fills its 45 us window (the 3.16 nA log injection's own limit is 90 fF). The dark pd then stays 0.45 V down at ff_hot, row 1's least slope is the darkest interval, 1 to 2.5 pA, at 48 mV/decade, and dark_shift falls from 446 to 332 mV. The 42.25 um2 junction would add 1.2 points of fill factor for 1.7 pA more dark current and 8 mV more dark_shift. dark_shift stays unmet; the old pixel, with 20 um2 and 52 fF, read 276 mV.
+
+The select bench (signoff/caplux_layout.toml) puts two extracted pixels on one column with the extracted sink and sampling pair. One is read, at 1 uA in its log range (the lowest column) or held in reset (the parked column). The other is unselected and in reset, so its pd and its follower's source sit as high as they ever do, which gives its select the most drain voltage, and a 0 V source in its col terminal measures the current through its select. Its rows are the project's own, at every corner:
+
+SELECT_TABLE
+
+Current through an unselected select comes from vdd through the follower, not from pd, so it doesn't discharge the pixel. It only takes a share of the sink's 3 uA from the read pixel: fifteen unselected pixels at the 5 pA bar take 75 pA, which moves the read follower's source by a few microvolts. The bar is kept at a few pA so that it catches a select that is not really off, which takes nanoamperes (a select at Vgs = 0 passes LEAK_UNPARKED with the column at 0 V).
 
 ## Control lines
 
-The sequencer is standard-cell logic on 1.8 V (sky130hd), while every switch of the column needs its gate at vdd. Each control line therefore passes through a level shifter in the bank between the sequencer and the column. The benches drive the level shifters' inputs from the sequencer through bridges at the logic level (5 ns edges, series resistance), so a line that the logic cannot switch fails in the benches as it would in silicon. The logic supply vddl follows the analog corner (1.8 V at tt, scaled with vdd, so 1.64 V at ss_cold and 1.96 V at ff_hot). shs_n and shr_n are the level shifters' complementary outputs, so each transmission gate gets both phases from one cross-coupled pair.
+The sequencer is standard-cell logic on 1.8 V (sky130hd), while every switch of the column needs its gate at vdd. Each control line therefore passes through a level shifter in the bank between the sequencer and the column. The benches drive the level shifters' inputs from the sequencer through bridges at the logic level (5 ns edges, series resistance), so a line that the logic cannot switch fails in the benches as it would in silicon. The logic supply vddl follows the analog corner (1.8 V at tt, scaled with vdd, so 1.64 V at ss_cold and 1.96 V at ff_hot). shs_n and shr_n are the level shifters' complementary outputs, so each transmission gate gets both phases from one cross-coupled pair. The selects and park are active low in the logic and active high at the column, because the native select is an nfet; their shifters drive the column from the complementary output, so the sequencer, its bench and the model keep sel_n and park_n.
 
-| line | active | drives |
-|---|---|---|
-| rst_n[15:0] | low | MRST of row i |
-| sel_n[15:0] | low | MSEL of row i |
-| park_n | low | MSEL of the dummy row, whenever no row is selected |
-| cal_en[15:0] | high | MCAL of row i |
-| shs, shr | high | sampling pair switches (with shs_n, shr_n from the same shifter) |
-| cal_lo, cal_hi | high | steer ilo or ihi onto cal |
-| cal_pre | high | MPRE, which holds cal |
+| logic line | column line | active at the column | drives |
+|---|---|---|---|
+| rst_n[15:0] | rst_n0 to rst_n15 | low | MRST of row i |
+| sel_n[15:0] | sel0 to sel15 | high | MSEL of row i |
+| park_n | park | high | MSEL of the bottom dummy row, whenever no row is selected |
+| cal_en[15:0] | cal_en0 to cal_en15 | high | MCAL of row i |
+| shs, shr | shs, shs_n, shr, shr_n | high (shs, shr) | sampling pair switches |
+| cal_lo, cal_hi | cal_lo, cal_hi | high | steer ilo or ihi onto cal |
+| cal_pre | cal_pre | high | MPRE, which holds cal |
 
-While its reset is asserted the sequencer drives every line inactive: no row selected (park_n high too), no pixel in reset, no injection, both sampling switches open, cal_pre low, cal_lo and cal_hi low. Reset reaches the registers through a two-flip-flop synchroniser, so the lines go inactive as soon as reset is asserted, and its release reaches every register on the same clock edge, two edges after the release.
+The top dummy row's select is tied to vss, so it is never selected.
+
+While its reset is asserted the sequencer drives every line inactive except park_n: no row selected, no pixel in reset, no injection, both sampling switches open, cal_pre low, cal_lo and cal_hi low, and park_n low, so that the dummy row holds the column at the reset level. Left unparked, the sink would pull the column to 0 V, where each unselected native select conducts (see Signal path). Reset reaches the registers through a two-flip-flop synchroniser, so the lines go to these levels as soon as reset is asserted, and its release reaches every register on the same clock edge, two edges after the release.
 
 ## Sequencer
 
@@ -152,13 +185,13 @@ Headroom is tightest at ss_cold (ss, 3.0 V, -40 C). The nfet threshold there is 
 | node at ss_cold | bright end (1 uA) | dark end (reset) | needs |
 |---|---|---|---|
 | pd | 1.64 V | 3.00 V | |
-| col | about 0.5 V | 1.53 V | sink at least 0.25 V |
+| col | 0.43 V | 1.51 V | sink at least 0.25 V (rows bright_column and reset_headroom, select bench) |
 | vs, vr | about 1.65 V | 2.68 V | pfet load at least 0.2 V below vdd |
 | out | about 2.5 V | 1.50 V | 0.2 V from either rail |
 
 The kit's nfet_g5v0d10v5 card keeps weak inversion on BSIM4's half-slope branch, so its subthreshold swing is well over 100 mV/decade. A single MLOG (10/1, gate at 3.3 V, tt, 27 C) moves its source 91 mV/decade from 1 nA to 1 uA. With a follower gain of about 0.8, 0.98 from the pfet follower and 0.97 from the loaded resistor network, the output log slope is about 70 mV/decade. The binding limit of row log_slope is its ceiling of 85, and nothing in the chain may add gain.
 
-The linear range at tt runs from 3.3 V down to the log level near 2.4 V, so with 52 fF at pd the transition sits near 50 pA. The diode's leakage rises about 150 times from 30 C to 85 C, which sets the junction's size (see Pixel), and every bench sets gmin to 1e-15.
+The linear range at tt runs from 3.3 V down to the log level near 2.35 V, so with 62 fF at pd the transition sits near 60 pA. The diode's leakage rises about 150 times from 30 C to 85 C, which sets the junction's size (see Pixel), and every bench sets gmin to 1e-15.
 
 | power at tt, 3.3 V | current |
 |---|---|
@@ -176,7 +209,7 @@ Calibration charge: with cal held at the working level by MPRE, MCAL conducts fr
 
 ## Layout
 
-The layout package draws every cell with klayout.db into build/gds/ (`python -m layout`). Each cell has its own short file under layout/, named as its netlist under cells/, with its wires placed by hand; layout/kit.py draws the kit's devices (5 V nfet and pfet, res_high_po, cap_mim_m3_1, diode_pw2nd_05v5, taps, contacts and vias), layout/grid.py holds the slice's pitch, through tracks and wiring helpers, and layout/netlist.py reads each device's size from the cells' SPICE files. Every device takes its size from the cell's SPICE file, so a changed netlist is drawn as it stands; this is what lets a planted fault in a netlist move the extracted figures. The GDS is rebuilt by `make gds` and never committed.
+The layout package draws every cell with klayout.db into build/gds/ (`python -m layout`). Each cell has its own short file under layout/, named as its netlist under cells/, with its wires placed by hand; layout/kit.py draws the kit's devices (5 V nfet and pfet, the native 5 V nfet, res_high_po, cap_mim_m3_1, diode_pw2nd_05v5, taps, contacts and vias), layout/grid.py holds the slice's pitch, through tracks and wiring helpers, and layout/netlist.py reads each device's size from the cells' SPICE files. Every device takes its size from the cell's SPICE file, so a changed netlist is drawn as it stands; this is what lets a planted fault in a netlist move the extracted figures. The GDS is rebuilt by `make gds` and never committed.
 
 The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn to that width so that slices abut into an array. From the top down it holds the 18 pixels (16 rows with a dummy row at each end, the bottom one the park row), the calibration source, the column sink, the sampling pair and the buffer, with the output at the bottom edge. The bias cell is 14 um wide and as tall as the column's blocks, and stops below the pixels so that the row lines can reach the array from the left.
 
@@ -184,23 +217,31 @@ The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn
 
 | cell | size (um) | what the layout gives it |
 |---|---|---|
-| pixel | 16 x 12 | one cell for all 18 rows; the photodiode open to light at the bottom left, the log load above it under the 2.5 um MIM, row lines on met3 across the top, the pfets in one n-well strip that runs through every row |
+| pixel | 16 x 16 | one cell for all 18 rows; the photodiode centred and open to light with every device around it (see Pixel), row lines on met3 and supply straps on met4 from edge to edge, the reset pfet in an n-well of its own |
 | calibration_source | 16 x 91.1 | the 12 mirror units in one upright line, common centroid (reference and ilo at the centre, five ihi units each side) with a dummy at each end; the bias line across the bottom edge and the gates joined by a riser beside the sources, the drains' risers and the column line beside the drains, so no metal lies over any unit's channel |
 | column_sink | 16 x 46.2 | the three cascodes in one row on the bias line, the three mirror units in two rows below |
 | sampling_pair | 16 x 74.1 | the two branches mirrored about the centre line, hold MIMs side by side under one vss plate with a met4 shield between their top plates |
 | buffer_amplifier | 16 x 87.5 | input pair as a common-centroid quad (A B B A), matched loads, Miller MIM beside the output stage |
 | buffer_network | 16 x 220.9 | the four resistors as two mirrored segments each, in ten columns with a dummy at each end; vs and vr come down over the dummies, so no wire lies over any resistor's body, and a substrate tap runs along both sides and across the top |
-| column | 16 x 747.7 | the blocks stacked with 3 um gaps, the tracks carried straight across |
+| column | 16 x 819.7 | the blocks stacked with 3 um gaps, the tracks carried straight across but for col and cal, which jog to the pixels' tracks in the gap below the park row |
 | bias | 14 x 528.7 | each master at its line's height with its MIM beside it; the calibration master between two dummies, drawn as the slice's units; lines out on the right edge |
-| array | 62 x 747.7 | the bias cell and three slices abutted, under one met5 shield, with no wiring of its own |
+| array | 62 x 819.7 | the bias cell and three slices abutted, under one met5 shield, with no wiring of its own |
 
-The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col at 6.2 to 6.6, cal at 9.4 to 9.8, vdd at 14.8 to 15.6, and vs and vr at 4.0 and 11.6 between the sampling pair and the buffer). In the calibration source the column line turns below the mirror and passes it at x 12.75 to 13.15, beside the drains, and turns back above it. Each row's rst_n, sel_n and cal_en cross the slice on met3, and the shared controls (shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre and vref) and the four bias lines on met1, each from edge to edge. met3 and met4 are kept for the MIMs elsewhere. A MIM keeps 1.34 um from any other met3, so the pixel's capacitor sits 1.4 um below its own row lines. The pixel's own vlog track runs on met2 at x 10.04 to 10.36, clear of the photodiode. Hold and Miller capacitors stay 0.8 um inside the slice for the same rule against a neighbouring slice.
+The through-lines run upright on met2 at fixed tracks (vss at x 0.4 to 1.2, col at 6.2 to 6.6, cal at 9.4 to 9.8, vdd at 14.8 to 15.6, and vs and vr at 4.0 and 11.6 between the sampling pair and the buffer). In the calibration source the column line turns below the mirror and passes it at x 12.75 to 13.15, beside the drains, and turns back above it. The pixels keep their centre for the junction, so col runs through them at x 1.35 to 1.75 and cal at 12.79 to 13.19, and both jog there on met2 in the gap below the park row, col lower so that the two never cross. The pixel's own vlog track runs at x 11.2 to 11.52. Each row's rst_n, sel and cal_en cross the slice on met3, and the shared controls (shs, shs_n, shr, shr_n, cal_lo, cal_hi, cal_pre and vref) and the four bias lines on met1, each from edge to edge. A MIM keeps 1.34 um from any other met3, so the pixel's capacitor sits 1.34 um above its rst_n line and below the met3 island that takes its top plate to pd. Hold and Miller capacitors stay 0.8 um inside the slice for the same rule against a neighbouring slice.
 
-![one pixel: the open photodiode at the bottom left, the log load under the MIM above it, the follower and the switch in the middle, the reset and select pfets in the well at the right, the row lines across the top](figures/pixel_layout.png)
+vdd, vss and vlog also cross every pixel from edge to edge, on met4 straps tied to their tracks, so that slices side by side join their supplies by abutment along the whole pixel array. layout/pixel.py exports them as STRAPS, in the pixel's own coordinates, so that the bias cell at the array's left edge can draw straps that meet them:
 
-The hold capacitors are 6.3 x 38.63 um, the area of the first 15.6 um squares, so that two fit side by side; the larger perimeter adds 0.9% at tt and 1.6% at ss_cold. The Miller capacitor is 14 x 41.2 um in place of 24 x 24. The photodiode takes its area and perimeter from the schematic at a fixed width of 4.6 um, and the layout refuses a schematic whose perimeter does not fit.
+| strap | metal | y in the pixel |
+|---|---|---|
+| vss | met4 | 2.30 to 3.10 um |
+| vdd | met4 | 14.05 to 14.80 um |
+| vlog | met4 | 15.10 to 15.80 um |
 
-Extraction is capacitance only, coupling included. The pixel's wiring adds about 8 fF at pd against 52 fF of C (0.78 fF of it to col), and the summing nodes of the buffer carry 3.8 and 4.6 fF. Magic also reports about 0.09 fF/um2 between a MIM's two plates on top of the kit's MIM device (28.5 fF on each 0.5 pF hold, 50 fF on the Miller capacitor); it is the same on both hold nodes.
+![one pixel: the open photodiode in the middle, the log load above it, the follower and the select along the bottom edge, the injection switch at the top right, the reset pfet in its well at the right, the MIM at the left, the row lines and the supply straps across](figures/pixel_layout.png)
+
+The hold capacitors are 6.3 x 38.63 um, the area of the first 15.6 um squares, so that two fit side by side; the larger perimeter adds 0.9% at tt and 1.6% at ss_cold. The Miller capacitor is 14 x 41.2 um in place of 24 x 24. The photodiode is square and takes its area and perimeter from the schematic, and the layout refuses a schematic whose perimeter does not fit a square of that area.
+
+Extraction is capacitance only, coupling included. The pixel's wiring adds about 9 fF at pd against 62 fF of C (0.27 fF of it to col), and the summing nodes of the buffer carry 3.8 and 4.6 fF. Magic also reports about 0.09 fF/um2 between a MIM's two plates on top of the kit's MIM device (28.5 fF on each 0.5 pF hold, 50 fF on the Miller capacitor); it is the same on both hold nodes.
 
 A vss plate on met5 covers the whole column, with an opening over each of the sixteen photodiodes and nothing else, so no transistor, tap or hold switch sees light and the dummy row's diode stays dark. It is tied to the vss track by a stack of vias in each gap between two blocks. met5 is free because the MIMs use met3 and met4. The layout test measures the diffusion outside the photodiodes that no metal covers on the drawn column and requires it to be zero; `make gds` prints it with the pixel's open junction area and fill factor (layout/coverage.py). The plate adds capacitance to every net under it, which the extraction carries.
 

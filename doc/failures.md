@@ -14,6 +14,8 @@ Each entry is a failure that was met while building the column, with its cause a
 
 **Buffer loop could not be broken from a bench.** The feedback resistor sits inside the buffer cell on the same node as the Miller capacitor. Fix: the cell is two subcircuits (amplifier and resistor network), and the loop bench breaks the loop between them with a Tian probe.
 
+**Crosstalk through drain-selected followers.** Among rows at 1 uA the column fell to 0.81 V, and every darker unselected pixel's follower, whose select sat in its drain, formed a channel to the column and coupled the column's swing into its pd: in the crosstalk sweep at tt (`make crosstalk`) a 100 pA pixel read 0.072 decade low among bright rows and a 63 pA pixel 8.2 mV low. The error depends on the scene, so the calibration can't remove it. Fix: the select moved into the follower's source as a native nfet (nfet_05v0_nvt, 1/0.9), whose threshold near 0 V passes the reset column from a gate at vdd; an unselected follower now sees only its own source node.
+
 ## Layout
 
 **Photodiode under metal.** The first drawn pixel put its 8 um2 junction under a full array of contacts with li and met1 plates over it, and its MIM above that: 0.06 um2 of the junction was open to light, a fill factor of 0.03%. No bench could see it, because every bench injects the photocurrent as a current source beside the diode. Fix: the junction (now 4.6 x 4.35 um) fills the gap between the vss and col tracks with one contact at its top edge, the MIM moved over the log load, vlog moved to its own track between cal and the n-well, and the layout tests check that nothing but that contact's li lies over the junction and that the fill factor stays at 10% or more.
@@ -43,6 +45,14 @@ Each entry is a failure that was met while building the column, with its cause a
 **vs and vr over one resistor.** The vs and vr tracks ran down over the two segments of the xvs resistor only, so one of the four resistors had metal over it and vr coupled into the middle of the vs resistor. Fix: both tracks come down over the network's dummy columns and step across to their heads below the resistor bodies, and a substrate tap runs along both sides of the network and across its top.
 
 **Estimated wire loads in the drawn column.** LVS of the column refused the schematic's estimated wire capacitors as ideal elements that can't be drawn. Fix: they left cells/column.spice once the column was drawn; the extraction now carries the wiring.
+
+**Via stacks up to the pixel's straps.** The first drawing of the 16 um pixel stacked via2 and via3 on bare 0.38 um met3 pads, under met3's least area (m3.6, met3.6), and the stacks on the log load's vdd columns sat 0.265 um from the cal_en line (m3.2). Fix: a 0.5 um met3 pad in every stack, and the stacks 0.36 um or more from a row line.
+
+**col beside cal in the pixel.** The first 16 um pixel ran its col and cal tracks side by side in its left band, 0.15 um apart, and the extraction coupled them by 1.84 fF in every pixel, about 33 fF over the column, onto a line that a follower at 3.16 nA holds. Fix: cal moved to the right band, with the injection switch in the top right corner, cal on its far side from the junction; the extraction shows no coupling between them now.
+
+**MIM over the vss track's vias.** The pixel's MIM first started 0.6 um from the slice edge, with its bottom plate's via2s to the vss track inside the capm (Magic's capm.8 and via2.4). Fix: the capm starts at 1.3 um, and a met3 strip beside it takes the bottom plate to the vias on the track.
+
+**Log load on a half grid.** With junctions of 6 and 6.5 um the log load's diffusion, set 0.535 um above the junction, started on a half grid point and its contact rows rounded unevenly (ct.2, mcon.2). Fix: the load's bottom edge is rounded up to a 0.01 um grid.
 
 ## Benches and tools
 
@@ -74,6 +84,8 @@ Each entry is a failure that was met while building the column, with its cause a
 
 **Settle bench's dark row.** The first settle bench selected a dark row that had not been reset since the operating point, so its pd sat at the log level of its leakage and the step was 0.4 V instead of 1.1 V. Fix: the bench resets the dark row 4 us before selecting it, as the sequencer would have done a frame earlier.
 
+**A MIM in the n+ net measure.** The first net extraction of the pixel's n+ regions, for the distances from the opening, named the junction "pd,vss": it took every via3 as a joint between met3 and met4, and a MIM's via3s land on its capm, not on the bottom plate. Fix: via3 over capm is left out of the connectivity; a net joined that way would read 0 um from the opening and fail the layout test.
+
 ## Model bench and model
 
 **Shortened slots sized for 35 fF.** The first model bench gave a 1 nA read 54 us after its reset (50 fC over the current, plus 4 us) and the log low injection 16 us, as the plan's hand estimate with 35 fF had it. At tt both were settled (the 1 nA read 0.12 to 0.27 mV from the same pixel after a full frame), but at ss_cold the bench's own slot check read 6.7 mV apart, the model missed the 1 nA read by 13.4 mV and the calibration of the transistors' own reads was 0.12 decade off. The extracted pd holds about 46.5 fF at ss_cold (the MIM at its high corner and about 7 fF of wiring), and pd falls about 1.2 V from its kicked reset level to the log level, so the linear discharge alone takes 56 us at 1 nA and 18 us at 3.16 nA. Fix: every wait before a read is 70 fC over the current plus 2 us (72 us at 1 nA), and the slot check stays as a project row at tt and ss_cold.
@@ -96,3 +108,5 @@ Each entry is a failure that was met while building the column, with its cause a
 
 **A dark current below zero on the extracted column.** The extraction's dark current on the extracted column at tt came out at about -1.1 pA for every pixel. The linear reads carry the charge that MCAL leaves on pd when it opens (about 1 fC, 21 mV at out), and the dark frame does not, so the linear zero sits above the dark level. A check that refused every dark current below zero would have refused every real column. Fix: the check bounds the dark charge over the integration at -5 to 50 fC (-5 to 50 pA at 1 ms), which passes the switch charge and refuses a dark frame in the light or a garbled file, and the datasheet says what idark holds.
 
+
+**The dark-current floor against the source select.** With the select in the follower's source, the model bench's transistor calibration at tt and ss_cold refused the column: three of the four runs had a pixel whose dark current read below the library's floor of -5 pA at 1 ms (-5.2 pA at tt, -5.0 to -6.8 pA at ss_cold; -3.4 to -6.8 pA over all pixels). An unselected follower's source floats up to its pd less a threshold. A row reset while selected, as in an image slot, lets its follower's source rise after the release, which lifts pd by about 20 mV, and drops it again when the row is next selected. A row reset unselected, as in the calibration slots, has its follower's source up already, so its linear reads get only the drop, about 1.3 fC more than the dark frame, on top of the injection switch's 1 to 2 fC. The calibration takes it into idark as it takes the switch charge, and with the floor moved the same runs calibrate to 0.0007 to 0.0010 decade at tt and 0.006 to 0.007 decade at ss_cold. Fix: the floor is -10 fC over the integration (-10 pA at 1 ms); a dark frame under light still reads far above the ceiling.
