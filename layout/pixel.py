@@ -51,7 +51,7 @@ def junction_side():
     if abs(side * side - junction["area"]) > 0.01 or abs(4 * side - junction["perim"]) > 0.01:
         raise ValueError(f"pixel: a square junction of area {junction['area']} is {side} um a side "
                          f"with perimeter {4 * side:.3f}, not {junction['perim']}")
-    if round(side * 100) % 1:
+    if abs(side * 100 - round(side * 100)) > 1e-6:
         raise ValueError(f"pixel: a {side} um junction can't be centred on the 5 nm grid")
     return side
 
@@ -147,16 +147,15 @@ def draw_pixel(layout):
     via2(sheet, middle(supply)[0], supply_y)
     via2(sheet, midpoint(VDD_TRACK), supply_y)
     sheet.box("met3", middle(supply)[0] - 0.19, supply_y - 0.19, midpoint(VDD_TRACK) + 0.19, supply_y + 0.19)
-    # select gate to its row line, clear of the cal track
+    # select gate to its row line
     sel_gate = row.gates[0]
     sheet.box("met1", sel_gate[0], sel_gate[1], SELECT_VIA_X + 0.16, sel_gate[3])
     hop(sheet, SELECT_VIA_X, "sel")
-    # follower gates joined on met2, and pd's riser up the left band
+    # follower gates joined on met2, and pd's riser up the left band to the pd line
     gates_y = middle(row.gates[1])[1]
     via1(sheet, PD_RISER_X, gates_y)
     via1(sheet, middle(row.gates[2])[0], gates_y)
     sheet.box("met2", PD_RISER_X - 0.16, gates_y - 0.16, middle(row.gates[2])[0] + 0.16, gates_y + 0.16)
-
     via1(sheet, PD_RISER_X, pd_y)
     sheet.box("met2", PD_RISER_X - 0.16, gates_y, PD_RISER_X + 0.16, pd_y)
 
@@ -184,7 +183,7 @@ def draw_pixel(layout):
     hop(sheet, middle(mcal.gate)[0], "cal_en")
     sheet.box("met1", switch_pd[0], pd_line[0], switch_pd[2], switch_pd[3])
 
-    # reset pfet in the well strip, drain up to the pd line, source to the well tap and vdd
+    # reset pfet in its well, drain up to the pd line, source to the well tap and vdd
     reset = device("pixel", "xmrst")
     mrst = mos(sheet, "p", RESET[0], RESET[1], reset["w"], reset["l"], gate_side="bottom")
     drain, source = mrst.regions

@@ -26,7 +26,7 @@ A frame reads the rows in turn. Selecting row i connects its source follower to 
 
 The row select is a native 5 V nfet (nfet_05v0_nvt) in the follower's source, and the follower's drain goes straight to vdd. The select used to be a pfet in the follower's drain, because an nfet_g5v0d10v5 in the source would need its gate about 1.4 V above a column at the reset level, which a 3.0 V supply can't give. That left every unselected follower tied to the column through its source. Among rows at 1 uA the column falls to 0.81 V, and the follower of a darker unselected pixel, whose gate sits higher, then forms a channel that couples the column's swing into its pd through its gate capacitance. A 100 pA pixel read 0.072 decade low among bright rows, an error that depends on the scene, so no calibration can remove it. With the select in the source, an unselected follower only sees its own source node, which the off select keeps away from the column. The native device's threshold is close to 0 V, so with its gate at vdd it passes the reset column (1.51 V at ss_cold) with room to spare, and with its gate at vss it stays off down to the lowest column, the 1 uA level (0.43 V at ss_cold). The select bench measures both ends on the extracted pixel (see Pixel).
 
-Whenever no row is selected, a dummy row (a pixel held in reset, selected by park) holds the column at the reset level. Without it the sink pulls the idle column to 0 V. A native select at Vgs = 0 then conducts (about 35 nA at tt and 430 nA at ff_hot, more than the sink takes in all), every follower's channel forms, and selecting a row returns that charge (about 9 fC) to its pd, which a pixel in the log region below a few nA can't shed before SHS. The same holds while the sequencer is in reset, so park must stay asserted then too.
+Whenever no row is selected, a dummy row (a pixel held in reset, selected by park) holds the column at the reset level. Without it the sink pulls the idle column to 0 V. A native select at Vgs = 0 then conducts (36 nA at tt and 415 nA at ff_hot in the select bench, more than the sink takes in all), every follower's channel forms, and selecting a row returns that charge to its pd, which a pixel in the log region below a few nA can't shed before SHS. The same holds while the sequencer is in reset, so park must stay asserted then too.
 
 ## Blocks and ports
 
@@ -126,9 +126,16 @@ We took 39.06 um2 with the MIM: the smallest square junction that opens 15% of t
 
 The select bench (signoff/caplux_layout.toml) puts two extracted pixels on one column with the extracted sink and sampling pair. One is read, at 1 uA in its log range (the lowest column) or held in reset (the parked column). The other is unselected and in reset, so its pd and its follower's source sit as high as they ever do, which gives its select the most drain voltage, and a 0 V source in its col terminal measures the current through its select. Its rows are the project's own, at every corner:
 
-SELECT_TABLE
+| row (the project's own) | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| select_off_low | current through the unselected select, the other pixel at 1 uA | at most 5 pA | 0.002 pA | 0.0004 pA | 0.17 pA |
+| select_off_parked | the same, the other pixel in reset | at most 5 pA | 0.003 pA | 0.002 pA | 0.17 pA |
+| bright_column | column level with a pixel at 1 uA selected | at least 0.25 V, the sink's compliance | 0.78 V | 0.43 V | 1.13 V |
+| reset_headroom | vdd less vr with the selected pixel in reset | at least 0.2 V, for the sampling pair's pfet load | 0.54 V | 0.39 V | 0.68 V |
 
-Current through an unselected select comes from vdd through the follower, not from pd, so it doesn't discharge the pixel. It only takes a share of the sink's 3 uA from the read pixel: fifteen unselected pixels at the 5 pA bar take 75 pA, which moves the read follower's source by a few microvolts. The bar is kept at a few pA so that it catches a select that is not really off, which takes nanoamperes (a select at Vgs = 0 passes LEAK_UNPARKED with the column at 0 V).
+The reset column itself sits at 1.83, 1.51 and 2.16 V. The figures are `signoff sim signoff/caplux_layout.toml select --corner tt,ss_cold,ff_hot -j 1` on commit COMMIT.
+
+Current through an unselected select comes from vdd through the follower, not from pd, so it doesn't discharge the pixel. It only takes a share of the sink's 3 uA from the read pixel: the seventeen other pixels of the column at the 5 pA bar would take 85 pA, which moves the read follower's source by a few microvolts. The bar is kept at a few pA so that it catches a select that is not really off, which takes nanoamperes (with the column at 0 V, where the select's Vgs is 0, the bench reads 36 nA at tt, 0.48 nA at ss_cold and 415 nA at ff_hot).
 
 ## Control lines
 
