@@ -133,7 +133,7 @@ The select bench (signoff/caplux_layout.toml) puts two extracted pixels on one c
 | bright_column | column level with a pixel at 1 uA selected | at least 0.25 V, the sink's compliance | 0.78 V | 0.43 V | 1.13 V |
 | reset_headroom | vdd less vr with the selected pixel in reset | at least 0.2 V, for the sampling pair's pfet load | 0.54 V | 0.39 V | 0.68 V |
 
-The reset column itself sits at 1.83, 1.51 and 2.16 V. The figures are `signoff sim signoff/caplux_layout.toml select --corner tt,ss_cold,ff_hot -j 1` on commit COMMIT.
+The reset column itself sits at 1.83, 1.51 and 2.16 V. The figures are `signoff sim signoff/caplux_layout.toml select --corner tt,ss_cold,ff_hot -j 1` on commit 87871a2.
 
 Current through an unselected select comes from vdd through the follower, not from pd, so it doesn't discharge the pixel. It only takes a share of the sink's 3 uA from the read pixel: the seventeen other pixels of the column at the 5 pA bar would take 85 pA, which moves the read follower's source by a few microvolts. The bar is kept at a few pA so that it catches a select that is not really off, which takes nanoamperes (with the column at 0 V, where the select's Vgs is 0, the bench reads 36 nA at tt, 0.48 nA at ss_cold and 415 nA at ff_hot).
 
@@ -279,6 +279,7 @@ The drawn blocks' own rows, in caplux_layout.toml at tt, ss_cold and ff_hot:
 | bench | block | row | limit |
 |---|---|---|---|
 | reset | pixel, with the column sink as its load | fall of the reset level with 1 uA of light | at most 3 mV |
+| select | two pixels on one column with the sink and the sampling pair, one read at 1 uA or in reset, the other unselected | current through the unselected select at the lowest and at the parked column; the 1 uA column level; vdd less vr at the reset column | at most 5 pA each; at least 0.25 V; at least 0.2 V |
 | shifter | level_shifter, driving a pixel's reset gate | delay of each edge; settled swing over vdd | at most 10 ns; at least 99% |
 | sink | column_sink | current at 1.5 V; lowest column level within 1% of it (ss_cold) | 2.9 to 3.1 uA; at most 0.25 V |
 | ratio | calibration_source | high over low current into a held cal line | 9.5 to 10.5 |

@@ -109,4 +109,4 @@ Each entry is a failure that was met while building the column, with its cause a
 **A dark current below zero on the extracted column.** The extraction's dark current on the extracted column at tt came out at about -1.1 pA for every pixel. The linear reads carry the charge that MCAL leaves on pd when it opens (about 1 fC, 21 mV at out), and the dark frame does not, so the linear zero sits above the dark level. A check that refused every dark current below zero would have refused every real column. Fix: the check bounds the dark charge over the integration at -5 to 50 fC (-5 to 50 pA at 1 ms), which passes the switch charge and refuses a dark frame in the light or a garbled file, and the datasheet says what idark holds.
 
 
-**The dark-current floor against the source select.** With the select in the follower's source, the model bench's transistor calibration at tt and ss_cold refused the column: three of the four runs had a pixel whose dark current read below the library's floor of -5 pA at 1 ms (-5.2 pA at tt, -5.0 to -6.8 pA at ss_cold; -3.4 to -6.8 pA over all pixels). An unselected follower's source floats up to its pd less a threshold. A row reset while selected, as in an image slot, lets its follower's source rise after the release, which lifts pd by about 20 mV, and drops it again when the row is next selected. A row reset unselected, as in the calibration slots, has its follower's source up already, so its linear reads get only the drop, about 1.3 fC more than the dark frame, on top of the injection switch's 1 to 2 fC. The calibration takes it into idark as it takes the switch charge, and with the floor moved the same runs calibrate to 0.0007 to 0.0010 decade at tt and 0.006 to 0.007 decade at ss_cold. Fix: the floor is -10 fC over the integration (-10 pA at 1 ms); a dark frame under light still reads far above the ceiling.
+**The dark-current floor against the source select.** With the select in the follower's source, the model bench's transistor calibration at tt and ss_cold (`signoff sim signoff/caplux.toml model --corner tt -j 1`, and the same at ss_cold, on commit d26c0dd) refused the column: three of the four runs had a pixel whose dark current read below the library's floor of -5 pA at 1 ms (-5.2 pA at tt, -5.0 to -6.8 pA at ss_cold; -3.4 to -6.8 pA over all pixels). An unselected follower's source floats up to its pd less a threshold. A row reset while selected, as in an image slot, lets its follower's source rise after the release, which lifts pd by about 20 mV, and drops it again when the row is next selected. A row reset unselected, as in the calibration slots, has its follower's source up already, so its linear reads get only the drop, about 1.3 fC more than the dark frame, on top of the injection switch's 1 to 2 fC. The calibration takes it into idark as it takes the switch charge, and with the floor moved the same runs on commit 9634475 calibrate to 0.0007 to 0.0010 decade at tt and 0.006 to 0.007 decade at ss_cold. Fix: the floor is -10 fC over the integration (-10 pA at 1 ms); a dark frame under light still reads far above the ceiling.
