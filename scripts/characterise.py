@@ -13,7 +13,7 @@ from measure import MeasureError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 HOLD_FARAD = 0.5e-12
-PD_FARAD = 52e-15  # C at pd at tt, pixel_diode bench
+PD_FARAD = 62e-15  # C at pd at tt, pixel_diode bench
 
 
 # run folders
