@@ -24,7 +24,7 @@ caplux is one column of a linear-logarithmic image sensor in SKY130, built from 
 
 A frame reads the rows in turn. Selecting row i connects its source follower to the column line, and the S branch tracks the column until SHS opens. The pixel is then reset to the full supply, and the R branch samples the column while reset is still on, because a bright pixel discharges by volts within a microsecond of release. Releasing reset starts the next 1 ms integration. The buffer gives out = vref + vr - vs, which rises with light from vref in the dark.
 
-The row select is a native 5 V nfet (nfet_05v0_nvt) in the follower's source, and the follower's drain goes straight to vdd. The select used to be a pfet in the follower's drain, because an nfet_g5v0d10v5 in the source would need its gate about 1.4 V above a column at the reset level, which a 3.0 V supply can't give. That left every unselected follower tied to the column through its source. Among rows at 1 uA the column falls to 0.81 V, and the follower of a darker unselected pixel, whose gate sits higher, then forms a channel that couples the column's swing into its pd through its gate capacitance. A 100 pA pixel read 0.072 decade low among bright rows, an error that depends on the scene, so no calibration can remove it. With the select in the source, an unselected follower only sees its own source node, which the off select keeps away from the column. The native device's threshold is close to 0 V, so with its gate at vdd it passes the reset column (1.51 V at ss_cold) with room to spare, and with its gate at vss it stays off down to the lowest column, the 1 uA level (0.43 V at ss_cold). The select bench measures both ends on the extracted pixel (see Pixel).
+The row select is a native 5 V nfet (nfet_05v0_nvt) in the follower's source, and the follower's drain goes straight to vdd. The select used to be a pfet in the follower's drain, because an nfet_g5v0d10v5 in the source would need its gate about 1.4 V above a column at the reset level, which a 3.0 V supply can't give. That left every unselected follower tied to the column through its source. Among rows at 1 uA the column falls to 0.81 V, and the follower of a darker unselected pixel, whose gate sits higher, then forms a channel that couples the column's swing into its pd through its gate capacitance. A pixel just above the bend read several mV low among bright rows (figures below), an error that depends on the scene, so no calibration can remove it. With the select in the source, an unselected follower only sees its own source node, which the off select keeps away from the column. The native device's threshold is close to 0 V, so with its gate at vdd it passes the reset column (1.51 V at ss_cold) with room to spare, and with its gate at vss it stays off down to the lowest column, the 1 uA level (0.43 V at ss_cold). The select bench measures both ends on the extracted pixel (see Pixel).
 
 The crosstalk decks (sim/characterisation.toml, test pixels swept over the bend among dark and among bright rows) show the change on the extracted column at tt. With the drain select a pixel read 7.6 mV low at 63 pA and 3.7 mV (0.064 decade) low at 100 pA among bright rows (`make crosstalk` on commit 703c3ec). With the source select the same pixels read 1.6 mV and 0.8 mV high, and 1.1 mV at 158 pA (`signoff sim sim/characterisation.toml crosstalk_dark crosstalk_bright --corner tt -j 1` on commit e0aec7c). Each bright row's read now moves an unselected test pixel's pd by about 5 mV through the wiring and gives it all back, so 0.06 mV is left just before the test row is read. What remains arises at the instant of the test row's own select and depends on the row read before it.
 
