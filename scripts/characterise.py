@@ -13,7 +13,7 @@ import noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from noise import read, temperature  # noqa: E402
 
-PD_FARAD = 52e-15  # C at pd at tt, pixel_diode bench
+PD_FARAD = 62e-15  # C at pd at tt, pixel_diode bench
 
 
 # run folders
