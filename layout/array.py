@@ -24,7 +24,8 @@ def draw_array(layout):
     height = column.cell.dbbox().top
     outline(sheet, height, WIDTH + COLUMNS * PITCH)
 
-    # ports: each slice's own with its index, the shared lines once, the supplies on every piece
+    # Ports: each slice's own with its index, and everything shared once. The supplies are labelled
+    # on the leftmost slice alone, so LVS sees them joined through the straps and nothing else.
     for name, places in labels(column).items():
         if name in INNER:
             continue
@@ -33,11 +34,11 @@ def draw_array(layout):
             for index in range(COLUMNS):
                 sheet.label(metal, WIDTH + index * PITCH + x, y, f"{name}_{index}")
         elif name in SUPPLIES:
-            for index in range(COLUMNS):
-                sheet.label(metal, WIDTH + index * PITCH + x, y, name)
+            sheet.label(metal, WIDTH + x, y, name)
         elif not name.startswith("bias_"):
             sheet.label(metal, WIDTH + PITCH + x, y, name)
     for name, places in labels(bias).items():
-        metal, x, y = places[0]
-        sheet.label(metal, x, y, name)
+        if name not in SUPPLIES:
+            metal, x, y = places[0]
+            sheet.label(metal, x, y, name)
     return sheet

@@ -5,6 +5,7 @@ from .netlist import device, w_and_l
 from .grid import HALF_PAD, LINE, TAP_HEIGHT, hwire, middle, midpoint, outline, stretch, vwire
 from .calibration_source import BIAS_Y, GATE_RISER_X, MIRROR_GAP, MIRROR_TAP, MIRROR_X, MIRROR_Y, mirror_unit
 from .column import bias_frame, draw_column
+from .pixel import STRAPS
 from .shield import TIE_CLEARANCE, free_ties, own_outline, shield
 
 
@@ -144,15 +145,32 @@ def cal_master(sheet, y):
     return top_dummy[3]
 
 
-def column_height():
-    """Top of the column's outline, from the column as it is drawn now."""
-    return own_outline(draw_column(new_layout())).top
+def column_frame():
+    """Top of the column's outline and the bottom edge of each of its pixels, from the column as
+    it is drawn now."""
+    column = draw_column(new_layout())
+    return own_outline(column).top, column.pixel_rows
+
+
+def straps(sheet, rows):
+    """The pixels' vss and vdd straps from each rail to the right edge, at every pixel row, so that
+    the leftmost slice's straps end on them; vlog's strap ends at the slice's edge."""
+    for name, rail in (("vss", VSS_RAIL), ("vdd", VDD_RAIL)):
+        metal, low, high = STRAPS[name]
+        x = midpoint(rail)
+        for row in rows:
+            y = row + (low + high) / 2
+            sheet.box(metal, rail[0], row + low, WIDTH, row + high)
+            via2(sheet, x, y)
+            via3(sheet, x, y)
+            # met3 between two vias alone is under its least area
+            sheet.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 def draw_bias(layout):
     sheet = Sheet(layout, BIAS)
     heights, blocks_top = bias_frame()
-    height = column_height()
+    height, rows = column_frame()
 
     # masters on their lines, each MIM beside its master
     buffer_y = heights["bias_buffer"]
@@ -186,6 +204,7 @@ def draw_bias(layout):
     for rail, name in ((VSS_RAIL, "vss"), (VDD_RAIL, "vdd")):
         sheet.box("met2", rail[0], 0.0, rail[1], height)
         sheet.label("met2", midpoint(rail), 0.4, name)
+    straps(sheet, rows)
     sheet.box("hvi", 0.40, 0.30, WIDTH - 0.40, blocks_top - 0.30)
     outline(sheet, height, WIDTH)
 

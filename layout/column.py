@@ -77,6 +77,7 @@ def draw_column(layout):
     for row in range(ROWS + 2):
         sheet.place(pixel, 0.0, base + row * PIXEL_HEIGHT)
     top = base + (ROWS + 1) * PIXEL_HEIGHT
+    sheet.pixel_rows = [base + row * PIXEL_HEIGHT for row in range(ROWS + 2)]
 
     # Both dummies are held in reset with their switch off. The bottom one's select is park;
     # the top one is never selected.

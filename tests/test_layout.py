@@ -525,18 +525,36 @@ class LightShield(unittest.TestCase):
         self.assertEqual(coverage.open_met5_off_junctions_um2(self.array.cell), 0.0)
         self.assertEqual(coverage.open_met5_over_instances(self.array.cell, "bias"), [0.0])
 
-    def test_beside_the_pixels_only_the_rails_and_the_plate(self):
-        base = min(instance.dcplx_trans.disp.y for instance in self.column.cell.each_inst()
-                   if self.drawn.cell(instance.cell_index).name == "pixel")
+    def test_beside_the_pixels_only_the_rails_the_straps_and_the_plate(self):
+        rows = sorted(instance.dcplx_trans.disp.y for instance in self.column.cell.each_inst()
+                      if self.drawn.cell(instance.cell_index).name == "pixel")
+        base = rows[0]
         top = coverage.region(self.column.cell, [coverage.OUTLINE]).bbox().top * self.drawn.dbu
         upper = kit.db.Region(kit.db.DBox(0.0, base, bias.WIDTH, top).to_itype(self.drawn.dbu))
-        for name in ("diff", "tap", "poly", "li", "met1", "met3", "met4", "capm"):
+        for name in ("diff", "tap", "poly", "li", "met1", "capm"):
             with self.subTest(layer=name):
                 self.assertTrue((coverage.region(self.bias.cell, [name]) & upper).is_empty())
-        rails = [box for box in shapes(self.bias, "met2") if box[3] > base]
+
+        # met4: a vss and a vdd strap at every pixel row, from its rail to the right edge, level
+        # with the pixels' own straps
+        expected = set()
+        for name, rail in (("vss", bias.VSS_RAIL), ("vdd", bias.VDD_RAIL)):
+            _, low, high = pixel.STRAPS[name]
+            expected |= {(rail[0], round(row + low, 3), bias.WIDTH, round(row + high, 3)) for row in rows}
+        straps = {box for box in shapes(self.bias, "met4") if box[1] >= base and box[2] - box[0] > 1.0}
+        self.assertEqual(straps, expected)
+        self.assertEqual(len(straps), 2 * (column.ROWS + 2))
+
+        # met2 and met3 beside the pixels lie on the rails alone: the rails and the straps' vias
+        rail_spans = (bias.VSS_RAIL, bias.VDD_RAIL)
+        for name in ("met2", "met3"):
+            for box in shapes(self.bias, name):
+                if box[3] > base:
+                    with self.subTest(layer=name, box=box):
+                        self.assertTrue(any(span[0] - 0.1 <= box[0] and box[2] <= span[1] + 0.1 for span in rail_spans))
+        rails = [box for box in shapes(self.bias, "met2") if box[3] > base and box[3] - box[1] > 100.0]
         self.assertEqual(sorted(rails), [(bias.VSS_RAIL[0], 0.0, bias.VSS_RAIL[1], top),
                                          (bias.VDD_RAIL[0], 0.0, bias.VDD_RAIL[1], top)])
-
 
 if __name__ == "__main__":
     unittest.main()
