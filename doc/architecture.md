@@ -78,7 +78,7 @@ In each slice the reference unit stays in its place at the centre of the common-
 
 ## The three-column array
 
-The array cell (cells/array.spice, layout/array.py) places the bias cell and three slices side by side with no wiring of its own. The bias lines, the row lines, the column controls, vref and the met5 shield join across the edges. Each slice's vdd and vlog are tracks of their own, which the array's periphery joins, so LVS takes their pieces as joined. The array passes both DRC decks and LVS with the other cells.
+The array cell (cells/array.spice, layout/array.py) places the bias cell and three slices side by side with no wiring of its own. The bias lines, the row lines, the column controls, vref, the met5 shield and the pixels' met4 supply straps join across the edges. Each pixel carries vss, vdd and vlog on straps from edge to edge, and the bias cell meets the vss and vdd straps of every pixel row on its own rails, so the three slices and the bias cell share one vdd, one vss and one vlog by abutment alone. The array labels each supply once, on the leftmost slice, and passes both DRC decks and LVS with no name joined; with the bias cell's straps left out, LVS finds the bias cell's vdd a net of its own.
 
 The bias cell is as tall as the column, so the met5 plate covers the array's whole outline and is open over the 48 photodiodes alone. Beside the pixels the bias cell holds nothing but its vss and vdd rails on met2, which run its whole height, and the plate. The row lines therefore reach column 0 from the array's left edge on met3 over it, drawn by the periphery that drives them, and a supply strap that leaves a slice at any pixel row on met1, met3 or met4 can end on either rail through a via stack.
 
