@@ -34,6 +34,10 @@ ipd15 pd15 0 pwl 0 3.98107e-11 1964.95u 3.98107e-11 1964.955u 2.51189e-10 2972.9
 * levels drift with the time steps that the bright rows force, by about as much as the effect;
 * 10 aC takes that below 0.1 mV at about twice the CPU.
 option chgtol=1e-17
+* At the default relative tolerance (1e-3) a pixel at the bend reads up to 1.6 mV off, about as
+* much as the effect, because it sheds a charge error only over about 100 us; 1e-4 holds the
+* bend to about 0.2 mV at about twice the CPU again.
+option reltol=1e-4
 save v(out) v(xcolumn.col)
 + v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15)
 + @ipd0[current] @ipd1[current] @ipd2[current] @ipd3[current] @ipd4[current] @ipd5[current] @ipd6[current] @ipd7[current] @ipd8[current] @ipd9[current] @ipd10[current] @ipd11[current] @ipd12[current] @ipd13[current] @ipd14[current] @ipd15[current]

@@ -19,10 +19,10 @@ START_US = 5.0
 SLOT_US = 126 * make_rig.CYCLE_US
 
 # The background's light in each integration of the test rows, at the background rows' reads and at
-# their releases from reset. A row's light can change while it is in reset or once it is deselected,
-# and a row released in light keeps its charge, so the bright rows go dark through an integration
-# whose reads are bright and whose releases are dark.
-INTEGRATIONS = (("dark", "dark"), ("bright", "bright"), ("bright", "dark"), ("dark", "dark"))
+# their releases from reset: dark twice, for the null row, then bright. A row's light can change
+# while it is in reset or once it is deselected, and a row released in light keeps its charge, so
+# a bright row can't be dark at its next read.
+INTEGRATIONS = (("dark", "dark"), ("dark", "dark"), ("bright", "bright"))
 LEVELS = {"dark": 0.0, "bright": BRIGHT}
 
 # The bank's lines that no slot of the image mode moves.
@@ -154,7 +154,7 @@ def slots():
         lines.append(f"rreplay_{name} replay_{name} ls_{name} 1k")
 
     lines.append("")
-    lines.append("* light: the test rows steady, the background rows dark, bright and dark again")
+    lines.append("* light: the test rows steady, the background rows dark twice, then bright")
     for row in make_rig.ROWS:
         if row in TEST_ROWS:
             lines.append(f"ipd{row} pd{row} 0 {{{TEST_ROWS[row]}}}")

@@ -126,18 +126,18 @@ class RowCrosstalkSlots(unittest.TestCase):
     def deselects(self, row):
         return [time for time, level in edges(self.text, f"{self.select}{row}") if level == self.idle]
 
-    def test_five_frames_and_two_slots_from_the_first_test_row(self):
+    def test_four_frames_and_two_slots_from_the_first_test_row(self):
         slots = make_row_crosstalk.schedule()
-        self.assertEqual(len(slots), 82)
+        self.assertEqual(len(slots), 66)
         self.assertEqual(slots[0], (5.0, 7))
-        self.assertEqual([row for _, row in slots], [(7 + index) % 16 for index in range(82)])
+        self.assertEqual([row for _, row in slots], [(7 + index) % 16 for index in range(66)])
         self.assertEqual({round(b - a, 6) for (a, _), (b, _) in zip(slots, slots[1:])}, {63.0})
 
     def test_every_row_read_on_the_sequencers_timing(self):
         for row in range(16):
             with self.subTest(row=row):
                 selects = self.selects(row)
-                self.assertEqual(len(selects), 6 if row in self.tests else 5)
+                self.assertEqual(len(selects), 5 if row in self.tests else 4)
                 starts = [start for start, other in make_row_crosstalk.schedule() if other == row]
                 self.assertEqual(selects, [round(start + 0.45, 3) for start in starts])
                 self.assertEqual(self.releases(row)[1:], [round(start + 13.45, 3) for start in starts])
@@ -149,15 +149,15 @@ class RowCrosstalkSlots(unittest.TestCase):
             self.assertIn(f"vreplay_rst_n{row} replay_rst_n{row} 0 pwl 0 {{vddl*0}}", self.text)
 
     def windows(self, row):
-        """(release, end of the read) of each of a test row's four measured integrations."""
+        """(release, end of the read) of each of a test row's three measured integrations."""
         shs_falls = [time for time, level in edges(self.text, "shs") if level == 0]
         ends = [next(fall for fall in shs_falls if fall > select) for select in self.selects(row)[2:]]
         return list(zip(self.releases(row)[2:], ends))
 
-    def test_test_rows_integrate_exactly_2000_cycles_four_times(self):
+    def test_test_rows_integrate_exactly_2000_cycles_three_times(self):
         for row in self.tests:
             with self.subTest(row=row):
-                self.assertEqual([round(end - release, 3) for release, end in self.windows(row)], [1000.0] * 4)
+                self.assertEqual([round(end - release, 3) for release, end in self.windows(row)], [1000.0] * 3)
 
     def test_each_background_row_read_once_in_each_integration(self):
         for row in self.background:
@@ -166,12 +166,12 @@ class RowCrosstalkSlots(unittest.TestCase):
                     with self.subTest(row=row, test=test, window=release):
                         self.assertEqual(len([time for time in self.selects(row) if release < time < end]), 1)
 
-    def test_background_dark_bright_bright_then_dark_at_its_reads_and_dark_bright_dark_dark_at_its_releases(self):
+    def test_background_dark_twice_then_bright_at_its_reads_and_its_releases(self):
         for row in self.background:
             changes = light(self.text, row)
             with self.subTest(row=row):
-                self.assertEqual([level_at(changes, time, 0.0) for time in self.selects(row)], [0.0, 0.0, 1e-6, 1e-6, 0.0])
-                self.assertEqual([level_at(changes, time, 0.0) for time in self.releases(row)[2:]], [0.0, 1e-6, 0.0, 0.0])
+                self.assertEqual([level_at(changes, time, 0.0) for time in self.selects(row)], [0.0, 0.0, 0.0, 1e-6])
+                self.assertEqual([level_at(changes, time, 0.0) for time in self.releases(row)[2:]], [0.0, 0.0, 1e-6])
 
     def test_light_changes_in_reset_or_deselected(self):
         for row in self.background:
@@ -250,9 +250,6 @@ class RowCrosstalkSlots(unittest.TestCase):
 
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 def instances(text):
     """{instance: [nets and the subcircuit]} of a generated netlist, continuation lines joined."""
     joined = re.sub(r"\n\+", " ", text)
@@ -289,3 +286,7 @@ class Selects(unittest.TestCase):
         logic, lines = make_rig.bank_lines()
         self.assertEqual(logic, make_column.logic_lines())
         self.assertEqual(lines, make_column.control_lines())
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,53 +1,46 @@
 * caplux row crosstalk bench's slots and light as sources (written by scripts/make_row_crosstalk.py; edit the script, not this file)
-* test rows 7 and 8; background dark; bright; bright at its reads and dark at its releases; dark; the last out is taken at 5170.000 us
+* test rows 7 and 8; background dark; dark; bright; the last out is taken at 4162.000 us
 vreplay_rst_n0 replay_rst_n0 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 577.950u {vddl*1} 577.955u {vddl*0} 585.450u {vddl*0} 585.455u {vddl*1}
 + 1585.950u {vddl*1} 1585.955u {vddl*0} 1593.450u {vddl*0} 1593.455u {vddl*1}
 + 2593.950u {vddl*1} 2593.955u {vddl*0} 2601.450u {vddl*0} 2601.455u {vddl*1}
 + 3601.950u {vddl*1} 3601.955u {vddl*0} 3609.450u {vddl*0} 3609.455u {vddl*1}
-+ 4609.950u {vddl*1} 4609.955u {vddl*0} 4617.450u {vddl*0} 4617.455u {vddl*1}
 rreplay_rst_n0 replay_rst_n0 ls_rst_n0 1k
 vreplay_rst_n1 replay_rst_n1 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 640.950u {vddl*1} 640.955u {vddl*0} 648.450u {vddl*0} 648.455u {vddl*1}
 + 1648.950u {vddl*1} 1648.955u {vddl*0} 1656.450u {vddl*0} 1656.455u {vddl*1}
 + 2656.950u {vddl*1} 2656.955u {vddl*0} 2664.450u {vddl*0} 2664.455u {vddl*1}
 + 3664.950u {vddl*1} 3664.955u {vddl*0} 3672.450u {vddl*0} 3672.455u {vddl*1}
-+ 4672.950u {vddl*1} 4672.955u {vddl*0} 4680.450u {vddl*0} 4680.455u {vddl*1}
 rreplay_rst_n1 replay_rst_n1 ls_rst_n1 1k
 vreplay_rst_n2 replay_rst_n2 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 703.950u {vddl*1} 703.955u {vddl*0} 711.450u {vddl*0} 711.455u {vddl*1}
 + 1711.950u {vddl*1} 1711.955u {vddl*0} 1719.450u {vddl*0} 1719.455u {vddl*1}
 + 2719.950u {vddl*1} 2719.955u {vddl*0} 2727.450u {vddl*0} 2727.455u {vddl*1}
 + 3727.950u {vddl*1} 3727.955u {vddl*0} 3735.450u {vddl*0} 3735.455u {vddl*1}
-+ 4735.950u {vddl*1} 4735.955u {vddl*0} 4743.450u {vddl*0} 4743.455u {vddl*1}
 rreplay_rst_n2 replay_rst_n2 ls_rst_n2 1k
 vreplay_rst_n3 replay_rst_n3 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 766.950u {vddl*1} 766.955u {vddl*0} 774.450u {vddl*0} 774.455u {vddl*1}
 + 1774.950u {vddl*1} 1774.955u {vddl*0} 1782.450u {vddl*0} 1782.455u {vddl*1}
 + 2782.950u {vddl*1} 2782.955u {vddl*0} 2790.450u {vddl*0} 2790.455u {vddl*1}
 + 3790.950u {vddl*1} 3790.955u {vddl*0} 3798.450u {vddl*0} 3798.455u {vddl*1}
-+ 4798.950u {vddl*1} 4798.955u {vddl*0} 4806.450u {vddl*0} 4806.455u {vddl*1}
 rreplay_rst_n3 replay_rst_n3 ls_rst_n3 1k
 vreplay_rst_n4 replay_rst_n4 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 829.950u {vddl*1} 829.955u {vddl*0} 837.450u {vddl*0} 837.455u {vddl*1}
 + 1837.950u {vddl*1} 1837.955u {vddl*0} 1845.450u {vddl*0} 1845.455u {vddl*1}
 + 2845.950u {vddl*1} 2845.955u {vddl*0} 2853.450u {vddl*0} 2853.455u {vddl*1}
 + 3853.950u {vddl*1} 3853.955u {vddl*0} 3861.450u {vddl*0} 3861.455u {vddl*1}
-+ 4861.950u {vddl*1} 4861.955u {vddl*0} 4869.450u {vddl*0} 4869.455u {vddl*1}
 rreplay_rst_n4 replay_rst_n4 ls_rst_n4 1k
 vreplay_rst_n5 replay_rst_n5 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 892.950u {vddl*1} 892.955u {vddl*0} 900.450u {vddl*0} 900.455u {vddl*1}
 + 1900.950u {vddl*1} 1900.955u {vddl*0} 1908.450u {vddl*0} 1908.455u {vddl*1}
 + 2908.950u {vddl*1} 2908.955u {vddl*0} 2916.450u {vddl*0} 2916.455u {vddl*1}
 + 3916.950u {vddl*1} 3916.955u {vddl*0} 3924.450u {vddl*0} 3924.455u {vddl*1}
-+ 4924.950u {vddl*1} 4924.955u {vddl*0} 4932.450u {vddl*0} 4932.455u {vddl*1}
 rreplay_rst_n5 replay_rst_n5 ls_rst_n5 1k
 vreplay_rst_n6 replay_rst_n6 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 955.950u {vddl*1} 955.955u {vddl*0} 963.450u {vddl*0} 963.455u {vddl*1}
 + 1963.950u {vddl*1} 1963.955u {vddl*0} 1971.450u {vddl*0} 1971.455u {vddl*1}
 + 2971.950u {vddl*1} 2971.955u {vddl*0} 2979.450u {vddl*0} 2979.455u {vddl*1}
 + 3979.950u {vddl*1} 3979.955u {vddl*0} 3987.450u {vddl*0} 3987.455u {vddl*1}
-+ 4987.950u {vddl*1} 4987.955u {vddl*0} 4995.450u {vddl*0} 4995.455u {vddl*1}
 rreplay_rst_n6 replay_rst_n6 ls_rst_n6 1k
 vreplay_rst_n7 replay_rst_n7 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 10.950u {vddl*1} 10.955u {vddl*0} 18.450u {vddl*0} 18.455u {vddl*1}
@@ -55,7 +48,6 @@ vreplay_rst_n7 replay_rst_n7 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 2026.950u {vddl*1} 2026.955u {vddl*0} 2034.450u {vddl*0} 2034.455u {vddl*1}
 + 3034.950u {vddl*1} 3034.955u {vddl*0} 3042.450u {vddl*0} 3042.455u {vddl*1}
 + 4042.950u {vddl*1} 4042.955u {vddl*0} 4050.450u {vddl*0} 4050.455u {vddl*1}
-+ 5050.950u {vddl*1} 5050.955u {vddl*0} 5058.450u {vddl*0} 5058.455u {vddl*1}
 rreplay_rst_n7 replay_rst_n7 ls_rst_n7 1k
 vreplay_rst_n8 replay_rst_n8 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 73.950u {vddl*1} 73.955u {vddl*0} 81.450u {vddl*0} 81.455u {vddl*1}
@@ -63,170 +55,146 @@ vreplay_rst_n8 replay_rst_n8 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 2089.950u {vddl*1} 2089.955u {vddl*0} 2097.450u {vddl*0} 2097.455u {vddl*1}
 + 3097.950u {vddl*1} 3097.955u {vddl*0} 3105.450u {vddl*0} 3105.455u {vddl*1}
 + 4105.950u {vddl*1} 4105.955u {vddl*0} 4113.450u {vddl*0} 4113.455u {vddl*1}
-+ 5113.950u {vddl*1} 5113.955u {vddl*0} 5121.450u {vddl*0} 5121.455u {vddl*1}
 rreplay_rst_n8 replay_rst_n8 ls_rst_n8 1k
 vreplay_rst_n9 replay_rst_n9 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 136.950u {vddl*1} 136.955u {vddl*0} 144.450u {vddl*0} 144.455u {vddl*1}
 + 1144.950u {vddl*1} 1144.955u {vddl*0} 1152.450u {vddl*0} 1152.455u {vddl*1}
 + 2152.950u {vddl*1} 2152.955u {vddl*0} 2160.450u {vddl*0} 2160.455u {vddl*1}
 + 3160.950u {vddl*1} 3160.955u {vddl*0} 3168.450u {vddl*0} 3168.455u {vddl*1}
-+ 4168.950u {vddl*1} 4168.955u {vddl*0} 4176.450u {vddl*0} 4176.455u {vddl*1}
 rreplay_rst_n9 replay_rst_n9 ls_rst_n9 1k
 vreplay_rst_n10 replay_rst_n10 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 199.950u {vddl*1} 199.955u {vddl*0} 207.450u {vddl*0} 207.455u {vddl*1}
 + 1207.950u {vddl*1} 1207.955u {vddl*0} 1215.450u {vddl*0} 1215.455u {vddl*1}
 + 2215.950u {vddl*1} 2215.955u {vddl*0} 2223.450u {vddl*0} 2223.455u {vddl*1}
 + 3223.950u {vddl*1} 3223.955u {vddl*0} 3231.450u {vddl*0} 3231.455u {vddl*1}
-+ 4231.950u {vddl*1} 4231.955u {vddl*0} 4239.450u {vddl*0} 4239.455u {vddl*1}
 rreplay_rst_n10 replay_rst_n10 ls_rst_n10 1k
 vreplay_rst_n11 replay_rst_n11 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 262.950u {vddl*1} 262.955u {vddl*0} 270.450u {vddl*0} 270.455u {vddl*1}
 + 1270.950u {vddl*1} 1270.955u {vddl*0} 1278.450u {vddl*0} 1278.455u {vddl*1}
 + 2278.950u {vddl*1} 2278.955u {vddl*0} 2286.450u {vddl*0} 2286.455u {vddl*1}
 + 3286.950u {vddl*1} 3286.955u {vddl*0} 3294.450u {vddl*0} 3294.455u {vddl*1}
-+ 4294.950u {vddl*1} 4294.955u {vddl*0} 4302.450u {vddl*0} 4302.455u {vddl*1}
 rreplay_rst_n11 replay_rst_n11 ls_rst_n11 1k
 vreplay_rst_n12 replay_rst_n12 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 325.950u {vddl*1} 325.955u {vddl*0} 333.450u {vddl*0} 333.455u {vddl*1}
 + 1333.950u {vddl*1} 1333.955u {vddl*0} 1341.450u {vddl*0} 1341.455u {vddl*1}
 + 2341.950u {vddl*1} 2341.955u {vddl*0} 2349.450u {vddl*0} 2349.455u {vddl*1}
 + 3349.950u {vddl*1} 3349.955u {vddl*0} 3357.450u {vddl*0} 3357.455u {vddl*1}
-+ 4357.950u {vddl*1} 4357.955u {vddl*0} 4365.450u {vddl*0} 4365.455u {vddl*1}
 rreplay_rst_n12 replay_rst_n12 ls_rst_n12 1k
 vreplay_rst_n13 replay_rst_n13 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 388.950u {vddl*1} 388.955u {vddl*0} 396.450u {vddl*0} 396.455u {vddl*1}
 + 1396.950u {vddl*1} 1396.955u {vddl*0} 1404.450u {vddl*0} 1404.455u {vddl*1}
 + 2404.950u {vddl*1} 2404.955u {vddl*0} 2412.450u {vddl*0} 2412.455u {vddl*1}
 + 3412.950u {vddl*1} 3412.955u {vddl*0} 3420.450u {vddl*0} 3420.455u {vddl*1}
-+ 4420.950u {vddl*1} 4420.955u {vddl*0} 4428.450u {vddl*0} 4428.455u {vddl*1}
 rreplay_rst_n13 replay_rst_n13 ls_rst_n13 1k
 vreplay_rst_n14 replay_rst_n14 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 451.950u {vddl*1} 451.955u {vddl*0} 459.450u {vddl*0} 459.455u {vddl*1}
 + 1459.950u {vddl*1} 1459.955u {vddl*0} 1467.450u {vddl*0} 1467.455u {vddl*1}
 + 2467.950u {vddl*1} 2467.955u {vddl*0} 2475.450u {vddl*0} 2475.455u {vddl*1}
 + 3475.950u {vddl*1} 3475.955u {vddl*0} 3483.450u {vddl*0} 3483.455u {vddl*1}
-+ 4483.950u {vddl*1} 4483.955u {vddl*0} 4491.450u {vddl*0} 4491.455u {vddl*1}
 rreplay_rst_n14 replay_rst_n14 ls_rst_n14 1k
 vreplay_rst_n15 replay_rst_n15 0 pwl 0 {vddl*0} 2.000u {vddl*0} 2.005u {vddl*1}
 + 514.950u {vddl*1} 514.955u {vddl*0} 522.450u {vddl*0} 522.455u {vddl*1}
 + 1522.950u {vddl*1} 1522.955u {vddl*0} 1530.450u {vddl*0} 1530.455u {vddl*1}
 + 2530.950u {vddl*1} 2530.955u {vddl*0} 2538.450u {vddl*0} 2538.455u {vddl*1}
 + 3538.950u {vddl*1} 3538.955u {vddl*0} 3546.450u {vddl*0} 3546.455u {vddl*1}
-+ 4546.950u {vddl*1} 4546.955u {vddl*0} 4554.450u {vddl*0} 4554.455u {vddl*1}
 rreplay_rst_n15 replay_rst_n15 ls_rst_n15 1k
 vreplay_sel_n0 replay_sel_n0 0 pwl 0 {vddl*1} 572.450u {vddl*1} 572.455u {vddl*0}
 + 585.950u {vddl*0} 585.955u {vddl*1} 1580.450u {vddl*1} 1580.455u {vddl*0}
 + 1593.950u {vddl*0} 1593.955u {vddl*1} 2588.450u {vddl*1} 2588.455u {vddl*0}
 + 2601.950u {vddl*0} 2601.955u {vddl*1} 3596.450u {vddl*1} 3596.455u {vddl*0}
-+ 3609.950u {vddl*0} 3609.955u {vddl*1} 4604.450u {vddl*1} 4604.455u {vddl*0}
-+ 4617.950u {vddl*0} 4617.955u {vddl*1}
++ 3609.950u {vddl*0} 3609.955u {vddl*1}
 rreplay_sel_n0 replay_sel_n0 ls_sel_n0 1k
 vreplay_sel_n1 replay_sel_n1 0 pwl 0 {vddl*1} 635.450u {vddl*1} 635.455u {vddl*0}
 + 648.950u {vddl*0} 648.955u {vddl*1} 1643.450u {vddl*1} 1643.455u {vddl*0}
 + 1656.950u {vddl*0} 1656.955u {vddl*1} 2651.450u {vddl*1} 2651.455u {vddl*0}
 + 2664.950u {vddl*0} 2664.955u {vddl*1} 3659.450u {vddl*1} 3659.455u {vddl*0}
-+ 3672.950u {vddl*0} 3672.955u {vddl*1} 4667.450u {vddl*1} 4667.455u {vddl*0}
-+ 4680.950u {vddl*0} 4680.955u {vddl*1}
++ 3672.950u {vddl*0} 3672.955u {vddl*1}
 rreplay_sel_n1 replay_sel_n1 ls_sel_n1 1k
 vreplay_sel_n2 replay_sel_n2 0 pwl 0 {vddl*1} 698.450u {vddl*1} 698.455u {vddl*0}
 + 711.950u {vddl*0} 711.955u {vddl*1} 1706.450u {vddl*1} 1706.455u {vddl*0}
 + 1719.950u {vddl*0} 1719.955u {vddl*1} 2714.450u {vddl*1} 2714.455u {vddl*0}
 + 2727.950u {vddl*0} 2727.955u {vddl*1} 3722.450u {vddl*1} 3722.455u {vddl*0}
-+ 3735.950u {vddl*0} 3735.955u {vddl*1} 4730.450u {vddl*1} 4730.455u {vddl*0}
-+ 4743.950u {vddl*0} 4743.955u {vddl*1}
++ 3735.950u {vddl*0} 3735.955u {vddl*1}
 rreplay_sel_n2 replay_sel_n2 ls_sel_n2 1k
 vreplay_sel_n3 replay_sel_n3 0 pwl 0 {vddl*1} 761.450u {vddl*1} 761.455u {vddl*0}
 + 774.950u {vddl*0} 774.955u {vddl*1} 1769.450u {vddl*1} 1769.455u {vddl*0}
 + 1782.950u {vddl*0} 1782.955u {vddl*1} 2777.450u {vddl*1} 2777.455u {vddl*0}
 + 2790.950u {vddl*0} 2790.955u {vddl*1} 3785.450u {vddl*1} 3785.455u {vddl*0}
-+ 3798.950u {vddl*0} 3798.955u {vddl*1} 4793.450u {vddl*1} 4793.455u {vddl*0}
-+ 4806.950u {vddl*0} 4806.955u {vddl*1}
++ 3798.950u {vddl*0} 3798.955u {vddl*1}
 rreplay_sel_n3 replay_sel_n3 ls_sel_n3 1k
 vreplay_sel_n4 replay_sel_n4 0 pwl 0 {vddl*1} 824.450u {vddl*1} 824.455u {vddl*0}
 + 837.950u {vddl*0} 837.955u {vddl*1} 1832.450u {vddl*1} 1832.455u {vddl*0}
 + 1845.950u {vddl*0} 1845.955u {vddl*1} 2840.450u {vddl*1} 2840.455u {vddl*0}
 + 2853.950u {vddl*0} 2853.955u {vddl*1} 3848.450u {vddl*1} 3848.455u {vddl*0}
-+ 3861.950u {vddl*0} 3861.955u {vddl*1} 4856.450u {vddl*1} 4856.455u {vddl*0}
-+ 4869.950u {vddl*0} 4869.955u {vddl*1}
++ 3861.950u {vddl*0} 3861.955u {vddl*1}
 rreplay_sel_n4 replay_sel_n4 ls_sel_n4 1k
 vreplay_sel_n5 replay_sel_n5 0 pwl 0 {vddl*1} 887.450u {vddl*1} 887.455u {vddl*0}
 + 900.950u {vddl*0} 900.955u {vddl*1} 1895.450u {vddl*1} 1895.455u {vddl*0}
 + 1908.950u {vddl*0} 1908.955u {vddl*1} 2903.450u {vddl*1} 2903.455u {vddl*0}
 + 2916.950u {vddl*0} 2916.955u {vddl*1} 3911.450u {vddl*1} 3911.455u {vddl*0}
-+ 3924.950u {vddl*0} 3924.955u {vddl*1} 4919.450u {vddl*1} 4919.455u {vddl*0}
-+ 4932.950u {vddl*0} 4932.955u {vddl*1}
++ 3924.950u {vddl*0} 3924.955u {vddl*1}
 rreplay_sel_n5 replay_sel_n5 ls_sel_n5 1k
 vreplay_sel_n6 replay_sel_n6 0 pwl 0 {vddl*1} 950.450u {vddl*1} 950.455u {vddl*0}
 + 963.950u {vddl*0} 963.955u {vddl*1} 1958.450u {vddl*1} 1958.455u {vddl*0}
 + 1971.950u {vddl*0} 1971.955u {vddl*1} 2966.450u {vddl*1} 2966.455u {vddl*0}
 + 2979.950u {vddl*0} 2979.955u {vddl*1} 3974.450u {vddl*1} 3974.455u {vddl*0}
-+ 3987.950u {vddl*0} 3987.955u {vddl*1} 4982.450u {vddl*1} 4982.455u {vddl*0}
-+ 4995.950u {vddl*0} 4995.955u {vddl*1}
++ 3987.950u {vddl*0} 3987.955u {vddl*1}
 rreplay_sel_n6 replay_sel_n6 ls_sel_n6 1k
 vreplay_sel_n7 replay_sel_n7 0 pwl 0 {vddl*1} 5.450u {vddl*1} 5.455u {vddl*0}
 + 18.950u {vddl*0} 18.955u {vddl*1} 1013.450u {vddl*1} 1013.455u {vddl*0}
 + 1026.950u {vddl*0} 1026.955u {vddl*1} 2021.450u {vddl*1} 2021.455u {vddl*0}
 + 2034.950u {vddl*0} 2034.955u {vddl*1} 3029.450u {vddl*1} 3029.455u {vddl*0}
 + 3042.950u {vddl*0} 3042.955u {vddl*1} 4037.450u {vddl*1} 4037.455u {vddl*0}
-+ 4050.950u {vddl*0} 4050.955u {vddl*1} 5045.450u {vddl*1} 5045.455u {vddl*0}
-+ 5058.950u {vddl*0} 5058.955u {vddl*1}
++ 4050.950u {vddl*0} 4050.955u {vddl*1}
 rreplay_sel_n7 replay_sel_n7 ls_sel_n7 1k
 vreplay_sel_n8 replay_sel_n8 0 pwl 0 {vddl*1} 68.450u {vddl*1} 68.455u {vddl*0}
 + 81.950u {vddl*0} 81.955u {vddl*1} 1076.450u {vddl*1} 1076.455u {vddl*0}
 + 1089.950u {vddl*0} 1089.955u {vddl*1} 2084.450u {vddl*1} 2084.455u {vddl*0}
 + 2097.950u {vddl*0} 2097.955u {vddl*1} 3092.450u {vddl*1} 3092.455u {vddl*0}
 + 3105.950u {vddl*0} 3105.955u {vddl*1} 4100.450u {vddl*1} 4100.455u {vddl*0}
-+ 4113.950u {vddl*0} 4113.955u {vddl*1} 5108.450u {vddl*1} 5108.455u {vddl*0}
-+ 5121.950u {vddl*0} 5121.955u {vddl*1}
++ 4113.950u {vddl*0} 4113.955u {vddl*1}
 rreplay_sel_n8 replay_sel_n8 ls_sel_n8 1k
 vreplay_sel_n9 replay_sel_n9 0 pwl 0 {vddl*1} 131.450u {vddl*1} 131.455u {vddl*0}
 + 144.950u {vddl*0} 144.955u {vddl*1} 1139.450u {vddl*1} 1139.455u {vddl*0}
 + 1152.950u {vddl*0} 1152.955u {vddl*1} 2147.450u {vddl*1} 2147.455u {vddl*0}
 + 2160.950u {vddl*0} 2160.955u {vddl*1} 3155.450u {vddl*1} 3155.455u {vddl*0}
-+ 3168.950u {vddl*0} 3168.955u {vddl*1} 4163.450u {vddl*1} 4163.455u {vddl*0}
-+ 4176.950u {vddl*0} 4176.955u {vddl*1}
++ 3168.950u {vddl*0} 3168.955u {vddl*1}
 rreplay_sel_n9 replay_sel_n9 ls_sel_n9 1k
 vreplay_sel_n10 replay_sel_n10 0 pwl 0 {vddl*1} 194.450u {vddl*1} 194.455u {vddl*0}
 + 207.950u {vddl*0} 207.955u {vddl*1} 1202.450u {vddl*1} 1202.455u {vddl*0}
 + 1215.950u {vddl*0} 1215.955u {vddl*1} 2210.450u {vddl*1} 2210.455u {vddl*0}
 + 2223.950u {vddl*0} 2223.955u {vddl*1} 3218.450u {vddl*1} 3218.455u {vddl*0}
-+ 3231.950u {vddl*0} 3231.955u {vddl*1} 4226.450u {vddl*1} 4226.455u {vddl*0}
-+ 4239.950u {vddl*0} 4239.955u {vddl*1}
++ 3231.950u {vddl*0} 3231.955u {vddl*1}
 rreplay_sel_n10 replay_sel_n10 ls_sel_n10 1k
 vreplay_sel_n11 replay_sel_n11 0 pwl 0 {vddl*1} 257.450u {vddl*1} 257.455u {vddl*0}
 + 270.950u {vddl*0} 270.955u {vddl*1} 1265.450u {vddl*1} 1265.455u {vddl*0}
 + 1278.950u {vddl*0} 1278.955u {vddl*1} 2273.450u {vddl*1} 2273.455u {vddl*0}
 + 2286.950u {vddl*0} 2286.955u {vddl*1} 3281.450u {vddl*1} 3281.455u {vddl*0}
-+ 3294.950u {vddl*0} 3294.955u {vddl*1} 4289.450u {vddl*1} 4289.455u {vddl*0}
-+ 4302.950u {vddl*0} 4302.955u {vddl*1}
++ 3294.950u {vddl*0} 3294.955u {vddl*1}
 rreplay_sel_n11 replay_sel_n11 ls_sel_n11 1k
 vreplay_sel_n12 replay_sel_n12 0 pwl 0 {vddl*1} 320.450u {vddl*1} 320.455u {vddl*0}
 + 333.950u {vddl*0} 333.955u {vddl*1} 1328.450u {vddl*1} 1328.455u {vddl*0}
 + 1341.950u {vddl*0} 1341.955u {vddl*1} 2336.450u {vddl*1} 2336.455u {vddl*0}
 + 2349.950u {vddl*0} 2349.955u {vddl*1} 3344.450u {vddl*1} 3344.455u {vddl*0}
-+ 3357.950u {vddl*0} 3357.955u {vddl*1} 4352.450u {vddl*1} 4352.455u {vddl*0}
-+ 4365.950u {vddl*0} 4365.955u {vddl*1}
++ 3357.950u {vddl*0} 3357.955u {vddl*1}
 rreplay_sel_n12 replay_sel_n12 ls_sel_n12 1k
 vreplay_sel_n13 replay_sel_n13 0 pwl 0 {vddl*1} 383.450u {vddl*1} 383.455u {vddl*0}
 + 396.950u {vddl*0} 396.955u {vddl*1} 1391.450u {vddl*1} 1391.455u {vddl*0}
 + 1404.950u {vddl*0} 1404.955u {vddl*1} 2399.450u {vddl*1} 2399.455u {vddl*0}
 + 2412.950u {vddl*0} 2412.955u {vddl*1} 3407.450u {vddl*1} 3407.455u {vddl*0}
-+ 3420.950u {vddl*0} 3420.955u {vddl*1} 4415.450u {vddl*1} 4415.455u {vddl*0}
-+ 4428.950u {vddl*0} 4428.955u {vddl*1}
++ 3420.950u {vddl*0} 3420.955u {vddl*1}
 rreplay_sel_n13 replay_sel_n13 ls_sel_n13 1k
 vreplay_sel_n14 replay_sel_n14 0 pwl 0 {vddl*1} 446.450u {vddl*1} 446.455u {vddl*0}
 + 459.950u {vddl*0} 459.955u {vddl*1} 1454.450u {vddl*1} 1454.455u {vddl*0}
 + 1467.950u {vddl*0} 1467.955u {vddl*1} 2462.450u {vddl*1} 2462.455u {vddl*0}
 + 2475.950u {vddl*0} 2475.955u {vddl*1} 3470.450u {vddl*1} 3470.455u {vddl*0}
-+ 3483.950u {vddl*0} 3483.955u {vddl*1} 4478.450u {vddl*1} 4478.455u {vddl*0}
-+ 4491.950u {vddl*0} 4491.955u {vddl*1}
++ 3483.950u {vddl*0} 3483.955u {vddl*1}
 rreplay_sel_n14 replay_sel_n14 ls_sel_n14 1k
 vreplay_sel_n15 replay_sel_n15 0 pwl 0 {vddl*1} 509.450u {vddl*1} 509.455u {vddl*0}
 + 522.950u {vddl*0} 522.955u {vddl*1} 1517.450u {vddl*1} 1517.455u {vddl*0}
 + 1530.950u {vddl*0} 1530.955u {vddl*1} 2525.450u {vddl*1} 2525.455u {vddl*0}
 + 2538.950u {vddl*0} 2538.955u {vddl*1} 3533.450u {vddl*1} 3533.455u {vddl*0}
-+ 3546.950u {vddl*0} 3546.955u {vddl*1} 4541.450u {vddl*1} 4541.455u {vddl*0}
-+ 4554.950u {vddl*0} 4554.955u {vddl*1}
++ 3546.950u {vddl*0} 3546.955u {vddl*1}
 rreplay_sel_n15 replay_sel_n15 ls_sel_n15 1k
 vreplay_cal_en0 replay_cal_en0 0 pwl 0 {vddl*0}
 rreplay_cal_en0 replay_cal_en0 ls_cal_en0 1k
@@ -326,23 +294,7 @@ vreplay_park_n replay_park_n 0 pwl 0 {vddl*0} 5.450u {vddl*0} 5.455u {vddl*1}
 + 3924.950u {vddl*1} 3924.955u {vddl*0} 3974.450u {vddl*0} 3974.455u {vddl*1}
 + 3987.950u {vddl*1} 3987.955u {vddl*0} 4037.450u {vddl*0} 4037.455u {vddl*1}
 + 4050.950u {vddl*1} 4050.955u {vddl*0} 4100.450u {vddl*0} 4100.455u {vddl*1}
-+ 4113.950u {vddl*1} 4113.955u {vddl*0} 4163.450u {vddl*0} 4163.455u {vddl*1}
-+ 4176.950u {vddl*1} 4176.955u {vddl*0} 4226.450u {vddl*0} 4226.455u {vddl*1}
-+ 4239.950u {vddl*1} 4239.955u {vddl*0} 4289.450u {vddl*0} 4289.455u {vddl*1}
-+ 4302.950u {vddl*1} 4302.955u {vddl*0} 4352.450u {vddl*0} 4352.455u {vddl*1}
-+ 4365.950u {vddl*1} 4365.955u {vddl*0} 4415.450u {vddl*0} 4415.455u {vddl*1}
-+ 4428.950u {vddl*1} 4428.955u {vddl*0} 4478.450u {vddl*0} 4478.455u {vddl*1}
-+ 4491.950u {vddl*1} 4491.955u {vddl*0} 4541.450u {vddl*0} 4541.455u {vddl*1}
-+ 4554.950u {vddl*1} 4554.955u {vddl*0} 4604.450u {vddl*0} 4604.455u {vddl*1}
-+ 4617.950u {vddl*1} 4617.955u {vddl*0} 4667.450u {vddl*0} 4667.455u {vddl*1}
-+ 4680.950u {vddl*1} 4680.955u {vddl*0} 4730.450u {vddl*0} 4730.455u {vddl*1}
-+ 4743.950u {vddl*1} 4743.955u {vddl*0} 4793.450u {vddl*0} 4793.455u {vddl*1}
-+ 4806.950u {vddl*1} 4806.955u {vddl*0} 4856.450u {vddl*0} 4856.455u {vddl*1}
-+ 4869.950u {vddl*1} 4869.955u {vddl*0} 4919.450u {vddl*0} 4919.455u {vddl*1}
-+ 4932.950u {vddl*1} 4932.955u {vddl*0} 4982.450u {vddl*0} 4982.455u {vddl*1}
-+ 4995.950u {vddl*1} 4995.955u {vddl*0} 5045.450u {vddl*0} 5045.455u {vddl*1}
-+ 5058.950u {vddl*1} 5058.955u {vddl*0} 5108.450u {vddl*0} 5108.455u {vddl*1}
-+ 5121.950u {vddl*1} 5121.955u {vddl*0}
++ 4113.950u {vddl*1} 4113.955u {vddl*0}
 rreplay_park_n replay_park_n ls_park_n 1k
 vreplay_shs replay_shs 0 pwl 0 {vddl*0} 5.450u {vddl*0} 5.455u {vddl*1}
 + 10.450u {vddl*1} 10.455u {vddl*0} 68.450u {vddl*0} 68.455u {vddl*1}
@@ -410,23 +362,7 @@ vreplay_shs replay_shs 0 pwl 0 {vddl*0} 5.450u {vddl*0} 5.455u {vddl*1}
 + 3916.450u {vddl*1} 3916.455u {vddl*0} 3974.450u {vddl*0} 3974.455u {vddl*1}
 + 3979.450u {vddl*1} 3979.455u {vddl*0} 4037.450u {vddl*0} 4037.455u {vddl*1}
 + 4042.450u {vddl*1} 4042.455u {vddl*0} 4100.450u {vddl*0} 4100.455u {vddl*1}
-+ 4105.450u {vddl*1} 4105.455u {vddl*0} 4163.450u {vddl*0} 4163.455u {vddl*1}
-+ 4168.450u {vddl*1} 4168.455u {vddl*0} 4226.450u {vddl*0} 4226.455u {vddl*1}
-+ 4231.450u {vddl*1} 4231.455u {vddl*0} 4289.450u {vddl*0} 4289.455u {vddl*1}
-+ 4294.450u {vddl*1} 4294.455u {vddl*0} 4352.450u {vddl*0} 4352.455u {vddl*1}
-+ 4357.450u {vddl*1} 4357.455u {vddl*0} 4415.450u {vddl*0} 4415.455u {vddl*1}
-+ 4420.450u {vddl*1} 4420.455u {vddl*0} 4478.450u {vddl*0} 4478.455u {vddl*1}
-+ 4483.450u {vddl*1} 4483.455u {vddl*0} 4541.450u {vddl*0} 4541.455u {vddl*1}
-+ 4546.450u {vddl*1} 4546.455u {vddl*0} 4604.450u {vddl*0} 4604.455u {vddl*1}
-+ 4609.450u {vddl*1} 4609.455u {vddl*0} 4667.450u {vddl*0} 4667.455u {vddl*1}
-+ 4672.450u {vddl*1} 4672.455u {vddl*0} 4730.450u {vddl*0} 4730.455u {vddl*1}
-+ 4735.450u {vddl*1} 4735.455u {vddl*0} 4793.450u {vddl*0} 4793.455u {vddl*1}
-+ 4798.450u {vddl*1} 4798.455u {vddl*0} 4856.450u {vddl*0} 4856.455u {vddl*1}
-+ 4861.450u {vddl*1} 4861.455u {vddl*0} 4919.450u {vddl*0} 4919.455u {vddl*1}
-+ 4924.450u {vddl*1} 4924.455u {vddl*0} 4982.450u {vddl*0} 4982.455u {vddl*1}
-+ 4987.450u {vddl*1} 4987.455u {vddl*0} 5045.450u {vddl*0} 5045.455u {vddl*1}
-+ 5050.450u {vddl*1} 5050.455u {vddl*0} 5108.450u {vddl*0} 5108.455u {vddl*1}
-+ 5113.450u {vddl*1} 5113.455u {vddl*0}
++ 4105.450u {vddl*1} 4105.455u {vddl*0}
 rreplay_shs replay_shs ls_shs 1k
 vreplay_shr replay_shr 0 pwl 0 {vddl*0} 10.950u {vddl*0} 10.955u {vddl*1}
 + 15.950u {vddl*1} 15.955u {vddl*0} 73.950u {vddl*0} 73.955u {vddl*1}
@@ -494,23 +430,7 @@ vreplay_shr replay_shr 0 pwl 0 {vddl*0} 10.950u {vddl*0} 10.955u {vddl*1}
 + 3921.950u {vddl*1} 3921.955u {vddl*0} 3979.950u {vddl*0} 3979.955u {vddl*1}
 + 3984.950u {vddl*1} 3984.955u {vddl*0} 4042.950u {vddl*0} 4042.955u {vddl*1}
 + 4047.950u {vddl*1} 4047.955u {vddl*0} 4105.950u {vddl*0} 4105.955u {vddl*1}
-+ 4110.950u {vddl*1} 4110.955u {vddl*0} 4168.950u {vddl*0} 4168.955u {vddl*1}
-+ 4173.950u {vddl*1} 4173.955u {vddl*0} 4231.950u {vddl*0} 4231.955u {vddl*1}
-+ 4236.950u {vddl*1} 4236.955u {vddl*0} 4294.950u {vddl*0} 4294.955u {vddl*1}
-+ 4299.950u {vddl*1} 4299.955u {vddl*0} 4357.950u {vddl*0} 4357.955u {vddl*1}
-+ 4362.950u {vddl*1} 4362.955u {vddl*0} 4420.950u {vddl*0} 4420.955u {vddl*1}
-+ 4425.950u {vddl*1} 4425.955u {vddl*0} 4483.950u {vddl*0} 4483.955u {vddl*1}
-+ 4488.950u {vddl*1} 4488.955u {vddl*0} 4546.950u {vddl*0} 4546.955u {vddl*1}
-+ 4551.950u {vddl*1} 4551.955u {vddl*0} 4609.950u {vddl*0} 4609.955u {vddl*1}
-+ 4614.950u {vddl*1} 4614.955u {vddl*0} 4672.950u {vddl*0} 4672.955u {vddl*1}
-+ 4677.950u {vddl*1} 4677.955u {vddl*0} 4735.950u {vddl*0} 4735.955u {vddl*1}
-+ 4740.950u {vddl*1} 4740.955u {vddl*0} 4798.950u {vddl*0} 4798.955u {vddl*1}
-+ 4803.950u {vddl*1} 4803.955u {vddl*0} 4861.950u {vddl*0} 4861.955u {vddl*1}
-+ 4866.950u {vddl*1} 4866.955u {vddl*0} 4924.950u {vddl*0} 4924.955u {vddl*1}
-+ 4929.950u {vddl*1} 4929.955u {vddl*0} 4987.950u {vddl*0} 4987.955u {vddl*1}
-+ 4992.950u {vddl*1} 4992.955u {vddl*0} 5050.950u {vddl*0} 5050.955u {vddl*1}
-+ 5055.950u {vddl*1} 5055.955u {vddl*0} 5113.950u {vddl*0} 5113.955u {vddl*1}
-+ 5118.950u {vddl*1} 5118.955u {vddl*0}
++ 4110.950u {vddl*1} 4110.955u {vddl*0}
 rreplay_shr replay_shr ls_shr 1k
 vreplay_cal_pre replay_cal_pre 0 pwl 0 {vddl*1}
 rreplay_cal_pre replay_cal_pre ls_cal_pre 1k
@@ -519,28 +439,26 @@ rreplay_cal_lo replay_cal_lo ls_cal_lo 1k
 vreplay_cal_hi replay_cal_hi 0 pwl 0 {vddl*0}
 rreplay_cal_hi replay_cal_hi ls_cal_hi 1k
 
-* light: the test rows steady, the background rows dark, bright and dark again
-ipd0 pd0 0 pwl 0 0 1594.450u 0 1594.455u 1e-06 3605.700u 1e-06 3605.705u 0
-ipd1 pd1 0 pwl 0 0 1657.450u 0 1657.455u 1e-06 3668.700u 1e-06 3668.705u 0
-ipd2 pd2 0 pwl 0 0 1720.450u 0 1720.455u 1e-06 3731.700u 1e-06 3731.705u 0
-ipd3 pd3 0 pwl 0 0 1783.450u 0 1783.455u 1e-06 3794.700u 1e-06 3794.705u 0
-ipd4 pd4 0 pwl 0 0 1846.450u 0 1846.455u 1e-06 3857.700u 1e-06 3857.705u 0
-ipd5 pd5 0 pwl 0 0 1909.450u 0 1909.455u 1e-06 3920.700u 1e-06 3920.705u 0
-ipd6 pd6 0 pwl 0 0 1972.450u 0 1972.455u 1e-06 3983.700u 1e-06 3983.705u 0
+* light: the test rows steady, the background rows dark twice, then bright
+ipd0 pd0 0 pwl 0 0 2602.450u 0 2602.455u 1e-06
+ipd1 pd1 0 pwl 0 0 2665.450u 0 2665.455u 1e-06
+ipd2 pd2 0 pwl 0 0 2728.450u 0 2728.455u 1e-06
+ipd3 pd3 0 pwl 0 0 2791.450u 0 2791.455u 1e-06
+ipd4 pd4 0 pwl 0 0 2854.450u 0 2854.455u 1e-06
+ipd5 pd5 0 pwl 0 0 2917.450u 0 2917.455u 1e-06
+ipd6 pd6 0 pwl 0 0 2980.450u 0 2980.455u 1e-06
 ipd7 pd7 0 {light_second}
 ipd8 pd8 0 {light_first}
-ipd9 pd9 0 pwl 0 0 1153.450u 0 1153.455u 1e-06 3164.700u 1e-06 3164.705u 0
-ipd10 pd10 0 pwl 0 0 1216.450u 0 1216.455u 1e-06 3227.700u 1e-06 3227.705u 0
-ipd11 pd11 0 pwl 0 0 1279.450u 0 1279.455u 1e-06 3290.700u 1e-06 3290.705u 0
-ipd12 pd12 0 pwl 0 0 1342.450u 0 1342.455u 1e-06 3353.700u 1e-06 3353.705u 0
-ipd13 pd13 0 pwl 0 0 1405.450u 0 1405.455u 1e-06 3416.700u 1e-06 3416.705u 0
-ipd14 pd14 0 pwl 0 0 1468.450u 0 1468.455u 1e-06 3479.700u 1e-06 3479.705u 0
-ipd15 pd15 0 pwl 0 0 1531.450u 0 1531.455u 1e-06 3542.700u 1e-06 3542.705u 0
+ipd9 pd9 0 pwl 0 0 2161.450u 0 2161.455u 1e-06
+ipd10 pd10 0 pwl 0 0 2224.450u 0 2224.455u 1e-06
+ipd11 pd11 0 pwl 0 0 2287.450u 0 2287.455u 1e-06
+ipd12 pd12 0 pwl 0 0 2350.450u 0 2350.455u 1e-06
+ipd13 pd13 0 pwl 0 0 2413.450u 0 2413.455u 1e-06
+ipd14 pd14 0 pwl 0 0 2476.450u 0 2476.455u 1e-06
+ipd15 pd15 0 pwl 0 0 2539.450u 0 2539.455u 1e-06
 
 * where each integration's out is taken: mark_first and mark_second rise there
 vmark_second mark_second 0 pwl 0 0 2083.000u 0 2083.005u 1 2083.010u 1 2083.015u 0
 + 3091.000u 0 3091.005u 1 3091.010u 1 3091.015u 0 4099.000u 0 4099.005u 1 4099.010u 1 4099.015u 0
-+ 5107.000u 0 5107.005u 1 5107.010u 1 5107.015u 0
 vmark_first mark_first 0 pwl 0 0 2146.000u 0 2146.005u 1 2146.010u 1 2146.015u 0
 + 3154.000u 0 3154.005u 1 3154.010u 1 3154.015u 0 4162.000u 0 4162.005u 1 4162.010u 1 4162.015u 0
-+ 5170.000u 0 5170.005u 1 5170.010u 1 5170.015u 0
