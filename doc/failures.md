@@ -80,7 +80,7 @@ Each entry is a failure that was met while building the column, with its cause a
 
 **Light switched on in reset.** The first row crosstalk bench integrated its test pixels three times (among dark rows, among rows at 1 uA, among dark rows again) and turned each background row's light on and off in the middle of its reset. Its null row, the third read less the first, came out at 0.48 and 2.0 mV against 0.1 mV, and neither a tighter charge tolerance (1e-18) nor reltol = 1e-4 moved it by more than 0.2 mV. The column showed why: a row lit in its reset is released in light, and its pd pulls the column to 0.81 V in the half cycle before it is deselected, so the first dark integration held fourteen such pulls and the third none. Fix: a row's light comes on only once it is deselected, and the bench reads its two dark integrations first and the bright one last, so that no row has to go dark again.
 
-**Crosstalk at the default relative tolerance.** On the source-selected pixel the crosstalk sweep at tt (chgtol = 1e-17, reltol at its default of 1e-3) read a pixel at the bend 1.56 mV higher among rows at 1 uA than among dark rows at 63 pA, and 0.80 and 1.06 mV at 100 and 158 pA, against the row's 1 mV. The row crosstalk bench, whose slots are replayed rather than co-simulated, read 0.01 and 0.02 mV for the same pixels, and its null row 0.19 mV. The same sweep with reltol = 1e-4 read -0.12 to +0.03 mV from 63 to 158 pA: the dark run's read at 63 pA moved by 1.6 mV and the bright run's by 0.1 mV. A pixel at the bend sheds a charge error only with the time constant of its log load at tens of pA (about 100 us), so the solver's relative error on that node's charge stays in the read. Fix: the row crosstalk bench and both sweep decks run at reltol = 1e-4, at about twice the CPU; the other benches keep the default, since their rows are far from a millivolt at the bend.
+**Crosstalk at the default relative tolerance.** On the source-selected pixel the crosstalk sweep at tt (chgtol = 1e-17, reltol at its default of 1e-3) read a pixel at the bend 1.56 mV higher among rows at 1 uA than among dark rows at 63 pA, and 0.80 and 1.06 mV at 100 and 158 pA, against the row's 1 mV. The row crosstalk bench, whose slots are replayed rather than co-simulated, read 0.01 and 0.02 mV for the same pixels, and its null row 0.19 mV. The same sweep with reltol = 1e-4 read -0.14 to +0.03 mV from 63 to 158 pA (and at most 0.21 mV anywhere from 10 pA to 1.58 nA): the dark run's read at 63 pA moved by 1.6 mV and the bright run's by 0.1 mV. A pixel at the bend sheds a charge error only with the time constant of its log load at tens of pA (about 100 us), so the solver's relative error on that node's charge stays in the read. Fix: the row crosstalk bench and both sweep decks run at reltol = 1e-4, at about twice the CPU; the other benches keep the default, since their rows are far from a millivolt at the bend.
 
 **Measures across two operating points.** The first reset and ratio benches kept a vector from one `op` and read it after the next, and ngspice reported the vector missing, because each `op` opens a new plot. Fix: the first plot's name is kept and its vector read as plot.vector.
 
