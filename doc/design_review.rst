@@ -465,3 +465,126 @@ modes and the dark level, and the verification budget, worked by hand.
      - medium
      - The exposure register is double-buffered and applied by the shutter pointer one frame ahead.
      - not built: it belongs to the exposure mode, which comes next
+
+Review of the array-ready slice
+-------------------------------
+
+Read when the array-ready slice had landed (main at b9dab5e): the drawn pixel and array were read as
+an image-sensor designer reads them, with measurements on the GDS, and the calibration was run on
+pixels synthesised from Equation 1 of the LLCMOS paper with the .noise estimate's read noise added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - Among rows at 1 uA the column fell to 0.81 V, and every darker unselected pixel's
+       drain-selected follower formed a channel that coupled the swing into its pd: a 100 pA pixel
+       read 0.072 decade low and a 63 pA pixel 8.2 mV low. It depends on the scene, so no
+       calibration removes it.
+     - high
+     - The row select moved into the follower's source as the kit's native 5 V nfet (1/0.9), so a
+       column swing no longer reaches an unselected follower's channel; the select bench holds an
+       unselected select off with the column at its lowest and parked, at every corner.
+     - rows row_crosstalk_first and row_crosstalk_second (at most 1 mV, with the null row) in CI;
+       the crosstalk sweep at three corners before and after the move (make crosstalk); the select
+       bench's rows in the drawn blocks' configuration
+   * - A2
+     - The pixel was 16 x 12 um with its opening off centre, a 4:3 sampling grid that an image
+       must be resampled from.
+     - medium
+     - The pixel is 16 x 16 um with the junction centred and every other device around it.
+     - the layout test's pitch and opening-centre check (printed by make gds)
+   * - A3
+     - Light under the opening reached other nodes' junctions: the row below's log load 1.62 um
+       away, the column line 0.60 um, cal 1.93 um.
+     - high
+     - Every n+ diffusion of another node keeps at least 3 um from the opening (cal 3.22 um, the
+       follower's source 3.58 um, col 4.62 um, a neighbour's pd 5.03 um).
+     - the layout test's distances, taken from the drawn cell's own nets (printed by make gds)
+   * - A4
+     - The array's met5 plate stopped at the bias cell's top edge and left 3066 um2 of bare
+       silicon 1.6 um from column 0's junctions, which the diffusion check could not see.
+     - high
+     - The bias cell runs the column's full height under the plate, and the layout test measures
+       the open met5 in every outline, which must be the openings alone.
+     - the layout test's open-met5 checks on the pixel, the column, the bias cell and the array
+   * - A5
+     - vdd, vlog and vss crossed no slice edge, so LVS joined the slices' pieces by name and a
+       slice whose vlog was left open still passed.
+     - medium
+     - Every pixel carries vss, vdd and vlog on met4 straps from edge to edge, and the bias cell
+       meets the vss and vdd straps on its rails; the array labels each supply once.
+     - the array's LVS with no name joined (it fails with the bias cell's straps left out)
+   * - A6
+     - The met5 opening equalled the junction and lay 5.37 um above it, so oblique light at 10 to
+       20 degrees partly missed the junction.
+     - low
+     - The opening still equals the junction: an inset of 0.3 um each side would buy about 3
+       degrees of acceptance for a fill factor of 12.5% instead of 15.2%. The datasheet states the
+       opening, the junction and the estimate.
+     - reading (the datasheet's Pixel section)
+   * - A7
+     - One frame of each calibration measurement with the .noise estimate's read noise left 0.036
+       to 0.055 decade of calibrated error on synthetic pixels, while the model's silent reads gave
+       5e-6.
+     - medium
+     - Seeded read noise at the rms of a .noise run made in the model bench at its own corner on
+       every read of the model and of the transistors; caplux_cal averages N frames and refuses
+       frames that disagree; the rows are judged at N = 8.
+     - calibrated_error and transistor_calibrated_error with noise on; caplux_cal's frame tests;
+       the datasheet's table of the error against N
+   * - A8
+     - The datasheet gave idark as about -1.1 pA at tt, while the shipped files held -2.43 to
+       -2.80 pA.
+     - low
+     - The sentence follows the shipped files.
+     - reading
+
+Review of the plan for the pixel for an array
+---------------------------------------------
+
+Read before the pixel for an array was drawn, with single-device operating points of a 1/0.9
+native select at the corners. Its findings keep that review's own labels, N1 to N4, which are not
+the third review's N1 to N5 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - N1
+     - Crosstalk decks at ngspice's default charge tolerance read -0.44 to +1.50 mV in the linear
+       range, where the true figure is about 0, against a 1 mV limit.
+     - serious
+     - chgtol = 1e-17 and a null row. Building the row showed that the default relative tolerance
+       also moves a pixel at the bend by 1.6 mV, so the crosstalk decks run at reltol = 1e-4 too.
+     - row row_crosstalk_null (at most 0.1 mV)
+   * - N2
+     - With the larger C at pd a 63 pA pixel ends on the bend, so test currents fixed at 63 and
+       100 pA would miss the worst case.
+     - minor
+     - The test pixels sit at the first two 0.2-decade points above the bend of the new pixel's
+       sweep (100 and 158 pA at 62 fF); pd's coupling to col is 0.27 fF in the extraction.
+     - rows row_crosstalk_first and row_crosstalk_second
+   * - N3
+     - While the sequencer was in reset park_n was inactive, the column fell towards 0 V and every
+       native select conducted (35 nA at tt and 430 nA at ff_hot in the review's deck).
+     - minor
+     - park_n is asserted while reset is.
+     - the sequencer's reset test (row sequencer_bench)
+   * - N4
+     - 0.7 fF/um2 is the tt figure; at ss_cold a 40 um2 junction gives about 74 fF, close to the
+       83 fF at which the model bench's wait fills its window.
+     - minor
+     - The diode table gives C at ss_cold for every candidate; the chosen pixel has 70.1 fF there.
+     - row slot_check; the diode table in the architecture document
