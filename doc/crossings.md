@@ -15,26 +15,28 @@ The three sign-off corners pair the slow process with the low supply and the col
 
 ## Results
 
-Run: `make crossings` on commit dd63309, in a fresh clone, on the schematic (transistors with estimated wire loads; no block was drawn yet), gmin = 1e-15. Every row was met at every crossing, so nothing was mended and no row was added.
+Run: `make crossings` (`signoff run sim/crossings.toml --only spec -v`, here with `-j 2`) on commit cfcb1df, on the extracted column of the pixel for an array (16 x 16 um, the select a native nfet in the follower's source, 62 fF at pd at tt), gmin = 1e-15. Every row was met at every crossing, so nothing was mended and no row was added.
 
 | crossing | steps rising (at least 15) | least slope, mV/decade (at least 20) | settling, us (at most 4) | phase margin, deg (at least 55) | inject linearity (1.8 to 2.2) |
 |---|---|---|---|---|---|
-| ss_cold_high | 15 | 46.1 | 0.63 | 80.8 | 2.012 |
-| ff_hot_low | 15 | 63.9 | 0.71 | 81.7 | 2.026 |
-| ss_hot_low | 15 | 63.5 | 0.72 | 81.3 | 2.029 |
-| ff_cold_high | 15 | 42.9 | 0.62 | 81.3 | 2.013 |
-| tt_passives_high | 15 | 57.8 | 0.76 | 83.8 | 2.018 |
-| tt_passives_low | 15 | 55.6 | 0.60 | 78.3 | 2.021 |
+| ss_cold_high | 15 | 40.7 | 0.67 | 80.7 | 2.029 |
+| ff_hot_low | 15 | 43.4 | 0.79 | 81.8 | 2.033 |
+| ss_hot_low | 15 | 39.2 | 0.82 | 81.3 | 2.039 |
+| ff_cold_high | 15 | 40.5 | 0.65 | 81.6 | 2.026 |
+| tt_passives_high | 15 | 42.3 | 0.82 | 83.9 | 2.026 |
+| tt_passives_low | 15 | 43.9 | 0.66 | 78.5 | 2.026 |
 
 The same frame runs printed the headroom that the budgets watch:
 
 | crossing | vr below vdd at the reset sample | lowest column level | dark output | output at 1 uA | power |
 |---|---|---|---|---|---|
-| ss_cold_high | 512 mV | 0.84 V | 1.765 V | 2.903 V | 157 uW |
-| ff_hot_low | 580 mV | 0.74 V | 1.692 V | 2.364 V | 127 uW |
-| ss_hot_low | 538 mV | 0.63 V | 1.688 V | 2.400 V | 129 uW |
-| ff_cold_high | 553 mV | 0.95 V | 1.762 V | 2.865 V | 153 uW |
-| tt_passives_high | 547 mV | 0.79 V | 1.620 V | 2.637 V | 140 uW |
-| tt_passives_low | 561 mV | 0.79 V | 1.621 V | 2.619 V | 142 uW |
+| ss_cold_high | 541 mV | 0.82 V | 1.756 V | 2.898 V | 154 uW |
+| ff_hot_low | 602 mV | 0.73 V | 1.808 V | 2.351 V | 129 uW |
+| ss_hot_low | 572 mV | 0.61 V | 1.762 V | 2.389 V | 129 uW |
+| ff_cold_high | 574 mV | 0.95 V | 1.749 V | 2.857 V | 154 uW |
+| tt_passives_high | 573 mV | 0.78 V | 1.610 V | 2.628 V | 140 uW |
+| tt_passives_low | 588 mV | 0.78 V | 1.610 V | 2.610 V | 141 uW |
 
-The least slope is lowest at the cold crossings (43 to 46 mV/decade against 57 at tt), where the subthreshold slope of MLOG falls with absolute temperature; it keeps twice the limit. The output at 1 uA stays 0.6 V or more below vdd, and the column's lowest level stays above the sink's 0.25 V compliance. The passives move only the loop: the phase margin spans 78 to 84 degrees between the low and the high resistor and capacitor corners.
+The least slope now lies at the bend, where the larger C at pd puts the 63 to 100 pA interval, and it is lowest at ss_hot_low (39.2 mV/decade), about twice the limit; the diode's leakage at 85 C moves the dark output up there, as at ff_hot. The output at 1 uA stays 0.7 V or more below vdd, and the column's lowest level stays at least 0.35 V above the sink's 0.25 V compliance, with the select's drop now in the follower's source. The passives move only the loop: the phase margin spans 78 to 84 degrees between the low and the high resistor and capacitor corners.
+
+The first run of these crossings (commit dd63309) was on the schematic with estimated wire loads, before any block was drawn; every row was met there too, with least slopes of 42.9 to 63.9 mV/decade.
