@@ -37,6 +37,6 @@ The same frame runs printed the headroom that the budgets watch:
 | tt_passives_high | 573 mV | 0.78 V | 1.610 V | 2.628 V | 140 uW |
 | tt_passives_low | 588 mV | 0.78 V | 1.610 V | 2.610 V | 141 uW |
 
-The least slope now lies at the bend, where the larger C at pd puts the 63 to 100 pA interval, and it is lowest at ss_hot_low (39.2 mV/decade), about twice the limit; the diode's leakage at 85 C moves the dark output up there, as at ff_hot. The output at 1 uA stays 0.7 V or more below vdd, and the column's lowest level stays at least 0.35 V above the sink's 0.25 V compliance, with the select's drop now in the follower's source. The passives move only the loop: the phase margin spans 78 to 84 degrees between the low and the high resistor and capacitor corners.
+The least slope now lies in the darkest interval, 1 to 2.5 pA, at every crossing: the larger C at pd gives a linear step of 1.5 pA over 1 ms less swing at pd than before (about 24 mV on 62 fF). It is lowest at ss_hot_low (39.2 mV/decade), about twice the limit. The diode's leakage at 85 C lifts the dark output at the hot crossings, as at ff_hot. The output at 1 uA stays 0.7 V or more below vdd, and the column's lowest level stays at least 0.35 V above the sink's 0.25 V compliance, with the select's drop now in the follower's source. The passives move only the loop: the phase margin spans 78 to 84 degrees between the low and the high resistor and capacitor corners.
 
 The first run of these crossings (commit dd63309) was on the schematic with estimated wire loads, before any block was drawn; every row was met there too, with least slopes of 42.9 to 63.9 mV/decade.
