@@ -16,11 +16,11 @@ Each target of sim/datasheet.mk simulates its runs once, each into a folder of i
 | target | what it gives |
 |---|---|
 | `make datasheet-figures` | the transfer curve at three corners, the log slope against temperature, settling at ss_cold and the buffer's loop gain, as PNGs in doc/figures/ |
-| `make crosstalk` | the crosstalk table |
+| `make crosstalk` | the crosstalk table of each corner |
 | `make dark-temperature` | the dark output table and doc/figures/dark_temperature.png |
 | `make noise` | the noise table |
 
-Every run on this page but crosstalk and noise was made on commit 00a9fb7, with this page's benches and scripts in the working tree, two simulations at a time on eight shared cores. The crosstalk runs were made on commit ed51cfd, on the pixel with its photodiode open to light, one simulation at a time (the make target runs the two side by side). The noise run and the slope run at 27 C that its slopes come from were made on commit c43da58, on the pixel open to light, as `signoff sim sim/characterisation.toml noise --corner tt --out build/runs/noise` and `signoff sim sim/characterisation.toml slope --corner tt --out build/runs/slope`, then `python3 scripts/characterise.py noise build/runs/noise build/runs/slope` (the slope run at 27 C took 1.65 min). CPU is ngspice's analysis time.
+Every run on this page but crosstalk and noise was made on commit 00a9fb7, with this page's benches and scripts in the working tree, two simulations at a time on eight shared cores. The crosstalk runs were made on commit 0c2bcab (the pixel for an array) and on commit 703c3ec (the drain-selected pixel), each six at a time (see Crosstalk between rows). The noise run and the slope run at 27 C that its slopes come from were made on commit c43da58, on the pixel open to light, as `signoff sim sim/characterisation.toml noise --corner tt --out build/runs/noise` and `signoff sim sim/characterisation.toml slope --corner tt --out build/runs/slope`, then `python3 scripts/characterise.py noise build/runs/noise build/runs/slope` (the slope run at 27 C took 1.65 min). CPU is ngspice's analysis time.
 
 | folder | `signoff sim sim/characterisation.toml ...` | CPU a run |
 |---|---|---|
@@ -28,7 +28,7 @@ Every run on this page but crosstalk and noise was made on commit 00a9fb7, with 
 | slope | `slope --corner tt --at temp=-40,27,85 -j 2` | 2.42 min (-40 C), 2.22 min (27 C), 1.79 min (85 C) |
 | settle | `settle --corner ss_cold` | 0.26 min |
 | loop | `loop --corner tt` | 0.1 s |
-| crosstalk | `crosstalk_dark crosstalk_bright --corner tt -j 1` | 12.39 min (dark), 11.72 min (bright) |
+| crosstalk | `crosstalk_dark crosstalk_bright --corner tt,ss_cold,ff_hot -j 6` | 14.2 to 15.7 min (source select), 16.4 to 18.4 min (drain select) |
 | dark_temperature | `dark_temperature --corner tt --at temp=-40,0,27,55,85 -j 2` | 0.23 to 0.32 min |
 | noise | `noise --corner tt` | 4.2 s |
 
@@ -74,32 +74,37 @@ The loop run at tt (folder loop, `make datasheet-figures`): the buffer in its di
 
 ## Crosstalk between rows
 
-`make crosstalk` runs both crosstalk benches at tt, ss_cold and ff_hot with ngspice's charge tolerance at 10 aC (folder crosstalk), and scripts/characterise.py prints one table for each corner that the folder holds, tt first and then from cold to hot. The table below is the earlier run at tt alone, at the default charge tolerance (commit ed51cfd). The column reads a priming frame and three read frames with the sequencer, as the frame bench does. Rows 3, 7, 11 and 15 hold the test pixels, so that each is read after three background rows. Each test pixel takes a new photocurrent while it is in reset at the start of a frame, so every read integrates one current for the whole 1 ms, and the twelve reads sweep the bend from 10 pA to 1.58 nA in steps of 0.2 decade. The background rows are all dark in one run and all at 1 uA in the other, and nothing else changes. The table gives each test pixel's read among bright rows less its read among dark rows.
+The crosstalk runs (folder crosstalk, `make crosstalk`) read a priming frame and three read frames with the sequencer, as the frame bench does. Rows 3, 7, 11 and 15 hold the test pixels, so that each is read after three background rows. Each test pixel takes a new photocurrent while it is in reset at the start of a frame, so every read integrates one current for the whole 1 ms, and the twelve reads sweep the bend from 10 pA to 1.58 nA in steps of 0.2 decade. The background rows are all dark in one run and all at 1 uA in the other, and nothing else changes. Both decks run at a charge tolerance of 10 aC and a relative tolerance of 1e-4: at ngspice's defaults a test pixel's floating pd drifts with the time steps that the bright rows force, and a pixel at the bend reads up to 1.6 mV off (Design failures, sections Charge tolerance on a floating pd and Crosstalk at the default relative tolerance). The tables give each test pixel's read among bright rows less its read among dark rows.
 
-The output is turned into decades of photocurrent on the dark run's own sweep, which is the transfer curve with no bright neighbours. Each difference is divided by the slope of the segment from the test pixel to its neighbour on the side where the bright read landed. At the bend the two segments differ by more than ten times: the 63 pA pixel reads 8.2 mV low, which on the linear segment below it is 0.012 decade, while the log range's slope above it would make it 0.14 decade.
+The output is turned into decades of photocurrent on the dark run's own sweep, which is the transfer curve with no bright neighbours. Each difference is divided by the slope of the segment from the test pixel to its neighbour on the side where the bright read landed. At the bend the two segments differ by more than ten times, so a difference of a few mV there is 0.01 decade on the linear segment and about 0.1 decade on the log one.
 
-| photocurrent | out among dark rows | bright less dark, out | bright less dark, pd | slope towards the bright read | bright less dark |
+The same sweep was run on the drain-selected pixel of the array-ready slice (16 x 12 um, 52 fF at pd) and on the pixel for an array (16 x 16 um, the select a native nfet in the follower's source, 62 fF at pd):
+
+| corner | photocurrent | drain select, out | drain select, decade | source select, out | source select, decade |
 |---|---|---|---|---|---|
-| 10 pA | 1.7479 V | -0.44 mV | +0.58 mV | 462 mV/decade | -0.0010 decade |
-| 15.8 pA | 1.8404 V | -0.71 mV | +0.93 mV | 462 mV/decade | -0.0015 decade |
-| 25.1 pA | 1.9829 V | +0.87 mV | -1.18 mV | 1137 mV/decade | +0.0008 decade |
-| 39.8 pA | 2.2102 V | -1.50 mV | +1.93 mV | 1137 mV/decade | -0.0013 decade |
-| 63.1 pA | 2.3512 V | -8.17 mV | +10.88 mV | 705 mV/decade | -0.0116 decade |
-| 100 pA | 2.3626 V | -4.12 mV | +5.47 mV | 57.2 mV/decade | -0.0720 decade |
-| 158 pA | 2.3734 V | -1.63 mV | +2.15 mV | 53.6 mV/decade | -0.0304 decade |
-| 251 pA | 2.3836 V | -0.83 mV | +1.06 mV | 51.0 mV/decade | -0.0163 decade |
-| 398 pA | 2.3936 V | -0.61 mV | +0.85 mV | 50.1 mV/decade | -0.0122 decade |
-| 631 pA | 2.4038 V | -0.50 mV | +0.62 mV | 51.0 mV/decade | -0.0098 decade |
-| 1 nA | 2.4148 V | -0.23 mV | +0.38 mV | 55.3 mV/decade | -0.0042 decade |
-| 1.58 nA | 2.4271 V | -0.18 mV | +0.15 mV | 61.4 mV/decade | -0.0029 decade |
+| tt | 10 to 40 pA | -0.48 to +0.38 mV | at most 0.0004 | +0.03 to +0.05 mV | at most 0.0001 |
+| tt | 63 pA | -7.88 mV | -0.0100 | +0.03 mV | +0.0001 |
+| tt | 100 pA | -4.10 mV | -0.0710 | -0.11 mV | -0.0004 |
+| tt | 158 pA | -1.76 mV | -0.0323 | -0.14 mV | -0.0024 |
+| tt | 251 pA to 1.58 nA | -0.87 to -0.15 mV | -0.0170 to -0.0025 | -0.21 to -0.10 mV | -0.0039 to -0.0017 |
+| ss_cold | 10 to 40 pA | -0.17 to +0.25 mV | at most 0.0003 | +0.05 mV | at most 0.0002 |
+| ss_cold | 63 pA | -3.90 mV | -0.0027 | +0.03 mV | +0.0000 |
+| ss_cold | 100 pA | -2.83 mV | -0.0229 | -0.08 mV | -0.0001 |
+| ss_cold | 158 pA | -1.29 mV | -0.0309 | -0.09 mV | -0.0020 |
+| ss_cold | 251 pA to 1.58 nA | -0.75 to -0.11 mV | -0.0190 to -0.0023 | -0.20 to -0.08 mV | -0.0049 to -0.0017 |
+| ff_hot | 10 to 16 pA | -1.49 to -0.57 mV | at most 0.0031 | -0.15 to -0.10 mV | at most 0.0004 |
+| ff_hot | 25 pA | -10.89 mV | -0.0203 | -0.07 mV | -0.0002 |
+| ff_hot | 40 pA | -10.08 mV | -0.0912 | -0.06 mV | -0.0005 |
+| ff_hot | 63 pA | -6.55 mV | -0.1174 | -0.06 mV | -0.0013 |
+| ff_hot | 100 pA to 1.58 nA | -3.17 to -0.10 mV | -0.0551 to -0.0014 | -0.09 to -0.04 mV | -0.0015 to -0.0006 |
 
-Below the bend a bright array moves a pixel by at most 1.5 mV, about 0.001 decade, because the linear range is steep. The bend now lies between 40 and 63 pA, where the output's slope falls from about 1.1 V/decade to under 60 mV/decade. The largest change at the output is at 63 pA, the first pixel past the bend (pd at 2.36 V at its read), and the largest in photocurrent is at 100 pA, where a bright array reads 0.072 decade (15%) less light. From there it falls with the light, to 0.03 decade at 158 pA and under 0.005 decade from 1 nA up. Each change at the output follows a change at pd of the opposite sign, scaled by the gain from pd to out (about 0.75), so the error is charge that reaches pd and not the column or the sampling pair.
+Runs: `make crosstalk` on commit 703c3ec with the crosstalk decks of commit 4443097 (the drain select), and on commit 0c2bcab (the source select); every run took 14 to 18 minutes of CPU at these tolerances, six at a time on eight cores (folder crosstalk). `python3 scripts/characterise.py crosstalk build/characterisation/crosstalk` prints every point of each corner.
 
-The mechanism is the one that the architecture document describes under Signal path. A row at 1 uA pulls the column to 0.81 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. While its pd is pulled down, a pixel in the log range draws charge from its log load, and it finds itself that much high when the column returns. It sheds the excess with a time constant of about C nUt / I, which is 20 us at 100 pA and 2 us at 1 nA with 52 fF at pd, so what is left at its read falls quickly with the light. A bright row pulls the column down once more in the half cycle between its release from reset and its deselect. Those pulls alone, with the rows' reads dark, moved a 100 pA pixel by about 2 mV in the first runs of the row crosstalk bench (Design failures, section Light switched on in reset). A dark row holds the column near the reset level (1.9 V), where no test pixel's follower conducts. A pixel in the linear range keeps all its charge and gets it all back, so it moves by little.
+On the drain-selected pixel a row at 1 uA pulls the column to 0.81 V at tt while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. While its pd is pulled down, a pixel in the log range draws charge from its log load, and it finds itself that much high when the column returns. It sheds the excess with a time constant of about C nUt / I, which is 20 us at 100 pA and 2 us at 1 nA with 52 fF at pd, so what is left at its read falls quickly with the light. The worst point sits just above the bend, which lies near 40 pA at ff_hot, where the dark current has already taken part of the linear range, and between 40 and 100 pA at tt and ss_cold. A pixel in the linear range keeps all its charge and gets it all back, so it moves by little.
 
-A short bench of the same kind runs in CI (row_crosstalk, the architecture document, section Verification). Two test pixels just above the bend, 100 pA in row 7 and 63.1 pA in row 8, are each integrated among dark rows, among rows at 1 uA and among dark rows again, on the sequencer's slots replayed as sources. Each row compares the read among bright rows with the mean of the two dark reads, and a null row holds the two dark reads together. On the drain-selected pixel the bench reads 4.74 mV at 100 pA and 1.52 mV at 63.1 pA, against the project's 1 mV, and its null row 0.03 and 0.05 mV (`signoff sim signoff/caplux.toml row_crosstalk --corner tt` on commit d4b711f, 3.7 min of CPU). Row 8 reads less than the sweep because it follows row 7, a test pixel, so the last bright read before it is two slots back. When the pixel changes, the deck's two currents are set to the first two 0.2-decade points above the bend of the new pixel's sweep.
+With the select in the follower's source, an unselected follower's channel is cut off from the column by its own select, whose gate sits at 0 V with the column at 0.4 V or more (select bench). Every difference falls to 0.21 mV or less at every corner, at most 0.005 decade, about what the solver gives between two dark runs at these tolerances. The bend now lies between 63 and 100 pA at tt, where 62 fF at pd puts it.
 
-On the pixel under metal (8 um2, about 40 fF, commit 00a9fb7) the same runs with three test pixels gave +1.09 mV at 30 pA, -3.62 mV at 100 pA and -0.21 mV at 1 nA, taken to decades there with the frame run's slope.
+A short bench of the same kind runs in CI (row_crosstalk, the architecture document, section Verification). Two test pixels at the first two 0.2-decade points above the bend, 158 pA in row 7 and 100 pA in row 8, are each integrated twice among dark rows and then among rows at 1 uA, on the sequencer's slots replayed as sources, at the same tolerances. Each row compares the read among bright rows with the mean of the two dark reads, and a null row holds the two dark reads together. On the source-selected pixel it reads 0.155 mV at 158 pA and 0.002 mV at 100 pA against the project's 1 mV, and its null row 0.001 and 0.045 mV against 0.1 mV (`signoff sim signoff/caplux.toml row_crosstalk --corner tt` on commit 4443097, 8.9 minutes of CPU with seven runs on eight cores). On the drain-selected pixel the first form of the bench, at the default relative tolerance and with its test pixels at 100 and 63.1 pA, read 4.74 and 1.52 mV (commit d4b711f).
 
 ## Dark output against temperature
 
