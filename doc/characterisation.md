@@ -20,31 +20,31 @@ Each target of sim/datasheet.mk simulates its runs once, each into a folder of i
 | `make dark-temperature` | the dark output table and doc/figures/dark_temperature.png |
 | `make noise` | the noise table |
 
-Every run on this page but crosstalk and noise was made on commit 00a9fb7, with this page's benches and scripts in the working tree, two simulations at a time on eight shared cores. The crosstalk runs were made on commit 0c2bcab (the pixel for an array) and on commit 703c3ec (the drain-selected pixel), each six at a time (see Crosstalk between rows). The noise run and the slope run at 27 C that its slopes come from were made on commit c43da58, on the pixel open to light, as `signoff sim sim/characterisation.toml noise --corner tt --out build/runs/noise` and `signoff sim sim/characterisation.toml slope --corner tt --out build/runs/slope`, then `python3 scripts/characterise.py noise build/runs/noise build/runs/slope` (the slope run at 27 C took 1.65 min). CPU is ngspice's analysis time.
+Every run on this page but crosstalk was made on commit abd5483, on the pixel for an array (16 x 16 um, the select a native nfet in the follower's source, 62 fF at pd at tt), as `make -j 4 datasheet-figures dark-temperature noise` on eight cores; the circuits there are those of the CI run on 0c2bcab. The crosstalk runs were made on commit 0c2bcab (the pixel for an array) and on commit 703c3ec (the drain-selected pixel), each six at a time (see Crosstalk between rows). CPU is ngspice's analysis time.
 
 | folder | `signoff sim sim/characterisation.toml ...` | CPU a run |
 |---|---|---|
-| frame | `frame --corner tt,ss_cold,ff_hot -j 2` | 1.98 min (tt), 2.27 min (ss_cold), 2.36 min (ff_hot) |
-| slope | `slope --corner tt --at temp=-40,27,85 -j 2` | 2.42 min (-40 C), 2.22 min (27 C), 1.79 min (85 C) |
-| settle | `settle --corner ss_cold` | 0.26 min |
+| frame | `frame --corner tt,ss_cold,ff_hot -j 2` | 1.63 min (tt), 1.72 min (ss_cold), 1.65 min (ff_hot) |
+| slope | `slope --corner tt --at temp=-40,27,85 -j 2` | 1.82 min (-40 C), 1.64 min (27 C), 1.59 min (85 C) |
+| settle | `settle --corner ss_cold` | 0.21 min |
 | loop | `loop --corner tt` | 0.1 s |
 | crosstalk | `crosstalk_dark crosstalk_bright --corner tt,ss_cold,ff_hot -j 6` | 14.2 to 15.7 min (source select), 16.4 to 18.4 min (drain select) |
-| dark_temperature | `dark_temperature --corner tt --at temp=-40,0,27,55,85 -j 2` | 0.23 to 0.32 min |
-| noise | `noise --corner tt` | 4.2 s |
+| dark_temperature | `dark_temperature --corner tt --at temp=-40,0,27,55,85 -j 2` | 0.26 to 0.31 min |
+| noise | `noise --corner tt` | 5.5 s |
 
 ## Transfer curve
 
 ![transfer curve at tt, ss_cold and ff_hot, one frame on the extracted column](figures/transfer_corners.png)
 
-The frame run at each corner (folder frame, `make datasheet-figures`). The output rises from about vdd/2 in the dark, steeply through the linear range, and bends into the log range near 40 pA at tt.
+The frame run at each corner (folder frame, `make datasheet-figures`). The output rises from about vdd/2 in the dark, steeply through the linear range, and bends into the log range between 63 and 100 pA at tt.
 
 | corner | out at 1 pA | out at 1 uA | least slope over 0.4 decade | power |
 |---|---|---|---|---|
-| tt | 1.603 V | 2.617 V | 52.3 mV/decade | 140.7 uW |
-| ss_cold | 1.458 V | 2.501 V | 41.2 mV/decade | 126.6 uW |
-| ff_hot | 1.943 V | 2.729 V | 59.7 mV/decade | 155.8 uW |
+| tt | 1.609 V | 2.621 V | 43.4 mV/decade | 140.5 uW |
+| ss_cold | 1.465 V | 2.506 V | 38.8 mV/decade | 126.4 uW |
+| ff_hot | 2.125 V | 2.733 V | 48.9 mV/decade | 156.8 uW |
 
-These are the same figures as the CI run on df6ddb7. At ff_hot the 1 pA output sits 0.14 V above vref (1.8 V there), against 0.05 V below it at tt, because the diode's leakage at 85 C has already discharged pd by part of the linear range.
+These are the same figures as the CI run on 0c2bcab. The least slope lies in the darkest interval, 1 to 2.5 pA, at every corner: 1.5 pA over 1 ms moves 62 fF by only 24 mV. At ff_hot the 1 pA output sits 0.33 V above vref (1.8 V there), against 0.04 V below it at tt, because the diode's leakage at 85 C (about 28 pA) has already discharged pd by part of the linear range.
 
 ## Log slope against temperature
 
@@ -54,23 +54,23 @@ The slope run at tt and 3.3 V at three temperatures (folder slope, `make datashe
 
 | temperature | 1 to 3.16 nA | 3.16 to 10 nA | 10 to 31.6 nA | 31.6 to 100 nA | 1 to 100 nA |
 |---|---|---|---|---|---|
-| -40 C | 53.1 | 54.2 | 54.1 | 53.7 | 53.8 mV/decade |
-| 27 C | 67.0 | 69.2 | 68.8 | 68.6 | 68.4 mV/decade |
-| 85 C | 77.6 | 81.7 | 81.6 | 81.0 | 80.5 mV/decade |
+| -40 C | 50.6 | 53.6 | 53.4 | 53.0 | 52.7 mV/decade |
+| 27 C | 63.1 | 68.3 | 68.0 | 67.4 | 66.7 mV/decade |
+| 85 C | 72.8 | 79.8 | 80.2 | 79.9 | 78.2 mV/decade |
 
-The slope follows the absolute temperature of MLOG's subthreshold slope: over 1 to 100 nA it is 0.231, 0.228 and 0.225 mV/decade per kelvin at the three temperatures. The specification holds the log slope to 40 to 85 mV/decade at 27 C only. At 85 C the steepest half decade is 3.3 mV/decade below that ceiling. Calibration takes out the slope of each pixel at the temperature at which it is run, so a system that calibrates once must allow for about 0.3% of the slope per kelvin.
+The slope follows the absolute temperature of MLOG's subthreshold slope: over 1 to 100 nA it is 0.226, 0.222 and 0.218 mV/decade per kelvin at the three temperatures. The lowest half decade, 1 to 3.16 nA, reads 3 to 7 mV/decade below the others on the pixel for an array (about 2 mV/decade on the drain-selected pixel), so the 1 nA read sits a few mV higher than the log line through the others. The specification holds the log slope to 40 to 85 mV/decade at 27 C only. At 85 C the steepest half decade is 4.8 mV/decade below that ceiling. Calibration takes out the slope of each pixel at the temperature at which it is run, so a system that calibrates once must allow for about 0.3% of the slope per kelvin.
 
 ## Settling
 
 ![out against time after row select, a dark row then a row at 1 uA, at ss_cold](figures/settling_ss_cold.png)
 
-The settle run at ss_cold (folder settle, `make datasheet-figures`). A row at 1 uA is selected after a dark row just out of reset, with SHS closed. out settles to within 1 mV of its final 2.500 V in 0.72 us after row select, against the specification's 4 us. SHS opens 5 us after select.
+The settle run at ss_cold (folder settle, `make datasheet-figures`). A row at 1 uA is selected after a dark row just out of reset, with SHS closed. out settles to within 1 mV of its final 2.505 V in 0.74 us after row select, against the specification's 4 us. SHS opens 5 us after select.
 
 ## Buffer loop gain
 
 ![loop gain magnitude and phase of the buffer with 2 pF, with the phase margin marked](figures/loop_gain_tt.png)
 
-The loop run at tt (folder loop, `make datasheet-figures`): the buffer in its difference configuration with 2 pF, the loop broken by a Tian probe between the amplifier and its resistor network. The loop gain is 71.4 dB at low frequency and crosses unity at 2.49 MHz with 81.1 degrees of phase margin (the specification asks for at least 55). The buffer draws 21.8 uA.
+The loop run at tt (folder loop, `make datasheet-figures`): the buffer in its difference configuration with 2 pF, the loop broken by a Tian probe between the amplifier and its resistor network. The loop gain is 71.4 dB at low frequency and crosses unity at 2.49 MHz with 81.3 degrees of phase margin (the specification asks for at least 55). The amplifier draws 19.8 uA.
 
 ## Crosstalk between rows
 
@@ -114,13 +114,13 @@ The dark_temperature runs at tt and 3.3 V (folder dark_temperature, `make dark-t
 
 | temperature | dark out | pd at the read | out less out at 27 C |
 |---|---|---|---|
-| -40 C | 1.5886 V | 3.3838 V | -25.0 mV |
-| 0 C | 1.6240 V | 3.3356 V | +10.4 mV |
-| 27 C | 1.6135 V | 3.3499 V | 0 |
-| 55 C | 1.6256 V | 3.3336 V | +12.1 mV |
-| 85 C | 1.8126 V | 3.0798 V | +199.1 mV |
+| -40 C | 1.6068 V | 3.3595 V | -4.2 mV |
+| 0 C | 1.6140 V | 3.3498 V | +3.0 mV |
+| 27 C | 1.6110 V | 3.3544 V | 0 |
+| 55 C | 1.6370 V | 3.3182 V | +26.1 mV |
+| 85 C | 1.9430 V | 2.8981 V | +332.1 mV |
 
-From -40 to 55 C the dark level stays within 37 mV. Above 55 C the diode's leakage takes over, and at 85 C pd reads 0.27 V lower than at 27 C. The shift from 27 to 85 C (199 mV) is the dark_shift stretch row, unmet against 20 mV, as in the project's results table. In an array the dark level of each column should be taken from dark rows or a dark frame at the operating temperature.
+From -40 to 55 C the dark level stays within 31 mV. Above 55 C the diode's leakage takes over, and at 85 C pd reads 0.46 V lower than at 27 C. The shift from 27 to 85 C (332 mV) is the dark_shift stretch row, unmet against 20 mV, as in the project's results table; the 39 um2 junction of the pixel for an array leaks about 28 pA at 85 C, against 17 pA for the 20 um2 junction that gave 199 mV here before. In an array the dark level of each column should be taken from dark rows or a dark frame at the operating temperature.
 
 ## Noise
 
@@ -134,25 +134,25 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 A hold node's noise in its tracking state, integrated over all frequencies, is what the capacitor keeps when its switch opens. The two samples of a read are taken 5.5 us apart by different states, so they are added as independent. The noise is integrated from 1 kHz (about the frame rate) to 1 GHz. The two sampled terms are referred to out with the gain from the S hold node to out, which the bench measures in the signal state with a small signal at 10 kHz (0.932 to 0.936 at tt; the R hold node floats there and its capacitor holds it still). The slope run's large-signal gains give 0.937 from 1 to 100 nA.
 
-The sampling switches' own noise is taken by hand as kT/C of 0.5 pF for each hold capacitor (91 uV each at 27 C). The bench prints every device's share (ngspice's `set sqrnoise`, V2), and the estimate takes the switch devices' shares out of the signal and reset states before the kT/C terms go in, so no switch's model noise enters the total. This also keeps the kit's noise model of a fully-on nfet_g5v0d10v5 out of the figures. In these runs the sampling switches' nfets came out positive, and one device in every state came out negative: the nfet of the calibration source's cal_lo inverter, fully on with its drain at 0 V. Its share was below 1e-17 V2 and was counted as zero.
+The sampling switches' own noise is taken by hand as kT/C of 0.5 pF for each hold capacitor (91 uV each at 27 C). The bench prints every device's share (ngspice's `set sqrnoise`, V2), and the estimate takes the switch devices' shares out of the signal and reset states before the kT/C terms go in, so no switch's model noise enters the total. This also keeps the kit's noise model of a fully-on nfet_g5v0d10v5 out of the figures. In these runs the sampling switches' nfets came out positive, and two devices came out negative in the states: the selected row's native select (nfet_05v0_nvt, fully on in the follower's source), whose share at a hold node was about -9e-19 V2, and the nfet of the calibration source's cal_lo inverter, fully on with its drain at 0 V, below 1e-18 V2. Both were counted as zero (15 shares over the nine runs), so the select's own channel noise is not in the totals.
 
 The estimate lives in scripts/noise.py, and scripts/characterise.py and the model bench both use it. The model bench runs the same three states at every corner and mismatch sample of its own, and puts the largest of the three totals on every read that its calibration takes or judges (the architecture document, section Model and calibration): 393 to 396 uV at tt, 357 to 360 uV at ss_cold and 405 to 411 uV at ff_hot (model bench runs on 3abacba).
 
 The light's own shot noise is not included, because the photocurrent source is ideal. In the log range it is about as large as MLOG's own share at pd.
 
-Results at tt and 27 C, from folder noise for the states and the gain and folder slope for the local slope (runs on c43da58, see Runs):
+Results at tt and 27 C, from folder noise for the states and the gain and folder slope for the local slope (runs on abd5483, see Runs):
 
 | at out | 1 nA | 10 nA | 100 nA |
 |---|---|---|---|
-| signal sample, pixel side | 184 uV | 176 uV | 151 uV |
-| reset sample, pixel side | 113 uV | 113 uV | 113 uV |
-| kT/C of both hold capacitors | 120 uV | 120 uV | 120 uV |
-| followers and buffer | 314 uV | 314 uV | 313 uV |
-| total | 399 uV | 396 uV | 385 uV |
-| local log slope (slope run, 1/6 decade either side) | 59.1 mV/decade | 69.1 mV/decade | 67.9 mV/decade |
-| total, input-referred | 0.0067 decade | 0.0057 decade | 0.0057 decade |
+| signal sample, pixel side | 175 uV | 170 uV | 152 uV |
+| reset sample, pixel side | 119 uV | 120 uV | 120 uV |
+| kT/C of both hold capacitors | 120 uV | 120 uV | 121 uV |
+| followers and buffer | 314 uV | 314 uV | 314 uV |
+| total | 397 uV | 395 uV | 388 uV |
+| local log slope (slope run, 1/6 decade either side) | 57.8 mV/decade | 68.2 mV/decade | 67.3 mV/decade |
+| total, input-referred | 0.0069 decade | 0.0058 decade | 0.0058 decade |
 | the same in photocurrent | 1.6% | 1.3% | 1.3% |
 
-The noise of a read is about 0.4 mV rms at out, or 0.006 to 0.007 decade, three to five times below the pixel-to-pixel offset before calibration (1.3 to 2.0 mV sigma). The chain after the hold capacitors is the largest term. Its density at out is 359 nV/rtHz at 10 kHz and 133 nV/rtHz at 1 MHz, and the buffer's poly resistors give 234 uV of its 314 uV, most of it from the four 200 kOhm resistors. The largest single MOS shares at 10 nA are one of MLOG's two fingers in the signal state (103 uV at the hold), the follower MSF in the reset state (101 uV at the hold) and the buffer's bias master in the bias cell in the chain (78 uV at out). The bias master's share is its own channel noise, mirrored into the tail and output currents (the bench current into it is noiseless).
+The noise of a read is about 0.4 mV rms at out, or 0.006 to 0.007 decade, three to five times below the pixel-to-pixel offset before calibration (1.3 to 1.7 mV sigma). The chain after the hold capacitors is the largest term. Its density at out is 359 nV/rtHz at 10 kHz and 133 nV/rtHz at 1 MHz, and the buffer's poly resistors give 234 uV of its 314 uV, most of it from the four 200 kOhm resistors. The largest single MOS shares at 10 nA are one of MLOG's three fingers in the signal state (76 uV at the hold), the follower MSF in the reset state (69 uV at the hold) and the buffer's bias master in the bias cell in the chain (78 uV at out). The bias master's share is its own channel noise, mirrored into the tail and output currents (the bench current into it is noiseless).
 
-In the linear range the pixel keeps the kT/C of its reset at pd from the release to the read. With 52 fF at tt and the follower's gain (0.794) that adds 209 uV at out. In the log range pd forgets it within a few time constants of C nUt / I, so it is not in the totals above.
+In the linear range the pixel keeps the kT/C of its reset at pd from the release to the read. With 62 fF at tt and the follower's gain (0.789) that adds 190 uV at out. In the log range pd forgets it within a few time constants of C nUt / I, so it is not in the totals above.
