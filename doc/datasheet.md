@@ -1,8 +1,8 @@
 # caplux column slice datasheet
 
-caplux is one column of a linear-logarithmic image sensor in SKY130, built from the 5 V g5v0d10v5 devices. Sixteen pixels share a column line, and each integrates its photocurrent on about 52 fF for 1 ms. A dim pixel discharges linearly, and a bright one hands its current to a subthreshold load and settles at a level that falls with the logarithm of the light, so one frame reads six decades, from 1 pA to 1 uA. A delta-reset sampling pair and a unity-gain difference buffer turn each pixel into a voltage on 2 pF that rises with light from about vdd/2 in the dark. A 1:10 calibration source injects 3.16 nA or 31.6 nA into any pixel through the pixel's own switch, so each pixel's gains and offsets can be measured electrically and removed with the caplux_cal library.
+caplux is one column of a linear-logarithmic image sensor in SKY130, built from the 5 V g5v0d10v5 devices. Sixteen pixels share a column line, and each integrates its photocurrent on about 62 fF for 1 ms. A dim pixel discharges linearly, and a bright one hands its current to a subthreshold load and settles at a level that falls with the logarithm of the light, so one frame reads six decades, from 1 pA to 1 uA. A delta-reset sampling pair and a unity-gain difference buffer turn each pixel into a voltage on 2 pF that rises with light from about vdd/2 in the dark. A 1:10 calibration source injects 3.16 nA or 31.6 nA into any pixel through the pixel's own switch, so each pixel's gains and offsets can be measured electrically and removed with the caplux_cal library.
 
-The slice is drawn at the column pitch, 16 um wide and 747.7 um tall, under a met5 light shield that is open over the sixteen photodiodes only, so that slices abut side by side into a column-parallel array. The row lines cross the slice on met3 and the column controls on met1, edge to edge; their level shifters belong to the array's periphery (the level_shifter cell, 10.8 x 10.1 um, one for each line).
+The slice is drawn at the column pitch, 16 um wide and 819.7 um tall, under a met5 light shield that is open over the sixteen photodiodes only, so that slices abut side by side into a column-parallel array. Each pixel is 16 x 16 um with its photodiode centred, so the openings of an array sit on a square grid, and vss, vdd and vlog cross every slice edge on straps that abutment joins. The row lines cross the slice on met3 and the column controls on met1, edge to edge; their level shifters belong to the array's periphery (the level_shifter cell, 10.8 x 10.1 um, one for each line).
 
 ![the drawn column slice, lying on its side with the pixels at the left and the buffer at the right](figures/column_layout.png)
 
@@ -12,7 +12,7 @@ The slice is drawn at the column pitch, 16 um wide and 747.7 um tall, under a me
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
 | vlog | input | gate of every pixel's log load; tie to vdd |
-| vref | input | the buffer's reference, vdd/2; out sits 35 to 50 mV below it in the dark at tt |
+| vref | input | the buffer's reference, vdd/2; out sits about 40 to 55 mV below it in the dark at tt |
 | bias_sink | input | gate line from the bias cell, whose master takes 1 uA into the pin from vdd; the column sink mirrors it to 3 uA |
 | bias_sample | input | gate line from the bias cell, whose master gives 1 uA out of the pin to vss; the sampling pair mirrors it to 6 uA in each follower |
 | bias_buffer | input | gate line from the bias cell, whose master takes 2 uA into the pin from vdd; the buffer draws about 20 uA more |
@@ -20,12 +20,14 @@ The slice is drawn at the column pitch, 16 um wide and 747.7 um tall, under a me
 | out | output | the buffered pixel voltage, out = vref + vr - vs, specified with 2 pF |
 | pd0 to pd15 | analog | each pixel's photodiode node (the benches put the photocurrent here) |
 | rst_n0 to rst_n15 | input, vdd level | reset of row i, active low |
-| sel_n0 to sel_n15 | input, vdd level | select of row i, active low |
+| sel0 to sel15 | input, vdd level | select of row i, active high (the native nfet in the follower's source) |
 | cal_en0 to cal_en15 | input, vdd level | injection switch of row i, active high |
-| park_n | input, vdd level | select of the dummy row, low whenever no row is selected |
+| park | input, vdd level | select of the bottom dummy row, high whenever no row is selected and while the sequencer is in reset |
 | shs, shs_n, shr, shr_n | input, vdd level | signal and reset sampling switches, both phases |
 | cal_lo, cal_hi | input, vdd level | steer the low or high calibration current onto the cal line |
 | cal_pre | input, vdd level | MPRE, which holds the cal line while no pixel injects |
+
+The periphery's level shifters give sel0 to sel15 and park from their complementary outputs, so the sequencer's sel_n and park_n stay active low.
 
 ## Operating conditions
 
@@ -40,7 +42,7 @@ The slice is drawn at the column pitch, 16 um wide and 747.7 um tall, under a me
 
 ## Sequencer
 
-rtl/sequencer.sv reads one row in each slot of 126 cycles at 2 MHz, so a frame is 2016 cycles (1.008 ms), and in image mode a row integrates for exactly 2000 cycles from the release of its reset to the end of its next signal sample. Its reset input is asserted at once and released through a two-flip-flop synchroniser, so the third clock edge after the release starts the first frame at row 0. The mode is taken at the first cycle of each frame, and codes 5 to 7 read as image. The first frame after reset primes the pixels and is discarded, and so is the frame that ends a run of calibration frames (see Calibration). valid is high, and row gives the row, while out holds that row's value.
+rtl/sequencer.sv reads one row in each slot of 126 cycles at 2 MHz, so a frame is 2016 cycles (1.008 ms), and in image mode a row integrates for exactly 2000 cycles from the release of its reset to the end of its next signal sample. Its reset input is asserted at once and released through a two-flip-flop synchroniser, so the third clock edge after the release starts the first frame at row 0. While reset is asserted, park_n is low, so the dummy row holds the column at its reset level: left to fall towards 0 V, the column would turn on every pixel's native select. The mode is taken at the first cycle of each frame, and codes 5 to 7 read as image. The first frame after reset primes the pixels and is discarded, and so is the frame that ends a run of calibration frames (see Calibration). valid is high, and row gives the row, while out holds that row's value.
 
 | mode | code | slot |
 |---|---|---|
@@ -67,27 +69,27 @@ caplux-cal correct parameters.csv reads.csv corrected.csv
 
 Every read carries the column's read noise, about 0.4 mV rms at out (see For the array designer, Noise), so each measurement is taken in N frames and caplux_cal averages them. We recommend N = 8. The sequence is then the first frame after reset (discarded), N dark frames, N linear 4 frames, a discarded frame, N linear 12 frames, a discarded frame, N log low frames, a discarded frame, N log high frames and a discarded frame, 5N + 5 frames in all (45 frames, 45.4 ms, for N = 8). Frames of one calibration mode follow each other with no discarded frame between them, because every calibration slot resets its row before it injects and reads it. A discarded frame gives every pixel a full 1 ms integration again after the shortened one of a calibration frame. Each measurement is the value of out while valid is high for that pixel's row.
 
-The calibrated error falls with N until the noise of the one frame of the read being corrected sets it. The table gives the largest deviation of a calibrated pixel from the column mean, 1 nA to 100 nA, with the read noise of the corner's estimate on every read, on the model and on the same calibration of the extracted column's own reads. Each read that is corrected is one frame, as in an image. Each entry is the range over the two mismatch samples of one model bench run at that corner (`signoff sim signoff/caplux.toml model --corner tt`, and ss_cold and ff_hot, on commit 3abacba), which prints the table:
+The calibrated error falls with N until the noise of the one frame of the read being corrected sets it. The table gives the largest deviation of a calibrated pixel from the column mean, 1 nA to 100 nA, with the read noise of the corner's estimate on every read, on the model and on the same calibration of the extracted column's own reads. Each read that is corrected is one frame, as in an image. Each entry is the range over the two mismatch samples of the model bench at that corner in the CI run on 0c2bcab, which prints the table:
 
 | frames of each measurement (N) | 1 | 2 | 4 | 8 | 16 |
 |---|---|---|---|---|---|
-| tt, model (read noise 393 and 396 uV) | 0.020 to 0.027 | 0.017 to 0.018 | 0.016 to 0.019 | 0.017 | 0.016 to 0.018 |
-| tt, extracted column | 0.018 to 0.028 | 0.020 | 0.017 to 0.021 | 0.017 to 0.021 | 0.016 to 0.017 |
-| ss_cold, model (357 and 360 uV) | 0.019 to 0.030 | 0.022 to 0.026 | 0.016 to 0.022 | 0.014 to 0.016 | 0.017 to 0.018 |
-| ss_cold, extracted column | 0.036 to 0.040 | 0.024 to 0.040 | 0.022 to 0.040 | 0.023 to 0.039 | 0.025 to 0.038 |
-| ff_hot, model (405 and 411 uV) | 0.021 to 0.025 | 0.016 to 0.018 | 0.014 to 0.016 | 0.012 to 0.017 | 0.013 to 0.017 |
-| ff_hot, extracted column | 0.018 to 0.025 | 0.015 to 0.016 | 0.015 | 0.014 to 0.016 | 0.012 to 0.016 |
+| tt, model (read noise 401 and 402 uV) | 0.021 to 0.029 | 0.018 | 0.016 to 0.020 | 0.018 | 0.017 to 0.019 |
+| tt, extracted column | 0.019 to 0.028 | 0.018 to 0.020 | 0.016 to 0.021 | 0.017 to 0.021 | 0.016 to 0.017 |
+| ss_cold, model (367 and 369 uV) | 0.019 to 0.032 | 0.023 to 0.028 | 0.017 to 0.024 | 0.015 to 0.017 | 0.017 to 0.019 |
+| ss_cold, extracted column | 0.029 to 0.043 | 0.019 to 0.025 | 0.019 to 0.025 | 0.019 | 0.017 to 0.018 |
+| ff_hot, model (413 and 417 uV) | 0.022 to 0.026 | 0.017 to 0.019 | 0.014 to 0.017 | 0.012 to 0.017 | 0.013 to 0.018 |
+| ff_hot, extracted column | 0.018 to 0.025 | 0.016 to 0.017 | 0.015 to 0.017 | 0.014 to 0.017 | 0.012 to 0.017 |
 
-All figures are in decades, against the specification's 0.1. One frame of each measurement leaves up to 0.030 decade on the model. From N = 8 on, the model's figure no longer falls with N: it lies between 0.012 and 0.018 decade at N = 8 and 16 at every corner, about what the one read being corrected gives alone (0.36 to 0.41 mV rms is 0.005 to 0.007 decade at each corner's log slope, and the worst of the 80 reads lies near 2.7 times that). The extracted column at ss_cold stays near 0.04 decade at every N, because there the calibration's own error against the transistors (0.030 to 0.044 decade with silent reads, CI run on e1a1592) is larger than the noise. N = 8 leaves the worst corner 2.5 times inside the limit and costs 45 ms, and it is what the rows calibrated_error and transistor_calibrated_error judge.
+All figures are in decades, against the specification's 0.1. One frame of each measurement leaves up to 0.032 decade on the model and 0.043 on the extracted column's reads, both at ss_cold. From N = 8 on, the figure no longer falls with N: it lies between 0.012 and 0.021 decade at N = 8 and 16 at every corner, about what the one read being corrected gives alone (0.37 to 0.42 mV rms is 0.005 to 0.007 decade at each corner's log slope, and the worst of the 80 reads lies near 2.7 times that). With silent reads the calibration of the extracted column's own reads leaves 0.0008 to 0.0010 decade at tt and 0.006 to 0.007 at ss_cold (model bench runs on 9634475), so the read noise now sets the figure at every corner. N = 8 leaves the worst corner (0.021 decade) nearly five times inside the limit and costs 45 ms, and it is what the rows calibrated_error and transistor_calibrated_error judge.
 
 Every file is CSV with a header line, and lines that begin with # may come before the header. Pixels are numbered 0 to 15. A measurement file of N frames states N and the read noise against which its frames are judged, in two lines before its header, and gives each frame of a pixel its own line:
 
 ```
 frames,8
-read_noise,3.9313e-04
+read_noise,4.0109e-04
 pixel,frame,dark,linear_4,linear_12,log_low,log_high
-0,0,1.623777959e+00,1.761481991e+00,1.959938850e+00,2.449363447e+00,2.518479180e+00
-0,1,1.623080239e+00,1.761080913e+00,1.959751513e+00,2.448377409e+00,2.517828680e+00
+0,0,1.625251192e+00,1.757095759e+00,1.911026275e+00,2.461043815e+00,2.528347012e+00
+0,1,1.624539352e+00,1.756686564e+00,1.910835147e+00,2.460037822e+00,2.527683347e+00
 ...
 ```
 
@@ -108,7 +110,7 @@ A file of one frame may leave out both lines and the frame column, as in the fir
 | reads | pixel; label, any text that names the read; volts | V |
 | corrected | pixel; label; volts; log10_amps, the photocurrent | V; log10 of A |
 
-The linear reads carry the charge that the pixel's injection switch leaves on pd when it opens, and the dark frame does not. The idark that the extraction gives is therefore the dark current less that charge over the integration, and where the true dark current is small it sits below zero (-2.43 to -2.84 pA at tt and -2.20 to -2.50 pA at ss_cold in the shipped files, about 2.5 fC of switch charge, against the check's floor of -5 pA). An image read carries no switch charge, and its correction uses only the dark level, k and the log branch, so the switch charge does not enter it.
+The linear reads carry charge that the dark frame does not: the charge that the pixel's injection switch leaves on pd when it opens (1 to 2 fC), and, because a calibration slot resets its row while it is not selected, about 1.3 fC that the follower's source returns to pd when the row is selected for its read. The idark that the extraction gives is therefore the dark current less that charge over the integration, and where the true dark current is small it sits below zero (-4.55 to -4.79 pA at tt and -3.32 to -6.79 pA at ss_cold in the shipped files, against the check's floor of -10 pA; +20.9 to +21.4 pA at ff_hot, where the diode's leakage at 85 C is larger than the charge). An image read carries neither charge, and its correction uses only the dark level, k and the log branch, so they do not enter it.
 
 A read at or below the pixel's dark level is corrected to the floor, log10_amps = -16 (1e-16 A), well below the 1 pA that the column resolves, and the summary line counts such reads. Every input is checked against what a caplux column can give, and a file that fails a check is refused with a message that names it, before anything is written:
 
@@ -120,14 +122,14 @@ A read at or below the pixel's dark level is corrected to the floor, log10_amps 
 | each frame of a measurement | within 6 times read_noise of the median of the pixel's frames of that measurement; the message names the pixel, the measurement and the frame |
 | conversion gain | 1 to 100 mV/fC |
 | log gain | 20 to 150 mV/decade (log reads 1 mV apart give 1 mV/decade) |
-| dark current | -5 to 50 pA at 1 ms (the same charge at another integration); a dark frame taken under light fails |
+| dark current | -10 to 50 pA at 1 ms (the same charge at another integration); a dark frame taken under light fails |
 | each pixel's conversion gain and log gain | within 25% of the column median |
 | a read | at most 0.2 V below the pixel's dark level, and at most the response at 1 mA |
 | the output file | must not name an input, by any path or link |
 
 The nominal 3.16 nA, the ratio of 10, the 0.5 us cycle, the injection lengths of 4 and 12 cycles and the 1 ms integration are the defaults (--i-lo-na, --ratio, --cycle-us, --short-cycles, --long-cycles, --integration-us).
 
-doc/calibration/ holds one measurement file of 8 frames and the parameters extracted from it for each corner, from the model bench on the extracted column, each frame with its own read noise (first mismatch sample of the model bench runs on commit 3abacba above, written by `make calibration-files`). For example, `caplux-cal extract doc/calibration/measurements_tt.csv parameters.csv` gives the parameters in doc/calibration/parameters_tt.csv.
+doc/calibration/ holds one measurement file of 8 frames and the parameters extracted from it for each corner, from the model bench on the extracted column, each frame with its own read noise (first mismatch sample of each corner in the CI run on 0c2bcab, written by `make calibration-files`). For example, `caplux-cal extract doc/calibration/measurements_tt.csv parameters.csv` gives the parameters in doc/calibration/parameters_tt.csv.
 
 ## Results
 
