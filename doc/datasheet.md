@@ -133,106 +133,104 @@ doc/calibration/ holds one measurement file of 8 frames and the parameters extra
 
 ## Results
 
-Figures are output-referred with 1 ms integration, from the CI run on e1a1592, on the extracted column (capacitance with coupling) or on the model fitted to it in the same ngspice session. That column has its photodiode open to light, the met5 shield and its biases from the bias cell. The schematic column is the CI run on dd12305, before the layout.
+Figures are output-referred with 1 ms integration, on the extracted column (capacitance with coupling) or on the model fitted to it in the same ngspice session. The CI run on 0c2bcab has the pixel for an array: 16 x 16 um, a 39 um2 photodiode centred and open to light, the row select a native nfet in the follower's source, and the met5 shield over every outline. The CI run on e1a1592 had the 16 x 12 um pixel with a 20 um2 photodiode and a pfet select in the follower's drain, and the run on 413b731 an 8 um2 photodiode under the pixel's MIM. The schematic column, with estimated wire loads, is the CI run on dd12305, before the layout.
 
-| row | limit | schematic (dd12305) | extracted (e1a1592) | model (e1a1592) | corner |
-|---|---|---|---|---|---|
-| rising steps over one frame of 16 pixels, 1 pA to 1 uA | at least 15 | 15, 15, 15 | 15, 15, 15 | | tt, ss_cold, ff_hot |
-| least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 51.3, 40.0, 57.9 | | tt, ss_cold, ff_hot |
-| log slope of each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 65.1 to 69.1 | | tt |
-| pixel-to-pixel sigma at 100 nA before calibration, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.33 to 2.08 | | tt |
-| deviation of a calibrated pixel from the column mean, 1 nA to 100 nA, with read noise and 8 frames of each measurement (model bench runs on 3abacba) | at most 0.1 decade | | 0.0172 to 0.0212, 0.0235 to 0.0391, 0.0136 to 0.0158 (the same calibration on the transistors' own reads) | 0.0170 to 0.0171, 0.0141 to 0.0164, 0.0116 to 0.0166 | tt, ss_cold, ff_hot |
-| settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.68 | 0.75 | | ss_cold |
-| buffer phase margin with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.3, 84.2, 78.7 | | tt, ss_cold, ff_hot |
-| column power | at most 200 uW | 141.1 | 140.5 | | tt |
-| model against the transistors, 1 nA to 100 nA | at most 10 mV | | | 1.5 to 1.6, 1.9 to 2.7, 4.7 to 4.9 | tt, ss_cold, ff_hot |
-| transition sigma across pixels (stretch) | at most 0.1 decade | | | 0.0009 to 0.0016, 0.0009 to 0.0015, 0.0034 to 0.0045 | tt, ss_cold, ff_hot |
-| dark output shift, 27 C to 85 C (stretch) | at most 20 mV | 212, unmet | 276, unmet | | tt |
-| sequencer bench and reset test | 0 errors | | 0 (RTL in Icarus) | | RTL |
-| sequencer on sky130hd: route violations, setup and hold slack with a 5% derate, outputs not straight from a flip-flop | 0; at least 0 ns; 0 | | 0; 394.06 and 0.120 ns (after place and route); 0 of 59 | | slow and fast Liberty corners |
-| the middle column of three, its dark pixel with the neighbours' pixels of the same row dark and at 1 uA | at most 1 mV | | 0.107, 0.031, 0.112 (drawn three-column array) | | tt, ss_cold, ff_hot |
+| row | limit | schematic (dd12305) | extracted (413b731) | extracted (e1a1592) | extracted (0c2bcab) | model (0c2bcab) | corner |
+|---|---|---|---|---|---|---|---|
+| rising steps over one frame of 16 pixels, 1 pA to 1 uA | at least 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | | tt, ss_cold, ff_hot |
+| 1. least slope over each 0.4 decade, 1 pA to 1 uA | at least 20 mV/decade | 57.2, 45.4, 62.3 | 52.3, 41.2, 59.7 | 51.3, 40.0, 57.9 | 43.4, 38.8, 48.9 | | tt, ss_cold, ff_hot |
+| 2. log slope of each half decade, 1 nA to 100 nA | 40 to 85 mV/decade | 66.7 to 67.6 | 67.0 to 69.2 | 65.1 to 69.1 | 63.1 to 68.3 | | tt |
+| 3. pixel-to-pixel sigma at 100 nA before calibration, 5 mismatch samples | at most 20 mV | 1.32 to 2.02 | 1.26 to 2.03 | 1.33 to 2.08 | 1.27 to 1.75 | | tt |
+| 4. deviation of a calibrated pixel from the column mean, 1 nA to 100 nA | at most 0.1 decade | | | | 0.0168 to 0.0209, 0.0187, 0.0144 to 0.0173 (the same calibration on the transistors' own reads) | 0.0177, 0.0146 to 0.0172, 0.0120 to 0.0172 | tt, ss_cold, ff_hot |
+| 5. settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.68 | 0.72 | 0.75 | 0.74 | | ss_cold |
+| 6. buffer phase margin with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.1, 84.0, 78.4 | 81.3, 84.2, 78.7 | 81.3, 84.2, 78.7 | | tt, ss_cold, ff_hot |
+| 7. column power | at most 200 uW | 141.1 | 140.7 | 140.5 | 140.5 | | tt |
+| model against the transistors, 1 nA to 100 nA | at most 10 mV | | | | | 1.78 to 1.82, 1.27 to 2.31, 4.79 to 4.82 | tt, ss_cold, ff_hot |
+| transition sigma across pixels (stretch) | at most 0.1 decade | | | | | 0.0011, 0.0009, 0.0045 | tt, ss_cold, ff_hot |
+| dark output shift, 27 C to 85 C (stretch) | at most 20 mV | 212, unmet | 199, unmet | 276, unmet | 332, unmet | | tt |
+| sequencer bench and reset test | 0 errors | | 0 | 0 | 0 (RTL in Icarus) | | RTL |
+| sequencer on sky130hd: route violations, setup and hold slack with a 5% derate, outputs not straight from a flip-flop | 0; at least 0 ns; 0 | | 0; 394.08 and 0.075 ns | 0; 394.06 and 0.120 ns; 0 of 59 | 0; 393.93 and 0.131 ns; 0 of 59 | | slow and fast Liberty corners |
+| a pixel at 100 pA and at 158 pA among rows at 1 uA less among dark rows (row crosstalk bench) | at most 1 mV | | | | 0.002, 0.155 (null row 0.001, 0.045) | | tt |
+| the middle column of three, its dark pixel with the neighbours' pixels of the same row dark and at 1 uA | at most 1 mV | | | 0.107, 0.031, 0.112 | 0.311, 0.197, 0.175 (drawn three-column array) | | tt, ss_cold, ff_hot |
 
-Two mismatch samples give each model figure at each corner. Row 4 is judged with the read noise of each corner's .noise estimate on every read, and with 8 frames of each calibration measurement averaged (see Calibration). With silent reads the calibration took the model back to its own equations within 0.00011 decade (CI run on e1a1592), so what row 4 shows now is the read noise. What is left of row 4 on silicon is that noise, the model's error against the transistors (at most 4.9 mV, about 0.07 decade at 68 mV/decade) and what the calibration of the transistors' own reads shows (at most 0.039 decade with read noise and 0.044 decade with silent reads, both at ss_cold). The dark shift is a stretch row and is unmet.
+Two mismatch samples give each model figure at each corner. Row 4 was judged on the model's silent reads up to the run on e1a1592 (0.00001 to 0.00011 decade), where the calibration took the model back to its own equations. It is now judged with the read noise of each corner's .noise estimate on every read, and with 8 frames of each calibration measurement averaged (see Calibration), so what it shows is what a calibration of that length leaves. What is left of row 4 on silicon is that noise, the model's error against the transistors (at most 4.8 mV, about 0.07 decade at 68 mV/decade) and what the calibration of the transistors' own reads shows (at most 0.021 decade with read noise). The dark shift is a stretch row and is unmet.
 
 | block | area (drawn) |
 |---|---|
-| pixel | 16 x 12 um, 192 um2 |
+| pixel | 16 x 16 um, 256 um2 |
 | calibration_source | 16 x 91.1 um, 1458 um2 |
 | column_sink | 16 x 46.2 um, 739 um2 |
 | sampling_pair | 16 x 74.1 um, 1185 um2 |
 | buffer | 16 x 308.3 um, 4933 um2 |
-| column slice | 16 x 747.7 um, 11962 um2 |
-| bias cell (periphery, one an array) | 14 x 528.7 um, 7401 um2 |
+| column slice | 16 x 819.7 um, 13114 um2 |
+| bias cell (periphery, one an array) | 14 x 819.7 um, 11475 um2 |
 | level_shifter (periphery, one a line) | 10.8 x 10.1 um, 109 um2 |
 
 ## Pixel
 
-Each pixel is 16 x 12 um. Its photodiode is the n+ to p-substrate junction of a diode_pw2nd_05v5, 4.6 x 4.35 um (20.01 um2), with nothing over it but one contact at its top edge: 19.96 um2 is open to light, a fill factor of 10.4% (`make gds`). The junction keeps at least 0.8 um from every edge of the pixel, so a light shield on met5 can open exactly over each junction with the 1.6 um of met5 that its rules need between openings.
+Each pixel is 16 x 16 um, with its photodiode at the centre and every other device around it, so an array samples the image on a square 16 um grid. The photodiode is the n+ to p-substrate junction of a diode_pw2nd_05v5, 6.25 x 6.25 um (39.06 um2), with nothing over it but one contact at its top edge: 39.01 um2 is open to light, a fill factor of 15.2% (`make gds`). The met5 shield's opening equals the junction. Its edge lies about 5.05 um above the silicon, the height of met5 over the diffusion in the kit's layer stack, so light up to a few degrees off the normal lands wholly on the junction, and at 10 and 20 degrees about 14% and 29% of the opening's width is shaded at one edge (5.05 um times the tangent of the angle, over 6.25 um). No n+ diffusion of another node lies within 3 um of the opening (cal 3.22 um, the follower's source 3.58 um, col 4.62 um, a neighbouring pixel's pd 5.03 um), so light that lands beside the junction reaches only the pixel's own pd and vdd's diffusions there. The angle response and the optical crosstalk are estimates from the drawing, not simulations: every bench injects the photocurrent at pd.
 
-| at pd, one extracted pixel (pixel_diode bench, commit 9188d23) | tt | ss_cold | ff_hot |
+The row select is the kit's native 5 V nfet (nfet_05v0_nvt, 1/0.9) in the follower's source, so an unselected pixel's follower has no path to the column, and a bright row's column swing no longer reaches the channels of darker unselected pixels (see For the array designer, Crosstalk between rows). With its gate at 0 V an unselected select passes at most 0.17 pA (ff_hot) with the column at its lowest, while a selected pixel at 1 uA holds the column at 0.43 V or more against the sink's 0.25 V compliance (select bench, CI run on 0c2bcab).
+
+| at pd, one extracted pixel (pixel_diode bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| capacitance, 0.1 to 0.6 V below vdd | 52.2 fF | 56.8 fF | 46.2 fF |
-| dark current at the reset level | 0.07 pA | 0.02 pA | 17.0 pA |
-| dark current at 85 C, tt and 3.3 V | 17.1 pA | | |
+| capacitance, 0.1 to 0.6 V below vdd | 62.3 fF | 70.1 fF | |
+| dark current at 85 C, tt and 3.3 V | 28.1 pA | | |
 
-The dark current at 85 C discharges a dark pd by about 0.39 V in 1 ms, so the dark output shifts by 276 mV from 27 C to 85 C at tt (dark bench, CI run on e1a1592), against 20 mV in the stretch row. The architecture document (section Pixel) gives the choice of the junction's size.
+The dark current at 85 C discharges a dark pd by about 0.46 V in 1 ms, so the dark output shifts by 332 mV from 27 C to 85 C at tt (dark bench, CI run on 0c2bcab), against 20 mV in the stretch row. pd couples to col by 0.27 fF in the extraction. The architecture document (section Pixel) gives the choice of the junction's size from a table of five drawn candidates.
 
-Every row of the section Results was taken on this pixel.
+Every row of the section Results from the CI run on 0c2bcab was taken on this pixel.
 
 ## Curves
 
-The transfer curve over six decades at the three corners (frame bench, extracted column; the runs of doc/characterisation.md on the circuit of 00a9fb7, equal in every figure to the CI run). The output bends from the linear into the log range near 40 pA at tt.
+The transfer curve over six decades at the three corners (frame bench, extracted column; the runs of the characterisation document on commit abd5483, equal in every figure to the CI run on 0c2bcab). The output bends from the linear into the log range between 63 and 100 pA at tt.
 
 ![transfer curve at tt, ss_cold and ff_hot](figures/transfer_corners.png)
 
-The log slope from 1 nA to 100 nA follows absolute temperature, 53.8, 68.4 and 80.5 mV/decade at -40, 27 and 85 C (slope bench at tt). The specification holds it to 40 to 85 mV/decade at 27 C only; at 85 C the steepest half decade is 3.3 mV/decade below the ceiling.
+The log slope from 1 nA to 100 nA follows absolute temperature, 52.7, 66.7 and 78.2 mV/decade at -40, 27 and 85 C (slope bench at tt, commit abd5483). The specification holds it to 40 to 85 mV/decade at 27 C only; at 85 C the steepest half decade is 4.8 mV/decade below the ceiling.
 
 ![log slope against temperature](figures/log_slope_temperature.png)
 
-The real-number model against the extracted column at tt, 16 pixels at five currents (model bench, CI run on e1a1592). The model is fitted to reads at 1.78 nA and 56.2 nA and interpolates between them; 1 nA and 100 nA lie a quarter decade outside that span.
+The real-number model against the extracted column at tt, 16 pixels at five currents (model bench, CI run on 0c2bcab). The model is fitted to reads at 1.78 nA and 56.2 nA and interpolates between them; 1 nA and 100 nA lie a quarter decade outside that span.
 
 ![model against transistors](figures/model_agreement.png)
 
-The calibrated error per pixel at the three corners, on the model (the specification's row 4) and on the transistors' own reads with the same calibration, with read noise on every read and 8 frames of each measurement averaged (model bench runs on 3abacba, first mismatch sample at each corner).
+The calibrated error per pixel at the three corners, on the model (the specification's row 4) and on the transistors' own reads with the same calibration, with read noise on every read and 8 frames of each measurement averaged (model bench, CI run on 0c2bcab, first mismatch sample at each corner).
 
 ![calibrated error per pixel](figures/calibrated_error.png)
 
-Settling after row select at ss_cold, a dark row followed by a row at 1 uA: 0.72 us to 1 mV (settle bench).
+Settling after row select at ss_cold, a dark row followed by a row at 1 uA: 0.74 us to 1 mV (settle bench, commit abd5483).
 
 ![settling step at ss_cold](figures/settling_ss_cold.png)
 
-The buffer's loop gain at tt with 2 pF: 71.4 dB at low frequency, unity at 2.49 MHz, 81.1 degrees of phase margin (loop bench, Tian probe).
+The buffer's loop gain at tt with 2 pF: 71.4 dB at low frequency, unity at 2.49 MHz, 81.3 degrees of phase margin (loop bench, Tian probe, commit abd5483).
 
 ![loop gain and phase at tt](figures/loop_gain_tt.png)
 
 ## For the array designer
 
-**Crosstalk between rows.** A bright row pulls the column to about 0.8 V while it is read, below the level that an unselected follower with a higher gate holds, so that follower keeps a channel to the column and couples the swing into its pd. A pixel in the log range sheds the charge with a time constant of about C n phi_t / I. On the extracted column at tt, with test pixels swept over the bend in steps of 0.2 decade among rows that were all dark and then all at 1 uA (make crosstalk, commit ed51cfd; every point is in the characterisation document, section Crosstalk between rows):
+**Crosstalk between rows.** With the select in the follower's source, a bright row's read no longer reaches the darker unselected pixels: their followers are cut off from the column by their own selects. On the drain-selected pixel of the earlier slice, a row at 1 uA pulled the column to about 0.8 V while it was read, below the level that an unselected follower with a higher gate held, so that follower kept a channel to the column and coupled the swing into its pd. On the extracted column, with test pixels swept over the bend in steps of 0.2 decade among rows that were all dark and then all at 1 uA (make crosstalk at a charge tolerance of 10 aC and a relative tolerance of 1e-4; every point is in the characterisation document, section Crosstalk between rows):
 
-| pixel | bright rows less dark rows, at out | in photocurrent |
-|---|---|---|
-| 10 to 40 pA (linear range) | -1.50 to +0.87 mV | at most 0.0015 decade |
-| 63 pA (just past the bend) | -8.17 mV | -0.012 decade |
-| 100 pA | -4.12 mV | -0.072 decade |
-| 158 pA | -1.63 mV | -0.030 decade |
-| 251 to 631 pA | -0.83 to -0.50 mV | -0.016 to -0.010 decade |
-| 1 nA | -0.23 mV | -0.004 decade |
-| 1.58 nA | -0.18 mV | -0.003 decade |
+| corner | worst point, drain select (703c3ec) | worst point, source select (0c2bcab) | source select, 10 pA to 1.58 nA |
+|---|---|---|---|
+| tt | -7.88 mV at 63 pA; -0.071 decade at 100 pA | -0.21 mV at 631 pA; -0.0039 decade | -0.21 to +0.05 mV |
+| ss_cold | -3.90 mV at 63 pA; -0.031 decade at 158 pA | -0.20 mV at 398 pA; -0.0049 decade | -0.20 to +0.05 mV |
+| ff_hot | -10.89 mV at 25 pA; -0.117 decade at 63 pA | -0.15 mV at 10 pA; -0.0015 decade at 398 pA | -0.15 to -0.04 mV |
 
-A bright array makes a pixel just above the bend read low, by up to 0.072 decade (15%) at 100 pA. From 1 nA up it is well inside the calibrated error.
+A pixel now moves by at most 0.21 mV, 0.005 decade, whatever the rows around it hold. The CI row crosstalk bench holds two pixels just above the bend at tt (100 and 158 pA) to 1 mV, with a null row that shows the solver holding a floating pd to 0.1 mV (rows row_crosstalk_first, row_crosstalk_second and row_crosstalk_null: 0.002, 0.155 and at most 0.045 mV, CI run on 0c2bcab).
 
-**Biases across the array.** The bias cell (14 x 528.7 um) sits at the array's left edge and holds the four masters, one unit of their slaves each. Each master drives a gate line on met1 that crosses every slice from edge to edge, so an array of any width takes four bias currents: 1 uA into bias_sink, 1 uA out of bias_sample, 2 uA into bias_buffer and 3.16 nA into bias_cal, from sources on vdd. The calibration line runs in weak inversion and settles with a time constant of about 50 us with one slice and about 85 us with three (its MIM in the bias cell and twelve mirror gates a slice), so allow a few hundred us after power-up, and more for a wide array, before the first calibration frame. One slice's low calibration current reads 1.016 to 1.024 times the reference (row bias_cal_copy, CI run on e1a1592); the column-to-column spread of the calibration currents, about 1%, is common to every pixel of a column.
+**Biases across the array.** The bias cell (14 x 819.7 um) sits at the array's left edge and holds the four masters, one unit of their slaves each. Each master drives a gate line on met1 that crosses every slice from edge to edge, so an array of any width takes four bias currents: 1 uA into bias_sink, 1 uA out of bias_sample, 2 uA into bias_buffer and 3.16 nA into bias_cal, from sources on vdd. The calibration line runs in weak inversion and settles with a time constant of about 50 us with one slice and about 85 us with three (its MIM in the bias cell and twelve mirror gates a slice), so allow a few hundred us after power-up, and more for a wide array, before the first calibration frame. One slice's low calibration current reads 1.016 to 1.024 times the reference (row bias_cal_copy, CI run on 0c2bcab); the column-to-column spread of the calibration currents, about 1%, is common to every pixel of a column.
 
-**Columns side by side.** The three-column array (bias cell and three slices, abutted, no other wiring) passes both DRC decks and LVS. Its middle column's dark pixel moves by 0.107, 0.031 and 0.112 mV at tt, ss_cold and ff_hot when the pixels of the same row in both neighbouring columns go from dark to 1 uA (row array_crosstalk, at most 1 mV, one row slot each, CI run on e1a1592). The bench tightens ngspice's charge tolerance for it, because a dark pd just out of reset is a floating node whose level drifts with the time steps at the default.
+**Columns side by side.** The three-column array (bias cell and three slices, abutted, no other wiring) passes both DRC decks and LVS with no name joined: every pixel carries vss, vdd and vlog on met4 straps from edge to edge, and the bias cell meets the vss and vdd straps on its rails, so the array's supplies are one net each by abutment. The row lines reach column 0 from the array's left edge on met3 over the bias cell, drawn by the periphery that drives them. Its middle column's dark pixel moves by 0.311, 0.197 and 0.175 mV at tt, ss_cold and ff_hot when the pixels of the same row in both neighbouring columns go from dark to 1 uA (row array_crosstalk, at most 1 mV, one row slot each, CI run on 0c2bcab). The bench tightens ngspice's charge tolerance for it, because a dark pd just out of reset is a floating node whose level drifts with the time steps at the default.
 
-**Light.** A vss plate on met5 covers the column and the bias cell, open over the sixteen photodiodes only, so no diffusion outside the photodiodes is left uncovered by metal (0 um2 in the column, the bias cell and the array, against 1789 um2 in the column before the shield). Both dummy rows have their photodiode under the plate, so the top one can serve as a black reference row.
+**Light.** A vss plate on met5 covers the whole outline of every cell, the bias cell's strip beside the pixels included, and is open over the photodiodes alone: 625 um2 of opening in the column, none in the bias cell and 1875 um2 in the three-column array, all of it over junctions, with no diffusion outside the photodiodes uncovered by metal (`make gds`). Both dummy rows have their photodiode under the plate, so the top one can serve as a black reference row. The angle response and the optical crosstalk into neighbouring nodes are estimates from the drawing (see Pixel), not simulations.
 
-**Dark level against temperature.** The dark output after 1 ms at tt and 3.3 V (make dark-temperature) is 1.589, 1.624, 1.614, 1.626 and 1.813 V at -40, 0, 27, 55 and 85 C. It stays within 37 mV up to 55 C; above that the diode's leakage takes over. In an array the dark level of each column should be taken from dark rows or a dark frame at the operating temperature, as the calibration does.
+**Dark level against temperature.** The dark output after 1 ms at tt and 3.3 V (make dark-temperature, commit abd5483) is 1.607, 1.614, 1.611, 1.637 and 1.943 V at -40, 0, 27, 55 and 85 C. It stays within 31 mV up to 55 C; above that the diode's leakage takes over. In an array the dark level of each column should be taken from dark rows or a dark frame at the operating temperature, as the calibration does.
 
-**Noise (an estimate).** ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in three static states (the signal sample, the reset sample, and the followers and buffer with both switches open), with kT/C of each 0.5 pF hold capacitor added by hand (make noise). At tt it is about 0.4 mV rms at out, 0.0067 decade at 1 nA and 0.0057 decade at 100 nA (1.3 to 1.6% of the photocurrent, noise and slope runs on c43da58; the characterisation document, section Runs). The followers and the buffer give the largest part (314 uV), most of it the buffer's four 200 kOhm resistors. In the linear range the reset kT/C at pd adds about 209 uV at out with 52 fF at pd. The model bench makes the same estimate at every corner, 393 to 396 uV at tt, 357 to 360 uV at ss_cold and 405 to 411 uV at ff_hot (runs on 3abacba), and its calibration runs with it on every read, so the calibration averages 8 frames of each measurement (see Calibration). doc/characterisation.md has the breakdown.
+**Noise (an estimate).** ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in three static states (the signal sample, the reset sample, and the followers and buffer with both switches open), with kT/C of each 0.5 pF hold capacitor added by hand (make noise). At tt it is about 0.4 mV rms at out, 0.0069 decade at 1 nA and 0.0058 decade at 100 nA (1.3 to 1.6% of the photocurrent, noise and slope runs on abd5483; the characterisation document, section Noise). The followers and the buffer give the largest part (314 uV), most of it the buffer's four 200 kOhm resistors. In the linear range the reset kT/C at pd adds about 190 uV at out with 62 fF at pd. The model bench makes the same estimate at every corner, 401 to 402 uV at tt, 367 to 369 uV at ss_cold and 413 to 417 uV at ff_hot (CI run on 0c2bcab), and its calibration runs with it on every read, so the calibration averages 8 frames of each measurement (see Calibration).
 
 **Temperature and calibration.** The log gain moves by about 0.3% per kelvin, so a system that calibrates once must allow for it, or calibrate at its operating temperature.
 
-**Power.** 140.5 uW at tt and 3.3 V for the whole slice with the bias cell and its bias currents (frame bench, CI run on e1a1592), 126.4 uW at ss_cold and 156.2 uW at ff_hot. The level shifters and the sequencer are not included.
+**Power.** 140.5 uW at tt and 3.3 V for the whole slice with the bias cell and its bias currents (frame bench, CI run on 0c2bcab), 126.4 uW at ss_cold and 156.8 uW at ff_hot. The level shifters and the sequencer are not included.
 
-**What the model leaves out.** The model is within 4.9 mV of the transistors from 1 nA to 100 nA at every corner (CI run on e1a1592). Its linear-range reads (the dark frame and the two linear injections) are 42 to 99 mV off, because it leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level; the calibration takes both out of a real column, since it measures them. Its read noise is independent from read to read at the rms of the log-range estimate. It carries no noise below about 1 kHz, which would be shared by neighbouring frames and would not average away over N frames, and no reset kT/C at pd, which a linear-range read also carries (about 0.2 mV at out) and which does not reach reads from 1 nA up.
+**What the model leaves out.** The model is within 4.8 mV of the transistors from 1 nA to 100 nA at every corner (CI run on 0c2bcab). Its linear-range reads (the dark frame and the two linear injections) are 41 to 93 mV off (the largest error of each model bench run, CI run on 0c2bcab), because it leaves out the charge that MCAL returns to pd when it opens, the charge that the follower's source returns to pd at selection, and the follower's gain near the reset level; the calibration takes these out of a real column, since it measures them. Its read noise is independent from read to read at the rms of the log-range estimate. It carries no noise below about 1 kHz, which would be shared by neighbouring frames and would not average away over N frames, and no reset kT/C at pd, which a linear-range read also carries (about 0.2 mV at out) and which does not reach reads from 1 nA up.
