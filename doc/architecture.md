@@ -26,7 +26,7 @@ A frame reads the rows in turn. Selecting row i connects its source follower to 
 
 The row select is a native 5 V nfet (nfet_05v0_nvt) in the follower's source, and the follower's drain goes straight to vdd. The select used to be a pfet in the follower's drain, because an nfet_g5v0d10v5 in the source would need its gate about 1.4 V above a column at the reset level, which a 3.0 V supply can't give. That left every unselected follower tied to the column through its source. Among rows at 1 uA the column falls to 0.81 V, and the follower of a darker unselected pixel, whose gate sits higher, then forms a channel that couples the column's swing into its pd through its gate capacitance. A pixel just above the bend read several mV low among bright rows (figures below), an error that depends on the scene, so no calibration can remove it. With the select in the source, an unselected follower only sees its own source node, which the off select keeps away from the column. The native device's threshold is close to 0 V, so with its gate at vdd it passes the reset column (1.51 V at ss_cold) with room to spare, and with its gate at vss it stays off down to the lowest column, the 1 uA level (0.43 V at ss_cold). The select bench measures both ends on the extracted pixel (see Pixel).
 
-The crosstalk decks (sim/characterisation.toml, test pixels swept over the bend among dark and among bright rows) show the change on the extracted column at tt. With the drain select a pixel read 7.6 mV low at 63 pA and 3.7 mV (0.064 decade) low at 100 pA among bright rows (`make crosstalk` on commit 703c3ec). With the source select the same pixels read 1.6 mV and 0.8 mV high, and 1.1 mV at 158 pA (`signoff sim sim/characterisation.toml crosstalk_dark crosstalk_bright --corner tt -j 1` on commit e0aec7c). Each bright row's read now moves an unselected test pixel's pd by about 5 mV through the wiring and gives it all back, so 0.06 mV is left just before the test row is read. What remains arises at the instant of the test row's own select and depends on the row read before it.
+The crosstalk decks (sim/characterisation.toml, test pixels swept over the bend among dark and among bright rows) show the change on the extracted column at every corner. With the drain select a pixel read 7.9 mV low at 63 pA and 4.1 mV (0.071 decade) low at 100 pA among bright rows at tt, and 0.117 decade low at 63 pA at ff_hot (`make crosstalk` on commit 703c3ec). With the source select every point from 10 pA to 1.58 nA reads within 0.21 mV, at most 0.005 decade, at tt, ss_cold and ff_hot (`make crosstalk` on commit 0c2bcab; caplux characterisation, section Crosstalk between rows). Both sweeps ran at a charge tolerance of 10 aC and a relative tolerance of 1e-4: at the default relative tolerance the source-selected pixel read up to 1.6 mV high at the bend, which the tighter run showed to be the solver's (Design failures, section Crosstalk at the default relative tolerance).
 
 Whenever no row is selected, a dummy row (a pixel held in reset, selected by park) holds the column at the reset level. Without it the sink pulls the idle column to 0 V. A native select at Vgs = 0 then conducts (36 nA at tt and 415 nA at ff_hot in the select bench, more than the sink takes in all), every follower's channel forms, and selecting a row returns that charge to its pd, which a pixel in the log region below a few nA can't shed before SHS. The same holds while the sequencer is in reset, so park must stay asserted then too.
 
@@ -270,24 +270,24 @@ In an array the row lines and the column controls are shared, so the level shift
 
 ## Verification
 
-signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml and lists every drawn cell with its layout; the column is listed too, so every column bench simulates the extracted column, and a block instantiated alone (the buffer's two halves in the loop bench) simulates its own extraction. signoff/caplux_layout.toml (kind analog) lists the same cells for DRC in both decks, LVS and extraction, with one short row on each block alone. The CPU times are ngspice's analysis time on the extracted layout in the CI run on e1a1592, with the runs sharing eight cores; the whole of CI took 21 minutes, most of it the model bench's six runs, and the longest single run was the model bench at ss_cold (13.0 min). The same benches took about a third of that in the CI run on 413b731, on a faster machine of the same kind (18.8 minutes in all). The calibration-source fault used to rerun the model bench six times, two at a time, for over half an hour on this machine; the model bench's sizing run now measures the source's ratio and stops at once when it is off by more than a factor of 2, so the fault is caught in half a minute.
+signoff/caplux.toml (kind models) includes the locked signoff/caplux.limits.toml and lists every drawn cell with its layout; the column is listed too, so every column bench simulates the extracted column, and a block instantiated alone (the buffer's two halves in the loop bench) simulates its own extraction. signoff/caplux_layout.toml (kind analog) lists the same cells for DRC in both decks, LVS and extraction, with one short row on each block alone. The CPU times are ngspice's analysis time on the extracted layout in the CI run on 0c2bcab, with the runs sharing eight cores; the whole of CI took 13.2 minutes, and the longest single run was the row crosstalk bench (7.4 min). The model bench's runs took 4.5 to 5.0 min each there, against 11.3 to 13.0 min in the CI run on e1a1592, on a slower machine of the same kind (21 minutes in all). The calibration-source fault used to rerun the model bench six times, two at a time, for over half an hour on this machine; the model bench's sizing run now measures the source's ratio and stops at once when it is off by more than a factor of 2, so the fault is caught in half a minute.
 
 | bench | what it runs | rows | CPU per run (tt) |
 |---|---|---|---|
-| frame | whole column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame; also prints the headroom of vr below vdd at the reset sample and the lowest column level | function_typical, function_corners, monotonic, power | 5.4 min |
-| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps, the log slope for each half decade from 1 to 100 nA, and the slope at pd, col, vs and out | log_slope | 5.4 min |
-| offset | one frame, all pixels at 100 nA (a log pixel needs no priming frame), sigma over the 16 outputs, 5 mismatch samples | offset_sigma | 2.5 to 3.4 min a sample |
-| settle | the column with sources on its logic inputs: a dark row just out of reset, then a row at 1 uA, SHS closed | settling | 0.7 min (ss_cold) |
+| frame | whole column with the sequencer in d_cosim, 16 pixels from 1 pA to 1 uA in 0.4 decade steps, a priming frame and a read frame; also prints the headroom of vr below vdd at the reset sample and the lowest column level | function_typical, function_corners, monotonic, power | 1.8 min |
+| slope | as frame, 16 pixels from 0.68 nA to 215 nA in 1/6 decade steps, the log slope for each half decade from 1 to 100 nA, and the slope at pd, col, vs and out | log_slope | 1.8 min |
+| offset | one frame, all pixels at 100 nA (a log pixel needs no priming frame), sigma over the 16 outputs, 5 mismatch samples | offset_sigma | 0.9 to 1.0 min a sample |
+| settle | the column with sources on its logic inputs: a dark row just out of reset, then a row at 1 uA, SHS closed | settling | 0.3 min (ss_cold) |
 | loop | buffer in its difference configuration with 2 pF, loop gain by a Tian probe | phase_margin | under 0.01 min |
-| dark | row 0 read after a full 1 ms in the dark at 27 C and at 85 C, its two slots replayed as sources with the sequencer's timing because d_cosim can't start twice in one deck | dark_shift (stretch) | 2.0 min |
-| cal | row 15 reset, read at 3.16 nA and at 31.6 nA, then through its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | the project's own row cal_ratio (0.9 to 1.1) | 0.9 min |
-| inject | a 12-cycle linear injection into one pixel with cal held beforehand; pd's fall over 4 us against its fall over 2 us | the project's own row inject_linearity (1.8 to 2.2) | 0.5 min |
-| row_crosstalk | the column on the sequencer's image slots replayed as sources for five frames: test pixels at 100 pA (row 7) and 63.1 pA (row 8) integrated four times, the other rows dark, at 1 uA, read at 1 uA and released dark, then dark again | the project's own rows row_crosstalk_first and row_crosstalk_second (at most 1 mV each) and row_crosstalk_null (at most 0.1 mV) | 3.7 min (one run on d4b711f, outside CI) |
-| model | a short ngspice run for the waits, the noise bench's static states for the read noise, then one ngspice session a corner and mismatch sample on the extracted column, then the model and the calibration with read noise on every read (see Model and calibration) | calibrated_error, model_agreement, transition_sigma; the project's own rows transistor_calibrated_error, slot_check and calibration_gain | 11.3 to 13.0 min, before the noise run (3.5 to 6.5 s) |
+| dark | row 0 read after a full 1 ms in the dark at 27 C and at 85 C, its two slots replayed as sources with the sequencer's timing because d_cosim can't start twice in one deck | dark_shift (stretch) | 0.6 min |
+| cal | row 15 reset, read at 3.16 nA and at 31.6 nA, then through its log low and log high slots with no light, every slot replayed as sources with the sequencer's timing | the project's own row cal_ratio (0.9 to 1.1) | 0.3 min |
+| inject | a 12-cycle linear injection into one pixel with cal held beforehand; pd's fall over 4 us against its fall over 2 us | the project's own row inject_linearity (1.8 to 2.2) | 0.15 min |
+| row_crosstalk | the column on the sequencer's image slots replayed as sources for four frames: test pixels at 158 pA (row 7) and 100 pA (row 8) integrated three times, the other rows dark twice and then at 1 uA | the project's own rows row_crosstalk_first and row_crosstalk_second (at most 1 mV each) and row_crosstalk_null (at most 0.1 mV) | 7.4 min |
+| model | a short ngspice run for the waits, the noise bench's static states for the read noise, then one ngspice session a corner and mismatch sample on the extracted column, then the model and the calibration with read noise on every read (see Model and calibration) | calibrated_error, model_agreement, transition_sigma; the project's own rows transistor_calibrated_error, slot_check and calibration_gain | 4.5 to 5.0 min with the noise run (about 5 s) |
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus | sequencer_bench | a few seconds |
 | sequencer_flow | the stock OpenROAD flow on sky130hd, a trace of every output to its flip-flop, and OpenSTA at each corner with a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold; the project's own rows sequencer_registered_outputs and sequencer_hold_margin | about 5 min on two cores |
 
-The row crosstalk bench holds the coupling of the Signal path section to 1 mV at tt. Its test pixels are the first two 0.2-decade points of the transfer curve above the bend, set as parameters in the deck from the pixel's own sweep (caplux characterisation, section Crosstalk between rows). Each row compares a test pixel's read among rows at 1 uA with the mean of its two reads among dark rows, and the null row holds those two dark reads within 0.1 mV of each other, so a solver's drift at a floating pd can't pass for the figure or hide it. The deck sets chgtol to 1e-17 for that reason (Design failures, section Charge tolerance on a floating pd). The two test rows must be adjacent, because only then does every background read fall in the same integration of both. Row 7 follows a background row and row 8 follows row 7, so row 8 sees the bright rows' swings a slot later and reads less of them. On the drain-selected pixel the bench reads 4.74 mV at 100 pA in row 7 and 1.52 mV at 63.1 pA in row 8, with 0.03 and 0.05 mV in the null row (`signoff sim signoff/caplux.toml row_crosstalk --corner tt` on commit d4b711f). With the two currents swapped in the same deck (one run at tt on commit 0f2399e), 63.1 pA in row 7 read 8.63 mV and 100 pA in row 8 only 0.33 mV, and the null row read 0.15 and 0.19 mV, so the brighter point takes row 7. Both rows stand in signoff/pending until the source-selected pixel is drawn. scripts/make_row_crosstalk.py writes the slots and the light (benches/rig/row_crosstalk_slots.inc) from make_rig's slot table, so they follow the pixel's own row lines.
+The row crosstalk bench holds the coupling of the Signal path section to 1 mV at tt. Its test pixels are the first two 0.2-decade points of the transfer curve above the bend, set as parameters in the deck from the pixel's own sweep (caplux characterisation, section Crosstalk between rows): 100 and 158 pA, since the bend lies between 63 and 100 pA with 62 fF at pd. Each row compares a test pixel's read among rows at 1 uA with the mean of its two reads among dark rows, and the null row holds those two dark reads within 0.1 mV of each other, so a solver's drift at a floating pd can't pass for the figure or hide it. The deck sets chgtol to 1e-17 and reltol to 1e-4 for that reason (Design failures, sections Charge tolerance on a floating pd and Crosstalk at the default relative tolerance). The two test rows must be adjacent, because only then does every background read fall in the same integration of both. Row 7 follows a background row and row 8 follows row 7, so row 8 sees the bright rows' swings a slot later; on the drain-selected pixel that made row 8 read less, and the point that sheds a swing's charge faster takes row 7. On the source-selected pixel the bench reads 0.155 mV at 158 pA in row 7 and 0.002 mV at 100 pA in row 8, with 0.001 and 0.045 mV in the null row (CI run on 0c2bcab). The first form of the bench, at the default relative tolerance and with 100 pA in row 7 and 63.1 pA in row 8, read 4.74 and 1.52 mV on the drain-selected pixel (commit d4b711f). scripts/make_row_crosstalk.py writes the slots and the light (benches/rig/row_crosstalk_slots.inc) from make_rig's slot table, so they follow the pixel's own row lines.
 
 The cal bench used to read its pixel in four whole frames (13.6 minutes a corner on the schematic). A pixel at 3.16 nA reaches its log level within about 16 us of a release at ss_cold, so its image reads now follow the reset by two slots, and each log slot holds its own injection and read. scripts/make_rig.py writes the slots as PWL sources (benches/rig/cal_slots.inc, and dark_slots.inc for the dark bench) from the sequencer's slot table, with the 450 ns output delay of the co-simulated sequencer.
 
