@@ -325,9 +325,9 @@ The model bench (scripts/model_bench.py, bench model) is one command bench a cor
 
 The wait before a read covers the linear discharge from the kicked reset level to the log level, C (vdd + kick - V_log) / I, and four time constants C n phi_t / I, with 20% and 2 us of margin. C at pd follows the pixel's drawing and the corner, so the bench measures it on the same netlist before the main run, in a sizing run of 66 us: every row is released in the dark for the kick, then under 10 nA, where pd's fall over 2 us gives C, and held there until pd sits at its log level, then stepped to 100 nA for n phi_t. The same run injects the calibration source's low and then its high current into row 15 in the dark and takes each back to current through that row's log load; the four-measurement calibration assumes a ratio of 10, so a source whose ratio lies outside 5 to 20 ends the bench at once with cal_error_dec and transistor_cal_error_dec at inf and the ratio as the reason. The waits take the largest C, fall and n phi_t of the sixteen pixels, and the log level at another current follows from n phi_t. On today's pixel the sizing runs found at most 42.5 fF at tt (on 02e4265) and 46.8 fF at ss_cold (on 078e247), and the waits came to 64 and 75 us at 1 nA and 22 and 26 us at 3.16 nA. The bench prints both waits, and the second against the 45 us from the release to the end of SHS that a log injection gets, which sets the largest C that the sequencer's log calibration can serve. The log calibration slots keep the sequencer's 40 us injection, because at ss_cold the cal line, on which MCAL runs near the edge of saturation once pd is at the log level, settles more slowly than pd's own discharge, and a 5 us injection of 31.6 nA read up to 8 mV low.
 
-Between the sizing run and the main run the bench runs the noise bench's three static states (benches/noise.sp, see the characterisation document, section Noise) on the same netlist, corner and mismatch sample, with signoff's header and netlist in place of the deck's own copies of the cells. scripts/noise.py holds the estimate that the characterisation uses too: each state's integrated noise with the sampling switch's own share replaced by kT/C of its hold capacitor, referred to out with the gain from the S hold node to out that the same deck measures at 10 kHz. The largest of its three photocurrents' totals is the read noise of every read that the calibration takes or judges. The run takes 3.5 to 6.5 s of CPU, and it gave 393 to 396 uV at tt, 357 to 360 uV at ss_cold and 405 to 411 uV at ff_hot (model bench runs on 3abacba). The estimate leaves out pd's own reset kT/C, which only a read in the linear range carries.
+Between the sizing run and the main run the bench runs the noise bench's three static states (benches/noise.sp, see the characterisation document, section Noise) on the same netlist, corner and mismatch sample, with signoff's header and netlist in place of the deck's own copies of the cells. scripts/noise.py holds the estimate that the characterisation uses too: each state's integrated noise with the sampling switch's own share replaced by kT/C of its hold capacitor, referred to out with the gain from the S hold node to out that the same deck measures at 10 kHz. The largest of its three photocurrents' totals is the read noise of every read that the calibration takes or judges. The run takes about 5 s of CPU, and it gave 401 to 402 uV at tt, 367 to 369 uV at ss_cold and 413 to 417 uV at ff_hot in the CI run on 0c2bcab (393 to 411 uV over the corners on the drain-selected pixel, model bench runs on 3abacba). The estimate leaves out pd's own reset kT/C, which only a read in the linear range carries.
 
-The model is then driven by the same edges and light in Icarus (model/model_tb.sv), and model_error_mv is its largest difference from the transistors over the reads and the two log calibration reads, the range from 1 nA to 100 nA. The linear reads (dark, linear 4 and 12) are printed as linear_error_mv and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level, which put it 10 to 45 mV off there. The slot check compares row 15's 1 nA read after the shortest integration that any read gets (the wait at 1 nA) with its read after 1 ms.
+The model is then driven by the same edges and light in Icarus (model/model_tb.sv), and model_error_mv is its largest difference from the transistors over the reads and the two log calibration reads, the range from 1 nA to 100 nA. The linear reads (dark, linear 4 and 12) are printed as linear_error_mv and gate nothing: the model leaves out the charge that MCAL returns to pd when it opens and the follower's gain near the reset level, which put it 41 to 93 mV off there in the CI run on 0c2bcab. The slot check compares row 15's 1 nA read after the shortest integration that any read gets (the wait at 1 nA) with its read after 1 ms.
 
 For the calibration the model is read by the sequencer itself (model/calibration_tb.sv with rtl/sequencer.sv), in whole frames with the read noise on: a discarded first frame, 16 dark frames, 16 of linear 4, 16 of linear 12, 16 of log low and 16 of log high, each run of injection frames followed by a discarded frame, and image frames at the five currents after a priming frame each, 95 frames in about 3 s. caplux_cal, a small Python package, averages the first N frames of each measurement, extracts each pixel's conversion gain, zero level, Idark, log gain and log offset from the four means with the nominal 3.16 nA and ratio of 10, and corrects each read to photocurrent by inverting the output-referred response (the soft minimum of the linear and log branches). Each read that it corrects is one frame, as in an image. The bench does this for N of 1, 2, 4, 8 and 16 and prints the table of the datasheet's section Calibration (frames_N_cal_error_dec and frames_N_transistor_cal_error_dec); N = 8, the datasheet's recommendation, gives the figures that the rows judge and the files that doc/calibration/ ships. A pixel's deviation from the column mean is taken back to volts with the column's mean measured log gain and turned into decades with the model's true mean slope (gain times n phi_t times ln 10), so a calibration gain that is wrong for every pixel alike can't make the deviations look small. The mean is used and not the pixel's own measured gain, because a pixel whose gain reads low would otherwise shrink its own deviation. Such a shared gain error is judged on its own: the mean measured log gain must lie within 10% of the true slope (project row calibration_gain), and beyond that the bench prints cal_error_dec as inf with its reason. transition_sigma_dec is the sigma across pixels of the photocurrent at which Equation 1's two branches meet after 1 ms. The same calibration is also run on the transistors' own four measurements and reads, with the slope fitted in the characterisation as the true one, and printed as transistor_cal_error_dec. ngspice's devices are silent in transient, so the bench puts the same read noise on the transistors' reads, from a seed of their own: each measurement's one silent read becomes 16 frames, each with its own draw, and each read that is corrected gets one draw, so both rows see a read as a real column would give it. The seeds follow from the corner, the mismatch sample and the kind of read, and the bench prints them. The specification's row 4 is set on the model, which the calibration inverts almost exactly when its reads are silent, so the project holds the transistors' figure to the same 0.1 decade at every corner (row transistor_calibrated_error). caplux_cal refuses measurements that no caplux column could give (the datasheet, section Calibration), and the bench then prints inf with the reason.
 

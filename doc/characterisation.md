@@ -136,7 +136,7 @@ A hold node's noise in its tracking state, integrated over all frequencies, is w
 
 The sampling switches' own noise is taken by hand as kT/C of 0.5 pF for each hold capacitor (91 uV each at 27 C). The bench prints every device's share (ngspice's `set sqrnoise`, V2), and the estimate takes the switch devices' shares out of the signal and reset states before the kT/C terms go in, so no switch's model noise enters the total. This also keeps the kit's noise model of a fully-on nfet_g5v0d10v5 out of the figures. In these runs the sampling switches' nfets came out positive, and two devices came out negative in the states: the selected row's native select (nfet_05v0_nvt, fully on in the follower's source), whose share at a hold node was about -9e-19 V2, and the nfet of the calibration source's cal_lo inverter, fully on with its drain at 0 V, below 1e-18 V2. Both were counted as zero (15 shares over the nine runs), so the select's own channel noise is not in the totals.
 
-The estimate lives in scripts/noise.py, and scripts/characterise.py and the model bench both use it. The model bench runs the same three states at every corner and mismatch sample of its own, and puts the largest of the three totals on every read that its calibration takes or judges (the architecture document, section Model and calibration): 393 to 396 uV at tt, 357 to 360 uV at ss_cold and 405 to 411 uV at ff_hot (model bench runs on 3abacba).
+The estimate lives in scripts/noise.py, and scripts/characterise.py and the model bench both use it. The model bench runs the same three states at every corner and mismatch sample of its own, and puts the largest of the three totals on every read that its calibration takes or judges (the architecture document, section Model and calibration): 401 to 402 uV at tt, 367 to 369 uV at ss_cold and 413 to 417 uV at ff_hot (CI run on 0c2bcab).
 
 The light's own shot noise is not included, because the photocurrent source is ideal. In the log range it is about as large as MLOG's own share at pd.
 
