@@ -80,7 +80,7 @@ In each slice the reference unit stays in its place at the centre of the common-
 
 The array cell (cells/array.spice, layout/array.py) places the bias cell and three slices side by side with no wiring of its own. The bias lines, the row lines, the column controls, vref, the met5 shield and the pixels' met4 supply straps join across the edges. Each pixel carries vss, vdd and vlog on straps from edge to edge, and the bias cell meets the vss and vdd straps of every pixel row on its own rails, so the three slices and the bias cell share one vdd, one vss and one vlog by abutment alone. The array labels each supply once, on the leftmost slice, and passes both DRC decks and LVS with no name joined; with the bias cell's straps left out, LVS finds the bias cell's vdd a net of its own.
 
-The bias cell is as tall as the column, so the met5 plate covers the array's whole outline and is open over the 48 photodiodes alone. Beside the pixels the bias cell holds nothing but its vss and vdd rails on met2, which run its whole height, and the plate. The row lines therefore reach column 0 from the array's left edge on met3 over it, drawn by the periphery that drives them, and a supply strap that leaves a slice at any pixel row on met1, met3 or met4 can end on either rail through a via stack.
+The bias cell is as tall as the column, so the met5 plate covers the array's whole outline and is open over the 48 photodiodes alone. Beside the pixels the bias cell holds nothing but its vss and vdd rails on met2, which run its whole height, the plate, and at every pixel row a met4 strap from each rail to its right edge, where the leftmost slice's vss and vdd straps end; each strap meets its rail through a via stack. vlog's strap ends at the slice's edge. The row lines therefore reach column 0 from the array's left edge on met3 over the bias cell, drawn by the periphery that drives them.
 
 The array bench (benches/array.sp) asks whether a column sees its neighbours. Row 8 is reset in one image slot and read in the two that follow, each after the same 55 us of integration. The middle column's pixel stays dark, and its two neighbours' pixels in the same row are dark for the first read and at 1 uA for the second, so the second read sees both neighbouring columns swing by about 1 V at the select, the reset and the release. Row array_crosstalk holds the change of the middle column's output to 1 mV, and row array_neighbour_swing (at least 500 mV) shows that the bench lit the neighbours. A dark pd just out of reset floats, so the bench tightens ngspice's charge tolerance (see doc/failures.md, Charge tolerance on a floating pd). One run takes about a minute of CPU.
 
@@ -222,7 +222,7 @@ Calibration charge: with cal held at the working level by MPRE, MCAL conducts fr
 
 The layout package draws every cell with klayout.db into build/gds/ (`python -m layout`). Each cell has its own short file under layout/, named as its netlist under cells/, with its wires placed by hand; layout/kit.py draws the kit's devices (5 V nfet and pfet, the native 5 V nfet, res_high_po, cap_mim_m3_1, diode_pw2nd_05v5, taps, contacts and vias), layout/grid.py holds the slice's pitch, through tracks and wiring helpers, and layout/netlist.py reads each device's size from the cells' SPICE files. Every device takes its size from the cell's SPICE file, so a changed netlist is drawn as it stands; this is what lets a planted fault in a netlist move the extracted figures. The GDS is rebuilt by `make gds` and never committed.
 
-The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn to that width so that slices abut into an array. From the top down it holds the 18 pixels (16 rows with a dummy row at each end, the bottom one the park row), the calibration source, the column sink, the sampling pair and the buffer, with the output at the bottom edge. The bias cell is 14 um wide and as tall as the column, with its masters and MIMs beside the column's blocks. It takes its height from the column as drawn, and beside the pixels it holds only its two rails and the plate, so the row lines can cross it on met3 from the array's left edge.
+The slice is 16 um wide, the pitch that the pixel sets, and every block is drawn to that width so that slices abut into an array. From the top down it holds the 18 pixels (16 rows with a dummy row at each end, the bottom one the park row), the calibration source, the column sink, the sampling pair and the buffer, with the output at the bottom edge. The bias cell is 14 um wide and as tall as the column, with its masters and MIMs beside the column's blocks. It takes its height and its pixel rows from the column as drawn, and beside the pixels it holds only its two rails, the supply straps on met4 and the plate, so the row lines can cross it on met3 from the array's left edge.
 
 ![the drawn column, lying on its side with the pixels at the left](figures/column_layout.png)
 
