@@ -12,16 +12,21 @@ import make_rig  # noqa: E402
 import make_row_crosstalk  # noqa: E402
 
 
-def edges(text, target):
-    """(time in us, level after the edge) of one replay source."""
+def pwl_body(text, name):
+    """The points of a PWL source by its instance name, continuation lines joined."""
     lines = text.splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(f"vreplay_{target} "))
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"{name} "))
     body = lines[start].split(" pwl ", 1)[1]
     for line in lines[start + 1:]:
         if not line.startswith("+"):
             break
         body += " " + line[1:]
-    points = re.findall(r"(\S+?)u? \{vddl\*(\d)\}", body)
+    return body
+
+
+def edges(text, target):
+    """(time in us, level after the edge) of one replay source."""
+    points = re.findall(r"(\S+?)u? \{vddl\*(\d)\}", pwl_body(text, f"vreplay_{target}"))
     found = []
     for (_, level), (time, before) in zip(points[1:], points):
         if level != before:
@@ -84,14 +89,7 @@ class Replay(unittest.TestCase):
 
 def pwl(text, name, cast=float):
     """(time in us, level after the edge) of a PWL source of any values, by its instance name."""
-    lines = text.splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(f"{name} "))
-    body = lines[start].split(" pwl ", 1)[1]
-    for line in lines[start + 1:]:
-        if not line.startswith("+"):
-            break
-        body += " " + line[1:]
-    values = body.split()
+    values = pwl_body(text, name).split()
     points = [(float(time.rstrip("u")), cast(level)) for time, level in zip(values[::2], values[1::2])]
     return [(time, level) for (_, level), (time, before) in zip(points[1:], points) if level != before]
 
