@@ -255,7 +255,7 @@ test pixels among rows that were all dark or all at 1 uA.
      - low
      - Inside the binding rows (1 to 100 nA). Measured on the extracted column and given in the
        datasheet as row-to-row crosstalk.
-     - make crosstalk on the extracted column (doc/characterisation.md): among rows at 1 uA a 30 pA
+     - make crosstalk on the extracted column (caplux characterisation, section Crosstalk between rows): among rows at 1 uA a 30 pA
        pixel reads 1.1 mV higher, 100 pA 3.6 mV lower (0.045 decade) and 1 nA 0.2 mV lower
    * - L2
      - The reset release kicks a dark pd about 40 to 80 mV above vdd, so the dark output sits about

@@ -15,7 +15,7 @@ caplux is a linear-logarithmic pixel column slice in SKY130, built from the 5 V 
 
 ## Results
 
-Every transistor row runs on the extracted layout: the layout package (layout/, one file a cell) draws each cell, the column slice and a three-column array, signoff extracts them (capacitance with coupling) and every bench simulates the extraction. The model rows run the real-number model (model/) fitted to the extracted column in the same ngspice session and mismatch sample (two samples at each corner), with the read noise of a .noise estimate at that corner on every read. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low); gmin = 1e-15 in every run. Every figure below is from the CI run on 0c2bcab; the datasheet (doc/datasheet.md, section Results) keeps the figures of the earlier runs beside them.
+Every transistor row runs on the extracted layout: the layout package (layout/, one file a cell) draws each cell, the column slice and a three-column array, signoff extracts them (capacitance with coupling) and every bench simulates the extraction. The model rows run the real-number model (model/) fitted to the extracted column in the same ngspice session and mismatch sample (two samples at each corner), with the read noise of a .noise estimate at that corner on every read. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high), ff_hot (ff, 3.6 V, 85 C, passives low); gmin = 1e-15 in every run. Every figure below is from the CI run on 0c2bcab; the datasheet (section Results) keeps the figures of the earlier runs beside them.
 
 The specification's seven rows:
 
@@ -77,7 +77,7 @@ Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (sign
 
 The layout test measures the drawn shapes, and `make gds` prints them: the pixel is 16 x 16 um with its opening centred at (8, 8); its photodiode has 39.01 um2 of junction open to light, a fill factor of 15.2%; no n+ diffusion of another node lies within 3 um of the opening (cal 3.22 um, the follower's source 3.58 um, col 4.62 um, a neighbouring pixel's pd 5.03 um); the met5 shield is open over the photodiodes alone inside every outline (625 um2 in the column, 0 in the bias cell, 1875 um2 in the array); and no diffusion outside the photodiodes lies uncovered by metal. The array joins vdd, vss and vlog through the pixels' straps and passes LVS with no name joined.
 
-Run: `.ci/run` on commit 0c2bcab in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 13.2 minutes on 8 cores, verdict SIGNOFF PASS for both configurations. The longest single run was the row crosstalk bench (7.4 min of CPU); each model bench run took 4.5 to 5.0 min of ngspice CPU. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) were run once more on the extracted column of this pixel (doc/crossings.md, commit cfcb1df): every row was met.
+Run: `.ci/run` on commit 0c2bcab in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 13.2 minutes on 8 cores, verdict SIGNOFF PASS for both configurations. The longest single run was the row crosstalk bench (7.4 min of CPU); each model bench run took 4.5 to 5.0 min of ngspice CPU. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) were run once more on the extracted column of this pixel (the Crossings document, commit cfcb1df): every row was met.
 
 ![the drawn column, lying on its side with the pixels at the left and the buffer at the right; the met5 shield covers everything but the sixteen photodiodes](doc/figures/column_layout.png)
 

@@ -82,7 +82,7 @@ The array cell (cells/array.spice, layout/array.py) places the bias cell and thr
 
 The bias cell is as tall as the column, so the met5 plate covers the array's whole outline and is open over the 48 photodiodes alone. Beside the pixels the bias cell holds nothing but its vss and vdd rails on met2, which run its whole height, the plate, and at every pixel row a met4 strap from each rail to its right edge, where the leftmost slice's vss and vdd straps end; each strap meets its rail through a via stack. vlog's strap ends at the slice's edge. The row lines therefore reach column 0 from the array's left edge on met3 over the bias cell, drawn by the periphery that drives them.
 
-The array bench (benches/array.sp) asks whether a column sees its neighbours. Row 8 is reset in one image slot and read in the two that follow, each after the same 55 us of integration. The middle column's pixel stays dark, and its two neighbours' pixels in the same row are dark for the first read and at 1 uA for the second, so the second read sees both neighbouring columns swing by about 1 V at the select, the reset and the release. Row array_crosstalk holds the change of the middle column's output to 1 mV, and row array_neighbour_swing (at least 500 mV) shows that the bench lit the neighbours. A dark pd just out of reset floats, so the bench tightens ngspice's charge tolerance (see doc/failures.md, Charge tolerance on a floating pd). One run takes about a minute of CPU.
+The array bench (benches/array.sp) asks whether a column sees its neighbours. Row 8 is reset in one image slot and read in the two that follow, each after the same 55 us of integration. The middle column's pixel stays dark, and its two neighbours' pixels in the same row are dark for the first read and at 1 uA for the second, so the second read sees both neighbouring columns swing by about 1 V at the select, the reset and the release. Row array_crosstalk holds the change of the middle column's output to 1 mV, and row array_neighbour_swing (at least 500 mV) shows that the bench lit the neighbours. A dark pd just out of reset floats, so the bench tightens ngspice's charge tolerance (Design failures, section Charge tolerance on a floating pd). One run takes about a minute of CPU.
 
 ## Pixel
 
