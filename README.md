@@ -77,7 +77,7 @@ Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (sign
 
 The layout test measures the drawn shapes, and `make gds` prints them: the pixel is 16 x 16 um with its opening centred at (8, 8); its photodiode has 39.01 um2 of junction open to light, a fill factor of 15.2%; no n+ diffusion of another node lies within 3 um of the opening (cal 3.22 um, the follower's source 3.58 um, col 4.62 um, a neighbouring pixel's pd 5.03 um); the met5 shield is open over the photodiodes alone inside every outline (625 um2 in the column, 0 in the bias cell, 1875 um2 in the array); and no diffusion outside the photodiodes lies uncovered by metal. The array joins vdd, vss and vlog through the pixels' straps and passes LVS with no name joined.
 
-Run: `.ci/run` on commit 0c2bcab in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 13.2 minutes on 8 cores, verdict SIGNOFF PASS for both configurations. The longest single run was the row crosstalk bench (7.4 min of CPU); each model bench run took 4.5 to 5.0 min of ngspice CPU. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) were run once more on the extracted column of this pixel (the Crossings document, commit cfcb1df): every row was met.
+Run: `.ci/run` on commit 0c2bcab in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 13.2 minutes on 8 cores, verdict SIGNOFF PASS for both configurations. The longest single run was the row crosstalk bench (7.4 min of CPU); each model bench run took 4.5 to 5.0 min of ngspice CPU. The same `.ci/run` on commit 6919d2c, which changes only documents, tests' helpers and the calibration files written from the run on 0c2bcab, passed in 13.8 minutes with every figure of both configurations the same. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) were run once more on the extracted column of this pixel (the Crossings document, commit cfcb1df): every row was met.
 
 ![the drawn column, lying on its side with the pixels at the left and the buffer at the right; the met5 shield covers everything but the sixteen photodiodes](doc/figures/column_layout.png)
 
