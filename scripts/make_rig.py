@@ -214,12 +214,12 @@ DARK_SLOTS = (("image", 0.0), ("image", 1008.0))
 
 # The array bench: row 8 reset in an image slot and read in the two that follow, the first with
 # its neighbours' pixels dark and the second with them at 1 uA.
-ARRAY_SLOTS = (("image", 0.0), ("image", 63.0), ("image", 126.0))
+ARRAY_SLOTS = (("image", 0.0), ("image", 63.0), ("image", 126.0), ("image", 189.0))
 
 
 def array_slots():
     head = ("* caplux array bench's slots replayed as sources (written by scripts/make_rig.py; edit the script, not this file)\n"
-            "* row 8: image slots at 0, 63 and 126 us\n")
+            "* row 8: image slots at 0, 63, 126 and 189 us\n")
     return head + replay(8, ARRAY_SLOTS, ((0.0, 1, 0),))
 
 

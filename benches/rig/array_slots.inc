@@ -1,31 +1,36 @@
 * caplux array bench's slots replayed as sources (written by scripts/make_rig.py; edit the script, not this file)
-* row 8: image slots at 0, 63 and 126 us
+* row 8: image slots at 0, 63, 126 and 189 us
 vreplay_rst_n8 replay_rst_n8 0 pwl 0 {vddl*1} 5.950u {vddl*1} 5.955u {vddl*0}
 + 13.450u {vddl*0} 13.455u {vddl*1} 68.950u {vddl*1} 68.955u {vddl*0}
 + 76.450u {vddl*0} 76.455u {vddl*1} 131.950u {vddl*1} 131.955u {vddl*0}
-+ 139.450u {vddl*0} 139.455u {vddl*1}
++ 139.450u {vddl*0} 139.455u {vddl*1} 194.950u {vddl*1} 194.955u {vddl*0}
++ 202.450u {vddl*0} 202.455u {vddl*1}
 rreplay_rst_n8 replay_rst_n8 ls_rst_n8 1k
 vreplay_sel_n8 replay_sel_n8 0 pwl 0 {vddl*1} 0.450u {vddl*1} 0.455u {vddl*0}
 + 13.950u {vddl*0} 13.955u {vddl*1} 63.450u {vddl*1} 63.455u {vddl*0}
 + 76.950u {vddl*0} 76.955u {vddl*1} 126.450u {vddl*1} 126.455u {vddl*0}
-+ 139.950u {vddl*0} 139.955u {vddl*1}
++ 139.950u {vddl*0} 139.955u {vddl*1} 189.450u {vddl*1} 189.455u {vddl*0}
++ 202.950u {vddl*0} 202.955u {vddl*1}
 rreplay_sel_n8 replay_sel_n8 ls_sel_n8 1k
 vreplay_park_n replay_park_n 0 pwl 0 {vddl*0} 0.450u {vddl*0} 0.455u {vddl*1}
 + 13.950u {vddl*1} 13.955u {vddl*0} 63.450u {vddl*0} 63.455u {vddl*1}
 + 76.950u {vddl*1} 76.955u {vddl*0} 126.450u {vddl*0} 126.455u {vddl*1}
-+ 139.950u {vddl*1} 139.955u {vddl*0}
++ 139.950u {vddl*1} 139.955u {vddl*0} 189.450u {vddl*0} 189.455u {vddl*1}
++ 202.950u {vddl*1} 202.955u {vddl*0}
 rreplay_park_n replay_park_n ls_park_n 1k
 vreplay_cal_en8 replay_cal_en8 0 pwl 0 {vddl*0}
 rreplay_cal_en8 replay_cal_en8 ls_cal_en8 1k
 vreplay_shs replay_shs 0 pwl 0 {vddl*0} 0.450u {vddl*0} 0.455u {vddl*1}
 + 5.450u {vddl*1} 5.455u {vddl*0} 63.450u {vddl*0} 63.455u {vddl*1}
 + 68.450u {vddl*1} 68.455u {vddl*0} 126.450u {vddl*0} 126.455u {vddl*1}
-+ 131.450u {vddl*1} 131.455u {vddl*0}
++ 131.450u {vddl*1} 131.455u {vddl*0} 189.450u {vddl*0} 189.455u {vddl*1}
++ 194.450u {vddl*1} 194.455u {vddl*0}
 rreplay_shs replay_shs ls_shs 1k
 vreplay_shr replay_shr 0 pwl 0 {vddl*0} 5.950u {vddl*0} 5.955u {vddl*1}
 + 10.950u {vddl*1} 10.955u {vddl*0} 68.950u {vddl*0} 68.955u {vddl*1}
 + 73.950u {vddl*1} 73.955u {vddl*0} 131.950u {vddl*0} 131.955u {vddl*1}
-+ 136.950u {vddl*1} 136.955u {vddl*0}
++ 136.950u {vddl*1} 136.955u {vddl*0} 194.950u {vddl*0} 194.955u {vddl*1}
++ 199.950u {vddl*1} 199.955u {vddl*0}
 rreplay_shr replay_shr ls_shr 1k
 vreplay_cal_pre replay_cal_pre 0 pwl 0 {vddl*1}
 rreplay_cal_pre replay_cal_pre ls_cal_pre 1k

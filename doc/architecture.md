@@ -82,7 +82,7 @@ The array cell (cells/array.spice, layout/array.py) places the bias cell and thr
 
 The bias cell is as tall as the column, so the met5 plate covers the array's whole outline and is open over the 48 photodiodes alone. Beside the pixels the bias cell holds nothing but its vss and vdd rails on met2, which run its whole height, the plate, and at every pixel row a met4 strap from each rail to its right edge, where the leftmost slice's vss and vdd straps end; each strap meets its rail through a via stack. vlog's strap ends at the slice's edge. The row lines therefore reach column 0 from the array's left edge on met3 over the bias cell, drawn by the periphery that drives them.
 
-The array bench (benches/array.sp) asks whether a column sees its neighbours. Row 8 is reset in one image slot and read in the two that follow, each after the same 55 us of integration. The middle column's pixel stays dark, and its two neighbours' pixels in the same row are dark for the first read and at 1 uA for the second, so the second read sees both neighbouring columns swing by about 1 V at the select, the reset and the release. Row array_crosstalk holds the change of the middle column's output to 1 mV, and row array_neighbour_swing (at least 500 mV) shows that the bench lit the neighbours. A dark pd just out of reset floats, so the bench tightens ngspice's charge tolerance (Design failures, section Charge tolerance on a floating pd). One run takes about a minute of CPU.
+The array bench (benches/array.sp) asks whether a column sees its neighbours. Row 8 is reset in one image slot and read in the three that follow, each after the same 55 us of integration. The middle column's pixel stays dark, and its two neighbours' pixels in the same row are dark for the first two reads and at 1 uA for the third, so the third read sees both neighbouring columns swing by about 1 V at the select, the reset and the release. Row array_crosstalk holds the change of the middle column's output between the second and third reads to 1 mV, row array_null holds the first two reads, with the same dark neighbours, within 0.1 mV of each other, which shows the solver's floor beside the figure, and row array_neighbour_swing (at least 500 mV) shows that the bench lit the neighbours. A dark pd just out of reset floats, so the bench tightens ngspice's charge tolerance (Design failures, section Charge tolerance on a floating pd). One run takes about a minute of CPU.
 
 ## Pixel
 
@@ -304,7 +304,7 @@ The drawn blocks' own rows, in caplux_layout.toml at tt, ss_cold and ff_hot:
 | loop | buffer | phase margin | at least 55 deg |
 | settle | column | settling after row select | at most 4 us |
 | bias | bias cell, with one calibration source | the low calibration current over the 3.16 nA reference | 0.95 to 1.05 |
-| array | the three-column array | the middle column's dark pixel, its neighbours' pixels dark and then at 1 uA, one row slot each; the neighbour's swing, which shows that the bench lit it | at most 1 mV; at least 500 mV |
+| array | the three-column array | the middle column's dark pixel, its neighbours' pixels dark and then at 1 uA, one row slot each; the same pixel read twice with its neighbours dark; the neighbour's swing, which shows that the bench lit it | at most 1 mV; at most 0.1 mV; at least 500 mV |
 
 The decks drive the sequencer through ngspice's d_cosim with Icarus. d_cosim can't take back an analog step, so its outputs are delayed by 450 ns, more than the 440 ns longest step that the decks allow and less than one clock period; every control edge then lands exactly 450 ns after its clock edge, and the bench's sample times count from there. A 2 MHz clock on the analog timeline, or ngspice's default longest step (the print step), multiplies the run time by 3 to 25, so the clock is an XSPICE event source and the decks set the longest step.
 

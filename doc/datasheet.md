@@ -221,7 +221,7 @@ A pixel now moves by at most 0.21 mV, 0.005 decade, whatever the rows around it 
 
 **Biases across the array.** The bias cell (14 x 819.7 um) sits at the array's left edge and holds the four masters, one unit of their slaves each. Each master drives a gate line on met1 that crosses every slice from edge to edge, so an array of any width takes four bias currents: 1 uA into bias_sink, 1 uA out of bias_sample, 2 uA into bias_buffer and 3.16 nA into bias_cal, from sources on vdd. The calibration line runs in weak inversion and settles with a time constant of about 50 us with one slice and about 85 us with three (its MIM in the bias cell and twelve mirror gates a slice), so allow a few hundred us after power-up, and more for a wide array, before the first calibration frame. One slice's low calibration current reads 1.016 to 1.024 times the reference (row bias_cal_copy, CI run on 0c2bcab); the column-to-column spread of the calibration currents, about 1%, is common to every pixel of a column.
 
-**Columns side by side.** The three-column array (bias cell and three slices, abutted, no other wiring) passes both DRC decks and LVS with no name joined: every pixel carries vss, vdd and vlog on met4 straps from edge to edge, and the bias cell meets the vss and vdd straps on its rails, so the array's supplies are one net each by abutment. The row lines reach column 0 from the array's left edge on met3 over the bias cell, drawn by the periphery that drives them. Its middle column's dark pixel moves by 0.311, 0.197 and 0.175 mV at tt, ss_cold and ff_hot when the pixels of the same row in both neighbouring columns go from dark to 1 uA (row array_crosstalk, at most 1 mV, one row slot each, CI run on 0c2bcab). The bench tightens ngspice's charge tolerance for it, because a dark pd just out of reset is a floating node whose level drifts with the time steps at the default.
+**Columns side by side.** The three-column array (bias cell and three slices, abutted, no other wiring) passes both DRC decks and LVS with no name joined: every pixel carries vss, vdd and vlog on met4 straps from edge to edge, and the bias cell meets the vss and vdd straps on its rails, so the array's supplies are one net each by abutment. The row lines reach column 0 from the array's left edge on met3 over the bias cell, drawn by the periphery that drives them. Its middle column's dark pixel moves by 0.311, 0.197 and 0.175 mV at tt, ss_cold and ff_hot when the pixels of the same row in both neighbouring columns go from dark to 1 uA (row array_crosstalk, at most 1 mV, one row slot each, CI run on 0c2bcab). The bench tightens ngspice's charge tolerance for it, because a dark pd just out of reset is a floating node whose level drifts with the time steps at the default, and it reads the same pixel twice with its neighbours dark as a null row: 0.003 to 0.011 mV at the three corners.
 
 **Light.** A vss plate on met5 covers the whole outline of every cell, the bias cell's strip beside the pixels included, and is open over the photodiodes alone: 625 um2 of opening in the column, none in the bias cell and 1875 um2 in the three-column array, all of it over junctions, with no diffusion outside the photodiodes uncovered by metal (`make gds`). Both dummy rows have their photodiode under the plate, so the top one can serve as a black reference row. The angle response and the optical crosstalk into neighbouring nodes are estimates from the drawing (see Pixel), not simulations.
 
