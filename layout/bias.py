@@ -5,7 +5,7 @@ from .netlist import device, w_and_l
 from .grid import HALF_PAD, LINE, TAP_HEIGHT, hwire, middle, midpoint, outline, stretch, vwire
 from .calibration_source import BIAS_Y, GATE_RISER_X, MIRROR_GAP, MIRROR_TAP, MIRROR_X, MIRROR_Y, mirror_unit
 from .column import bias_frame, draw_column
-from .pixel import STRAPS
+from .pixel import STRAPS, strap_via
 from .shield import TIE_CLEARANCE, free_ties, own_outline, shield
 
 
@@ -161,10 +161,7 @@ def straps(sheet, rows):
         for row in rows:
             y = row + (low + high) / 2
             sheet.box(metal, rail[0], row + low, WIDTH, row + high)
-            via2(sheet, x, y)
-            via3(sheet, x, y)
-            # met3 between two vias alone is under its least area
-            sheet.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+            strap_via(sheet, x, y, from_met1=False)
 
 
 def draw_bias(layout):

@@ -666,7 +666,7 @@ def main():
     # largest of its photocurrents' estimates on every read.
     estimate, celsius, noise_cpu = noise.simulate(folder / "noise", header, netlist)
     read_noise = max(entry["total"] for entry in estimate)
-    seeds = noise_seeds(os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_SEED", ""))
+    seeds = noise_seeds(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_SEED"])
 
     plan = build_schedule(waits)
     levels, cpu = transistors(folder, "model", plan, header, netlist,
