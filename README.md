@@ -73,11 +73,12 @@ Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (sign
 | level_shifter | 10.8 x 10.1 um, 109 um2 | delay, rising and falling | at most 10 ns | 1.1 and 1.5, 2.0 and 2.4, 1.0 and 0.6 |
 | bias | 14 x 819.7 um, 11475 um2 | one slice's low calibration current over the 3.16 nA reference (bias_cal_copy) | 0.95 to 1.05 | 1.020, 1.016, 1.024 |
 | column | 16 x 819.7 um, 13114 um2 | settling | at most 4 us | 0.74, 0.74, 0.73 |
-| array (bias cell and three slices) | 62 x 819.7 um, 50819 um2 | the middle column's dark pixel, its neighbours dark and then at 1 uA, one row slot each (array_crosstalk) | at most 1 mV | 0.311, 0.197, 0.175 |
+| array (bias cell and three slices) | 62 x 819.7 um, 50819 um2 | the middle column's dark pixel, its neighbours dark and then at 1 uA, one row slot each (array_crosstalk; CI run on 7d8e662) | at most 1 mV | 0.301, 0.200, 0.186 |
+| array | | the same pixel read twice with its neighbours dark (array_null; CI run on 7d8e662) | at most 0.1 mV | 0.010, 0.003, 0.011 |
 
 The layout test measures the drawn shapes, and `make gds` prints them: the pixel is 16 x 16 um with its opening centred at (8, 8); its photodiode has 39.01 um2 of junction open to light, a fill factor of 15.2%; no n+ diffusion of another node lies within 3 um of the opening (cal 3.22 um, the follower's source 3.58 um, col 4.62 um, a neighbouring pixel's pd 5.03 um); the met5 shield is open over the photodiodes alone inside every outline (625 um2 in the column, 0 in the bias cell, 1875 um2 in the array); and no diffusion outside the photodiodes lies uncovered by metal. The array joins vdd, vss and vlog through the pixels' straps and passes LVS with no name joined.
 
-Run: `.ci/run` on commit 0c2bcab in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 13.2 minutes on 8 cores, verdict SIGNOFF PASS for both configurations. The longest single run was the row crosstalk bench (7.4 min of CPU); each model bench run took 4.5 to 5.0 min of ngspice CPU. The same `.ci/run` on commit 6919d2c, which changes only documents, tests' helpers and the calibration files written from the run on 0c2bcab, passed in 13.8 minutes with every figure of both configurations the same. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) were run once more on the extracted column of this pixel (the Crossings document, commit cfcb1df): every row was met.
+Run: `.ci/run` on commit 0c2bcab in a fresh clone in a new temporary folder with an empty HOME and neither PYTHON_EXE nor FLOW_HOME set, 2026-12-21, 13.2 minutes on 8 cores, verdict SIGNOFF PASS for both configurations. The longest single run was the row crosstalk bench (7.4 min of CPU); each model bench run took 4.5 to 5.0 min of ngspice CPU. The same `.ci/run` on commit 6919d2c, which changes only documents, tests' helpers and the calibration files written from the run on 0c2bcab, passed in 13.8 minutes with every figure of both configurations the same. The last one, on commit 7d8e662, where the array bench reads its pixel a third time for a null row, passed in 12.8 minutes (longest run the row crosstalk bench, 6.9 min of CPU); it gave every figure of the CI run on 0c2bcab again but the array's, which the table gives from it. The crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and four more) were run once more on the extracted column of this pixel (the Crossings document, commit cfcb1df): every row was met.
 
 ![the drawn column, lying on its side with the pixels at the left and the buffer at the right; the met5 shield covers everything but the sixteen photodiodes](doc/figures/column_layout.png)
 
@@ -137,7 +138,7 @@ cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels,
 | sequencer | the sequencer's self-checking bench and reset test around the model in Icarus (sim/sequencer_tb.sv) | sequencer_bench | a few seconds |
 | sequencer_flow | the stock OpenROAD flow on sky130hd, the output trace, then OpenSTA at each corner with and without a 5% derate | sequencer_routing, sequencer_setup, sequencer_hold, sequencer_hold_margin, sequencer_registered_outputs | about 5 min on two cores |
 | reset, select, sink, ratio, pair, shifter, bias | one block alone on its extracted layout, beside the bias cell (signoff/caplux_layout.toml) | the blocks' own rows above | under a second each |
-| array | the drawn three-column array: row 8 reset, then read twice, with the neighbouring columns' row 8 dark and then at 1 uA (signoff/caplux_layout.toml) | array_crosstalk, array_neighbour_swing | 0.4 min |
+| array | the drawn three-column array: row 8 reset, then read three times, with the neighbouring columns' row 8 dark twice and then at 1 uA (signoff/caplux_layout.toml) | array_crosstalk, array_null, array_neighbour_swing | 0.4 min |
 
 CPU times are ngspice's analysis time on the extracted layout in the CI run on 0c2bcab, with the runs sharing eight cores; the whole `.ci/run` took 13.2 minutes, and the longest single run was the row crosstalk bench (7.4 min of CPU). On the machine of the CI run on e1a1592 the same kind of run took about two and a half times as long. The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the slot replays (the cal bench's and the row crosstalk bench's) and of the bank's selects, tests/test_layout.py those of the layout script, tests/test_model.py those of the model in Icarus, its read noise included, tests/test_model_bench.py those of the model bench's schedule, fit, noise and calibration, tests/test_calibration.py those of caplux_cal, its averaging of frames included, tests/test_characterise.py those of the characterisation scripts and tests/test_sequencer_flow.py those of the flow's output trace; tests/test_layout.py also holds the measures of the open junction, the uncovered diffusion, the open met5 in every outline, the distances from the opening to other nodes' diffusion, the metal over the mirror's channels and each cell's outline.
 

@@ -151,7 +151,7 @@ Figures are output-referred with 1 ms integration, on the extracted column (capa
 | sequencer bench and reset test | 0 errors | | 0 | 0 | 0 (RTL in Icarus) | | RTL |
 | sequencer on sky130hd: route violations, setup and hold slack with a 5% derate, outputs not straight from a flip-flop | 0; at least 0 ns; 0 | | 0; 394.08 and 0.075 ns | 0; 394.06 and 0.120 ns; 0 of 59 | 0; 393.93 and 0.131 ns; 0 of 59 | | slow and fast Liberty corners |
 | a pixel at 100 pA and at 158 pA among rows at 1 uA less among dark rows (row crosstalk bench) | at most 1 mV | | | | 0.002, 0.155 (null row 0.001, 0.045) | | tt |
-| the middle column of three, its dark pixel with the neighbours' pixels of the same row dark and at 1 uA | at most 1 mV | | | 0.107, 0.031, 0.112 | 0.311, 0.197, 0.175 (drawn three-column array) | | tt, ss_cold, ff_hot |
+| the middle column of three, its dark pixel with the neighbours' pixels of the same row dark and at 1 uA | at most 1 mV | | | 0.107, 0.031, 0.112 | 0.301, 0.200, 0.186 (drawn three-column array, CI run on 7d8e662) | | tt, ss_cold, ff_hot |
 
 Two mismatch samples give each model figure at each corner. Row 4 was judged on the model's silent reads up to the run on e1a1592 (0.00001 to 0.00011 decade), where the calibration took the model back to its own equations. It is now judged with the read noise of each corner's .noise estimate on every read, and with 8 frames of each calibration measurement averaged (see Calibration), so what it shows is what a calibration of that length leaves. What is left of row 4 on silicon is that noise, the model's error against the transistors (at most 4.8 mV, about 0.07 decade at 68 mV/decade) and what the calibration of the transistors' own reads shows (at most 0.021 decade with read noise). The dark shift is a stretch row and is unmet.
 
@@ -221,7 +221,7 @@ A pixel now moves by at most 0.21 mV, 0.005 decade, whatever the rows around it 
 
 **Biases across the array.** The bias cell (14 x 819.7 um) sits at the array's left edge and holds the four masters, one unit of their slaves each. Each master drives a gate line on met1 that crosses every slice from edge to edge, so an array of any width takes four bias currents: 1 uA into bias_sink, 1 uA out of bias_sample, 2 uA into bias_buffer and 3.16 nA into bias_cal, from sources on vdd. The calibration line runs in weak inversion and settles with a time constant of about 50 us with one slice and about 85 us with three (its MIM in the bias cell and twelve mirror gates a slice), so allow a few hundred us after power-up, and more for a wide array, before the first calibration frame. One slice's low calibration current reads 1.016 to 1.024 times the reference (row bias_cal_copy, CI run on 0c2bcab); the column-to-column spread of the calibration currents, about 1%, is common to every pixel of a column.
 
-**Columns side by side.** The three-column array (bias cell and three slices, abutted, no other wiring) passes both DRC decks and LVS with no name joined: every pixel carries vss, vdd and vlog on met4 straps from edge to edge, and the bias cell meets the vss and vdd straps on its rails, so the array's supplies are one net each by abutment. The row lines reach column 0 from the array's left edge on met3 over the bias cell, drawn by the periphery that drives them. Its middle column's dark pixel moves by 0.311, 0.197 and 0.175 mV at tt, ss_cold and ff_hot when the pixels of the same row in both neighbouring columns go from dark to 1 uA (row array_crosstalk, at most 1 mV, one row slot each, CI run on 0c2bcab). The bench tightens ngspice's charge tolerance for it, because a dark pd just out of reset is a floating node whose level drifts with the time steps at the default, and it reads the same pixel twice with its neighbours dark as a null row: 0.003 to 0.011 mV at the three corners.
+**Columns side by side.** The three-column array (bias cell and three slices, abutted, no other wiring) passes both DRC decks and LVS with no name joined: every pixel carries vss, vdd and vlog on met4 straps from edge to edge, and the bias cell meets the vss and vdd straps on its rails, so the array's supplies are one net each by abutment. The row lines reach column 0 from the array's left edge on met3 over the bias cell, drawn by the periphery that drives them. Its middle column's dark pixel moves by 0.301, 0.200 and 0.186 mV at tt, ss_cold and ff_hot when the pixels of the same row in both neighbouring columns go from dark to 1 uA (row array_crosstalk, at most 1 mV, one row slot each, CI run on 7d8e662). The bench tightens ngspice's charge tolerance for it, because a dark pd just out of reset is a floating node whose level drifts with the time steps at the default, and it reads the same pixel twice with its neighbours dark as a null row: 0.003 to 0.011 mV at the three corners.
 
 **Light.** A vss plate on met5 covers the whole outline of every cell, the bias cell's strip beside the pixels included, and is open over the photodiodes alone: 625 um2 of opening in the column, none in the bias cell and 1875 um2 in the three-column array, all of it over junctions, with no diffusion outside the photodiodes uncovered by metal (`make gds`). Both dummy rows have their photodiode under the plate, so the top one can serve as a black reference row. The angle response and the optical crosstalk into neighbouring nodes are estimates from the drawing (see Pixel), not simulations.
 
