@@ -588,3 +588,25 @@ the third review's N1 to N5 above.
      - minor
      - The diode table gives C at ss_cold for every candidate; the chosen pixel has 70.1 fF there.
      - row slot_check; the diode table in the architecture document
+
+Read of the documents after the pixel for an array
+--------------------------------------------------
+
+Read once the pixel for an array had landed (main at aa2bde9): the power figures against the
+frame bench that gives them, and the note on temperature and calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - Power figures named no scene, though every lit pixel draws from vdd; calibration seemed to
+       hold over temperature but for 0.3% gain per kelvin.
+     - low
+     - Each power figure names its scene; calibrate at operating temperature and supply.
+     - reading

@@ -27,7 +27,7 @@ The specification's seven rows:
 | 4. deviation of a calibrated pixel from the column mean, 1 nA to 100 nA, read noise on, 8 frames of each measurement | at most 0.1 decade | 0.0177, 0.0146 to 0.0172, 0.0120 to 0.0172 | model | tt, ss_cold, ff_hot |
 | 5. settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.74 | extracted | ss_cold |
 | 6. buffer phase margin, difference configuration with 2 pF | at least 55 deg | 81.3, 84.2, 78.7 | extracted | tt, ss_cold, ff_hot |
-| 7. column power | at most 200 uW | 140.5 | extracted | tt |
+| 7. column power, with the 16 pixels from 1 pA to 1 uA | at most 200 uW | 140.5 | extracted | tt |
 
 The specification's other figures:
 

@@ -36,7 +36,7 @@ Every run on this page but crosstalk was made on commit abd5483, on the pixel fo
 
 ![transfer curve at tt, ss_cold and ff_hot, one frame on the extracted column](figures/transfer_corners.png)
 
-The frame run at each corner (folder frame, `make datasheet-figures`). The output rises from about vdd/2 in the dark, steeply through the linear range, and bends into the log range between 63 and 100 pA at tt.
+The frame run at each corner (folder frame, `make datasheet-figures`), with the 16 pixels from 1 pA to 1 uA, 0.4 decade apart; the power is the slice's in that scene. The output rises from about vdd/2 in the dark, steeply through the linear range, and bends into the log range between 63 and 100 pA at tt.
 
 | corner | out at 1 pA | out at 1 uA | least slope over 0.4 decade | power |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The slope run at tt and 3.3 V at three temperatures (folder slope, `make datashe
 | 27 C | 63.1 | 68.3 | 68.0 | 67.4 | 66.7 mV/decade |
 | 85 C | 72.8 | 79.8 | 80.2 | 79.9 | 78.2 mV/decade |
 
-The slope follows the absolute temperature of MLOG's subthreshold slope: over 1 to 100 nA it is 0.226, 0.222 and 0.218 mV/decade per kelvin at the three temperatures. The lowest half decade, 1 to 3.16 nA, reads 3 to 7 mV/decade below the others on the pixel for an array (about 2 mV/decade on the drain-selected pixel), so the 1 nA read sits a few mV higher than the log line through the others. The specification holds the log slope to 40 to 85 mV/decade at 27 C only. At 85 C the steepest half decade is 4.8 mV/decade below that ceiling. Calibration takes out the slope of each pixel at the temperature at which it is run, so a system that calibrates once must allow for about 0.3% of the slope per kelvin.
+The slope follows the absolute temperature of MLOG's subthreshold slope: over 1 to 100 nA it is 0.226, 0.222 and 0.218 mV/decade per kelvin at the three temperatures. The lowest half decade, 1 to 3.16 nA, reads 3 to 7 mV/decade below the others on the pixel for an array (about 2 mV/decade on the drain-selected pixel), so the 1 nA read sits a few mV higher than the log line through the others. The specification holds the log slope to 40 to 85 mV/decade at 27 C only. At 85 C the steepest half decade is 4.8 mV/decade below that ceiling. The log branch's level moves with temperature and with vref as well as its slope, so a calibration holds at the temperature and supply at which it was run: calibrate at the operating temperature and supply.
 
 ## Settling
 

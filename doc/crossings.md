@@ -26,7 +26,7 @@ Run: `make crossings` (`signoff run sim/crossings.toml --only spec -v`, here wit
 | tt_passives_high | 15 | 42.3 | 0.82 | 83.9 | 2.026 |
 | tt_passives_low | 15 | 43.9 | 0.66 | 78.5 | 2.026 |
 
-The same frame runs printed the headroom that the budgets watch:
+The same frame runs, with the 16 pixels from 1 pA to 1 uA, printed the headroom that the budgets watch and the slice's power in that scene:
 
 | crossing | vr below vdd at the reset sample | lowest column level | dark output | output at 1 uA | power |
 |---|---|---|---|---|---|

@@ -144,7 +144,7 @@ Figures are output-referred with 1 ms integration, on the extracted column (capa
 | 4. deviation of a calibrated pixel from the column mean, 1 nA to 100 nA | at most 0.1 decade | | | | 0.0168 to 0.0209, 0.0187, 0.0144 to 0.0173 (the same calibration on the transistors' own reads) | 0.0177, 0.0146 to 0.0172, 0.0120 to 0.0172 | tt, ss_cold, ff_hot |
 | 5. settling to 1 mV after row select, dark to 1 uA | at most 4 us | 0.68 | 0.72 | 0.75 | 0.74 | | ss_cold |
 | 6. buffer phase margin with 2 pF | at least 55 deg | 81.2, 84.3, 78.4 | 81.1, 84.0, 78.4 | 81.3, 84.2, 78.7 | 81.3, 84.2, 78.7 | | tt, ss_cold, ff_hot |
-| 7. column power | at most 200 uW | 141.1 | 140.7 | 140.5 | 140.5 | | tt |
+| 7. column power, with the 16 pixels from 1 pA to 1 uA | at most 200 uW | 141.1 | 140.7 | 140.5 | 140.5 | | tt |
 | model against the transistors, 1 nA to 100 nA | at most 10 mV | | | | | 1.78 to 1.82, 1.27 to 2.31, 4.79 to 4.82 | tt, ss_cold, ff_hot |
 | transition sigma across pixels (stretch) | at most 0.1 decade | | | | | 0.0011, 0.0009, 0.0045 | tt, ss_cold, ff_hot |
 | dark output shift, 27 C to 85 C (stretch) | at most 20 mV | 212, unmet | 199, unmet | 276, unmet | 332, unmet | | tt |
@@ -229,8 +229,8 @@ A pixel now moves by at most 0.21 mV, 0.005 decade, whatever the rows around it 
 
 **Noise (an estimate).** ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in three static states (the signal sample, the reset sample, and the followers and buffer with both switches open), with kT/C of each 0.5 pF hold capacitor added by hand (make noise). At tt it is about 0.4 mV rms at out, 0.0069 decade at 1 nA and 0.0058 decade at 100 nA (1.3 to 1.6% of the photocurrent, noise and slope runs on abd5483; the characterisation document, section Noise). The followers and the buffer give the largest part (314 uV), most of it the buffer's four 200 kOhm resistors. In the linear range the reset kT/C at pd adds about 190 uV at out with 62 fF at pd. The model bench makes the same estimate at every corner, 401 to 402 uV at tt, 367 to 369 uV at ss_cold and 413 to 417 uV at ff_hot (CI run on 0c2bcab), and its calibration runs with it on every read, so the calibration averages 8 frames of each measurement (see Calibration).
 
-**Temperature and calibration.** The log gain moves by about 0.3% per kelvin, so a system that calibrates once must allow for it, or calibrate at its operating temperature.
+**Temperature and calibration.** The log branch's level moves with temperature and with vref, and so does its gain (about 0.3% per kelvin), so the photocurrent that caplux_cal gives holds at the temperature and supply of its calibration. Calibrate at the operating temperature and supply.
 
-**Power.** 140.5 uW at tt and 3.3 V for the whole slice with the bias cell and its bias currents (frame bench, CI run on 0c2bcab), 126.4 uW at ss_cold and 156.8 uW at ff_hot. The level shifters and the sequencer are not included.
+**Power.** 140.5 uW at tt and 3.3 V with the 16 pixels from 1 pA to 1 uA (frame bench, CI run on 0c2bcab), and 126.4 uW at ss_cold and 156.8 uW at ff_hot with the same pixels. Each figure is the whole slice with the bias cell and its four bias currents from vdd, vref at vdd/2, 2 pF on out, and the bench's bank of 54 level shifters on vdd and vddl, which an array shares among its columns; the sequencer is not included. A brighter scene draws more, because every lit pixel's photocurrent comes from vdd.
 
 **What the model leaves out.** The model is within 4.8 mV of the transistors from 1 nA to 100 nA at every corner (CI run on 0c2bcab). Its linear-range reads (the dark frame and the two linear injections) are 41 to 93 mV off (the largest error of each model bench run, CI run on 0c2bcab), because it leaves out the charge that MCAL returns to pd when it opens, the charge that the follower's source returns to pd at selection, and the follower's gain near the reset level; the calibration takes these out of a real column, since it measures them. Its read noise is independent from read to read at the rms of the log-range estimate. It carries no noise below about 1 kHz, which would be shared by neighbouring frames and would not average away over N frames, and no reset kT/C at pd, which a linear-range read also carries (about 0.2 mV at out) and which does not reach reads from 1 nA up.
