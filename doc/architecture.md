@@ -210,7 +210,7 @@ The linear range at tt runs from 3.3 V down to the log level near 2.35 V, so wit
 | two pfet followers and their master | 13 uA |
 | buffer, both stages and master | 22 uA |
 | calibration source and level shifters (static) | under 0.1 uA |
-| total, before photocurrent (every lit pixel adds its own, from vdd) | 39 uA, 129 uW against 200 uW |
+| total of the biases, before photocurrent | 39 uA, 129 uW against 200 uW |
 
 A dark pd loses about 17 pA at 85 C, so the dark level droops about 0.39 V at pd over 1 ms at 85 C (dark bench at tt), and the dark_shift stretch row (20 mV) prints unmet by a wide margin. At ff_hot that dark current uses 0.34 V of the linear range, and row 1 still holds.
 
