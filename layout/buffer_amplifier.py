@@ -23,6 +23,7 @@ BAR_GAP = 0.40           # between two facing gate bars
 
 
 def nfet_hvi(sheet, x1, y1, x2, y2):
+    """hvi 0.185 um around a box given by drawn diffusion or tap edges (the rule asks 0.18)."""
     sheet.box("hvi", x1 - 0.185, y1 - 0.185, x2 + 0.185, y2 + 0.185)
 
 
@@ -39,7 +40,9 @@ def draw_buffer_amplifier(layout):
     sink_length = diff_length(size["xmsink"]["l"], sink_count)
     nfet_right = DEVICE_LEFT + sink_length
 
-    bottom_tap = tap(sheet, "p", DEVICE_LEFT, 0.6, nfet_right, 1.1)
+    # tap() returns its met1; hvi must enclose the tap's diffusion, so keep its drawn edges
+    bottom_tap_y = 0.6
+    bottom_tap = tap(sheet, "p", DEVICE_LEFT, bottom_tap_y, nfet_right, bottom_tap_y + 0.5)
     to_vss(sheet, bottom_tap)
     row1 = bottom_tap[3] + AMP_ROW_GAP + 0.06
     tail = mos(sheet, "n", DEVICE_LEFT, row1, tail_w, size["xmtail"]["l"], tail_count)
@@ -52,7 +55,7 @@ def draw_buffer_amplifier(layout):
     to_vss(sheet, middle_tap)
     row3 = middle_tap[3] + AMP_ROW_GAP
     sink_high = mos(sheet, "n", DEVICE_LEFT, row3, sink_w, size["xmsink"]["l"], sink_count)
-    nfet_hvi(sheet, DEVICE_LEFT, bottom_tap[1], nfet_right, sink_high.gate[3])
+    nfet_hvi(sheet, DEVICE_LEFT, bottom_tap_y, nfet_right, sink_high.gate[3])
 
     # sources to the taps
     for region in tail.regions[0::2]:
@@ -167,9 +170,10 @@ def draw_buffer_amplifier(layout):
     first_a, first_b, second_b, second_a = quad
     implant(sheet, "n", quad)
     quad_top = max(half.diff[3] for half in quad)
-    quad_tap = tap(sheet, "p", quad_left - 0.9, quad_y, quad_left - 0.5, quad_top)
+    quad_tap_x = quad_left - 0.9
+    quad_tap = tap(sheet, "p", quad_tap_x, quad_y, quad_left - 0.5, quad_top)
     to_vss(sheet, quad_tap)
-    nfet_hvi(sheet, quad_tap[0], quad_y, second_a.diff[2], first_a.gate[3])
+    nfet_hvi(sheet, quad_tap_x, quad_y, second_a.diff[2], first_a.gate[3])
 
     # quad sources to the tail line and over to the tail track
     sources = [first_a.regions[1], first_b.regions[0], second_b.regions[1], second_a.regions[0]]

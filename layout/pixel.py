@@ -15,7 +15,7 @@ PIXEL_HEIGHT = PITCH
 TRACKS = {"vss": VSS_TRACK, "col": (1.35, 1.75), "vlog": (11.20, 11.52), "cal": (12.79, 13.19), "vdd": VDD_TRACK}
 
 # Row lines on met3, each at the height of the gate contact that it drives
-ROW_LINES = {"sel": (1.615, 1.915), "rst_n": (4.015, 4.315), "cal_en": (13.235, 13.535)}
+ROW_LINES = {"sel": (1.615, 1.915), "rst_n": (4.015, 4.315), "cal_en": (13.185, 13.485)}
 
 # Supply straps on met4 from edge to edge, so that slices side by side join their supplies
 STRAPS = {"vss": ("met4", 2.30, 3.10), "vdd": ("met4", 14.05, 14.80), "vlog": ("met4", 15.10, 15.80)}
@@ -28,8 +28,9 @@ HOLE = 0.3
 CHAIN = (1.405, 0.30)
 SELECT_VIA_X = 2.85
 PD_RISER_X = 3.79
-# injection switch in the top right corner, cal on the far side from the junction
-SWITCH = (11.305, 13.85)
+# injection switch in the top right corner, cal on the far side from the junction; its diffusion
+# stops 0.20 um below the top edge, so the hvi that ends there still encloses it by 0.18 um
+SWITCH = (11.305, 13.80)
 # reset pfet beside the junction in a well of its own
 RESET = (12.80, 4.63)
 WELL = (12.45, 3.70, 15.40, 9.20)

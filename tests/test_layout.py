@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout import bias, calibration_source, column, coverage, grid, kit, netlist, pixel  # noqa: E402
+from layout import bias, calibration_source, column, coverage, grid, kit, netlist, pixel, rules  # noqa: E402
 
 NETLIST = """* test cell
 .subckt sample a b vss
@@ -391,6 +391,58 @@ class Outlines(unittest.TestCase):
         outline = next(iter(sheet.cell.shapes(sheet.layout.layer(*coverage.OUTLINE)).each())).dbox
         self.assertFalse(inside(outline, sheet.cell.dbbox()))
         self.assertTrue(inside(outline, kit.db.DBox(0.0, 0.0, 16.0, 10.0)))
+
+
+class HviEnclosure(unittest.TestCase):
+    """hvi over 0 to 10 um square; taps 0.185 um inside its left edge and 0.15 um inside its top."""
+
+    def sheet(self, hvi=True, crossing=False):
+        sheet = kit.Sheet(kit.new_layout(), "sample")
+        if hvi:
+            sheet.box("hvi", 0.0, 0.0, 10.0, 10.0)
+        sheet.box("tap", 0.185, 2.0, 1.0, 4.0)
+        sheet.box("diff", 4.0, 8.0, 6.0, 9.85)
+        if crossing:
+            sheet.box("diff", 9.5, 2.0, 11.0, 3.0)
+        return sheet
+
+    def test_the_near_edge_alone_with_its_distance(self):
+        sheet = self.sheet()
+        self.assertEqual(rules.hvi_enclosure_misses(sheet.cell), [(5.0, 9.925, 0.15)])
+
+    def test_a_looser_rule_passes_both(self):
+        sheet = self.sheet()
+        self.assertEqual(rules.hvi_enclosure_misses(sheet.cell, least=0.15), [])
+
+    def test_a_tighter_rule_finds_both(self):
+        sheet = self.sheet()
+        misses = rules.hvi_enclosure_misses(sheet.cell, least=0.19)
+        self.assertEqual([miss[2] for miss in misses], [0.185, 0.15])
+
+    def test_a_diffusion_across_the_edge(self):
+        sheet = self.sheet(crossing=True)
+        misses = rules.hvi_enclosure_misses(sheet.cell)
+        self.assertIn((10.5, 2.5, 0.0), misses)
+
+    def test_no_hvi_or_no_diffusion_fails(self):
+        sheet = self.sheet(hvi=False)
+        with self.assertRaises(ValueError):
+            rules.hvi_enclosure_misses(sheet.cell)
+        sheet = kit.Sheet(kit.new_layout(), "bare")
+        sheet.box("hvi", 0.0, 0.0, 10.0, 10.0)
+        with self.assertRaises(ValueError):
+            rules.hvi_enclosure_misses(sheet.cell)
+
+    def test_every_drawn_cell(self):
+        from layout.__main__ import CELLS
+        for name, draw in CELLS.items():
+            sheet = draw(kit.new_layout())
+            with self.subTest(cell=name):
+                if name == "buffer_network":
+                    # poly resistors and their p-taps alone: no thick-oxide device, so no hvi
+                    self.assertTrue(coverage.region(sheet.cell, ["hvi"]).is_empty())
+                    continue
+                self.assertEqual(rules.hvi_enclosure_misses(sheet.cell), [])
 
 
 class BiasCell(unittest.TestCase):

@@ -58,7 +58,7 @@ The project's own rows:
 
 Row 4 is set on the model, with the read noise of each corner's .noise estimate (393 to 411 uV rms at out) on every read and 8 frames of each calibration measurement averaged, so it shows what a calibration of that length leaves; the same calibration on the extracted column's own reads, with the same noise, is held to the same limit at every corner (transistor_calibrated_error). Row 3 asks for the schematic under mismatch. With the column drawn, the offset bench simulates the extracted column under the same mismatch, which keeps the devices' mismatch and adds the layout's parasitics; the schematic figure (1.32 to 2.02 mV, CI run on dd12305) is in the datasheet. The dark_shift stretch row grew from 276 to 332 mV with the 39 um2 junction of the square pixel, which leaks about 28 pA at 85 C; it stays unmet and listed in signoff/pending.
 
-Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (signoff/caplux_layout.toml), which also holds one short row on each block alone:
+Every drawn cell passes the kit's KLayout deck, Magic's full rules and LVS (signoff/caplux_layout.toml), which also holds one short row on each block alone. That KLayout deck has no rule for how far hvi reaches past a thick-oxide diffusion or tap (at least 0.18 um in the kit's periphery rules, diff/tap.22), so the layout tests measure it on every drawn cell:
 
 | cell | size, area (layout) | row on the block alone | limit | CI run on 0c2bcab, tt / ss_cold / ff_hot |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ cells/column.spice (written by scripts/make_column.py) joins the sixteen pixels,
 | reset, select, sink, ratio, pair, shifter, bias | one block alone on its extracted layout, beside the bias cell (signoff/caplux_layout.toml) | the blocks' own rows above | under a second each |
 | array | the drawn three-column array: row 8 reset, then read three times, with the neighbouring columns' row 8 dark twice and then at 1 uA (signoff/caplux_layout.toml) | array_crosstalk, array_null, array_neighbour_swing | 0.4 min |
 
-CPU times are ngspice's analysis time on the extracted layout in the CI run on 0c2bcab, with the runs sharing eight cores; the whole `.ci/run` took 13.2 minutes, and the longest single run was the row crosstalk bench (7.4 min of CPU). On the machine of the CI run on e1a1592 the same kind of run took about two and a half times as long. The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the slot replays (the cal bench's and the row crosstalk bench's) and of the bank's selects, tests/test_layout.py those of the layout script, tests/test_model.py those of the model in Icarus, its read noise included, tests/test_model_bench.py those of the model bench's schedule, fit, noise and calibration, tests/test_calibration.py those of caplux_cal, its averaging of frames included, tests/test_characterise.py those of the characterisation scripts and tests/test_sequencer_flow.py those of the flow's output trace; tests/test_layout.py also holds the measures of the open junction, the uncovered diffusion, the open met5 in every outline, the distances from the opening to other nodes' diffusion, the metal over the mirror's channels and each cell's outline.
+CPU times are ngspice's analysis time on the extracted layout in the CI run on 0c2bcab, with the runs sharing eight cores; the whole `.ci/run` took 13.2 minutes, and the longest single run was the row crosstalk bench (7.4 min of CPU). On the machine of the CI run on e1a1592 the same kind of run took about two and a half times as long. The decks print records that scripts/measure.py turns into figures; tests/test_measure.py holds its known-answer tests, tests/test_rig.py those of the slot replays (the cal bench's and the row crosstalk bench's) and of the bank's selects, tests/test_layout.py those of the layout script, tests/test_model.py those of the model in Icarus, its read noise included, tests/test_model_bench.py those of the model bench's schedule, fit, noise and calibration, tests/test_calibration.py those of caplux_cal, its averaging of frames included, tests/test_characterise.py those of the characterisation scripts and tests/test_sequencer_flow.py those of the flow's output trace; tests/test_layout.py also holds the measures of the open junction, the uncovered diffusion, the open met5 in every outline, the distances from the opening to other nodes' diffusion, the metal over the mirror's channels, each cell's outline and hvi's reach past every thick-oxide diffusion and tap.
 
 Four planted faults run in CI, and each was caught in the run on 0c2bcab:
 
