@@ -117,4 +117,4 @@ Each entry is a failure that was met while building the column, with its cause a
 
 **The dark-current floor against the source select.** With the select in the follower's source, the model bench's transistor calibration at tt and ss_cold (`signoff sim signoff/caplux.toml model --corner tt -j 1`, and the same at ss_cold, on commit d26c0dd) refused the column: three of the four runs had a pixel whose dark current read below the library's floor of -5 pA at 1 ms (-5.2 pA at tt, -5.0 to -6.8 pA at ss_cold; -3.4 to -6.8 pA over all pixels). An unselected follower's source floats up to its pd less a threshold. A row reset while selected, as in an image slot, lets its follower's source rise after the release, which lifts pd by about 20 mV, and drops it again when the row is next selected. A row reset unselected, as in the calibration slots, has its follower's source up already, so its linear reads get only the drop, about 1.3 fC more than the dark frame, on top of the injection switch's 1 to 2 fC. The calibration takes it into idark as it takes the switch charge, and with the floor moved the same runs on commit 9634475 calibrate to 0.0007 to 0.0010 decade at tt and 0.006 to 0.007 decade at ss_cold. Fix: the floor is -10 fC over the integration (-10 pA at 1 ms); a dark frame under light still reads far above the ceiling.
 
-**hvi short of a diffusion's edge.** The kit's periphery rules want hvi 0.18 um past every thick-oxide diffusion and tap (diff/tap.22); the KLayout deck that signoff runs has no such rule, so nothing flagged three misses. The amplifier drew its hvi 0.185 um around the met1 that tap() returns instead of the tap's diffusion, 0.08 um short below the bottom tap and 0.13 um beside the input quad's tap; the pixel's injection switch ended 0.15 um below the top edge, where the top pixel's hvi ends. Fix: the amplifier's hvi takes the taps' drawn edges, the switch and its cal_en line sit 0.05 um lower, and the layout tests measure the rule on every drawn cell.
+**hvi short of a diffusion's edge.** The kit's periphery rules want hvi 0.18 um past every thick-oxide diffusion and tap (diff/tap.22); the KLayout deck that signoff runs has no such rule, so nothing flagged the three misses below. The amplifier drew its hvi 0.185 um around the met1 that tap() returns instead of the tap's diffusion, 0.08 um short below the bottom tap and 0.13 um beside the input quad's tap; the pixel's injection switch ended 0.15 um below the top edge, where the top pixel's hvi ends. Fix: the amplifier's hvi takes the taps' drawn edges, the switch and its cal_en line sit 0.05 um lower, and the layout tests measure the rule on every drawn cell.
